@@ -1,0 +1,37 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import description as design_description
+from . import layout, netlist
+from .cells.switch import dtc_switch
+from .cells.well import dtc_well
+
+
+def build(path, out):
+    design = design_description.load(path)
+    (out / "netlist").mkdir(parents=True, exist_ok=True)
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    for cell in (dtc_switch(design), dtc_well(design)):
+        netlist.write(cell, out / "netlist" / (cell.name + ".spice"))
+        layout.write(cell, out / "gds" / (cell.name + ".gds"))
+        print("built %s" % cell.name)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="yancap")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("build", help="write the netlists and layouts of a design")
+    command.add_argument("design", type=Path)
+    command.add_argument("--out", type=Path, default=Path("build"))
+    arguments = parser.parse_args(argv)
+    try:
+        build(arguments.design, arguments.out)
+    except design_description.DescriptionError as error:
+        print("yancap: %s" % error, file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

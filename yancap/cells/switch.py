@@ -1,0 +1,126 @@
+from ..pdk import RULES, snap
+from ..primitives import Circuit
+from ..primitives.guard_ring import guard_ring
+from ..primitives.resistor_strip import ResistorStrip
+from ..primitives.switch_column import SwitchColumn, node_names
+from ..tiler import channel, cut_array
+
+PORTS = ["T", "B", "G", "SD", "VSS", "VDDH"]
+TRACK_PITCH = 0.70
+RISER = 0.40
+LINE_WIDTH = 0.60
+LINE_PITCH = 1.20
+CLEARANCE = 1.50
+RESISTOR_BENDS = 6
+GUARD_MARGIN = 2.50
+
+
+def riser(circuit, net, x, y0, y1):
+    circuit.rect("Metal3", x - RISER / 2, min(y0, y1), x + RISER / 2, max(y0, y1), net)
+
+
+def place_row(strip, pins, x_left):
+    """First x of the row, from x_left on, that keeps every near head off every column riser."""
+    taken = [x for _, x, _ in pins]
+    clearance = RISER + RULES["Metal3.space"]
+    for step in range(200):
+        x0 = snap(x_left + 0.05 * step)
+        heads = [strip.near_x(x0, index) for index in range(len(strip.rows))]
+        if all(abs(h - t) >= clearance for h in heads for t in taken):
+            return x0
+    raise ValueError("no resistor row position clears the column risers")
+
+
+def bias_lines(circuit, strip, names, y_start, direction, x0, x1):
+    """Horizontal bias lines beside a resistor row, each far head tied to its line by a riser."""
+    ys = {}
+    for index, net in enumerate(names):
+        y = snap(y_start + direction * (index + 0.5) * LINE_PITCH)
+        ys[net] = y
+        circuit.rect("Metal2", x0, y - LINE_WIDTH / 2, x1, y + LINE_WIDTH / 2, net)
+    for net, x, y in strip.far_pins:
+        riser(circuit, net, x, y, ys[net] + direction * LINE_WIDTH / 2)
+        cut_array(circuit, "Via2", x - RISER / 2, ys[net] - LINE_WIDTH / 2, x + RISER / 2, ys[net] + LINE_WIDTH / 2,
+                  0.19, 0.22, 0.05)
+    return ys
+
+
+def dtc_switch(description, name="dtc_switch"):
+    switch = description["switch"]
+    resistors = description["resistors"]
+    width = resistors["width_um"]
+    column = SwitchColumn(switch["devices"], switch["width_um"], switch["fingers"], switch["length_um"],
+                          switch["coupling_ff"])
+    cell = Circuit(name, list(PORTS))
+    cell.add(column.build())
+    count = switch["devices"]
+    nodes = node_names(count)
+
+    def role(key):
+        return resistors[key]["kind"], resistors[key]["kohm"] * 1e3
+
+    # RESISTOR ROWS
+    top_rows = [("RG%d" % k, "g%d" % k, "G") + role("gate") for k in range(1, count + 1)]
+    top_rows += [("RSD%s" % node.upper(), node, "SD") + role("source_drain") for node in nodes[0::2]]
+    bottom_rows = [("RB%d" % k, "body%d" % k, "VSS") + role("body") for k in range(1, count + 1)]
+    bottom_rows += [("RNW%d" % k, "ring%d" % k, "VDDH") + role("ring") for k in range(1, count + 1)]
+    bottom_rows += [("RSD%s" % node.upper(), node, "SD") + role("source_drain") for node in nodes[1::2]]
+    up = sorted(column.up, key=lambda pin: pin[1])
+    down = sorted(column.down, key=lambda pin: pin[1])
+    top_rows.sort(key=lambda row: [pin[0] for pin in up].index(row[1]))
+    bottom_rows.sort(key=lambda row: [pin[0] for pin in down].index(row[1]))
+    top_strip = ResistorStrip(top_rows, width, RESISTOR_BENDS, "bottom")
+    bottom_strip = ResistorStrip(bottom_rows, width, RESISTOR_BENDS, "top")
+    x_left = min(x for _, x, _ in up + down) - 1.0
+
+    # TOP CHANNEL AND ROW
+    column_top = max(box[3] for box in (shape.box for shape in cell.shapes))
+    channel_bottom = snap(column_top + CLEARANCE)
+    channel_top = snap(channel_bottom + len(top_rows) * TRACK_PITCH)
+    top_x0 = place_row(top_strip, up, x_left)
+    row_bottom = snap(channel_top + CLEARANCE)
+    cell.add(top_strip.build(top_x0, row_bottom))
+    near = {row[1]: top_strip.near_x(top_x0, index) for index, row in enumerate(top_rows)}
+    pins = [(net, near[net], x) for net, x, _ in up]
+    channel(cell, pins, channel_top, TRACK_PITCH, RISER)
+    for net, x, y in top_strip.near_pins:
+        riser(cell, net, x, channel_top, y)
+    for net, x, y in up:
+        riser(cell, net, x, y, channel_bottom)
+
+    # BOTTOM CHANNEL AND ROW
+    column_bottom = min(box[1] for box in (shape.box for shape in cell.shapes))
+    channel_top_b = snap(column_bottom - CLEARANCE)
+    bottom_x0 = place_row(bottom_strip, down, x_left)
+    near = {row[1]: bottom_strip.near_x(bottom_x0, index) for index, row in enumerate(bottom_rows)}
+    pins = [(net, x, near[net]) for net, x, _ in down]
+    channel_bottom_b = channel(cell, pins, channel_top_b, TRACK_PITCH, RISER)
+    row_top = snap(channel_bottom_b - CLEARANCE)
+    cell.add(bottom_strip.build(bottom_x0, row_top))
+    for net, x, y in bottom_strip.near_pins:
+        riser(cell, net, x, channel_bottom_b, y)
+    for net, x, y in down:
+        riser(cell, net, x, y, channel_top_b)
+
+    # BIAS LINES, SD STRAP AND GUARD RING
+    left = min(box[0] for box in (shape.box for shape in cell.shapes)) - 1.0
+    right = max(box[2] for box in (shape.box for shape in cell.shapes)) + 1.0
+    strap_x = snap(right + 0.5)
+    top_row_top = row_bottom + top_strip.height()
+    top_lines = bias_lines(cell, top_strip, ["SD", "G"], snap(top_row_top + CLEARANCE), 1, left, strap_x + 0.5)
+    bottom_row_bottom = row_top - bottom_strip.height()
+    bottom_lines = bias_lines(cell, bottom_strip, ["SD", "VDDH", "VSS"], snap(bottom_row_bottom - CLEARANCE), -1,
+                              left, strap_x + 0.5)
+    riser(cell, "SD", strap_x, bottom_lines["SD"] - LINE_WIDTH / 2, top_lines["SD"] + LINE_WIDTH / 2)
+    for y in (bottom_lines["SD"], top_lines["SD"]):
+        cut_array(cell, "Via2", strap_x - RISER / 2, y - LINE_WIDTH / 2, strap_x + RISER / 2, y + LINE_WIDTH / 2,
+                  0.19, 0.22, 0.05)
+    for net, lines in (("G", top_lines), ("SD", top_lines), ("VDDH", bottom_lines)):
+        cell.label(net, "Metal2", snap(left + 1.0), lines[net], port=True)
+    x0, y0, x1, y1 = cell.bbox()
+    ring_box = (snap(x0 - GUARD_MARGIN), snap(y0 - GUARD_MARGIN), snap(x1 + GUARD_MARGIN), snap(y1 + GUARD_MARGIN))
+    cell.add(guard_ring(*ring_box))
+    vss_y = bottom_lines["VSS"]
+    cell.rect("Metal2", ring_box[0] - 0.55, vss_y - LINE_WIDTH / 2, left, vss_y + LINE_WIDTH / 2, "VSS")
+    cut_array(cell, "Via1", ring_box[0] - 0.55, vss_y - 0.30, ring_box[0] - 0.05, vss_y + 0.30, 0.19, 0.22, 0.05)
+    return cell

@@ -1,0 +1,173 @@
+from .. import pdk
+from ..pdk import snap
+from ..tiler import cut_array, via_stack
+from . import Circuit, Device
+from .devices import mim_size
+
+# PLACEMENT INSIDE ONE ISOLATED WELL (um, from the inner corner of the isolbox)
+TAP_X = (0.65, 1.01)
+GATE_PAD_X = (1.40, 1.90)
+DEVICE_X = 2.95
+DEVICE_Y = 0.85
+RING_RISER_X = -0.54
+BODY_RISER_X = 0.83
+GATE_RISER_X = 1.65
+RIGHT_MARGIN = 0.92
+TOP_MARGIN = 1.20
+WELL_GAP = 2.40          # NWell to NWell of two rings, sets NBL.c
+BAR_GAP = 0.90           # diffusion edge to the source or drain bar
+BAR_WIDTH = 2.00
+RISER = 0.40
+
+
+def node_names(devices):
+    return ["T"] + ["n%d" % k for k in range(1, devices)] + ["B"]
+
+
+class SwitchColumn:
+    """Stack of sg13_hv_nmos, each in its own isolated p-well, with a cap_cmim across each device.
+
+    The resistor strip and guard ring are separate primitives. This one reports the riser x of
+    every net that leaves the column upward (gates, T, inner nodes on top bars, B) and downward.
+    """
+
+    def __init__(self, count, width, fingers, length, coupling_ff):
+        self.count = count
+        self.width = width
+        self.fingers = fingers
+        self.length = length
+        self.coupling_ff = list(coupling_ff)
+        self.finger_width = snap(width / fingers)
+        device = pdk.pcell_geometry("nmos_hv", self.device_params())
+        self.activ = device["Activ"][0]
+        self.strips = device["Metal1"]
+        activ_width = self.activ[2] - self.activ[0]
+        self.inner_width = snap(DEVICE_X + activ_width + RIGHT_MARGIN)
+        self.inner_height = snap(DEVICE_Y + self.finger_width + TOP_MARGIN)
+        self.pitch = snap(self.inner_width + 2 * 1.05 + WELL_GAP)
+        self.up = []      # (net, x) risers leaving the top
+        self.down = []    # (net, x) risers leaving the bottom
+
+    def device_params(self):
+        return {"w": self.width, "l": self.length, "ng": self.fingers}
+
+    def top_y(self):
+        return snap(DEVICE_Y + self.finger_width + BAR_GAP + BAR_WIDTH)
+
+    def bottom_y(self):
+        return snap(DEVICE_Y - BAR_GAP - BAR_WIDTH)
+
+    def build(self):
+        circuit = Circuit("switch_column", [])
+        nodes = node_names(self.count)
+        activ_width = self.activ[2] - self.activ[0]
+        fw = self.finger_width
+        top_bar = (snap(DEVICE_Y + fw + BAR_GAP), self.top_y())
+        bottom_bar = (self.bottom_y(), snap(DEVICE_Y - BAR_GAP))
+        for k in range(1, self.count + 1):
+            ox = snap((k - 1) * self.pitch)
+            drain, source = nodes[k - 1], nodes[k]
+            flipped = k % 2 == 0
+            top_net, bottom_net = (source, drain) if flipped else (drain, source)
+            gate, body, ring = "g%d" % k, "body%d" % k, "ring%d" % k
+            ax = snap(ox + DEVICE_X)
+
+            # WELL, DEVICE AND BODY TAP
+            circuit.devices.append(Device("W%d" % k, "isolbox", (body, ring, "VSS"),
+                                          {"l": snap(self.inner_width + 2.1), "w": snap(self.inner_height + 2.1)},
+                                          ox, 0.0, netlisted=False))
+            circuit.devices.append(Device("M%d" % k, "nmos_hv", (drain, gate, source, body),
+                                          self.device_params(), ax, DEVICE_Y))
+            tx0, tx1 = ox + TAP_X[0], ox + TAP_X[1]
+            circuit.rect("Activ", tx0, DEVICE_Y, tx1, DEVICE_Y + fw)
+            circuit.rect("pSD", tx0 - 0.03, DEVICE_Y - 0.03, tx1 + 0.03, DEVICE_Y + fw + 0.03)
+            cut_array(circuit, "Cont", tx0, DEVICE_Y, tx1, DEVICE_Y + fw, 0.16, 0.18, 0.07)
+            circuit.rect("Metal1", tx0 + 0.03, DEVICE_Y + 0.02, tx1 - 0.03, DEVICE_Y + fw - 0.02, body)
+            circuit.label(body, "Metal1", snap((tx0 + tx1) / 2), snap(DEVICE_Y + fw / 2))
+            circuit.label(ring, "Metal1", ox - 0.54, snap(DEVICE_Y + fw / 2))
+
+            # THICK OXIDE OVER THE GATE BAR
+            circuit.rect("ThickGateOx", ox + TAP_X[1] + 0.29, DEVICE_Y - 0.52, ax + activ_width + 0.27, DEVICE_Y + fw + 0.90)
+
+            # GATE BAR
+            first_gate = ax + 0.34
+            last_gate = ax + activ_width - 0.34
+            circuit.rect("GatPoly", ox + GATE_PAD_X[0], DEVICE_Y + fw + 0.10, last_gate, DEVICE_Y + fw + 0.54, gate)
+            cut_array(circuit, "Cont", ox + GATE_PAD_X[0], DEVICE_Y + fw + 0.30, last_gate, DEVICE_Y + fw + 0.46,
+                      0.16, 0.18, 0.07, 0.0)
+            circuit.rect("Metal1", ox + GATE_PAD_X[0], DEVICE_Y + fw + 0.25, last_gate, DEVICE_Y + fw + 0.51, gate)
+            circuit.label(gate, "Metal1", snap((first_gate + last_gate) / 2), snap(DEVICE_Y + fw + 0.38))
+            gx0, gx1 = ox + GATE_PAD_X[0], ox + GATE_PAD_X[1]
+            circuit.rect("Metal2", gx0, DEVICE_Y + fw + 0.20, gx1, DEVICE_Y + fw + 0.56, gate)
+            cut_array(circuit, "Via1", gx0, DEVICE_Y + fw + 0.25, gx1, DEVICE_Y + fw + 0.51, 0.19, 0.22, 0.03)
+            cut_array(circuit, "Via2", gx0, DEVICE_Y + fw + 0.20, gx1, DEVICE_Y + fw + 0.56, 0.19, 0.22, 0.05)
+            circuit.rect("Metal3", ox + GATE_RISER_X - RISER / 2, DEVICE_Y + fw + 0.20, ox + GATE_RISER_X + RISER / 2,
+                         DEVICE_Y + fw + 0.56, gate)
+            self.up.append((gate, snap(ox + GATE_RISER_X), snap(DEVICE_Y + fw + 0.20)))
+
+            # BODY AND RING RISERS
+            for net, x in ((body, ox + BODY_RISER_X), (ring, ox + RING_RISER_X)):
+                circuit.rect("Metal2", x - 0.20, DEVICE_Y + 0.20, x + 0.20, DEVICE_Y + 0.80, net)
+                cut_array(circuit, "Via1", x - 0.15, DEVICE_Y + 0.20, x + 0.15, DEVICE_Y + 0.80, 0.19, 0.22, 0.05)
+                cut_array(circuit, "Via2", x - 0.20, DEVICE_Y + 0.20, x + 0.20, DEVICE_Y + 0.80, 0.19, 0.22, 0.05)
+                circuit.rect("Metal3", x - 0.20, DEVICE_Y + 0.20, x + 0.20, DEVICE_Y + 0.80, net)
+                self.down.append((net, snap(x), snap(DEVICE_Y + 0.80)))
+
+            # SOURCE AND DRAIN COMB
+            for index, (sx0, _, sx1, _) in enumerate(self.strips):
+                sx0, sx1 = ax + sx0, ax + sx1
+                circuit.rect("Metal1", sx0 - 0.035, DEVICE_Y, sx1 + 0.035, DEVICE_Y + fw)
+                cut_array(circuit, "Via1", sx0 - 0.035, DEVICE_Y, sx1 + 0.035, DEVICE_Y + fw, 0.19, 0.22, 0.02, 0.06)
+                to_top = index % 2 == 1
+                net = top_net if to_top else bottom_net
+                y0, y1 = (DEVICE_Y, top_bar[0]) if to_top else (bottom_bar[1], DEVICE_Y + fw)
+                circuit.rect("Metal2", sx0 - 0.065, y0, sx1 + 0.065, y1, net)
+            for net, (y0, y1) in ((top_net, top_bar), (bottom_net, bottom_bar)):
+                circuit.rect("Metal2", ax - 0.10, y0, ax + activ_width + 0.10, y1, net)
+
+            if self.coupling_ff[k - 1] is None:
+                continue
+
+            # COUPLING CAPACITOR, BOTTOM PLATE TO THE BOTTOM BAR
+            mim_width = snap(activ_width - 0.6)
+            mim_length = mim_size(self.coupling_ff[k - 1], mim_width)
+            if mim_length > fw + 0.3:
+                raise ValueError("C_C of %g fF does not fit over device M%d" % (self.coupling_ff[k - 1], k))
+            mx0 = snap(ax + 0.3)
+            my0 = snap(DEVICE_Y - 0.6)
+            circuit.devices.append(Device("CC%d" % k, "cmim", (top_net, bottom_net),
+                                          {"w": mim_width, "l": mim_length}, mx0, my0))
+            circuit.rect("Metal5", mx0 - 0.6, bottom_bar[0], mx0 + mim_width + 0.6, my0, bottom_net)
+            via_stack(circuit, ax, bottom_bar[0] + 0.1, ax + activ_width, bottom_bar[1] - 0.1, "Metal2", "Metal5",
+                      bottom_net)
+            via_stack(circuit, ax, top_bar[0], ax + activ_width, top_bar[1], "Metal2", "Metal5", top_net)
+            circuit.rect("TopMetal1", mx0 + 0.22, my0 + mim_length / 2, mx0 + mim_width - 0.22, top_bar[1], top_net)
+            cut_array(circuit, "TopVia1", mx0 + 0.22, top_bar[0], mx0 + mim_width - 0.22, top_bar[1], 0.42, 0.42, 0.42)
+
+        # BARS BETWEEN WELLS AND NODE RISERS
+        activ_width = self.activ[2] - self.activ[0]
+        for k in range(1, self.count):
+            ox = k * self.pitch
+            gap_x = snap(ox - 1.05 - WELL_GAP / 2)
+            left_ax = (k - 1) * self.pitch + DEVICE_X
+            right_ax = ox + DEVICE_X
+            node = nodes[k]
+            bar = bottom_bar if k % 2 == 1 else top_bar
+            circuit.rect("Metal2", left_ax + activ_width, bar[0], right_ax, bar[1], node)
+            circuit.label(node, "Metal2", gap_x, snap((bar[0] + bar[1]) / 2))
+            self._node_riser(circuit, node, gap_x, bar, up=(bar is top_bar))
+        first_x = snap(-1.05 - WELL_GAP / 2)
+        last_x = snap((self.count - 1) * self.pitch + self.inner_width + 1.05 + WELL_GAP / 2)
+        last_ax = (self.count - 1) * self.pitch + DEVICE_X
+        circuit.rect("Metal2", first_x - 0.5, top_bar[0], DEVICE_X, top_bar[1], "T")
+        circuit.rect("Metal2", last_ax + activ_width, top_bar[0], last_x + 0.5, top_bar[1], "B")
+        self._node_riser(circuit, "T", first_x, top_bar, up=True)
+        self._node_riser(circuit, "B", last_x, top_bar, up=True)
+        circuit.label("T", "Metal2", first_x, snap((top_bar[0] + top_bar[1]) / 2), port=True)
+        circuit.label("B", "Metal2", last_x, snap((top_bar[0] + top_bar[1]) / 2), port=True)
+        return circuit
+
+    def _node_riser(self, circuit, net, x, bar, up):
+        circuit.rect("Metal3", x - RISER / 2, bar[0], x + RISER / 2, bar[1], net)
+        cut_array(circuit, "Via2", x - RISER / 2, bar[0], x + RISER / 2, bar[1], 0.19, 0.22, 0.05)
+        (self.up if up else self.down).append((net, snap(x), bar[1] if up else bar[0]))
