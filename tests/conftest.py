@@ -1,0 +1,34 @@
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="session")
+def root():
+    return ROOT
+
+
+@pytest.fixture(scope="session")
+def design():
+    from yancap import description
+    return description.load(ROOT / "designs" / "dtc8.toml")
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """Netlists and layouts of the design, built once into a folder of the test session."""
+    from yancap.__main__ import build
+    out = tmp_path_factory.mktemp("build")
+    build(ROOT / "designs" / "dtc8.toml", out)
+    return out
+
+
+def kit_present():
+    root = os.environ.get("PDK_ROOT")
+    return bool(root) and (Path(root) / "ihp-sg13g2").is_dir()
