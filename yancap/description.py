@@ -1,13 +1,211 @@
+import math
+import os
 import tomllib
+
+from . import pdk
+from .pdk import RULES, SHEET_OHMS
+from .primitives.devices import mim_capacitance
+
+# LIMITS
+KIT = pdk.KIT
+MIN_LENGTH_UM = RULES["hv.min_length"]
+MIN_FINGER_UM = RULES["hv.min_finger_width"]
+FINGER_GRID_UM = RULES["hv.finger_grid"]
+MIN_MIM_SIDE_UM = RULES["mim.min_side"]
+MIN_COUPLING_FF = mim_capacitance(MIN_MIM_SIDE_UM, MIN_MIM_SIDE_UM)
+MIN_RESISTOR_WIDTH_UM = RULES["res.min_width"]
+RESISTOR_KINDS = tuple(SHEET_OHMS)
+ROLES = ("gate", "body", "source_drain", "ring")
+TOLERANCE = 1e-9         # absorbs float error at a limit, far below the 5 nm layout grid
+
+# SCHEMA
+NUMBER = "number"
+WHOLE = "whole"
+TEXT = "text"
+NUMBERS = "numbers"
+RESISTOR = {"kind": TEXT, "kohm": NUMBER}
+SCHEMA = {
+    "design": {"name": TEXT, "kit": TEXT},
+    "switch": {"devices": WHOLE, "width_um": NUMBER, "fingers": WHOLE, "length_um": NUMBER, "coupling_ff": NUMBERS},
+    "resistors": {"width_um": NUMBER, **{role: RESISTOR for role in ROLES}},
+    "bias": {"vddh": NUMBER, "vddl": NUMBER, "g_on": NUMBER, "g_off": NUMBER, "sd_on": NUMBER, "sd_off": NUMBER},
+    "well": {"margin_um": NUMBER},
+}
+TYPE_NAMES = {NUMBER: "a number", WHOLE: "a whole number", TEXT: "a string", NUMBERS: "a list of numbers"}
 
 
 class DescriptionError(ValueError):
-    pass
+    def __init__(self, message, field=None):
+        super().__init__(message)
+        self.field = field
 
 
-def load(path):
+def refuse(field, problem, fix):
+    raise DescriptionError("%s: %s. %s." % (field, problem, fix), field)
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def is_whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def has_type(value, kind):
+    if kind == NUMBER:
+        return is_number(value)
+    if kind == WHOLE:
+        return is_whole(value)
+    if kind == TEXT:
+        return isinstance(value, str)
+    return isinstance(value, list)
+
+
+def describe(value):
+    if isinstance(value, bool):
+        return "the boolean %s" % str(value).lower()
+    if isinstance(value, dict):
+        return "a table"
+    if isinstance(value, list):
+        return "a list"
+    return "%r" % (value,)
+
+
+# STRUCTURE
+def check_table(table, schema, prefix):
+    where = "the [%s] table" % prefix if prefix else "the description"
+    for key in table:
+        if key not in schema:
+            field = prefix + "." + key if prefix else key
+            refuse(field, "unknown %s in %s" % ("key" if prefix else "table", where),
+                   "Remove it or correct its spelling. %s takes %s" % (where.capitalize(), ", ".join(schema)))
+    for key, kind in schema.items():
+        field = prefix + "." + key if prefix else key
+        if key not in table:
+            what = "table" if isinstance(kind, dict) else "field"
+            refuse(field, "missing %s" % what, "Add it to %s" % where)
+        value = table[key]
+        if isinstance(kind, dict):
+            if not isinstance(value, dict):
+                refuse(field, "is %s, not a table" % describe(value), "Write it as a table of %s" % ", ".join(kind))
+            check_table(value, kind, field)
+        elif not has_type(value, kind):
+            fix = "Write a decimal number such as 1.0" if kind == NUMBER else "Write %s" % TYPE_NAMES[kind]
+            if kind == WHOLE:
+                fix = "Write a whole number without a decimal point"
+            refuse(field, "is %s, not %s" % (describe(value), TYPE_NAMES[kind]), fix)
+
+
+# KIT
+def check_kit(design):
+    kit = design["kit"]
+    if kit != KIT:
+        refuse("design.kit", "kit %r is not supported" % kit, "Set it to %r" % KIT)
+    try:
+        pdk.kit_root(kit)
+    except pdk.KitError as error:
+        fix = "Install the kit there or correct PDK_ROOT" if os.environ.get("PDK_ROOT") else "Export PDK_ROOT first"
+        refuse("design.kit", str(error), fix)
+
+
+# SWITCH
+def check_switch(switch):
+    if switch["devices"] < 1:
+        refuse("switch.devices", "%d devices" % switch["devices"], "Use at least 1 device")
+    if switch["fingers"] < 1:
+        refuse("switch.fingers", "%d fingers" % switch["fingers"], "Use at least 1 finger")
+    length = switch["length_um"]
+    if length < MIN_LENGTH_UM - TOLERANCE:
+        refuse("switch.length_um", "%g um is below the %g um minimum length of sg13_hv_nmos" % (length, MIN_LENGTH_UM),
+               "Set it to %g or more" % MIN_LENGTH_UM)
+
+    # FINGER WIDTH
+    width, fingers = switch["width_um"], switch["fingers"]
+    finger = width / fingers
+    if finger < MIN_FINGER_UM - TOLERANCE:
+        most = max(1, math.floor(width / MIN_FINGER_UM + TOLERANCE))
+        refuse("switch.width_um", "%g um over %d fingers leaves %g um per finger, below the %g um minimum of "
+               "sg13_hv_nmos" % (width, fingers, finger, MIN_FINGER_UM),
+               "Raise switch.width_um to %g or more, or use at most %d switch.fingers"
+               % (fingers * MIN_FINGER_UM, most))
+    steps = finger / FINGER_GRID_UM
+    if abs(steps - round(steps)) > 1e-6:
+        below = math.floor(steps) * FINGER_GRID_UM * fingers
+        above = math.ceil(steps) * FINGER_GRID_UM * fingers
+        refuse("switch.width_um", "%g um over %d fingers gives %.6g um per finger, off the %g um grid"
+               % (width, fingers, finger, FINGER_GRID_UM),
+               "Make switch.width_um / switch.fingers a multiple of %g um, for example width %g or %g"
+               % (FINGER_GRID_UM, round(below, 6), round(above, 6)))
+
+    # COUPLING CAPACITORS
+    coupling = switch["coupling_ff"]
+    if len(coupling) != switch["devices"]:
+        refuse("switch.coupling_ff", "%d entries for %d devices" % (len(coupling), switch["devices"]),
+               "Give exactly one capacitance per device, %d in all" % switch["devices"])
+    for index, value in enumerate(coupling):
+        field = "switch.coupling_ff[%d]" % index
+        device = "device M%d" % (index + 1)
+        if not is_number(value):
+            refuse(field, "entry for %s is %s, not a number" % (device, describe(value)),
+                   "Write the capacitance in fF as a decimal number")
+        if value <= 0:
+            refuse(field, "%g fF for %s is not positive" % (value, device), "Give a capacitance above zero")
+        if value < MIN_COUPLING_FF - TOLERANCE:
+            refuse(field, "%g fF for %s is below %.4g fF, the smallest cap_cmim (%g x %g um)"
+                   % (value, device, MIN_COUPLING_FF, MIN_MIM_SIDE_UM, MIN_MIM_SIDE_UM),
+                   "Use %.4g fF or more" % MIN_COUPLING_FF)
+
+
+# RESISTORS
+def check_resistors(resistors):
+    width = resistors["width_um"]
+    if width < MIN_RESISTOR_WIDTH_UM - TOLERANCE:
+        refuse("resistors.width_um", "%g um is below the %g um minimum width of rppd and rhigh"
+               % (width, MIN_RESISTOR_WIDTH_UM), "Set it to %g or more" % MIN_RESISTOR_WIDTH_UM)
+    for role in ROLES:
+        table = resistors[role]
+        if table["kind"] not in RESISTOR_KINDS:
+            refuse("resistors.%s.kind" % role, "kind %r is not a kit resistor" % table["kind"],
+                   "Use one of %s" % ", ".join(RESISTOR_KINDS))
+        if table["kohm"] <= 0:
+            refuse("resistors.%s.kohm" % role, "%g kohm is not positive" % table["kohm"],
+                   "Give a resistance above zero")
+
+
+# BIAS
+def check_bias(bias):
+    top = bias["vddh"]
+    if top < 0:
+        refuse("bias.vddh", "%g V is below 0 V" % top, "Set it to 0 V or more")
+    for name, level in bias.items():
+        if level < 0:
+            refuse("bias." + name, "%g V is below 0 V" % level, "Set it between 0 V and bias.vddh (%g V)" % top)
+        if level > top:
+            refuse("bias." + name, "%g V is above bias.vddh (%g V)" % (level, top),
+                   "Set it between 0 V and bias.vddh, or raise bias.vddh")
+
+
+def read(path):
     try:
         with open(path, "rb") as handle:
             return tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DescriptionError("%s: %s" % (path, error))
+    except OSError as error:
+        raise DescriptionError("%s: cannot read the description (%s). Check the path." % (path, error.strerror))
+    except UnicodeDecodeError:
+        raise DescriptionError("%s: the description is not UTF-8 text. Save it as UTF-8 TOML." % path)
+    except tomllib.TOMLDecodeError as error:
+        raise DescriptionError("%s: the description is not valid TOML (%s). Correct the syntax." % (path, error))
+
+
+def load(path):
+    description = read(path)
+    try:
+        check_table(description, SCHEMA, "")
+        check_kit(description["design"])
+        check_switch(description["switch"])
+        check_resistors(description["resistors"])
+        check_bias(description["bias"])
+    except DescriptionError as error:
+        raise DescriptionError("%s: %s" % (path, error), error.field)
+    return description

@@ -1,0 +1,42 @@
+DESIGN := designs/dtc8.toml
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+SIGNOFF := signoff/dtc8.toml
+
+.PHONY: all setup build sim check test check-well-lvs signoff clean
+
+all: build
+
+# SET-UP
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+setup: $(VENV)/installed
+
+# BUILD
+build: setup
+	$(PYTHON) -m yancap build $(DESIGN) --out build
+
+# SIMULATION
+sim: build
+	$(PYTHON) -m yancap.analysis.switch_sim
+
+# CHECKS
+test: build
+	$(PYTHON) -m pytest -q
+
+check-well-lvs: build
+	bash scripts/well_lvs.sh
+
+signoff: build
+	signoff run $(SIGNOFF)
+
+check: build test check-well-lvs signoff
+	@echo "Pending rows of $(SIGNOFF):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
