@@ -15,6 +15,11 @@ def root():
 
 
 @pytest.fixture(scope="session")
+def cases():
+    return CASES
+
+
+@pytest.fixture(scope="session")
 def design():
     from yancap import description
     return description.load(ROOT / "designs" / "dtc8.toml")

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from . import description as design_description
-from . import layout, netlist
+from . import layout, netlist, wells
 from .cells.switch import dtc_switch
 from .cells.well import dtc_well
 
@@ -13,8 +13,12 @@ def build(path, out):
     (out / "netlist").mkdir(parents=True, exist_ok=True)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     for cell in (dtc_switch(design), dtc_well(design)):
+        gds = out / "gds" / (cell.name + ".gds")
         netlist.write(cell, out / "netlist" / (cell.name + ".spice"))
-        layout.write(cell, out / "gds" / (cell.name + ".gds"))
+        layout.write(cell, gds)
+        if any(device.kind == "isolbox" and not device.netlisted for device in cell.devices):
+            found = wells.find_wells(gds, cell.name)
+            wells.write_wells(found, cell.name, gds, out / "pex" / (cell.name + ".wells.spice"))
         print("built %s" % cell.name)
 
 
@@ -27,7 +31,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         build(arguments.design, arguments.out)
-    except design_description.DescriptionError as error:
+    except (design_description.DescriptionError, wells.WellError) as error:
         print("yancap: %s" % error, file=sys.stderr)
         return 2
     return 0

@@ -4,7 +4,10 @@ import tomllib
 
 from . import pdk
 from .pdk import RULES, SHEET_OHMS
-from .primitives.devices import mim_capacitance
+from .cells.switch import RESISTOR_BENDS
+from .primitives.devices import hv_activ_width, mim_capacitance, resistor_ohms
+from .primitives.switch_column import MIM_INSET as MIM_INSET_UM
+from .primitives.switch_column import MIM_OVERHANG as MIM_OVERHANG_UM
 
 # LIMITS
 KIT = pdk.KIT
@@ -12,8 +15,8 @@ MIN_LENGTH_UM = RULES["hv.min_length"]
 MIN_FINGER_UM = RULES["hv.min_finger_width"]
 FINGER_GRID_UM = RULES["hv.finger_grid"]
 MIN_MIM_SIDE_UM = RULES["mim.min_side"]
-MIN_COUPLING_FF = mim_capacitance(MIN_MIM_SIDE_UM, MIN_MIM_SIDE_UM)
 MIN_RESISTOR_WIDTH_UM = RULES["res.min_width"]
+MIN_SEGMENT_UM = RULES["res.min_length"]
 RESISTOR_KINDS = tuple(SHEET_OHMS)
 ROLES = ("gate", "body", "source_drain", "ring")
 TOLERANCE = 1e-9         # absorbs float error at a limit, far below the 5 nm layout grid
@@ -31,7 +34,13 @@ SCHEMA = {
     "bias": {"vddh": NUMBER, "vddl": NUMBER, "g_on": NUMBER, "g_off": NUMBER, "sd_on": NUMBER, "sd_off": NUMBER},
     "well": {"margin_um": NUMBER},
 }
-TYPE_NAMES = {NUMBER: "a number", WHOLE: "a whole number", TEXT: "a string", NUMBERS: "a list of numbers"}
+TYPE_NAMES = {NUMBER: "a finite number", WHOLE: "a whole number", TEXT: "a string", NUMBERS: "a list of numbers"}
+TYPE_FIXES = {
+    NUMBER: "Write a decimal number such as 1.0",
+    WHOLE: "Write a whole number without a decimal point",
+    TEXT: "Write it in double quotes",
+    NUMBERS: "Write a list in brackets such as [100.0, 60.0]",
+}
 
 
 class DescriptionError(ValueError):
@@ -45,7 +54,7 @@ def refuse(field, problem, fix):
 
 
 def is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool)
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 def is_whole(value):
@@ -88,13 +97,10 @@ def check_table(table, schema, prefix):
         value = table[key]
         if isinstance(kind, dict):
             if not isinstance(value, dict):
-                refuse(field, "is %s, not a table" % describe(value), "Write it as a table of %s" % ", ".join(kind))
+                refuse(field, "%s is not a table" % describe(value), "Write it as a table of %s" % ", ".join(kind))
             check_table(value, kind, field)
         elif not has_type(value, kind):
-            fix = "Write a decimal number such as 1.0" if kind == NUMBER else "Write %s" % TYPE_NAMES[kind]
-            if kind == WHOLE:
-                fix = "Write a whole number without a decimal point"
-            refuse(field, "is %s, not %s" % (describe(value), TYPE_NAMES[kind]), fix)
+            refuse(field, "%s is not %s" % (describe(value), TYPE_NAMES[kind]), TYPE_FIXES[kind])
 
 
 # KIT
@@ -141,20 +147,31 @@ def check_switch(switch):
     # COUPLING CAPACITORS
     coupling = switch["coupling_ff"]
     if len(coupling) != switch["devices"]:
-        refuse("switch.coupling_ff", "%d entries for %d devices" % (len(coupling), switch["devices"]),
+        entries = "1 entry" if len(coupling) == 1 else "%d entries" % len(coupling)
+        refuse("switch.coupling_ff", "%s for %d devices" % (entries, switch["devices"]),
                "Give exactly one capacitance per device, %d in all" % switch["devices"])
     for index, value in enumerate(coupling):
         field = "switch.coupling_ff[%d]" % index
         device = "device M%d" % (index + 1)
         if not is_number(value):
-            refuse(field, "entry for %s is %s, not a number" % (device, describe(value)),
+            refuse(field, "entry for %s is %s, not a finite number" % (device, describe(value)),
                    "Write the capacitance in fF as a decimal number")
         if value <= 0:
             refuse(field, "%g fF for %s is not positive" % (value, device), "Give a capacitance above zero")
-        if value < MIN_COUPLING_FF - TOLERANCE:
-            refuse(field, "%g fF for %s is below %.4g fF, the smallest cap_cmim (%g x %g um)"
-                   % (value, device, MIN_COUPLING_FF, MIN_MIM_SIDE_UM, MIN_MIM_SIDE_UM),
-                   "Use %.4g fF or more" % MIN_COUPLING_FF)
+        least, most = coupling_range(switch)
+        if value < least - TOLERANCE:
+            refuse(field, "%g fF for %s is below %.4g fF, the cap_cmim of %g um side that the column draws over it"
+                   % (value, device, least, MIN_MIM_SIDE_UM), "Use %.4g fF or more" % least)
+        if value > most + TOLERANCE:
+            refuse(field, "%g fF for %s is above %.4g fF, the largest cap_cmim that fits over the device"
+                   % (value, device, most), "Use %.4g fF or less, or widen the device" % most)
+
+
+def coupling_range(switch):
+    """Smallest and largest C_C over one device: the MIM is as wide as the diffusion less 0.6 um."""
+    width = hv_activ_width(switch["fingers"], switch["length_um"]) - 2 * MIM_INSET_UM
+    longest = switch["width_um"] / switch["fingers"] + MIM_OVERHANG_UM
+    return mim_capacitance(width, MIN_MIM_SIDE_UM), mim_capacitance(width, longest)
 
 
 # RESISTORS
@@ -171,6 +188,11 @@ def check_resistors(resistors):
         if table["kohm"] <= 0:
             refuse("resistors.%s.kohm" % role, "%g kohm is not positive" % table["kohm"],
                    "Give a resistance above zero")
+        least = resistor_ohms(table["kind"], width, MIN_SEGMENT_UM, RESISTOR_BENDS) / 1e3
+        if table["kohm"] < least - TOLERANCE:
+            refuse("resistors.%s.kohm" % role, "%g kohm is below %.4g kohm, the %s with %d bends and %g um segments"
+                   % (table["kohm"], least, table["kind"], RESISTOR_BENDS, MIN_SEGMENT_UM),
+                   "Use %.4g kohm or more" % least)
 
 
 # BIAS

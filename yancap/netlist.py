@@ -1,5 +1,7 @@
 from .pdk import MODELS
 
+LETTERS = {"nmos_hv": "M", "cmim": "C", "rppd": "R", "rhigh": "R", "isolbox": "D"}
+
 
 def number(value):
     return "%gu" % value
@@ -23,10 +25,14 @@ def device_line(device):
 
 
 def subcircuit(circuit):
+    # A cell that names its isolbox is checked by the kit's KLayout deck alone, whose reader
+    # knows kit devices only by element letter (M, D, ...) and never as subcircuit calls.
+    letters = any(device.kind == "isolbox" and device.netlisted for device in circuit.devices)
     lines = [".subckt %s %s" % (circuit.name, " ".join(circuit.ports))]
     for device in circuit.devices:
         if device.netlisted:
-            lines.append(device_line(device))
+            line = device_line(device)
+            lines.append(LETTERS[device.kind] + line[1:] if letters else line)
     lines.append(".ends %s" % circuit.name)
     return lines
 

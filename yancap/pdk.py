@@ -57,7 +57,7 @@ RULES = {
     "mim.metal5_enclosure": 0.6, "mim.space": 0.6,
     "mim.min_side": 1.14,
     "hv.min_length": 0.45, "hv.min_finger_width": 0.3, "hv.finger_grid": 0.01, "grid": 0.005,
-    "res.min_width": 0.5,
+    "res.min_width": 0.5, "res.min_length": 0.5,
     "ptap.to_nwell": 0.62, "nwell.to_ndiff": 0.62, "nbl.space_other_net": 3.2,
     "nwell.space_other_net": 1.8, "nbl.to_pdiff": 0.5,
     "psd.enclosure": 0.03, "psd.to_ndiff": 0.18, "psd.to_gate": 0.4,

@@ -18,6 +18,8 @@ WELL_GAP = 2.40          # NWell to NWell of two rings, sets NBL.c
 BAR_GAP = 0.90           # diffusion edge to the source or drain bar
 BAR_WIDTH = 2.00
 RISER = 0.40
+MIM_INSET = 0.30         # diffusion edge to MIM edge on each side
+MIM_OVERHANG = 0.30      # longest MIM is the finger width plus this
 
 
 def node_names(devices):
@@ -129,11 +131,11 @@ class SwitchColumn:
                 continue
 
             # COUPLING CAPACITOR, BOTTOM PLATE TO THE BOTTOM BAR
-            mim_width = snap(activ_width - 0.6)
+            mim_width = snap(activ_width - 2 * MIM_INSET)
             mim_length = mim_size(self.coupling_ff[k - 1], mim_width)
-            if mim_length > fw + 0.3:
+            if mim_length > fw + MIM_OVERHANG:
                 raise ValueError("C_C of %g fF does not fit over device M%d" % (self.coupling_ff[k - 1], k))
-            mx0 = snap(ax + 0.3)
+            mx0 = snap(ax + MIM_INSET)
             my0 = snap(DEVICE_Y - 0.6)
             circuit.devices.append(Device("CC%d" % k, "cmim", (top_net, bottom_net),
                                           {"w": mim_width, "l": mim_length}, mx0, my0))

@@ -1,0 +1,193 @@
+Design review
+=============
+
+The plan of the bank (Yancap architecture) was reviewed before any design work, and the plan was corrected for every finding. This page keeps the findings, what was done about each, and the test or run that covers it.
+
+Of the plan, only the switch column ``dtc_switch`` is built so far (Yancap architecture, Order of work, step 1). It is laid out by our compiler, its wells include is written from the GDS, and a ``make sim`` bench gives its R_on and C_off at tt. Every other covering test or run below is not built yet, and the step of the order of work that will build it is named.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With every isolation ring tied to VDDH, the p-well junctions hold the bodies at AC ground. An MSB cell at tt and code 0 then puts 8.1 V peak across M1 at 8 V on A, and its body-drain junction conducts.
+     - high
+     - Each ring is fed from VDDH through its own resistor, C_C is graded with the largest at M1, and G_OFF and SD_OFF come from a stress study.
+     - Stress bench of the unit cell (step 2) and of the bank (step 6). Not built yet.
+   * - Only the stress bench loaded the well junctions. At ss and 85 C they raise C(0) from 172 fF to 708 fF and take the ratio from 6.5 to 2.55, so ratio, Q, steps and the model were signed off without their largest OFF load.
+     - high
+     - Every bench loads a wells include written from the drawn GDS, one kit isolbox per well on the hierarchical body and ring nets, and checks the DC level of each net it reaches. The sign-off tool does not know the isolbox, so ``dtc_well`` keeps that gap in view with the kit's KLayout LVS deck as our own check.
+     - Wells include of ``dtc_switch`` from its GDS (step 1, built). The test that holds the include to the GDS, the DC check of reached nets, and the ``dtc_well`` pending row with the kit's LVS run are part of step 1 and not built yet.
+   * - With a fed ring and G_OFF at 0 V, the body-drain junction of M1 is forward-biased by 0.8 V at each negative peak. The isolbox model is written for reverse bias and has no vertical NPN.
+     - medium
+     - Our own rows hold every S/D-to-body and well junction below 0.3 V forward and 9.0 V reverse at 8 V peak at every corner. A breach is a design failure.
+     - Junction figures of the stress bench (steps 2 and 6). Not built yet.
+   * - The Q budget had no bias resistor loss. With 13 resistors of 50 kOhm per cell a schematic bank gave Q(255) of 14 at tt and 13.8 at ss and 85 C, and the plan took R_on W as twice the kit's 1.38 kOhm um.
+     - high
+     - Q is budgeted as wC_max over the sum of cell conductances, with resistor values per role and weight or chained, and rhigh where rppd is too large. Case 1 below changes this budget again.
+     - R_on of the column from the ``make sim`` bench of ``dtc_switch`` at tt (built). The cv bench at five corners and the hand-calculation test of the budget (steps 4 and 5) are not built yet.
+   * - The settling time constant was understated tenfold. A 475 um device has 0.73 pF of gate, so 100 kOhm of R_G gives 73 ns, and about 140 ns with the shared charge at the wcs resistor corner. 5.5 time constants use 800 ns of the 1 us limit.
+     - medium
+     - R_G is sized per weight from C_gg, together with the Q budget. Case 3 below adds the SD lines to this budget.
+     - Hand calculation of the time constant with the driver (step 7) and the settle bench (step 8). Not built yet.
+   * - Without shunts to ground, M1 stays under 2.6 V with its C_C removed unless C_C is so large that the ratio is already below 2.5, so the coupling-capacitor fault may go uncaught. The Vgd half of its entry never trips.
+     - high
+     - One fault entry against stress_vds, sized with the real well shunts. If the final design passes without the top C_C, the entry stays and the miss is listed. The design is never weakened to catch it.
+     - Fault run of step 6. Not built yet.
+   * - Under a layout fault only nets labelled in the top cell can be probed. The stress bench reads about 156 inner nets, so its fault run would be void.
+     - medium
+     - Every probed net carries a unique label in the top cell of ``dtc_bank``.
+     - Labels in step 5 and the fault run of step 6. Not built yet.
+   * - The steps row does not fit CI. 256 operating points took 6.0 s on one thread on the schematic bank, so 40 samples at 5 corners cost 20 CPU minutes before the step fault repeats them.
+     - high
+     - 13 runs per sample combined by superposition, with direct runs at 32 fixed codes that hold the superposition error below 0.05 LSB.
+     - Steps bench and its hand case in pytest (step 5). Not built yet.
+   * - On a fresh clone ``make`` has no extracted table for the Verilog-A model, so it fails or reads the committed model, and the rebuilt check is circular.
+     - high
+     - ``make table`` runs the cv bench in the sign-off tool and writes a committed table, the views are built from it, and the model bench on the fresh extraction catches a stale table.
+     - Step 9. Not built yet.
+   * - A full 8 V tone from time zero with a fed ring stops at 0.36 ns with a timestep error at the body node. With tied rings at 27 C and -40 C the wells reach breakdown and draw tens of microamps from VDDH.
+     - medium
+     - Large-signal benches ramp the tone over 60 ns, measure in a later window, and print the change between two windows to show that the self-bias has settled.
+     - Stress bench (steps 2 and 6) and iip3 bench (step 10). Not built yet.
+
+Cases from a second review
+--------------------------
+
+Three cases were filed against the corrected plan. Each was run as one short ngspice run, and the parts of the plan that they touch are not built yet, so each verdict comes with the rule that those parts must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 10 40
+
+   * - Case
+     - Our result
+     - Verdict
+     - What is done
+   * - Case 1. A bias resistor is an RC line at 2 GHz, so its loss is far above 1/R and the lumped kit model hides it.
+     - 200 kOhm of rppd (0.5 um) looks like 29.4 kOhm at 2 GHz as 40 RC sections, and 112.6 kOhm in the kit model. Rhigh gives 73.2 and 191.4 kOhm.
+     - holds
+     - Every bench simulates each bias and ring resistor as a chain of RC sections of 10 kOhm or less, carrying the body capacitance that the kit's model gives for the drawn size. The Q, ratio and settling budgets are worked again on that model before the resistor plan is fixed (steps 2 and 4), and the cv bench uses it (step 5).
+   * - Case 2. SD_OFF from a diode stack drifts by about +0.47 V at -40 C and -0.4 V at 85 C.
+     - Four diode-connected sg13_hv_nmos fed through 450 kOhm give 2.398 V at 27 C, +0.157 V at -40 C and -0.159 V at 85 C. The feed current reaches 2.33 uA at 85 C.
+     - holds in part
+     - The drift is real but about a third of the case's figure. The bank benches take G and SD levels as measured on the extracted ``dtc8`` at the same corner and temperature, and fail when a level is missing. The stress and junction rows must hold over an SD_OFF tolerance budgeted from the reference's spread, and the iq bench counts the reference at 85 C (steps 5 to 7).
+   * - Case 3. An SD_OFF source inside the 2 uA budget cannot charge the SD lines of the bank within 1 us.
+     - 4.5 pF reaches 1.29 V at 1 us through 450 kOhm from 3.3 V, and 1.18 V from a 2.4 V divider. Within 1% of 2.4 V takes 2.58 us and 6.78 us.
+     - holds
+     - The SD_OFF stage sources a large current only while the lines charge and falls back to its standing current once they arrive. Its charge and output resistance enter the settling budget, and the settle bench runs with that stage (steps 7 and 8).
+
+Every figure in this section comes from ``bash benches/studies/run.sh``, run from the repository root with ngspice 45. It runs the three decks in ``benches/studies/``, each in its own folder under ``build/studies/`` with one thread, prints every figure as ``name = value``, and fails when ngspice fails or a figure is missing. ``tests/test_studies.py`` runs it again and holds the figures to the closed forms below.
+
+Case 1, bias resistor as an RC line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Deck ``benches/studies/case1_rc_line.sp`` (cornerRES.lib, res_typ). Each resistor is 200 kOhm and 0.5 um wide, with its far end and body AC-grounded. The kit rppd is 393.6 um long and the kit rhigh 61.67 um, which gives 200.0 kOhm in the kit model. The sections are ideal resistors and capacitors whose total capacitance comes from the kit's formula (90 aF/um2 over the area and 25 aF/um over the perimeter, head included), and it matches the kit model's own body capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Body C
+     - 1/Re(Y), kit model
+     - 1/Re(Y), 20 sections
+     - 1/Re(Y), 40 sections
+     - 1/Re(Y), closed form
+     - Im(Y)/w, kit and 40 sections
+   * - rppd
+     - 37.5 fF
+     - 112.6 kOhm
+     - 30.0 kOhm
+     - 29.4 kOhm
+     - 29.1 kOhm
+     - 18.7 and 2.75 fF
+   * - rhigh
+     - 5.97 fF
+     - 191.4 kOhm
+     - 73.4 kOhm
+     - 73.2 kOhm
+     - 73.1 kOhm
+     - 2.98 and 1.10 fF
+
+The closed form is that of a uniform line, Y = sqrt(jwc/r) coth(sqrt(jwcr) L), written here with the totals R = rL and C = cL:
+
+.. code-block:: python
+
+   import numpy as np
+   w = 2 * np.pi * 2e9
+   for name, c in (("rppd", 37.50e-15), ("rhigh", 5.965e-15)):
+       y = np.sqrt(1j * w * c / 200e3) / np.tanh(np.sqrt(1j * w * c * 200e3))
+       print(name, 1e-3 / y.real, 1e15 * y.imag / w)
+
+The 40 sections agree with it within 0.8%, and the test holds them to 1.5%. The 20 sections of 10 kOhm read 3.0% high on rppd, which is the error that a bench keeps under the rule above.
+
+- sqrt(wRC) is 9.7 for the rppd and 3.9 for the rhigh, so both are long lines at 2 GHz. Re(Y) then tends to sqrt(wc/2r), which depends on width and sheet resistance but not on length, so a longer resistor buys no Q.
+- The kit model puts half the body capacitance at each end. Its 112.6 kOhm is 1/R plus the 70 Ohm contact in series with the near half (112.5 kOhm by hand), and its input capacitance is about seven times that of the line.
+- The case gave 66 kOhm for rhigh, and we get 73 kOhm.
+
+No Q bench was run. The plan's probe gave Q(255) of 14 with 50 kOhm lumped resistors, so bias resistors that each load their node like 29 kOhm would take Q below 12 unless the resistor plan changes.
+
+Case 2, SD_OFF from a diode stack
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Deck ``benches/studies/case2_sd_reference.sp`` (cornerMOShv.lib, mos_tt, and cornerRES.lib, res_typ). The stack is four diode-connected sg13_hv_nmos (W 10 um, L 0.45 um), each with its body tied to its own source as in an isolated p-well. The isolbox itself is not in the deck, so its leakage is not counted. It is fed from 3.3 V through a kit rppd of 450 kOhm (0.5 by 885.9 um). The kit's diode models are written for reverse bias only, so no kit diode was used in forward bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - SD_OFF
+     - Change from 27 C
+     - Current from 3.3 V
+   * - -40 C
+     - 2.556 V
+     - +0.157 V
+     - 1.67 uA
+   * - 27 C
+     - 2.398 V
+     - 0
+     - 2.00 uA
+   * - 85 C
+     - 2.239 V
+     - -0.159 V
+     - 2.33 uA
+
+The stack moves by about 0.6 to 0.7 mV/K per device, against the 1.75 mV/K per drop that the case assumed. The current matches (3.3 V - SD_OFF) over the feed resistor with the kit's rppd temperature coefficients within 0.5%. Note that a reference sized for 2 uA at 27 C takes 2.33 uA at 85 C by itself, which is over the static current limit before any shifter or well leakage.
+
+Case 3, charging the SD lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Deck ``benches/studies/case3_sd_charging.sp``, ideal elements only. The load is the 4.5 pF of the case. The plan's 7 MSB and 5 LSB cells hold about the same before junctions (4.46 pF from 2 x 280 fF per MSB cell and 31/32 of that across the LSB cells). Two sources charge it from 0 V:
+
+- 450 kOhm from 3.3 V, which is a shunt stack before it conducts
+- the Thevenin model of a divider that draws 2 uA and settles at 2.4 V (450 kOhm over 1.2 MOhm), which is 2.4 V behind 327.3 kOhm
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Time constant
+     - V at 1 us, run
+     - V at 1 us, closed form
+     - Time to 2.376 V, run
+     - Time to 2.376 V, closed form
+   * - 450 kOhm from 3.3 V
+     - 2.025 us
+     - 1.286 V
+     - 3.3 (1 - exp(-1/2.025)) = 1.286 V
+     - 2.578 us
+     - 2.025 ln(3.3/0.924) = 2.578 us
+   * - 2.4 V behind 327.3 kOhm
+     - 1.473 us
+     - 1.183 V
+     - 2.4 (1 - exp(-1/1.473)) = 1.183 V
+     - 6.782 us
+     - 1.473 ln(100) = 6.782 us
+
+Both are lower bounds. A shunt stack starts to draw current below 2.4 V, and the junctions of the cells add to the load. The whole code change has 1 us to settle, and the gate charge already takes 800 ns of it.

@@ -1,0 +1,5 @@
+[switch]
+devices = 4
+
+[switch]
+fingers = 10

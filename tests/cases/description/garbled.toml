@@ -1,0 +1,6 @@
+[design]
+name = "dtc8"
+kit = "ihp-sg13g2
+
+[switch
+devices = 4

@@ -1,0 +1,325 @@
+import json
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+from yancap import description
+from yancap.cells.switch import dtc_switch
+from yancap.description import DescriptionError, load
+from yancap.pdk import RULES
+
+REMOVE = object()
+
+
+# WRITING VARIANTS
+def value_text(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(value_text(item) for item in value) + "]"
+    return "{ " + ", ".join("%s = %s" % (key, value_text(item)) for key, item in value.items()) + " }"
+
+
+def toml_text(data):
+    lines = []
+    for name, table in data.items():
+        if not isinstance(table, dict):
+            lines.insert(0, "%s = %s" % (name, value_text(table)))
+            continue
+        lines += ["", "[%s]" % name]
+        lines += ["%s = %s" % (key, value_text(value)) for key, value in table.items()]
+    return "\n".join(lines) + "\n"
+
+
+def edit(data, field, value, new=False):
+    """Set or remove one dotted field; an existing field is required unless new is set."""
+    *parents, last = field.split(".")
+    table = data
+    for key in parents:
+        table = table.setdefault(key, {}) if new else table[key]
+    assert new or last in table, "%s is not in the real description" % field
+    if value is REMOVE:
+        del table[last]
+    else:
+        table[last] = value
+
+
+def variant(root, folder, changes=(), new=()):
+    with open(root / "designs" / "dtc8.toml", "rb") as handle:
+        data = tomllib.load(handle)
+    for field, value in dict(changes).items():
+        edit(data, field, value)
+    for field, value in dict(new).items():
+        edit(data, field, value, new=True)
+    path = folder / "variant.toml"
+    path.write_text(toml_text(data))
+    return path, data
+
+
+def case(cases, name):
+    path = cases / "description" / name
+    assert path.is_file(), "test case %s is missing" % path
+    return path
+
+
+# ACCEPTED
+ACCEPTED = [
+    pytest.param({}, id="real description"),
+    pytest.param({"switch.length_um": 0.45}, id="length at the minimum"),
+    pytest.param({"switch.length_um": 1}, id="length as a whole number"),
+    pytest.param({"switch.width_um": 250.1, "switch.fingers": 10}, id="finger of 25.01 um on grid"),
+    pytest.param({"switch.width_um": 250, "switch.fingers": 1}, id="one finger"),
+    pytest.param({"switch.devices": 1, "switch.coupling_ff": [100.0]}, id="one device"),
+    pytest.param({"switch.devices": 4, "switch.coupling_ff": [14.42] * 4}, id="coupling just above smallest cap"),
+    pytest.param({"switch.devices": 4, "switch.coupling_ff": [306.2] * 4}, id="coupling just below largest cap"),
+    pytest.param({"switch.devices": 4, "switch.coupling_ff": [100, 60, 40, 25]}, id="coupling as whole numbers"),
+    pytest.param({"resistors.width_um": 0.5}, id="resistor width at the minimum"),
+    pytest.param({"resistors.ring.kind": "rhigh"}, id="rhigh resistor"),
+    pytest.param({"resistors.gate.kohm": 4.18}, id="rppd just above its shortest segments"),
+    pytest.param({"resistors.ring.kind": "rhigh", "resistors.ring.kohm": 21.46}, id="rhigh just above its shortest"),
+    pytest.param({"bias.sd_on": 0}, id="bias at 0 V"),
+    pytest.param({"bias.vddh": 3.3, "bias.g_on": 3.3}, id="bias at vddh"),
+]
+
+
+@pytest.mark.parametrize("changes", ACCEPTED)
+def test_accepted(root, tmp_path, changes):
+    path, data = variant(root, tmp_path, changes)
+    assert load(path) == data
+
+
+def test_finger_at_minimum_passes_the_finger_check(root, tmp_path):
+    # A 0.30 um finger is legal, but no cap_cmim fits over so small a device, so C_C is what is refused.
+    path, _ = variant(root, tmp_path, {"switch.width_um": 3.0, "switch.fingers": 10})
+    with pytest.raises(DescriptionError) as error:
+        load(path)
+    assert error.value.field == "switch.coupling_ff[0]"
+
+
+# REFUSED
+REFUSED = [
+    # switch limits
+    pytest.param({"switch.length_um": 0.44}, "switch.length_um", id="length 0.44 um"),
+    pytest.param({"switch.width_um": 2.9, "switch.fingers": 10}, "switch.width_um", id="finger of 0.29 um"),
+    pytest.param({"switch.width_um": 250.0, "switch.fingers": 1000}, "switch.width_um", id="too many fingers"),
+    pytest.param({"switch.width_um": 250.05, "switch.fingers": 10}, "switch.width_um", id="finger 5 nm off grid"),
+    pytest.param({"switch.width_um": 2.5, "switch.fingers": 3}, "switch.width_um", id="finger width uneven"),
+    pytest.param({"switch.fingers": 0}, "switch.fingers", id="no fingers"),
+    pytest.param({"switch.fingers": -2}, "switch.fingers", id="negative fingers"),
+    pytest.param({"switch.devices": 0, "switch.coupling_ff": []}, "switch.devices", id="no devices"),
+
+    # coupling capacitors
+    pytest.param({"switch.devices": 4, "switch.coupling_ff": [100.0] * 3}, "switch.coupling_ff", id="coupling short"),
+    pytest.param({"switch.devices": 4, "switch.coupling_ff": [100.0] * 5}, "switch.coupling_ff", id="coupling long"),
+    pytest.param({"switch.coupling_ff": 100.0}, "switch.coupling_ff", id="coupling not a list"),
+    pytest.param({"switch.devices": 4, "switch.coupling_ff": [100.0, 0.0, 40.0, 25.0]}, "switch.coupling_ff[1]",
+                 id="coupling zero"),
+    pytest.param({"switch.devices": 4, "switch.coupling_ff": [100.0, 60.0, -40.0, 25.0]}, "switch.coupling_ff[2]",
+                 id="coupling negative"),
+    pytest.param({"switch.devices": 4, "switch.coupling_ff": [100.0, 60.0, 40.0, 14.40]}, "switch.coupling_ff[3]",
+                 id="coupling just below smallest cap"),
+    pytest.param({"switch.devices": 4, "switch.coupling_ff": [306.3, 60.0, 40.0, 25.0]}, "switch.coupling_ff[0]",
+                 id="coupling just above largest cap"),
+    pytest.param({"switch.devices": 4, "switch.coupling_ff": [True, 60.0, 40.0, 25.0]}, "switch.coupling_ff[0]",
+                 id="coupling entry bool"),
+    pytest.param({"switch.devices": 4, "switch.coupling_ff": [100.0, "60", 40.0, 25.0]}, "switch.coupling_ff[1]",
+                 id="coupling entry string"),
+
+    # resistors
+    pytest.param({"resistors.gate.kind": "rsil"}, "resistors.gate.kind", id="resistor kind rsil"),
+    pytest.param({"resistors.body.kohm": 0.0}, "resistors.body.kohm", id="resistance zero"),
+    pytest.param({"resistors.ring.kohm": -1.0}, "resistors.ring.kohm", id="resistance negative"),
+    pytest.param({"resistors.width_um": 0.49}, "resistors.width_um", id="resistor width 0.49 um"),
+    pytest.param({"resistors.gate.kohm": 4.17}, "resistors.gate.kohm", id="rppd below its shortest segments"),
+    pytest.param({"resistors.ring.kind": "rhigh", "resistors.ring.kohm": 21.44}, "resistors.ring.kohm",
+                 id="rhigh below its shortest segments"),
+
+    # bias
+    pytest.param({"bias.vddh": 3.3, "bias.g_on": 3.4}, "bias.g_on", id="bias above vddh"),
+    pytest.param({"bias.sd_on": -0.1}, "bias.sd_on", id="bias below 0 V"),
+    pytest.param({"bias.vddh": -1.0}, "bias.vddh", id="vddh below 0 V"),
+
+    # kit
+    pytest.param({"design.kit": "nokit"}, "design.kit", id="kit nokit"),
+
+    # missing fields
+    pytest.param({"switch.length_um": REMOVE}, "switch.length_um", id="missing field"),
+    pytest.param({"resistors.ring.kohm": REMOVE}, "resistors.ring.kohm", id="missing nested field"),
+    pytest.param({"well": REMOVE}, "well", id="missing table"),
+
+    # wrong types
+    pytest.param({"switch.devices": "4"}, "switch.devices", id="count as string"),
+    pytest.param({"switch.fingers": 10.0}, "switch.fingers", id="count as float"),
+    pytest.param({"bias.vddh": "3.3"}, "bias.vddh", id="level as string"),
+    pytest.param({"design.name": 8}, "design.name", id="name as number"),
+    pytest.param({"resistors.gate": "rppd"}, "resistors.gate", id="table as string"),
+    pytest.param({"switch": 4}, "switch", id="table as number"),
+    pytest.param({"switch.devices": True}, "switch.devices", id="bool as count"),
+    pytest.param({"switch.length_um": True}, "switch.length_um", id="bool as length"),
+    pytest.param({"resistors.gate.kohm": False}, "resistors.gate.kohm", id="bool as resistance"),
+    pytest.param({"switch.length_um": float("nan")}, "switch.length_um", id="length nan"),
+    pytest.param({"switch.width_um": float("inf")}, "switch.width_um", id="width inf"),
+    pytest.param({"switch.devices": 4, "switch.coupling_ff": [100.0, float("inf"), 40.0, 25.0]},
+                 "switch.coupling_ff[1]", id="coupling inf"),
+    pytest.param({"bias.g_off": float("nan")}, "bias.g_off", id="bias nan"),
+]
+
+
+@pytest.mark.parametrize("changes, field", REFUSED)
+def test_refused(root, tmp_path, changes, field):
+    path, _ = variant(root, tmp_path, changes)
+    with pytest.raises(DescriptionError) as caught:
+        load(path)
+    assert caught.value.field == field
+    assert field in str(caught.value)
+    assert str(path) in str(caught.value)
+
+
+UNKNOWN = [
+    pytest.param({"switch.widht_um": 250.0}, "switch.widht_um", id="unknown key"),
+    pytest.param({"resistors.gate.tolerance": 0.1}, "resistors.gate.tolerance", id="unknown nested key"),
+    pytest.param({"extra.value": 1.0}, "extra", id="unknown table"),
+]
+
+
+@pytest.mark.parametrize("new, field", UNKNOWN)
+def test_unknown_key(root, tmp_path, new, field):
+    path, _ = variant(root, tmp_path, new=new)
+    with pytest.raises(DescriptionError) as caught:
+        load(path)
+    assert caught.value.field == field
+    assert "unknown" in str(caught.value)
+
+
+def test_finger_message_names_both_fields(root, tmp_path):
+    path, _ = variant(root, tmp_path, {"switch.width_um": 250.0, "switch.fingers": 1000})
+    with pytest.raises(DescriptionError, match="switch.fingers") as caught:
+        load(path)
+    assert "switch.width_um" in str(caught.value)
+
+
+# KIT ROOT
+def test_pdk_root_unset(root, tmp_path, monkeypatch):
+    path, _ = variant(root, tmp_path)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(DescriptionError, match="PDK_ROOT") as caught:
+        load(path)
+    assert caught.value.field == "design.kit"
+
+
+def test_kit_absent_under_pdk_root(root, tmp_path, monkeypatch):
+    path, _ = variant(root, tmp_path)
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(empty))
+    with pytest.raises(DescriptionError, match="not found") as caught:
+        load(path)
+    assert caught.value.field == "design.kit"
+
+
+# UNREADABLE INPUT
+def test_missing_file(tmp_path):
+    with pytest.raises(DescriptionError, match="cannot read") as caught:
+        load(tmp_path / "absent.toml")
+    assert "absent.toml" in str(caught.value)
+
+
+def test_folder_instead_of_file(tmp_path):
+    with pytest.raises(DescriptionError, match="cannot read"):
+        load(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["garbled.toml", "duplicate_table.toml"])
+def test_garbled_toml(cases, name):
+    with pytest.raises(DescriptionError, match="not valid TOML"):
+        load(case(cases, name))
+
+
+def test_not_utf8(tmp_path):
+    path = tmp_path / "latin1.toml"
+    path.write_bytes('[design]\nname = "d\xe9cor"\n'.encode("latin-1"))
+    with pytest.raises(DescriptionError, match="UTF-8"):
+        load(path)
+
+
+# BUILD ON A BAD DESCRIPTION
+def bad_length(root, tmp_path, cases):
+    return variant(root, tmp_path, {"switch.length_um": 0.44})[0]
+
+
+def bad_kit(root, tmp_path, cases):
+    return variant(root, tmp_path, {"design.kit": "nokit"})[0]
+
+
+def garbled(root, tmp_path, cases):
+    return case(cases, "garbled.toml")
+
+
+def absent(root, tmp_path, cases):
+    return tmp_path / "absent.toml"
+
+
+def oversized_coupling(root, tmp_path, cases):
+    path, data = variant(root, tmp_path)
+    data["switch"]["coupling_ff"][0] = 10000.0
+    path.write_text(toml_text(data))
+    return path
+
+
+@pytest.mark.parametrize("make", [bad_length, bad_kit, garbled, absent, oversized_coupling],
+                         ids=lambda make: make.__name__)
+def test_build_writes_nothing(root, tmp_path, cases, make):
+    path = make(root, tmp_path, cases)
+    out = tmp_path / "out"
+    out.mkdir()
+    result = subprocess.run([sys.executable, "-m", "yancap", "build", str(path), "--out", str(out)],
+                            cwd=root, capture_output=True, text=True)
+    assert sorted(out.rglob("*")) == []
+    assert result.returncode == 2, result.stderr
+    assert result.stderr.startswith("yancap: ")
+
+
+# ACCEPTED EDGES BUILD LEGAL DEVICES
+# A value the validator accepts must give devices the kit can draw. Refusing it is also correct.
+def smallest_coupling(data):
+    data["switch"]["coupling_ff"] = [2.14] * data["switch"]["devices"]
+
+
+def smallest_resistance(data):
+    for role in description.ROLES:
+        data["resistors"][role]["kohm"] = 0.001
+
+
+def legal_cap(device):
+    return min(device.params["w"], device.params["l"]) >= RULES["mim.min_side"]
+
+
+def legal_resistor(device):
+    return device.params["l"] > 0
+
+
+EDGES = [
+    pytest.param(smallest_coupling, ("cmim",), legal_cap, id="smallest coupling"),
+    pytest.param(smallest_resistance, description.RESISTOR_KINDS, legal_resistor, id="smallest resistance"),
+]
+
+
+@pytest.mark.parametrize("change, kinds, legal", EDGES)
+def test_accepted_edge_builds_legal_devices(root, tmp_path, change, kinds, legal):
+    path, data = variant(root, tmp_path)
+    change(data)
+    path.write_text(toml_text(data))
+    try:
+        accepted = load(path)
+    except DescriptionError:
+        return
+    devices = [device for device in dtc_switch(accepted).devices if device.kind in kinds]
+    assert devices
+    illegal = ["%s %s" % (device.name, device.params) for device in devices if not legal(device)]
+    assert illegal == []

@@ -1,0 +1,130 @@
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import CASES, ROOT
+from yancap.analysis import switch_sim
+from yancap.analysis.switch_sim import SimulationError
+
+CASE_FOLDER = CASES / "switch_sim"
+
+# HAND CALCULATION
+RON_W_KOHM_UM = 1.38  # sg13_hv_nmos at tt, ng = 10
+WIDTH_UM = 250.0
+DEVICES = 4
+RON_OHM = DEVICES * RON_W_KOHM_UM * 1000 / WIDTH_UM  # 22.1 Ohm
+LOW, HIGH = 0.75, 1.33
+
+
+def write_wells(path, misspelt=None, wells=4):
+    lines = ["XW%d xdut.body%d xdut.ring%d 0 isolbox l=14.55u w=29.15u" % (k, k, k) for k in range(1, wells + 1)]
+    text = "\n".join(lines) + "\n"
+    if misspelt:
+        text = text.replace(*misspelt)
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture(scope="module")
+def switch_run(built, tmp_path_factory):
+    run = tmp_path_factory.mktemp("switch") / "run"
+    figures = switch_sim.run(built / "netlist" / "dtc_switch.spice", built / "pex" / "dtc_switch.wells.spice", run)
+    return figures, run
+
+
+# SIMULATION
+def test_ron_matches_hand_calculation(switch_run):
+    figures, _ = switch_run
+    assert LOW * RON_W_KOHM_UM <= figures["ron_w_kohm_um"] <= HIGH * RON_W_KOHM_UM, figures
+    assert LOW * RON_OHM <= figures["ron_ohm"] <= HIGH * RON_OHM, figures
+    assert figures["ron_w_kohm_um"] == pytest.approx(figures["ron_ohm"] * WIDTH_UM / DEVICES / 1000, rel=1e-5)
+
+
+def test_off_capacitance_below_on(switch_run):
+    figures, _ = switch_run
+    assert 0 < figures["coff_ff"] < figures["con_ff"], figures
+
+
+def test_report_holds_version_and_figures(switch_run):
+    _, run = switch_run
+    report = (run / "report.txt").read_text()
+    assert "ngspice = ngspice-" in report
+    for name in switch_sim.FIGURES:
+        assert "\n%s = " % name in report
+
+
+def test_misspelt_body_net_fails_run(built, tmp_path):
+    wells = write_wells(tmp_path / "wells.spice", misspelt=("xdut.body1 ", "xdut.bodyl "))
+    assert "xdut.bodyl" in wells.read_text()
+    with pytest.raises(SimulationError, match="wells check failed: ON, body of well 1"):
+        switch_sim.run(built / "netlist" / "dtc_switch.spice", wells, tmp_path / "run")
+    assert not (tmp_path / "run" / "report.txt").exists()
+
+
+def test_misspelt_ring_net_fails_run(built, tmp_path):
+    wells = write_wells(tmp_path / "wells.spice", misspelt=("xdut.ring3 ", "xdut.rign3 "))
+    with pytest.raises(SimulationError, match="wells check failed: ON, ring of well 3"):
+        switch_sim.run(built / "netlist" / "dtc_switch.spice", wells, tmp_path / "run")
+
+
+def test_missing_well_fails_run(built, tmp_path):
+    wells = write_wells(tmp_path / "wells.spice", wells=3)
+    with pytest.raises(SimulationError, match="xw4"):
+        switch_sim.run(built / "netlist" / "dtc_switch.spice", wells, tmp_path / "run")
+
+
+def test_command_exits_nonzero_on_misspelt_net(built, tmp_path):
+    wells = write_wells(tmp_path / "wells.spice", misspelt=("xdut.body1 ", "xdut.bodyl "))
+    result = subprocess.run([sys.executable, "-m", "yancap.analysis.switch_sim",
+                             "--netlist", str(built / "netlist" / "dtc_switch.spice"),
+                             "--wells", str(wells), "--run", str(tmp_path / "run")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "wells check failed" in result.stderr
+
+
+# RUNNER
+def test_missing_spiceinit_stops_before_ngspice(tmp_path):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    shutil.copyfile(switch_sim.BENCH, benches / "switch.sp")
+    wells = write_wells(tmp_path / "wells.spice")
+    run = tmp_path / "run"
+    with pytest.raises(SimulationError, match=r"\.spiceinit is missing"):
+        switch_sim.run(tmp_path / "dtc_switch.spice", wells, run, bench=benches / "switch.sp")
+    assert not run.exists()
+
+
+# PARSER
+def test_parser_reads_good_output():
+    figures = switch_sim.parse((CASE_FOLDER / "good.log").read_text())
+    assert set(switch_sim.FIGURES) <= set(figures)
+    assert figures["ron_ohm"] == pytest.approx(22.12333)
+
+
+@pytest.mark.parametrize("case", ["garbled_complex", "garbled_name", "garbled_truncated"])
+def test_parser_fails_on_garbled_figure(case):
+    with pytest.raises(SimulationError, match="unparsed figure line"):
+        switch_sim.parse((CASE_FOLDER / (case + ".log")).read_text())
+
+
+def test_parser_fails_on_nan():
+    with pytest.raises(SimulationError, match="q_on is not a finite number"):
+        switch_sim.parse((CASE_FOLDER / "garbled_nan.log").read_text())
+
+
+def test_parser_fails_on_missing_figure():
+    with pytest.raises(SimulationError, match="missing from the ngspice output: q_on"):
+        switch_sim.parse((CASE_FOLDER / "missing_q_on.log").read_text())
+
+
+def test_parser_fails_on_ngspice_error():
+    with pytest.raises(SimulationError, match="no such vector"):
+        switch_sim.parse((CASE_FOLDER / "ngspice_error.log").read_text())
+
+
+def test_parser_fails_without_wells_confirmation():
+    with pytest.raises(SimulationError, match="wells check did not report: wells check passed: OFF"):
+        switch_sim.parse((CASE_FOLDER / "wells_unconfirmed.log").read_text())

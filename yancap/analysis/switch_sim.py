@@ -1,0 +1,147 @@
+import argparse
+import math
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from .. import pdk
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCH = ROOT / "benches" / "switch.sp"
+FIGURES = ("ron_ohm", "ron_w_kohm_um", "coff_ff", "con_ff", "q_on")
+WELLS_PASSED = ("wells check passed: ON", "wells check passed: OFF")
+
+# The deck includes these names from its own folder.
+NETLIST_NAME = "dtc_switch.spice"
+WELLS_NAME = "dtc_switch.wells.spice"
+
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(.*)$")
+ERROR_LINE = re.compile(r"\berror\b|\bfatal\b|aborted|timestep too small|singular matrix", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def parse(text):
+    """Figures of one ngspice run from its `name = value` lines."""
+    lines = [line.strip() for line in text.splitlines()]
+    errors = [line for line in lines if ERROR_LINE.search(line)]
+    if errors:
+        raise SimulationError("ngspice reported errors:\n  " + "\n  ".join(errors))
+
+    figures = {}
+    for line in lines:
+        match = FIGURE_LINE.match(line)
+        if match is None:
+            if line.split(" ")[0].rstrip(":=") in FIGURES:
+                raise SimulationError("unparsed figure line: %r" % line)
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise SimulationError("unparsed figure line: %r" % line) from None
+        if not math.isfinite(number):
+            raise SimulationError("figure %s is not a finite number: %r" % (name, line))
+        if name in figures:
+            raise SimulationError("figure %s printed twice" % name)
+        figures[name] = number
+
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise SimulationError("figures missing from the ngspice output: %s" % ", ".join(missing))
+    unconfirmed = [line for line in WELLS_PASSED if line not in lines]
+    if unconfirmed:
+        raise SimulationError("the wells check did not report: %s" % "; ".join(unconfirmed))
+    return figures
+
+
+def ngspice_version(ngspice, folder):
+    result = subprocess.run([ngspice, "-v"], cwd=folder, capture_output=True, text=True)
+    match = re.search(r"ngspice-\S+", result.stdout)
+    if result.returncode != 0 or match is None:
+        raise SimulationError("could not read the ngspice version from `%s -v`" % ngspice)
+    return match.group(0)
+
+
+def run(netlist, wells, folder, bench=BENCH):
+    """Run the switch deck in its own folder and write report.txt there."""
+    bench = Path(bench)
+    folder = Path(folder)
+    spiceinit = bench.parent / ".spiceinit"
+
+    # INPUTS
+    if not spiceinit.is_file():
+        raise SimulationError("%s is missing, so ngspice would load no IHP models; "
+                              "it must sit beside the deck" % spiceinit)
+    for label, path in (("deck", bench), ("netlist", netlist), ("wells include", wells)):
+        if not Path(path).is_file():
+            raise SimulationError("%s %s not found" % (label, path))
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SimulationError("ngspice is not on PATH")
+    try:
+        pdk.kit_root()
+    except pdk.KitError as error:
+        raise SimulationError(str(error)) from None
+
+    # RUN FOLDER
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("report.txt", "ngspice.log"):
+        (folder / name).unlink(missing_ok=True)
+    shutil.copyfile(bench, folder / bench.name)
+    shutil.copyfile(spiceinit, folder / ".spiceinit")
+    shutil.copyfile(netlist, folder / NETLIST_NAME)
+    shutil.copyfile(wells, folder / WELLS_NAME)
+
+    # SIMULATION
+    version = ngspice_version(ngspice, folder)
+    start = time.monotonic()
+    result = subprocess.run([ngspice, "-b", bench.name], cwd=folder, capture_output=True, text=True)
+    wall = time.monotonic() - start
+    (folder / "ngspice.log").write_text("* STDOUT\n%s\n* STDERR\n%s" % (result.stdout, result.stderr))
+
+    if result.returncode != 0:
+        reasons = [line.strip() for line in (result.stdout + result.stderr).splitlines()
+                   if "failed" in line or ERROR_LINE.search(line)]
+        raise SimulationError("ngspice exited with status %d in %s\n  %s"
+                              % (result.returncode, folder, "\n  ".join(reasons) or "no message"))
+    figures = parse(result.stdout + "\n" + result.stderr)
+
+    # REPORT
+    lines = ["ngspice = %s" % version,
+             "deck = %s" % bench.resolve(),
+             "netlist = %s" % Path(netlist).resolve(),
+             "wells = %s" % Path(wells).resolve(),
+             "wall_s = %.2f" % wall,
+             ""]
+    lines += ["%s = %.6g" % (name, figures[name]) for name in FIGURES]
+    (folder / "report.txt").write_text("\n".join(lines) + "\n")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m yancap.analysis.switch_sim",
+                                     description="ON resistance and 2 GHz capacitance of dtc_switch at tt")
+    parser.add_argument("--netlist", type=Path, default=Path("build/netlist/dtc_switch.spice"))
+    parser.add_argument("--wells", type=Path, default=Path("build/pex/dtc_switch.wells.spice"))
+    parser.add_argument("--run", type=Path, default=Path("build/sim/switch"), help="run folder")
+    parser.add_argument("--bench", type=Path, default=BENCH)
+    arguments = parser.parse_args(argv)
+    try:
+        figures = run(arguments.netlist, arguments.wells, arguments.run, arguments.bench)
+    except SimulationError as error:
+        print("switch_sim: %s" % error, file=sys.stderr)
+        return 1
+    for name in FIGURES:
+        print("%s = %.6g" % (name, figures[name]))
+    print("report: %s" % (arguments.run / "report.txt"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
