@@ -22,7 +22,8 @@ build: setup
 
 # SIMULATION
 sim: build
-	$(PYTHON) -m yancap.analysis.switch_sim
+	$(PYTHON) -m yancap.analysis.switch_sim --netlist build/netlist/dtc_switch.spice \
+	    --wells build/pex/dtc_switch.wells.spice --run build/sim/switch
 
 # CHECKS
 test: build
