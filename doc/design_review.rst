@@ -3,7 +3,7 @@ Design review
 
 The plan of the bank (Yancap architecture) was reviewed before any design work, and the plan was corrected for every finding. This page keeps the findings, what was done about each, and the test or run that covers it.
 
-Of the plan, only the switch column ``dtc_switch`` is built so far (Yancap architecture, Order of work, step 1). It is laid out by our compiler, its wells include is written from the GDS, and a ``make sim`` bench gives its R_on and C_off at tt. Every other covering test or run below is not built yet, and the step of the order of work that will build it is named.
+Of the plan, only the switch column ``dtc_switch`` is built so far (Yancap architecture, Order of work, step 1). It is laid out by our compiler, has no violation in the kit's DRC deck and matches its schematic in LVS in the sign-off run of CI, its wells include is written from the GDS, and a ``make sim`` bench gives its R_on and C_off at tt. Every other covering test or run below is not built yet, and the step of the order of work that will build it is named.
 
 Findings of the first review
 ----------------------------
@@ -23,7 +23,7 @@ Findings of the first review
    * - Only the stress bench loaded the well junctions. At ss and 85 C they raise C(0) from 172 fF to 708 fF and take the ratio from 6.5 to 2.55, so ratio, Q, steps and the model were signed off without their largest OFF load.
      - high
      - Every bench loads a wells include written from the drawn GDS, one kit isolbox per well on the hierarchical body and ring nets, and checks the DC level of each net it reaches. The sign-off tool does not know the isolbox, so ``dtc_well`` keeps that gap in view with the kit's KLayout LVS deck as our own check.
-     - Wells include of ``dtc_switch`` from its GDS (step 1, built). The test that holds the include to the GDS, the DC check of reached nets, and the ``dtc_well`` pending row with the kit's LVS run are part of step 1 and not built yet.
+     - Step 1, built. The wells include of ``dtc_switch`` is written from its GDS and held to it by ``tests/test_wells.py``. The ``make sim`` bench checks the DC level at every isolbox it loads and fails on a misspelt net (``tests/test_switch_sim.py``). ``dtc_well`` stands in ``signoff/pending`` with a tool row, and ``make check`` runs the kit's KLayout LVS deck on it (``scripts/well_lvs.sh``). No sign-off bench loads the include yet.
    * - With a fed ring and G_OFF at 0 V, the body-drain junction of M1 is forward-biased by 0.8 V at each negative peak. The isolbox model is written for reverse bias and has no vertical NPN.
      - medium
      - Our own rows hold every S/D-to-body and well junction below 0.3 V forward and 9.0 V reverse at 8 V peak at every corner. A breach is a design failure.

@@ -85,14 +85,14 @@ def find_wells(gds_path, cell):
         band = pya.Region(ring)
         tap_metal = (metal1 & hole).interacting(ptap & hole)
         ring_metal = (metal1 & band).interacting(nplus & band)
-        body = sorted(text.string for text in labels.interacting(tap_metal).each())
-        edge = sorted(text.string for text in labels.interacting(ring_metal).each())
-        for role, found in (("body", body), ("ring", edge)):
+        body_labels = sorted(text.string for text in labels.interacting(tap_metal).each())
+        ring_labels = sorted(text.string for text in labels.interacting(ring_metal).each())
+        for role, found in (("body", body_labels), ("ring", ring_labels)):
             if len(found) != 1:
                 raise WellError("%s has %d %s labels (%s), needs exactly one"
                                 % (where, len(found), role, " ".join(found) or "none"))
-        wells.append(Well(body[0], edge[0], round(outer.width() * dbu, 3), round(outer.height() * dbu, 3),
-                          round(outer.left * dbu, 3), round(outer.bottom * dbu, 3)))
+        wells.append(Well(body_labels[0], ring_labels[0], round(outer.width() * dbu, 3),
+                          round(outer.height() * dbu, 3), round(outer.left * dbu, 3), round(outer.bottom * dbu, 3)))
     return sorted(wells, key=lambda well: (well.x, well.y))
 
 

@@ -162,11 +162,12 @@ class SwitchColumn:
         last_x = snap((self.count - 1) * self.pitch + self.inner_width + 1.05 + WELL_GAP / 2)
         last_ax = (self.count - 1) * self.pitch + DEVICE_X
         circuit.rect("Metal2", first_x - 0.5, top_bar[0], DEVICE_X, top_bar[1], "T")
-        circuit.rect("Metal2", last_ax + activ_width, top_bar[0], last_x + 0.5, top_bar[1], "B")
+        last_bar = top_bar if self.count % 2 == 0 else bottom_bar   # an unflipped last device ends on its bottom bar
+        circuit.rect("Metal2", last_ax + activ_width, last_bar[0], last_x + 0.5, last_bar[1], "B")
         self._node_riser(circuit, "T", first_x, top_bar, up=True)
-        self._node_riser(circuit, "B", last_x, top_bar, up=True)
+        self._node_riser(circuit, "B", last_x, last_bar, up=last_bar is top_bar)
         circuit.label("T", "Metal2", first_x, snap((top_bar[0] + top_bar[1]) / 2), port=True)
-        circuit.label("B", "Metal2", last_x, snap((top_bar[0] + top_bar[1]) / 2), port=True)
+        circuit.label("B", "Metal2", last_x, snap((last_bar[0] + last_bar[1]) / 2), port=True)
         return circuit
 
     def _node_riser(self, circuit, net, x, bar, up):
