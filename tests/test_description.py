@@ -136,6 +136,8 @@ REFUSED = [
     pytest.param({"resistors.body.kohm": 0.0}, "resistors.body.kohm", id="resistance zero"),
     pytest.param({"resistors.ring.kohm": -1.0}, "resistors.ring.kohm", id="resistance negative"),
     pytest.param({"resistors.width_um": 0.49}, "resistors.width_um", id="resistor width 0.49 um"),
+    pytest.param({"cell.weight": 0}, "cell.weight", id="cell weight 0"),
+    pytest.param({"cell.unit_cap_ff": 2.1}, "cell.unit_cap_ff", id="unit capacitor below the smallest cap_cmim"),
     pytest.param({"resistors.gate.kohm": 4.17}, "resistors.gate.kohm", id="rppd below its shortest segments"),
     pytest.param({"resistors.ring.kind": "rhigh", "resistors.ring.kohm": 21.44}, "resistors.ring.kohm",
                  id="rhigh below its shortest segments"),
@@ -151,7 +153,7 @@ REFUSED = [
     # missing fields
     pytest.param({"switch.length_um": REMOVE}, "switch.length_um", id="missing field"),
     pytest.param({"resistors.ring.kohm": REMOVE}, "resistors.ring.kohm", id="missing nested field"),
-    pytest.param({"well": REMOVE}, "well", id="missing table"),
+    pytest.param({"cell": REMOVE}, "cell", id="missing table"),
 
     # wrong types
     pytest.param({"switch.devices": "4"}, "switch.devices", id="count as string"),

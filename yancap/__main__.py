@@ -5,6 +5,7 @@ from pathlib import Path
 from . import description as design_description
 from . import layout, netlist, wells
 from .cells.switch import dtc_switch
+from .cells.unit import dtc_cell
 from .cells.well import dtc_well
 
 
@@ -12,7 +13,7 @@ def build(path, out):
     design = design_description.load(path)
     (out / "netlist").mkdir(parents=True, exist_ok=True)
     (out / "gds").mkdir(parents=True, exist_ok=True)
-    for cell in (dtc_switch(design), dtc_well(design)):
+    for cell in (dtc_switch(design), dtc_cell(design), dtc_well(design)):
         gds = out / "gds" / (cell.name + ".gds")
         netlist.write(cell, out / "netlist" / (cell.name + ".spice"))
         layout.write(cell, gds)

@@ -32,7 +32,7 @@ SCHEMA = {
     "switch": {"devices": WHOLE, "width_um": NUMBER, "fingers": WHOLE, "length_um": NUMBER, "coupling_ff": NUMBERS},
     "resistors": {"width_um": NUMBER, **{role: RESISTOR for role in ROLES}},
     "bias": {"vddh": NUMBER, "vddl": NUMBER, "g_on": NUMBER, "g_off": NUMBER, "sd_on": NUMBER, "sd_off": NUMBER},
-    "well": {"margin_um": NUMBER},
+    "cell": {"weight": WHOLE, "unit_cap_ff": NUMBER},
 }
 TYPE_NAMES = {NUMBER: "a finite number", WHOLE: "a whole number", TEXT: "a string", NUMBERS: "a list of numbers"}
 TYPE_FIXES = {
@@ -174,6 +174,16 @@ def coupling_range(switch):
     return mim_capacitance(width, MIN_MIM_SIDE_UM), mim_capacitance(width, longest)
 
 
+# UNIT CELL
+def check_cell(cell):
+    if cell["weight"] < 1:
+        refuse("cell.weight", "weight %d is below 1 LSB" % cell["weight"], "Give a weight of 1 or more")
+    least = mim_capacitance(MIN_MIM_SIDE_UM, MIN_MIM_SIDE_UM)
+    if cell["unit_cap_ff"] < least - TOLERANCE:
+        refuse("cell.unit_cap_ff", "%g fF is below %.4g fF, the smallest cap_cmim" % (cell["unit_cap_ff"], least),
+               "Use %.4g fF or more" % least)
+
+
 # RESISTORS
 def check_resistors(resistors):
     width = resistors["width_um"]
@@ -226,6 +236,7 @@ def load(path):
         check_table(description, SCHEMA, "")
         check_kit(description["design"])
         check_switch(description["switch"])
+        check_cell(description["cell"])
         check_resistors(description["resistors"])
         check_bias(description["bias"])
     except DescriptionError as error:

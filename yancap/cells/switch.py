@@ -45,14 +45,21 @@ def bias_lines(circuit, strip, names, y_start, direction, x0, x1):
     return ys
 
 
-def dtc_switch(description, name="dtc_switch"):
+def dtc_switch(description, name="dtc_switch", ports=PORTS, rename=None, around=None):
+    """Switch column with its bias resistors, lines and guard ring.
+
+    around(cell, column) may add parts beside the column before the rows and the ring are placed,
+    and rename maps column nets to the cell's own names once everything is drawn.
+    """
     switch = description["switch"]
     resistors = description["resistors"]
     width = resistors["width_um"]
     column = SwitchColumn(switch["devices"], switch["width_um"], switch["fingers"], switch["length_um"],
                           switch["coupling_ff"])
-    cell = Circuit(name, list(PORTS))
+    cell = Circuit(name, list(ports))
     cell.add(column.build())
+    if around is not None:
+        around(cell, column)
     count = switch["devices"]
     nodes = node_names(count)
 
@@ -123,4 +130,8 @@ def dtc_switch(description, name="dtc_switch"):
     vss_y = bottom_lines["VSS"]
     cell.rect("Metal2", ring_box[0] - 0.55, vss_y - LINE_WIDTH / 2, left, vss_y + LINE_WIDTH / 2, "VSS")
     cut_array(cell, "Via1", ring_box[0] - 0.55, vss_y - 0.30, ring_box[0] - 0.05, vss_y + 0.30, 0.19, 0.22, 0.05)
+    if rename:
+        cell.rename(rename)
+    for label in cell.labels:
+        label.port = label.net in cell.ports
     return cell

@@ -47,6 +47,14 @@ class Circuit:
         for label in other.labels:
             self.labels.append(Label(label.net, label.layer, label.x + dx, label.y + dy, label.port))
 
+    def rename(self, names):
+        for device in self.devices:
+            device.nets = tuple(names.get(net, net) for net in device.nets)
+        for shape in self.shapes:
+            shape.net = names.get(shape.net, shape.net)
+        for label in self.labels:
+            label.net = names.get(label.net, label.net)
+
     def rect(self, layer, x0, y0, x1, y1, net=""):
         self.shapes.append(Shape(layer, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)), net))
 

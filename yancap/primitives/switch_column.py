@@ -168,6 +168,7 @@ class SwitchColumn:
         self._node_riser(circuit, "B", last_x, last_bar, up=last_bar is top_bar)
         circuit.label("T", "Metal2", first_x, snap((top_bar[0] + top_bar[1]) / 2), port=True)
         circuit.label("B", "Metal2", last_x, snap((last_bar[0] + last_bar[1]) / 2), port=True)
+        self.terminals = {"T": (snap(first_x - 0.5), top_bar), "B": (snap(last_x + 0.5), last_bar)}
         return circuit
 
     def _node_riser(self, circuit, net, x, bar, up):
