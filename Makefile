@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF := signoff/dtc8.toml
 
-.PHONY: all setup build sim check test check-well-lvs signoff clean
+.PHONY: all setup build sim study check test check-well-lvs signoff clean
 
 all: build
 
@@ -24,6 +24,17 @@ build: setup
 sim: build
 	$(PYTHON) -m yancap.analysis.switch_sim --netlist build/netlist/dtc_switch.spice \
 	    --wells build/pex/dtc_switch.wells.spice --run build/sim/switch
+	$(PYTHON) -m yancap.analysis.cell_sim device --run build/sim/switch_device
+	$(PYTHON) -m yancap.analysis.cell_sim cv --netlist build/netlist/dtc_cell_32.spice \
+	    --wells build/pex/dtc_cell_32.wells.spice --run build/sim/cell_cv
+	$(PYTHON) -m yancap.analysis.cell_sim settle --netlist build/netlist/dtc_cell_32.spice \
+	    --wells build/pex/dtc_cell_32.wells.spice --run build/sim/cell_settle
+	$(PYTHON) -m yancap.analysis.budget --device build/sim/switch_device/report.txt \
+	    --cv build/sim/cell_cv/report.txt --settle build/sim/cell_settle/report.txt
+
+# BIAS STUDY OF THE UNIT CELL, one description of designs/study a run
+study: setup
+	for design in designs/study/*.toml; do bash benches/study.sh $$design || exit 1; done
 
 # CHECKS
 test: build

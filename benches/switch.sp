@@ -8,9 +8,7 @@ dtc_switch ON resistance and 2 GHz capacitance at tt
 .temp 27
 
 * DEVICE UNDER TEST
-* The runner copies the netlist and the wells include beside this deck under these names.
-.include dtc_switch.spice
-.include dtc_switch.wells.spice
+* The cell and its wells include come from the runner or from signoff, not from this deck.
 xdut T B G SD 0 VDDH dtc_switch
 
 * SOURCES

@@ -3,7 +3,7 @@ Design review
 
 The plan of the bank (Yancap architecture) was reviewed before any design work, and the plan was corrected for every finding. This page keeps the findings, what was done about each, and the test or run that covers it.
 
-Of the plan, only the switch column ``dtc_switch`` is built so far (Yancap architecture, Order of work, step 1). It is laid out by our compiler, has no violation in the kit's DRC deck and matches its schematic in LVS in the sign-off run of CI, its wells include is written from the GDS, and a ``make sim`` bench gives its R_on and C_off at tt. Every other covering test or run below is not built yet, and the step of the order of work that will build it is named.
+Of the plan, the switch column ``dtc_switch`` and the unit cell ``dtc_cell_32`` are built so far (Yancap architecture, Order of work, steps 1 and 2). Both are laid out by our compiler, have no violation in the kit's DRC deck and match their schematics in LVS in the sign-off run of CI, and their wells includes are written from the GDS. The unit cell's stress bench runs on its extraction at all five corners in every sign-off run, and the bias study behind its operating point is in ``doc/bias.md``. Every other covering test or run below is not built yet, and the step of the order of work that will build it is named.
 
 Findings of the first review
 ----------------------------
@@ -19,7 +19,7 @@ Findings of the first review
    * - With every isolation ring tied to VDDH, the p-well junctions hold the bodies at AC ground. An MSB cell at tt and code 0 then puts 8.1 V peak across M1 at 8 V on A, and its body-drain junction conducts.
      - high
      - Each ring is fed from VDDH through its own resistor, C_C is graded with the largest at M1, and G_OFF and SD_OFF come from a stress study.
-     - Stress bench of the unit cell (step 2) and of the bank (step 6). Not built yet.
+     - Stress bench of the unit cell (step 2, built), with the rows cell_vds, cell_vgd, cell_forward and cell_reverse at five corners on the extracted cell. The fed ring, the graded C_C and the OFF levels come from the study in ``doc/bias.md``. The stress bench of the bank (step 6) is not built yet.
    * - Only the stress bench loaded the well junctions. At ss and 85 C they raise C(0) from 172 fF to 708 fF and take the ratio from 6.5 to 2.55, so ratio, Q, steps and the model were signed off without their largest OFF load.
      - high
      - Every bench loads a wells include written from the drawn GDS, one kit isolbox per well on the hierarchical body and ring nets, and checks the DC level of each net it reaches. The sign-off tool does not know the isolbox, so ``dtc_well`` keeps that gap in view with the kit's KLayout LVS deck as our own check.
@@ -27,15 +27,15 @@ Findings of the first review
    * - With a fed ring and G_OFF at 0 V, the body-drain junction of M1 is forward-biased by 0.8 V at each negative peak. The isolbox model is written for reverse bias and has no vertical NPN.
      - medium
      - Our own rows hold every S/D-to-body and well junction below 0.3 V forward and 9.0 V reverse at 8 V peak at every corner. A breach is a design failure.
-     - Junction figures of the stress bench (steps 2 and 6). Not built yet.
+     - Junction figures of the unit cell's stress bench and the rows cell_forward and cell_reverse (step 2, built). Those of the bank (step 6) are not built yet.
    * - The Q budget had no bias resistor loss. With 13 resistors of 50 kOhm per cell a schematic bank gave Q(255) of 14 at tt and 13.8 at ss and 85 C, and the plan took R_on W as twice the kit's 1.38 kOhm um.
      - high
      - Q is budgeted as wC_max over the sum of cell conductances, with resistor values per role and weight or chained, and rhigh where rppd is too large. Case 1 below changes this budget again.
-     - R_on of the column from the ``make sim`` bench of ``dtc_switch`` at tt (built). The cv bench at five corners and the hand-calculation test of the budget (steps 4 and 5) are not built yet.
+     - R_on of the column from the ``make sim`` bench of ``dtc_switch`` at tt (built). The Q budget of the unit cell with its hand-calculation tests, held within 10% to ``benches/cell_cv.sp`` on the schematic at tt by ``tests/test_budget.py`` (built, doc/budgets.md). The cv bench of the bank at five corners (step 5) is not built yet.
    * - The settling time constant was understated tenfold. A 475 um device has 0.73 pF of gate, so 100 kOhm of R_G gives 73 ns, and about 140 ns with the shared charge at the wcs resistor corner. 5.5 time constants use 800 ns of the 1 us limit.
      - medium
      - R_G is sized per weight from C_gg, together with the Q budget. Case 3 below adds the SD lines to this budget.
-     - Hand calculation of the time constant with the driver (step 7) and the settle bench (step 8). Not built yet.
+     - The settling budget of the unit cell with its hand-calculation tests, held within 20% to ``benches/cell_settle.sp`` on the schematic at tt by ``tests/test_budget.py`` (built, doc/budgets.md). The driver's part (step 7) and the settle bench of ``dtc8`` (step 8) are not built yet.
    * - Without shunts to ground, M1 stays under 2.6 V with its C_C removed unless C_C is so large that the ratio is already below 2.5, so the coupling-capacitor fault may go uncaught. The Vgd half of its entry never trips.
      - high
      - One fault entry against stress_vds, sized with the real well shunts. If the final design passes without the top C_C, the entry stays and the miss is listed. The design is never weakened to catch it.
@@ -55,7 +55,7 @@ Findings of the first review
    * - A full 8 V tone from time zero with a fed ring stops at 0.36 ns with a timestep error at the body node. With tied rings at 27 C and -40 C the wells reach breakdown and draw tens of microamps from VDDH.
      - medium
      - Large-signal benches ramp the tone over 60 ns, measure in a later window, and print the change between two windows to show that the self-bias has settled.
-     - Stress bench (steps 2 and 6) and iip3 bench (step 10). Not built yet.
+     - The unit cell's stress bench ramps over 60 ns, runs 400 ns, and holds the change between its last two 20 ns windows to 2 mV in the row cell_settled (step 2, built). The bank's stress bench (step 6) and the iip3 bench (step 10) are not built yet.
 
 Cases from a second review
 --------------------------

@@ -56,9 +56,10 @@ def switch_devices(built):
     return netlist_devices(built / "netlist" / "dtc_switch.spice")
 
 
-def test_switch_models(switch_devices):
+def test_switch_models(design, switch_devices):
     models = {model for model, _, _ in switch_devices.values()}
-    assert {"sg13_hv_nmos", "cap_cmim", "rppd"} <= models
+    resistors = {design["resistors"][role]["kind"] for role in ("gate", "body", "source_drain", "ring")}
+    assert {"sg13_hv_nmos", "cap_cmim"} | resistors <= models
 
 
 def test_switch_transistors(design, switch_devices):

@@ -74,15 +74,14 @@ ACCEPTED = [
     pytest.param({"switch.length_um": 0.45}, id="length at the minimum"),
     pytest.param({"switch.length_um": 1}, id="length as a whole number"),
     pytest.param({"switch.width_um": 250.1, "switch.fingers": 10}, id="finger of 25.01 um on grid"),
-    pytest.param({"switch.width_um": 250, "switch.fingers": 1}, id="one finger"),
     pytest.param({"switch.devices": 1, "switch.coupling_ff": [100.0]}, id="one device"),
     pytest.param({"switch.devices": 4, "switch.coupling_ff": [14.42] * 4}, id="coupling just above smallest cap"),
     pytest.param({"switch.devices": 4, "switch.coupling_ff": [306.2] * 4}, id="coupling just below largest cap"),
     pytest.param({"switch.devices": 4, "switch.coupling_ff": [100, 60, 40, 25]}, id="coupling as whole numbers"),
     pytest.param({"resistors.width_um": 0.5}, id="resistor width at the minimum"),
     pytest.param({"resistors.ring.kind": "rhigh"}, id="rhigh resistor"),
-    pytest.param({"resistors.gate.kohm": 4.18}, id="rppd just above its shortest segments"),
-    pytest.param({"resistors.ring.kind": "rhigh", "resistors.ring.kohm": 21.46}, id="rhigh just above its shortest"),
+    pytest.param({"resistors.gate.kind": "rppd", "resistors.gate.kohm": 4.14}, id="rppd just above its shortest segments"),
+    pytest.param({"resistors.ring.kind": "rhigh", "resistors.ring.kohm": 24.82}, id="rhigh just above its shortest"),
     pytest.param({"bias.sd_on": 0}, id="bias at 0 V"),
     pytest.param({"bias.vddh": 3.3, "bias.g_on": 3.3}, id="bias at vddh"),
 ]
@@ -94,9 +93,14 @@ def test_accepted(root, tmp_path, changes):
     assert load(path) == data
 
 
-def test_finger_at_minimum_passes_the_finger_check(root, tmp_path):
-    # A 0.30 um finger is legal, but no cap_cmim fits over so small a device, so C_C is what is refused.
-    path, _ = variant(root, tmp_path, {"switch.width_um": 3.0, "switch.fingers": 10})
+@pytest.mark.parametrize("changes", [
+    pytest.param({"switch.width_um": 3.0, "switch.fingers": 10}, id="finger of 0.30 um"),
+    pytest.param({"switch.width_um": 250, "switch.fingers": 1}, id="one finger"),
+])
+def test_legal_finger_passes_the_finger_check(root, tmp_path, changes):
+    # These fingers are legal, but no cap_cmim of the description fits over so narrow a device,
+    # so C_C is what is refused.
+    path, _ = variant(root, tmp_path, changes)
     with pytest.raises(DescriptionError) as error:
         load(path)
     assert error.value.field == "switch.coupling_ff[0]"
@@ -138,8 +142,8 @@ REFUSED = [
     pytest.param({"resistors.width_um": 0.49}, "resistors.width_um", id="resistor width 0.49 um"),
     pytest.param({"cell.weight": 0}, "cell.weight", id="cell weight 0"),
     pytest.param({"cell.unit_cap_ff": 2.1}, "cell.unit_cap_ff", id="unit capacitor below the smallest cap_cmim"),
-    pytest.param({"resistors.gate.kohm": 4.17}, "resistors.gate.kohm", id="rppd below its shortest segments"),
-    pytest.param({"resistors.ring.kind": "rhigh", "resistors.ring.kohm": 21.44}, "resistors.ring.kohm",
+    pytest.param({"resistors.gate.kind": "rppd", "resistors.gate.kohm": 4.12}, "resistors.gate.kohm", id="rppd below its shortest segments"),
+    pytest.param({"resistors.ring.kind": "rhigh", "resistors.ring.kohm": 24.80}, "resistors.ring.kohm",
                  id="rhigh below its shortest segments"),
 
     # bias

@@ -1,5 +1,7 @@
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -100,7 +102,17 @@ def pcell_library(kit=KIT):
         if str(folder) not in sys.path:
             sys.path.append(str(folder))
     import pya
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # The kit library writes its preprocessed modules under fixed names in the temporary folder,
+    # so two builds at once would remove each other's files. Each import gets a folder of its own.
+    shared = tempfile.tempdir
+    private = tempfile.mkdtemp(prefix="yancap-pcells-")
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
     _library = pya.Library.library_by_name(PCELL_LIBRARY)
     if _library is None:
         raise KitError("PCell library %s did not register" % PCELL_LIBRARY)

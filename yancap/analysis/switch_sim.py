@@ -14,9 +14,10 @@ BENCH = ROOT / "benches" / "switch.sp"
 FIGURES = ("ron_ohm", "ron_w_kohm_um", "coff_ff", "con_ff", "q_on")
 WELLS_PASSED = ("wells check passed: ON", "wells check passed: OFF")
 
-# The deck includes these names from its own folder.
-NETLIST_NAME = "dtc_switch.spice"
-WELLS_NAME = "dtc_switch.wells.spice"
+# The decks include neither the cell nor its wells, so that signoff can supply its own.
+# The runner copies both under these names and includes them after the title line.
+NETLIST_NAME = "cell.spice"
+WELLS_NAME = "cell.wells.spice"
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(.*)$")
 ERROR_LINE = re.compile(r"\berror\b|\bfatal\b|aborted|timestep too small|singular matrix", re.IGNORECASE)
@@ -26,7 +27,7 @@ class SimulationError(RuntimeError):
     pass
 
 
-def parse(text):
+def parse(text, names=FIGURES, confirmations=WELLS_PASSED):
     """Figures of one ngspice run from its `name = value` lines."""
     lines = [line.strip() for line in text.splitlines()]
     errors = [line for line in lines if ERROR_LINE.search(line)]
@@ -37,7 +38,7 @@ def parse(text):
     for line in lines:
         match = FIGURE_LINE.match(line)
         if match is None:
-            if line.split(" ")[0].rstrip(":=") in FIGURES:
+            if line.split(" ")[0].rstrip(":=") in names:
                 raise SimulationError("unparsed figure line: %r" % line)
             continue
         name, value = match.groups()
@@ -51,10 +52,10 @@ def parse(text):
             raise SimulationError("figure %s printed twice" % name)
         figures[name] = number
 
-    missing = [name for name in FIGURES if name not in figures]
+    missing = [name for name in names if name not in figures]
     if missing:
         raise SimulationError("figures missing from the ngspice output: %s" % ", ".join(missing))
-    unconfirmed = [line for line in WELLS_PASSED if line not in lines]
+    unconfirmed = [line for line in confirmations if line not in lines]
     if unconfirmed:
         raise SimulationError("the wells check did not report: %s" % "; ".join(unconfirmed))
     return figures
@@ -68,17 +69,30 @@ def ngspice_version(ngspice, folder):
     return match.group(0)
 
 
-def run(netlist, wells, folder, bench=BENCH):
-    """Run the switch deck in its own folder and write report.txt there."""
+def with_includes(deck_text, includes):
+    """The deck with an .include line for each file put right after its title line."""
+    title, _, rest = deck_text.partition("\n")
+    return "\n".join([title] + [".include %s" % name for name in includes] + [rest])
+
+
+def run(netlist, wells, folder, bench=BENCH, names=FIGURES, confirmations=WELLS_PASSED, derive=None):
+    """Run a deck in its own folder on a cell and its wells include, and write report.txt there.
+
+    A deck of kit devices alone takes neither, and then netlist and wells are None. derive, if
+    given, returns further figures computed from the printed ones, and they go into the report too.
+    """
     bench = Path(bench)
     folder = Path(folder)
     spiceinit = bench.parent / ".spiceinit"
+    inputs = [(label, path) for label, path in (("netlist", netlist), ("wells include", wells)) if path is not None]
 
     # INPUTS
     if not spiceinit.is_file():
         raise SimulationError("%s is missing, so ngspice would load no IHP models; "
                               "it must sit beside the deck" % spiceinit)
-    for label, path in (("deck", bench), ("netlist", netlist), ("wells include", wells)):
+    if (netlist is None) != (wells is None):
+        raise SimulationError("a cell needs both its netlist and its wells include")
+    for label, path in [("deck", bench)] + inputs:
         if not Path(path).is_file():
             raise SimulationError("%s %s not found" % (label, path))
     ngspice = shutil.which("ngspice")
@@ -91,12 +105,15 @@ def run(netlist, wells, folder, bench=BENCH):
 
     # RUN FOLDER
     folder.mkdir(parents=True, exist_ok=True)
-    for name in ("report.txt", "ngspice.log"):
+    for name in ("report.txt", "ngspice.log", NETLIST_NAME, WELLS_NAME):
         (folder / name).unlink(missing_ok=True)
-    shutil.copyfile(bench, folder / bench.name)
     shutil.copyfile(spiceinit, folder / ".spiceinit")
-    shutil.copyfile(netlist, folder / NETLIST_NAME)
-    shutil.copyfile(wells, folder / WELLS_NAME)
+    includes = []
+    if netlist is not None:
+        shutil.copyfile(netlist, folder / NETLIST_NAME)
+        shutil.copyfile(wells, folder / WELLS_NAME)
+        includes = [NETLIST_NAME, WELLS_NAME]
+    (folder / bench.name).write_text(with_includes(bench.read_text(), includes))
 
     # SIMULATION
     version = ngspice_version(ngspice, folder)
@@ -110,18 +127,34 @@ def run(netlist, wells, folder, bench=BENCH):
                    if "failed" in line or ERROR_LINE.search(line)]
         raise SimulationError("ngspice exited with status %d in %s\n  %s"
                               % (result.returncode, folder, "\n  ".join(reasons) or "no message"))
-    figures = parse(result.stdout + "\n" + result.stderr)
+    figures = parse(result.stdout + "\n" + result.stderr, names, confirmations)
+    reported = list(names)
+    if derive is not None:
+        extra = derive(figures)
+        figures.update(extra)
+        reported += list(extra)
 
     # REPORT
-    lines = ["ngspice = %s" % version,
-             "deck = %s" % bench.resolve(),
-             "netlist = %s" % Path(netlist).resolve(),
-             "wells = %s" % Path(wells).resolve(),
-             "wall_s = %.2f" % wall,
-             ""]
-    lines += ["%s = %.6g" % (name, figures[name]) for name in FIGURES]
+    lines = ["ngspice = %s" % version, "deck = %s" % bench.resolve()]
+    lines += ["%s = %s" % (label.split()[0], Path(path).resolve()) for label, path in inputs]
+    lines += ["wall_s = %.2f" % wall, ""]
+    lines += ["%s = %.6g" % (name, figures[name]) for name in reported]
     (folder / "report.txt").write_text("\n".join(lines) + "\n")
     return figures
+
+
+def read_report(path, names):
+    """The named figures of a report.txt that run wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError("report %s not found" % path)
+    head, _, body = path.read_text().partition("\n\n")
+    if not head.startswith("ngspice = "):
+        raise SimulationError("%s is not a report written by the runner" % path)
+    try:
+        return parse(body, names, confirmations=())
+    except SimulationError as error:
+        raise SimulationError("%s: %s" % (path, error)) from None
 
 
 def main(argv=None):

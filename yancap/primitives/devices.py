@@ -10,7 +10,8 @@ HV_STRIP_OFFSET = 0.07      # left edge of strip k is k * pitch + offset, width 
 RES_HEAD = 0.43             # contact head beyond the body at each end
 RES_KAPPA = 1.85            # bend correction of the rppd and rhigh models
 RES_CONTACT_OHM_UM = {"rppd": 35.0, "rhigh": 80.0}   # rzspec / w per end, in ohm um
-RES_WIDTH_GROWTH = 0.006
+# Width added by the kit's resistor subcircuit, and added once more by its r3_cmc model (xw)
+RES_WIDTH_GROWTH = {"rppd": 0.006, "rhigh": -0.04}
 
 
 def hv_activ_width(fingers, length=0.45):
@@ -34,17 +35,17 @@ def mim_capacitance(width_um, length_um):
 
 def resistor_length(kind, ohms, width_um, bends, space_um=0.18):
     """Segment length l that gives the resistance at typical sheet resistance, with both contacts."""
-    weff = width_um + RES_WIDTH_GROWTH
+    weff = width_um + RES_WIDTH_GROWTH[kind]
     contacts = 2 * RES_CONTACT_OHM_UM[kind] / width_um
     squares = (ohms - contacts) / SHEET_OHMS[kind]
-    total = squares * weff
+    total = squares * (weff + RES_WIDTH_GROWTH[kind])
     return snap((total - (2 / RES_KAPPA * weff + space_um) * bends) / (bends + 1))
 
 
 def resistor_ohms(kind, width_um, length_um, bends, space_um=0.18):
-    weff = width_um + RES_WIDTH_GROWTH
+    weff = width_um + RES_WIDTH_GROWTH[kind]
     total = (bends + 1) * length_um + (2 / RES_KAPPA * weff + space_um) * bends
-    return SHEET_OHMS[kind] * total / weff + 2 * RES_CONTACT_OHM_UM[kind] / width_um
+    return SHEET_OHMS[kind] * total / (weff + RES_WIDTH_GROWTH[kind]) + 2 * RES_CONTACT_OHM_UM[kind] / width_um
 
 
 def resistor_footprint(width_um, length_um, bends, space_um=0.18):

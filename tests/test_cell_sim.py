@@ -1,0 +1,155 @@
+import subprocess
+import sys
+
+import pytest
+
+from conftest import CASES, ROOT
+from yancap.analysis import cell_sim
+from yancap.analysis.switch_sim import SimulationError, parse, read_report
+
+CASE_FOLDER = CASES / "cell_sim"
+CELL = "dtc_cell_32"
+
+
+def inputs(built):
+    return built / "netlist" / (CELL + ".spice"), built / "pex" / (CELL + ".wells.spice")
+
+
+def altered(source, target, old, new):
+    text = source.read_text()
+    assert old in text
+    target.write_text(text.replace(old, new))
+    return target
+
+
+@pytest.fixture(scope="module")
+def cv_run(built, tmp_path_factory):
+    run = tmp_path_factory.mktemp("cell_cv") / "run"
+    return cell_sim.run("cv", run, *inputs(built)), run
+
+
+# CV BENCH
+def test_cv_figures(cv_run):
+    figures, _ = cv_run
+    # C_U in series with the stack and C_U: shunts on the stack lift C_on towards one C_U, never past it
+    assert 0 < figures["c_off_ff"] < figures["c_on_ff"] < 280, figures
+    assert figures["ratio"] == pytest.approx(figures["c_on_ff"] / figures["c_off_ff"], rel=1e-5)
+    assert figures["q_on"] > 0 and figures["q_off"] > 0
+
+
+def test_cv_report_holds_every_figure(cv_run):
+    _, run = cv_run
+    report = read_report(run / "report.txt", cell_sim.BENCHES["cv"].names)
+    assert set(report) == set(cell_sim.BENCHES["cv"].names)
+    assert "\nwells = " in (run / "report.txt").read_text()
+
+
+def test_cv_misspelt_body_fails(built, tmp_path):
+    netlist, wells = inputs(built)
+    wells = altered(wells, tmp_path / "wells.spice", "xdut.body1 ", "xdut.bodyl ")
+    with pytest.raises(SimulationError, match="wells check failed: ON, body of well 1"):
+        cell_sim.run("cv", tmp_path / "run", netlist, wells)
+    assert not (tmp_path / "run" / "report.txt").exists()
+
+
+def test_cv_misspelt_ring_fails(built, tmp_path):
+    netlist, wells = inputs(built)
+    wells = altered(wells, tmp_path / "wells.spice", "xdut.ring3 ", "xdut.rign3 ")
+    with pytest.raises(SimulationError, match="wells check failed: ON, ring of well 3"):
+        cell_sim.run("cv", tmp_path / "run", netlist, wells)
+
+
+def test_cv_stack_node_off_its_line_fails(built, tmp_path):
+    # n2 fed from G instead of SD pulls the whole ON stack up from the SD level.
+    netlist, wells = inputs(built)
+    netlist = altered(netlist, tmp_path / "cell.spice", "XRSDN2 n2 SD VSS", "XRSDN2 n2 G VSS")
+    with pytest.raises(SimulationError, match="levels check failed: ON, n0"):
+        cell_sim.run("cv", tmp_path / "run", netlist, wells)
+
+
+def test_cv_stack_node_held_at_ground_fails_off(built, tmp_path):
+    # n2 fed from VSS instead of SD passes in the ON state, where SD is 0 V too.
+    netlist, wells = inputs(built)
+    netlist = altered(netlist, tmp_path / "cell.spice", "XRSDN2 n2 SD VSS", "XRSDN2 n2 VSS VSS")
+    with pytest.raises(SimulationError, match="levels check failed: OFF"):
+        cell_sim.run("cv", tmp_path / "run", netlist, wells)
+    log = (tmp_path / "run" / "ngspice.log").read_text()
+    assert "levels check passed: ON" in log
+
+
+def test_cell_bench_needs_the_cell(tmp_path):
+    with pytest.raises(SimulationError, match="needs the netlist and the wells include"):
+        cell_sim.run("cv", tmp_path / "run")
+    assert not (tmp_path / "run").exists()
+
+
+def test_unknown_bench_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no bench"):
+        cell_sim.run("stress", tmp_path / "run")
+
+
+# SETTLE BENCH
+def test_settle_run_reports_the_slowest_device(built, tmp_path):
+    figures = cell_sim.run("settle", tmp_path / "run", *inputs(built))
+    taus = [figures["tau_m%d_ns" % index] for index in range(1, 5)]
+    assert figures["tau_ns"] == max(taus)
+    assert 0 < figures["tau_ns"] < figures["settle_ns"]
+    assert "tau_ns = " in (tmp_path / "run" / "report.txt").read_text()
+
+
+def test_settle_misspelt_body_fails(built, tmp_path):
+    netlist, wells = inputs(built)
+    wells = altered(wells, tmp_path / "wells.spice", "xdut.body2 ", "xdut.bodi2 ")
+    with pytest.raises(SimulationError, match="wells check failed: OFF, body of well 2"):
+        cell_sim.run("settle", tmp_path / "run", netlist, wells)
+
+
+def test_settle_case_parses():
+    bench = cell_sim.BENCHES["settle"]
+    figures = parse((CASE_FOLDER / "settle_good.txt").read_text(), bench.names, bench.confirmations)
+    derived = cell_sim.settle_figures(figures)
+    assert derived["tau_ns"] == pytest.approx(240.512)
+    assert derived["tau_device"] == 3
+    assert derived["settle_ns"] == pytest.approx(1216.966)
+
+
+def test_settle_case_with_failed_measures_fails():
+    bench = cell_sim.BENCHES["settle"]
+    with pytest.raises(SimulationError, match="out of interval"):
+        parse((CASE_FOLDER / "settle_measure_failed.txt").read_text(), bench.names, bench.confirmations)
+
+
+@pytest.mark.parametrize("values, device", [((100.0, 250.0, 240.0, 90.0), 2), ((250.0, 100.0, 90.0, 240.0), 1),
+                                            ((90.0, 100.0, 240.0, 250.0), 4)])
+def test_slowest_takes_the_largest_in_any_order(values, device):
+    figures = {"tau_m%d_ns" % index: value for index, value in enumerate(values, 1)}
+    assert cell_sim.slowest(figures, "tau_m", "_ns") == (device, 250.0)
+
+
+def test_slowest_fails_on_a_missing_device():
+    figures = {"tau_m1_ns": 100.0, "tau_m2_ns": None, "tau_m3_ns": 90.0, "tau_m4_ns": 80.0}
+    with pytest.raises(SimulationError, match="tau_m2_ns is missing"):
+        cell_sim.slowest(figures, "tau_m", "_ns")
+    del figures["tau_m2_ns"]
+    with pytest.raises(SimulationError, match="tau_m2_ns is missing"):
+        cell_sim.slowest(figures, "tau_m", "_ns")
+
+
+# DEVICE BENCH
+def test_device_bench_runs_without_a_cell(tmp_path):
+    figures = cell_sim.run("device", tmp_path / "run", netlist=ROOT / "no_such.spice", wells=None)
+    assert figures["width_um"] == 250 and figures["fingers"] == 10
+    assert figures["gate_path_ff"] == pytest.approx(figures["gate_ff"], rel=0.05)
+    assert 0 < figures["body_path_ohm"] and 0 < figures["gate_path_ohm"]
+    assert not (tmp_path / "run" / "cell.spice").exists()
+
+
+# COMMAND
+def test_command_exits_nonzero_on_misspelt_net(built, tmp_path):
+    netlist, wells = inputs(built)
+    wells = altered(wells, tmp_path / "wells.spice", "xdut.body1 ", "xdut.bodyl ")
+    result = subprocess.run([sys.executable, "-m", "yancap.analysis.cell_sim", "cv", "--netlist", str(netlist),
+                             "--wells", str(wells), "--run", str(tmp_path / "run")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "wells check failed" in result.stderr

@@ -1,0 +1,402 @@
+import argparse
+import math
+import sys
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+from .. import description as design_description
+from ..cells.unit import dtc_cell
+from ..pdk import SHEET_OHMS
+from ..primitives.devices import RES_CONTACT_OHM_UM, RES_KAPPA, RES_WIDTH_GROWTH, mim_capacitance
+from .switch_sim import SimulationError, read_report
+
+FREQUENCY_HZ = 2e9
+Q_TOLERANCE = 0.10
+TAU_TOLERANCE = 0.20
+
+# KIT FIGURES
+R_ON_W_OHM_UM = 1380.0          # sg13_hv_nmos at tt, ng = 10
+RES_HEAD_UM = 0.86              # both contact heads, as the kit models of rppd and rhigh count them
+RES_BEND_SPACE_UM = 0.18        # the kit's default ps
+RES_AREA_F_PER_UM2 = 90e-18
+RES_PERIMETER_F_PER_UM = 25e-18
+
+# Isolbox junctions (diodes.lib): area and sidewall terms as (C per um2 or um, built-in V, grading).
+WELL_AREA = (967.2e-18, 0.7312, 0.3436)             # p-well to NBL, inside the ring
+WELL_SIDE = (436e-18, 0.7036, 0.3234)
+SUBSTRATE_AREA = (70.13e-18, 0.3357, 0.3874)        # NBL and ring to substrate
+SUBSTRATE_SIDE = (471.3008e-18, 0.6372219, 0.2842892)
+SUBSTRATE_CORNER = (389.8354e-18, 0.51, 0.3029153)
+SUBSTRATE_CORNER_UM = 14.4
+WELL_INSET_UM = 1.05
+
+DEVICE_FIGURES = ("width_um", "fingers", "gate_ff", "body_ff",
+                  "gate_path_ohm", "gate_path_ff", "body_path_ohm", "body_path_ff")
+
+
+class BudgetError(ValueError):
+    pass
+
+
+def checked(owner, name, value, positive=False):
+    if value is None:
+        raise BudgetError("%s: %s is missing" % (owner, name))
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BudgetError("%s: %s = %r is not a finite number" % (owner, name, value))
+    if value < 0 or (positive and value == 0):
+        raise BudgetError("%s: %s = %r must be %s" % (owner, name, value, "above 0" if positive else "0 or more"))
+    return value
+
+
+def check_fields(record, positive=(), resistors=()):
+    owner = type(record).__name__
+    for field in fields(record):
+        value = getattr(record, field.name)
+        if field.name in resistors:
+            if not isinstance(value, Resistor):
+                raise BudgetError("%s: %s is missing" % (owner, field.name))
+        else:
+            checked(owner, field.name, value, field.name in positive)
+
+
+def series(*admittances):
+    """Admittance of elements in series. An element of zero admittance opens the chain."""
+    if any(admittance == 0 for admittance in admittances):
+        return 0j
+    return 1 / sum(1 / admittance for admittance in admittances)
+
+
+def path(ohms, farads, omega):
+    """Admittance of a resistance in series with a capacitance."""
+    return 1j * omega * farads / (1 + 1j * omega * farads * ohms)
+
+
+# BIAS RESISTOR
+@dataclass(frozen=True)
+class Resistor:
+    """The kit's lumped resistor: contact, end capacitance, body, end capacitance, contact."""
+    ohms: float                 # body between the contacts
+    contact_ohms: float         # each end
+    end_farads: float           # each end, to the substrate
+
+    def __post_init__(self):
+        check_fields(self, positive=("ohms",))
+
+    @property
+    def dc_ohms(self):
+        return self.ohms + 2 * self.contact_ohms
+
+    def admittance(self, omega):
+        """Seen from one end, with the other end on an AC-grounded line."""
+        end = 1j * omega * self.end_farads
+        far = 1 / (end + 1 / self.contact_ohms) if self.contact_ohms else 0
+        near = end + 1 / (self.ohms + far)
+        return 1 / (self.contact_ohms + 1 / near)
+
+
+def poly_resistor(kind, width_um, length_um, bends, sheet_ohms=None):
+    """Lumped model of a drawn rppd or rhigh serpentine, as resistors_mod.lib computes it."""
+    if kind not in SHEET_OHMS:
+        raise BudgetError("no resistor model for kind %s" % kind)
+    sheet_ohms = SHEET_OHMS[kind] if sheet_ohms is None else sheet_ohms
+    for name, value in (("width_um", width_um), ("length_um", length_um), ("bends", bends), ("sheet_ohms", sheet_ohms)):
+        checked(kind, name, value, positive=name != "bends")
+    weff = width_um + RES_WIDTH_GROWTH[kind]
+    leff = (bends + 1) * length_um + (2 / RES_KAPPA * weff + RES_BEND_SPACE_UM) * bends
+    area = 0.5 * (leff + RES_HEAD_UM) * width_um
+    perimeter = leff + RES_HEAD_UM + width_um
+    return Resistor(ohms=sheet_ohms * leff / (weff + RES_WIDTH_GROWTH[kind]),
+                    contact_ohms=RES_CONTACT_OHM_UM[kind] / width_um,
+                    end_farads=RES_AREA_F_PER_UM2 * area + RES_PERIMETER_F_PER_UM * perimeter)
+
+
+# ISOLATION WELL
+def junction(term, size, reverse_volts):
+    farads, built_in, grading = term
+    return farads * size / (1 + reverse_volts / built_in) ** grading
+
+
+def isolbox_capacitance(length_um, width_um, reverse_volts):
+    """(p-well to NBL, NBL to substrate) junction capacitance of a kit isolbox at one reverse voltage."""
+    for name, value in (("length_um", length_um), ("width_um", width_um), ("reverse_volts", reverse_volts)):
+        checked("isolbox", name, value, positive=name != "reverse_volts")
+    inset = 2 * WELL_INSET_UM
+    inner_area = (width_um - inset) * (length_um - inset)
+    inner_side = 2 * (width_um + length_um) - 8 * WELL_INSET_UM - 3.0    # the kit takes 3 um off
+    well = junction(WELL_AREA, inner_area, reverse_volts) + junction(WELL_SIDE, inner_side, reverse_volts)
+    substrate = (junction(SUBSTRATE_AREA, width_um * length_um, reverse_volts)
+                 + junction(SUBSTRATE_SIDE, 2 * (width_um + length_um), reverse_volts)
+                 + junction(SUBSTRATE_CORNER, SUBSTRATE_CORNER_UM, reverse_volts))
+    return well, substrate
+
+
+# Q OF A CELL IN THE ON STATE
+@dataclass(frozen=True)
+class OnCell:
+    devices: int
+    unit_farads: float              # each C_U
+    on_ohms: float                  # whole stack
+    gate_path_ohms: float           # each device, channel to gate terminal
+    gate_path_farads: float
+    body_path_ohms: float           # each device, channel to body terminal
+    body_path_farads: float
+    well_farads: float              # each well, p-well to NBL
+    substrate_farads: float         # each well, NBL to substrate
+    gate_resistor: Resistor
+    body_resistor: Resistor
+    stack_resistor: Resistor
+    ring_resistor: Resistor
+
+    def __post_init__(self):
+        check_fields(self, positive=("devices", "unit_farads"),
+                     resistors=("gate_resistor", "body_resistor", "stack_resistor", "ring_resistor"))
+
+
+LOSSES = ("on_resistance", "stack_resistors", "gate_resistors", "body_resistors", "ring_resistors",
+          "gate_paths", "body_paths")
+
+
+def on_ladder(cell, omega):
+    """The cell from A down to ground at B, as ("series", z, loss) and ("shunt", y, split) steps.
+
+    Each device is half its channel, the node where its gate and body paths meet the channel, and the
+    other half. loss names the loss of a series step, or is None, and split(v) gives the power in each
+    loss of a shunt branch for the voltage v across it.
+    """
+    gate_line = cell.gate_resistor.admittance(omega)
+    body_line = cell.body_resistor.admittance(omega)
+    stack_line = cell.stack_resistor.admittance(omega)
+    ring_line = cell.ring_resistor.admittance(omega)
+    gate_path = path(cell.gate_path_ohms, cell.gate_path_farads, omega)
+    body_path = path(cell.body_path_ohms, cell.body_path_farads, omega)
+    ring_node = 1j * omega * cell.substrate_farads + ring_line
+    well = series(1j * omega * cell.well_farads, ring_node)
+    body_node = body_line + well
+    gate_branch = series(gate_path, gate_line)
+    body_branch = series(body_path, body_node)
+
+    def stack_split(volts):
+        return {"stack_resistors": abs(volts) ** 2 * stack_line.real}
+
+    def channel_split(volts):
+        gate_current = volts * gate_branch
+        body_current = volts * body_branch
+        gate_volts = gate_current / gate_line
+        body_volts = body_current / body_node
+        ring_volts = body_volts * well / ring_node
+        return {"gate_paths": abs(gate_current) ** 2 * cell.gate_path_ohms,
+                "gate_resistors": abs(gate_volts) ** 2 * gate_line.real,
+                "body_paths": abs(body_current) ** 2 * cell.body_path_ohms,
+                "body_resistors": abs(body_volts) ** 2 * body_line.real,
+                "ring_resistors": abs(ring_volts) ** 2 * ring_line.real}
+
+    unit = 1 / (1j * omega * cell.unit_farads)
+    half = cell.on_ohms / cell.devices / 2
+    steps = [("series", unit, None), ("shunt", stack_line, stack_split)]
+    for _ in range(cell.devices):
+        steps += [("series", half, "on_resistance"), ("shunt", gate_branch + body_branch, channel_split),
+                  ("series", half, "on_resistance"), ("shunt", stack_line, stack_split)]
+    steps.append(("series", unit, None))
+    return steps
+
+
+def on_solution(cell, frequency_hz=FREQUENCY_HZ):
+    """(admittance at A with B grounded, power of each loss for 1 V at A)."""
+    checked("on_solution", "frequency_hz", frequency_hz, positive=True)
+    omega = 2 * math.pi * frequency_hz
+    steps = on_ladder(cell, omega)
+
+    # IMPEDANCE BELOW EACH STEP
+    # The last step is C_U to ground, so no shunt ever stands on ground itself.
+    below = [0j] * (len(steps) + 1)
+    for index in range(len(steps) - 1, -1, -1):
+        kind, value, _ = steps[index]
+        rest = below[index + 1]
+        below[index] = rest + value if kind == "series" else 1 / (value + 1 / rest)
+
+    # VOLTAGES AND CURRENTS FROM A DOWN
+    volts, current = 1 + 0j, 1 / below[0]
+    losses = dict.fromkeys(LOSSES, 0.0)
+    for kind, value, extra in steps:
+        if kind == "series":
+            if extra is not None:
+                losses[extra] += abs(current) ** 2 * value
+            volts -= current * value
+        else:
+            for name, power in extra(volts).items():
+                losses[name] += power
+            current -= volts * value
+    return 1 / below[0], losses
+
+
+def q_on(cell, frequency_hz=FREQUENCY_HZ):
+    admittance, _ = on_solution(cell, frequency_hz)
+    return admittance.imag / admittance.real
+
+
+# SETTLING OF THE GATES AND STACK NODES
+@dataclass(frozen=True)
+class SettleCell:
+    devices: int
+    gate_farads: float              # C_gg of each device in the ON state
+    gate_node_farads: float         # gates to ground, whole cell
+    stack_farads: float             # stack nodes to ground, whole cell
+    gate_resistor_ohms: float       # each R_G
+    stack_resistor_ohms: float      # each R_SD, one per stack node
+
+    def __post_init__(self):
+        check_fields(self, positive=("devices", "gate_farads", "gate_resistor_ohms"))
+
+
+def settle_tau(cell):
+    """Slowest time constant of the gates, with the channel charge drawn through the SD resistors.
+
+    All gates form one node, fed by the R_G in parallel, and all stack nodes another, fed by the
+    R_SD in parallel, with the gate capacitance between them. Of the two poles, the slower is taken.
+    """
+    gate_ohms = cell.gate_resistor_ohms / cell.devices
+    stack_ohms = cell.stack_resistor_ohms / (cell.devices + 1)
+    between = cell.devices * cell.gate_farads
+    tau_sum = gate_ohms * (between + cell.gate_node_farads) + stack_ohms * (between + cell.stack_farads)
+    tau_product = gate_ohms * stack_ohms * (between * cell.gate_node_farads + between * cell.stack_farads
+                                             + cell.gate_node_farads * cell.stack_farads)
+    return slower_pole(tau_sum, tau_product)
+
+
+def slower_pole(tau_sum, tau_product):
+    """The larger root of tau^2 - tau_sum tau + tau_product = 0."""
+    discriminant = tau_sum ** 2 - 4 * tau_product
+    if discriminant < 0:
+        raise BudgetError("an RC network has real poles, and these give a discriminant of %g" % discriminant)
+    return (tau_sum + math.sqrt(discriminant)) / 2
+
+
+# COMPARISON WITH SIMULATION
+def check_agreement(name, budget, simulated, tolerance):
+    """Relative difference of a budget from its simulation, which must lie within the tolerance."""
+    checked(name, "budget", budget, positive=True)
+    checked(name, "simulated", simulated, positive=True)
+    checked(name, "tolerance", tolerance, positive=True)
+    difference = (budget - simulated) / simulated
+    if abs(difference) > tolerance:
+        raise BudgetError("%s: budget %.4g and simulation %.4g differ by %.1f%%, more than %.0f%%"
+                          % (name, budget, simulated, 100 * difference, 100 * tolerance))
+    return difference
+
+
+# THE CELL OF A DESIGN
+def figure(figures, name, owner="device figures"):
+    if name not in figures:
+        raise BudgetError("%s: %s is missing" % (owner, name))
+    return checked(owner, name, figures[name])
+
+
+def one_value(devices, key, what):
+    values = {key(device) for device in devices}
+    if len(values) != 1:
+        raise BudgetError("the budget takes one %s for the cell, and it has %s" % (what, sorted(values)))
+    return values.pop()
+
+
+def resistors_by_line(circuit, sheet_ohms):
+    lines = {"G": "gate", "VSS": "body", "SD": "stack", "VDDH": "ring"}
+    found = {}
+    for device in circuit.devices:
+        if device.kind not in ("rppd", "rhigh"):
+            continue
+        line = [net for net in device.nets[:2] if net in lines]
+        if len(line) != 1:
+            raise BudgetError("%s joins %s, not one node and one bias line" % (device.name, " ".join(device.nets[:2])))
+        found.setdefault(lines[line[0]], []).append(device)
+    models = {}
+    for role in lines.values():
+        if role not in found:
+            raise BudgetError("the cell has no %s resistor" % role)
+        geometry = one_value(found[role], lambda device: (device.kind, device.params["w"], device.params["l"],
+                                                          device.params["b"]), "%s resistor size" % role)
+        models[role] = poly_resistor(*geometry, sheet_ohms=sheet_ohms)
+    return models, {role: len(devices) for role, devices in found.items()}
+
+
+def design_cells(circuit, device_figures, vddh, sheet_ohms=None):
+    """The OnCell and SettleCell of a unit cell, from the compiler's circuit and one device's kit figures."""
+    switches = [device for device in circuit.devices if device.kind == "nmos_hv"]
+    units = [device for device in circuit.devices if device.name in ("CU1", "CU2")]
+    wells = [device for device in circuit.devices if device.kind == "isolbox"]
+    if not switches or len(units) != 2 or len(wells) != len(switches):
+        raise BudgetError("%s is not a unit cell: %d switches, %d unit capacitors, %d wells"
+                          % (circuit.name, len(switches), len(units), len(wells)))
+    width = one_value(switches, lambda device: device.params["w"], "switch width")
+    fingers = one_value(switches, lambda device: device.params["ng"], "finger count")
+    if (figure(device_figures, "width_um"), figure(device_figures, "fingers")) != (width, fingers):
+        raise BudgetError("the device figures are for %g um in %g fingers, and the cell has %g um in %g"
+                          % (device_figures["width_um"], device_figures["fingers"], width, fingers))
+    unit = one_value(units, lambda device: mim_capacitance(device.params["w"], device.params["l"]), "C_U") * 1e-15
+    well, substrate = isolbox_capacitance(*one_value(wells, lambda device: (device.params["l"], device.params["w"]),
+                                                     "well size"), checked("design", "vddh", vddh))
+    resistors, counts = resistors_by_line(circuit, sheet_ohms)
+    devices = len(switches)
+    expected = {"gate": devices, "body": devices, "ring": devices, "stack": devices + 1}
+    if counts != expected:
+        raise BudgetError("the budget expects resistors %s, and the cell has %s" % (expected, counts))
+
+    on = OnCell(devices=devices, unit_farads=unit, on_ohms=devices * R_ON_W_OHM_UM / width,
+                gate_path_ohms=figure(device_figures, "gate_path_ohm"),
+                gate_path_farads=figure(device_figures, "gate_path_ff") * 1e-15,
+                body_path_ohms=figure(device_figures, "body_path_ohm"),
+                body_path_farads=figure(device_figures, "body_path_ff") * 1e-15,
+                well_farads=well, substrate_farads=substrate,
+                gate_resistor=resistors["gate"], body_resistor=resistors["body"],
+                stack_resistor=resistors["stack"], ring_resistor=resistors["ring"])
+
+    # The bodies come back through R_B faster than the gates charge, so the body coupling of each
+    # device counts as capacitance from the stack to ground.
+    settle = SettleCell(devices=devices, gate_farads=figure(device_figures, "gate_ff") * 1e-15,
+                        gate_node_farads=devices * resistors["gate"].end_farads,
+                        stack_farads=2 * unit + devices * figure(device_figures, "body_ff") * 1e-15
+                        + (devices + 1) * resistors["stack"].end_farads,
+                        gate_resistor_ohms=resistors["gate"].dc_ohms,
+                        stack_resistor_ohms=resistors["stack"].dc_ohms)
+    return on, settle
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m yancap.analysis.budget",
+                                     description="Q and settling budgets of the unit cell against its benches")
+    parser.add_argument("--design", type=Path, default=Path("designs/dtc8.toml"))
+    parser.add_argument("--device", type=Path, default=Path("build/sim/switch_device/report.txt"))
+    parser.add_argument("--cv", type=Path, default=Path("build/sim/cell_cv/report.txt"))
+    parser.add_argument("--settle", type=Path, default=Path("build/sim/cell_settle/report.txt"))
+    parser.add_argument("--sheet-ohms", type=float, default=None,
+                        help="sheet resistance of the bias resistors, in place of the kit's typical one")
+    arguments = parser.parse_args(argv)
+    try:
+        design = design_description.load(arguments.design)
+        device = read_report(arguments.device, DEVICE_FIGURES)
+        on, settle = design_cells(dtc_cell(design), device, design["bias"]["vddh"], arguments.sheet_ohms)
+        admittance, losses = on_solution(on)
+        q_budget = admittance.imag / admittance.real
+        tau_budget = settle_tau(settle) * 1e9
+        print("c_on_budget_ff = %.4g" % (admittance.imag / (2 * math.pi * FREQUENCY_HZ) * 1e15))
+        print("q_on_budget = %.4g" % q_budget)
+        for name in LOSSES:
+            print("q_alone_%s = %.4g" % (name, admittance.imag / losses[name] if losses[name] else math.inf))
+        print("tau_budget_ns = %.4g" % tau_budget)
+        # The benches run at tt, so a budget at another sheet resistance is printed, not compared.
+        if arguments.sheet_ohms is None:
+            q_simulated = read_report(arguments.cv, ("q_on",))["q_on"]
+            tau_simulated = read_report(arguments.settle, ("tau_ns",))["tau_ns"]
+            print("q_on_simulated = %.4g" % q_simulated)
+            print("q_on_difference = %+.4f" % check_agreement("q_on", q_budget, q_simulated, Q_TOLERANCE))
+            print("tau_simulated_ns = %.4g" % tau_simulated)
+            print("tau_difference = %+.4f" % check_agreement("tau", tau_budget, tau_simulated, TAU_TOLERANCE))
+        else:
+            print("no comparison: the benches run at the kit's typical sheet resistance")
+    except (BudgetError, SimulationError, design_description.DescriptionError) as error:
+        print("budget: %s" % error, file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,89 @@
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from .switch_sim import ROOT, SimulationError, run as run_deck
+
+DEVICES = 4
+CELL = "dtc_cell_32"
+
+
+@dataclass(frozen=True)
+class Bench:
+    deck: Path
+    names: tuple
+    confirmations: tuple = ()
+    on_cell: bool = True            # False for a deck of kit devices alone
+    derive: object = None
+
+
+def slowest(figures, prefix, suffix, devices=DEVICES):
+    """The largest of the per-device figures PREFIX1SUFFIX to PREFIXnSUFFIX, with the device that gave it."""
+    values = {}
+    for index in range(1, devices + 1):
+        name = "%s%d%s" % (prefix, index, suffix)
+        if figures.get(name) is None:
+            raise SimulationError("figure %s is missing" % name)
+        values[index] = figures[name]
+    device = max(values, key=values.get)
+    return device, values[device]
+
+
+def settle_figures(figures):
+    device, tau = slowest(figures, "tau_m", "_ns")
+    _, settle = slowest(figures, "settle_m", "_ns")
+    return {"tau_ns": tau, "settle_ns": settle, "tau_device": float(device)}
+
+
+BENCHES = {
+    "device": Bench(ROOT / "benches" / "switch_device.sp",
+                    ("width_um", "fingers", "gate_ff", "body_ff",
+                     "gate_path_ohm", "gate_path_ff", "body_path_ohm", "body_path_ff"),
+                    on_cell=False),
+    "cv": Bench(ROOT / "benches" / "cell_cv.sp",
+                ("c_on_ff", "c_off_ff", "ratio", "q_on", "q_off"),
+                ("wells check passed: ON", "levels check passed: ON",
+                 "wells check passed: OFF", "levels check passed: OFF")),
+    "settle": Bench(ROOT / "benches" / "cell_settle.sp",
+                    tuple("tau_m%d_ns" % index for index in range(1, DEVICES + 1))
+                    + tuple("settle_m%d_ns" % index for index in range(1, DEVICES + 1)),
+                    ("wells check passed: OFF", "levels check passed: OFF", "levels check passed: ON"),
+                    derive=settle_figures),
+}
+
+
+def run(name, folder, netlist=None, wells=None):
+    """Run one bench of the unit cell in its own folder. The cell benches need the netlist and wells."""
+    if name not in BENCHES:
+        raise SimulationError("no bench %s, only %s" % (name, ", ".join(BENCHES)))
+    bench = BENCHES[name]
+    if bench.on_cell and (netlist is None or wells is None):
+        raise SimulationError("bench %s runs on the cell, so it needs the netlist and the wells include" % name)
+    if not bench.on_cell:
+        netlist = wells = None
+    return run_deck(netlist, wells, folder, bench.deck, bench.names, bench.confirmations, bench.derive)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m yancap.analysis.cell_sim",
+                                     description="benches of the unit cell %s at tt" % CELL)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--netlist", type=Path, default=Path("build/netlist/%s.spice" % CELL))
+    parser.add_argument("--wells", type=Path, default=Path("build/pex/%s.wells.spice" % CELL))
+    parser.add_argument("--run", type=Path, help="run folder (default build/sim/ and the deck's name)")
+    arguments = parser.parse_args(argv)
+    folder = arguments.run or Path("build/sim") / BENCHES[arguments.bench].deck.stem
+    try:
+        run(arguments.bench, folder, arguments.netlist, arguments.wells)
+    except SimulationError as error:
+        print("cell_sim: %s" % error, file=sys.stderr)
+        return 1
+    for line in (folder / "report.txt").read_text().partition("\n\n")[2].splitlines():
+        print(line)
+    print("report: %s" % (folder / "report.txt"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

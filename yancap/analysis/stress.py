@@ -1,0 +1,235 @@
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# The deck writes both files into its run folder.
+WAVEFORMS = "stress_waveforms.txt"
+WINDOWS = "stress_windows.txt"
+
+DEVICES = 4
+POINTS_PER_PERIOD = 20
+MEAS_TOLERANCE_V = 0.01     # post against the deck's own measure of peak |Vds|
+
+WINDOW_KEYS = ("frequency_hz", "early_from_s", "late_from_s", "late_to_s")
+MEAS_KEYS = tuple("meas_vds_m%d" % device for device in range(1, DEVICES + 1))
+
+FIGURES = ("vds_peak_max", "vgd_peak_max", "forward_sd_body_max", "forward_body_ring_max",
+           "forward_ring_sub_max", "forward_max", "reverse_max", "settle_delta_v")
+JUNCTIONS = {"forward_sd_body": "S/D-to-body junction",
+             "forward_body_ring": "body-to-ring junction",
+             "forward_ring_sub": "ring-to-substrate junction"}
+
+NUMBER_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)$")
+
+
+class StressError(RuntimeError):
+    pass
+
+
+def node(name):
+    return "v(xdut.%s)" % name
+
+
+def devices():
+    return ["M%d" % device for device in range(1, DEVICES + 1)]
+
+
+COLUMNS = ("time",
+           *(node("n%d" % index) for index in range(DEVICES + 1)),
+           *(node("g%d" % device) for device in range(1, DEVICES + 1)),
+           *(node("body%d" % device) for device in range(1, DEVICES + 1)),
+           *(node("ring%d" % device) for device in range(1, DEVICES + 1)))
+
+
+# INPUT FILES
+def read_waveforms(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise StressError("waveform file %s not found" % path)
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise StressError("%s is empty" % path)
+
+    names = [name.lower() for name in lines[0].split()]
+    if len(set(names)) != len(names):
+        raise StressError("%s names a column twice: %s" % (path, lines[0].strip()))
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise StressError("%s has no column %s" % (path, ", ".join(missing)))
+
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(names):
+            raise StressError("%s line %d holds %d values for %d columns" % (path, number, len(words), len(names)))
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise StressError("%s line %d is not all numbers: %r" % (path, number, line.strip())) from None
+    if len(rows) < 2:
+        raise StressError("%s holds fewer than two time points" % path)
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise StressError("%s holds a value that is not finite" % path)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise StressError("%s: time does not rise from row to row" % path)
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def read_windows(path):
+    """The windows and the deck's own measures, from lines `name = number`."""
+    path = Path(path)
+    if not path.is_file():
+        raise StressError("window file %s not found" % path)
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip():
+            continue
+        match = NUMBER_LINE.match(line.strip())
+        if match is None:
+            raise StressError("%s line %d is not `name = number`: %r" % (path, number, line.strip()))
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise StressError("%s line %d is not `name = number`: %r" % (path, number, line.strip())) from None
+        if not math.isfinite(value):
+            raise StressError("%s line %d: %s is not finite" % (path, number, name))
+        if name in values:
+            raise StressError("%s gives %s twice" % (path, name))
+        values[name] = value
+
+    missing = [name for name in WINDOW_KEYS + MEAS_KEYS if name not in values]
+    if missing:
+        raise StressError("%s gives no %s" % (path, ", ".join(missing)))
+    if values["frequency_hz"] <= 0:
+        raise StressError("%s: frequency_hz must be above 0" % path)
+    if not values["early_from_s"] < values["late_from_s"] < values["late_to_s"]:
+        raise StressError("%s: the windows must run early_from_s < late_from_s < late_to_s" % path)
+    return values
+
+
+# WINDOWS
+def window(waveforms, start, stop, frequency):
+    """Mask of the samples from start to stop, which must span a period and be densely sampled."""
+    period = 1.0 / frequency
+    if stop - start < period * (1 - 1e-9):
+        raise StressError("the window %.6g s to %.6g s is shorter than one period (%.6g s)" % (start, stop, period))
+    time = waveforms["time"]
+    spacing = period / POINTS_PER_PERIOD
+    if time[0] > start + spacing or time[-1] < stop - spacing:
+        raise StressError("the window %.6g s to %.6g s is not inside the waveforms (%.6g s to %.6g s)"
+                          % (start, stop, time[0], time[-1]))
+    mask = (time >= start) & (time <= stop)
+    largest = np.max(np.diff(time[mask])) if np.count_nonzero(mask) > 1 else math.inf
+    if largest > spacing * (1 + 1e-6):
+        raise StressError("the window %.6g s to %.6g s has a time step of %.6g s, more than one %dth of a period"
+                          % (start, stop, largest, POINTS_PER_PERIOD))
+    return mask
+
+
+# PEAKS
+def device_peaks(waveforms, mask):
+    """Peak figures of each device over the masked samples, bias included."""
+    nodes = [waveforms[node("n%d" % index)][mask] for index in range(DEVICES + 1)]
+    peaks = {}
+    for index, device in enumerate(devices(), 1):
+        source, drain = nodes[index - 1], nodes[index]
+        gate = waveforms[node("g%d" % index)][mask]
+        body = waveforms[node("body%d" % index)][mask]
+        ring = waveforms[node("ring%d" % index)][mask]
+        peaks[device] = {
+            "vds": float(np.max(np.abs(source - drain))),
+            "vgd": float(max(np.max(np.abs(gate - source)), np.max(np.abs(gate - drain)))),
+            "forward_sd_body": float(max(np.max(body - source), np.max(body - drain))),
+            "forward_body_ring": float(np.max(body - ring)),
+            "forward_ring_sub": float(np.max(-ring)),
+            "reverse": float(max(np.max(ring - body), np.max(ring))),
+        }
+    return peaks
+
+
+def worst(values):
+    """(key, value) of the largest value; the first key wins a tie."""
+    if not values:
+        raise StressError("nothing to pick a worst from")
+    key = max(values, key=lambda name: values[name])
+    return key, values[key]
+
+
+def figures(late, early):
+    """Figures of the late window, the devices that set them, and the change from the early window."""
+    result, setters = {}, {}
+    for quantity, figure in (("vds", "vds_peak_max"), ("vgd", "vgd_peak_max"), ("reverse", "reverse_max")):
+        setters[figure], result[figure] = worst({device: late[device][quantity] for device in late})
+    for quantity in JUNCTIONS:
+        setters[quantity + "_max"], result[quantity + "_max"] = worst({device: late[device][quantity] for device in late})
+
+    junction, result["forward_max"] = worst({quantity: result[quantity + "_max"] for quantity in JUNCTIONS})
+    setters["forward_max"] = "the %s of %s" % (JUNCTIONS[junction], setters[junction + "_max"])
+
+    changes = {(device, quantity): abs(late[device][quantity] - early[device][quantity])
+               for device in late for quantity in late[device]}
+    (device, quantity), result["settle_delta_v"] = worst(changes)
+    setters["settle_delta_v"] = "%s of %s" % (quantity, device)
+    return result, setters
+
+
+def analyse(folder):
+    """Figures of one run folder: (figures, setters, late peaks per device)."""
+    folder = Path(folder)
+    waveforms = read_waveforms(folder / WAVEFORMS)
+    windows = read_windows(folder / WINDOWS)
+    frequency = windows["frequency_hz"]
+    early = device_peaks(waveforms, window(waveforms, windows["early_from_s"], windows["late_from_s"], frequency))
+    late = device_peaks(waveforms, window(waveforms, windows["late_from_s"], windows["late_to_s"], frequency))
+
+    # CROSS-CHECK WITH THE DECK
+    for index, device in enumerate(devices(), 1):
+        measured = windows["meas_vds_m%d" % index]
+        if abs(late[device]["vds"] - measured) > MEAS_TOLERANCE_V:
+            raise StressError("peak |Vds| of %s is %.6g V from the waveforms but %.6g V by the deck's measure"
+                              % (device, late[device]["vds"], measured))
+
+    result, setters = figures(late, early)
+    return result, setters, late
+
+
+def report(result, setters, late):
+    lines = []
+    for device in late:
+        for quantity, value in late[device].items():
+            lines.append("%s_%s = %.6g" % (quantity, device.lower(), value))
+    for name in FIGURES:
+        lines.append("%s = %.6g" % (name, result[name]))
+        if name in setters:
+            lines.append("%s is set by %s" % (name, setters[name]))
+    return lines
+
+
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else list(argv)
+    if len(arguments) > 1:
+        print("usage: python -m yancap.analysis.stress [RUN_FOLDER]", file=sys.stderr)
+        return 2
+    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("stress: give the run folder, or run as a post script with SIGNOFF_DIR set", file=sys.stderr)
+        return 2
+    try:
+        result, setters, late = analyse(folder)
+    except StressError as error:
+        print("stress: %s" % error, file=sys.stderr)
+        return 1
+    print("\n".join(report(result, setters, late)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

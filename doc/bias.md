@@ -1,0 +1,76 @@
+# Bias and well study of the unit cell
+
+The unit cell `dtc_cell_32` must stand an 8 V peak 2 GHz tone in the OFF state with every switch device inside the specification's stress limits, while keeping as much capacitance ratio as it can. Each device sits in its own isolated p-well, so the wells and the parasitics of the bias network, not only the devices, decide how the swing divides along the stack. We chose the operating point below from the attempts in the table, each run on the extracted cell with its wells at all five corners.
+
+## Chosen point
+
+| setting | value |
+|---|---|
+| devices | 4 x sg13_hv_nmos, 250 um, 10 fingers, L 0.45 um |
+| C_U | 400 fF each |
+| C_C, M1 to M4 | 220, 135, 85, 50 fF |
+| bias resistors | rhigh 100 kOhm for every role (gate, source-drain, body, ring) |
+| G_OFF | VDDL, 1.2 V |
+| SD_OFF | 2.4 V |
+| ring feed | VDDH through its own 100 kOhm |
+
+| figure (worst of five corners, extracted, 8 V peak) | value | row |
+|---|---|---|
+| peak abs Vds | 1.80 V (M1, ff_hot) | cell_vds, at most 2.6 V |
+| peak abs Vgd | 2.75 V (M1, ff_hot) | cell_vgd, at most 3.0 V |
+| largest forward bias of any junction | +0.03 V (ss_cold) | cell_forward, at most 0.3 V |
+| largest reverse bias of a well junction | 6.79 V (ss_cold) | cell_reverse, at most 9.0 V |
+
+| corner | C_on (fF) | C_off (fF) | ratio | Q ON | Q OFF |
+|---|---|---|---|---|---|
+| tt | 241.5 | 88.8 | 2.72 | 18.2 | 43.6 |
+| ss_cold | 261.2 | 92.1 | 2.84 | 20.2 | 60.1 |
+| ss_hot | 261.0 | 92.7 | 2.81 | 13.6 | 46.7 |
+| ff_cold | 220.4 | 83.9 | 2.63 | 24.6 | 37.7 |
+| ff_hot | 220.7 | 84.5 | 2.61 | 16.9 | 29.1 |
+
+These come from `bash benches/study.sh designs/study/a17_chosen.toml`, which builds the description into its own folder and runs the `stress_cell` and `cell_cv` benches of `signoff/dtc8.toml` through `signoff sim` on the extracted cell. The same point is `designs/dtc8.toml`, so every CI run measures the stress rows again.
+
+## Attempts
+
+Each attempt is a whole description in `designs/study/`, run with `bash benches/study.sh designs/study/NAME.toml`. Every figure is the worst over the five corners, with its corner. Resistances are gate/source-drain/body/ring in kOhm.
+
+| attempt | width (um) | C_U (fF) | C_C (fF) | resistors | SD_OFF (V) | abs Vds (V) | abs Vgd (V) | forward (V) | reverse (V) | ratio | Q ON |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| a0_start | 250 | 280 | 100/60/40/25 | rppd 200/200/200/200 | 2.4 | 3.63 (ff_hot) | 4.09 (ff_hot) | +0.09 (ss_cold) | 5.31 | 2.09 (ff_hot) | 22.4 (ss_hot) |
+| a1_graded | 250 | 280 | 200/120/80/50 | rppd 200/200/200/200 | 2.4 | 2.54 (ff_hot) | 3.49 (ff_hot) | +0.06 (ss_cold) | 5.33 | 1.89 (ff_hot) | 22.4 (ss_hot) |
+| a2_rhigh | 250 | 280 | 200/120/80/50 | rhigh 200/200/200/200 | 2.4 | 1.76 (ff_hot) | 2.74 (ff_hot) | -0.19 (tt) | 6.33 | 2.12 (ff_hot) | 21.0 (ss_hot) |
+| a3_small_cc | 250 | 280 | 100/60/40/25 | rhigh 200/200/200/200 | 2.4 | 2.55 (ff_hot) | 3.16 (ff_hot) | +0.02 (ss_cold) | 6.32 | 2.38 (ff_hot) | 21.0 (ss_hot) |
+| a4_cu400 | 250 | 400 | 200/120/80/50 | rhigh 200/200/200/200 | 2.4 | 2.09 (ff_hot) | 2.98 (ff_hot) | +0.01 (tt) | 6.59 | 2.57 (ff_hot) | 14.5 (ss_hot) |
+| a7_cu400_steep | 250 | 400 | 250/150/90/50 | rhigh 200/200/200/200 | 2.4 | 1.80 (ff_hot) | 2.83 (ff_hot) | -0.07 (tt) | 6.60 | 2.47 (ff_hot) | 14.5 (ss_hot) |
+| a8_cu400_steeper | 250 | 400 | 300/170/100/50 | rhigh 200/200/200/200 | 2.4 | 1.60 (ff_hot) | 2.73 (ff_hot) | -0.13 (ss_cold) | 6.62 | 2.39 (ff_hot) | 14.5 (ss_hot) |
+| a9_w200 | 200 | 400 | 240/145/85/48 | rhigh 200/200/200/200 | 2.4 | 1.92 (ff_hot) | 2.98 (ff_hot) | +0.06 (ff_cold) | 6.54 | 2.61 (ff_hot) | 11.6 (ss_hot) |
+| a10_rnw1m | 250 | 400 | 250/150/90/50 | rhigh 200/200/200/1000 | 2.4 | 1.97 (ff_hot) | 2.99 (ff_hot) | +0.08 (ff_cold) | 6.22 | 2.43 (ff_hot) | 14.7 (ss_hot) |
+| a11_sd22 | 250 | 400 | 250/150/90/50 | rhigh 200/200/200/200 | 2.2 | 2.06 (ff_hot) | 2.75 (ff_hot) | +0.06 (ss_cold) | 6.61 | 2.47 (ff_hot) | 14.5 (ss_hot) |
+| a12_r100k | 250 | 400 | 250/150/90/50 | rhigh 100/100/200/200 | 2.4 | 1.73 (ff_hot) | 2.75 (ff_hot) | -0.08 (ff_hot) | 6.66 | 2.52 (ff_hot) | 14.1 (ss_hot) |
+| a13_all100k | 250 | 400 | 250/150/90/50 | rhigh 100/100/100/100 | 2.4 | 1.71 (ff_hot) | 2.71 (ff_hot) | +0.01 (ss_cold) | 6.77 | 2.54 (ff_hot) | 13.8 (ss_hot) |
+| a14_all50k | 250 | 400 | 250/150/90/50 | rhigh 50/50/50/50 | 2.4 | 1.69 (ff_hot) | 2.67 (ff_hot) | +0.08 (ss_cold) | 6.87 | 2.58 (ff_hot) | 12.7 (ss_hot) |
+| a15_softer_cc | 250 | 400 | 220/135/85/50 | rhigh 100/100/100/100 | 2.4 | 1.82 (ff_hot) | 2.77 (ff_hot) | +0.00 (ss_cold) | 6.76 | 2.60 (ff_hot) | 13.8 (ss_hot) |
+| a16_cu440 | 250 | 440 | 250/150/90/50 | rhigh 100/100/100/100 | 2.4 | 1.75 (ff_hot) | 2.75 (ff_hot) | +0.06 (ss_cold) | 6.84 | 2.69 (ff_hot) | 12.6 (ss_hot) |
+| a17_chosen | 250 | 400 | 220/135/85/50 | rhigh 100/100/100/100 | 2.4 | 1.80 (ff_hot) | 2.75 (ff_hot) | +0.03 (ss_cold) | 6.79 | 2.61 (ff_hot) | 13.6 (ss_hot) |
+
+Attempts a2 to a16 were drawn while the compiler sized rhigh with the width correction of rppd. The kit model then gave each rhigh 1.21 times its nominal value and length, so "100 kOhm" in those rows is 121 kOhm of the kit model and "200 kOhm" is 242 kOhm. The sizing was corrected before a17, which is a15 again at the right resistance, and every rhigh of a17 is 100.0 kOhm in the kit model. a0 and a1 used rppd, whose sizing was already right.
+
+## What the attempts show
+
+- The parasitic capacitance of the bias resistors to the substrate sets how unevenly the swing divides. The kit's rppd model puts about 18 fF at each end of a 200 kOhm resistor, and the stack nodes, gates and bodies then pull M1's share of the swing to 3.6 V (a0). rhigh has about one sixth of that capacitance for the same resistance, and the same grading then gives 1.76 V (a1 against a2). Shorter resistors (lower values) help for the same reason (a12 to a14), while a 1 MOhm ring feed hurts (a10).
+- A fed ring follows the body at 2 GHz already at 100 kOhm, because the NBL junction of about 40 fF has an impedance of 2 kOhm there. A larger R_NW adds only resistor capacitance.
+- Steeper C_C grading lowers M1's Vds, and every fF of C_C across a device adds to C_off. The ratio falls from 2.57 to 2.39 as C_C1 goes from 200 to 300 fF (a4, a7, a8).
+- C_U sets the ratio most directly. 400 fF against 280 fF takes the worst ratio from 2.12 to 2.57 (a2 against a4), at the price of Q (21.0 to 14.5 at ss_hot), because the same R_on then carries more reactive current.
+- abs Vgd stays near 2.7 V even when Vds is under 1.8 V. The gate is held at 1.2 V and the stack nodes at 2.4 V, which is 1.2 V of DC before any swing, and the gates' own capacitance to the substrate keeps them from following the channel fully. Lowering SD_OFF to 2.2 V takes 0.08 V off Vgd and gives it back as forward bias on M1's body junction (a11).
+- A narrower device raises the ratio and costs more Q than C_U does (a9, Q of 11.6 at ss_hot).
+- The extracted cell has about 37 fF of wiring capacitance across each device, from the interdigitated Metal1 and Metal2 strips of its source and drain, which a schematic does not have. At the chosen point the schematic gives a ratio of 3.40 at tt and the extraction 2.72. This wiring is the floor of C_C, and the next place to win ratio is the comb itself (fewer Metal2 strips where the finger resistance allows).
+
+## Limits of this study
+
+- The bank needs a ratio of 2.5 after its own wiring. The cell's worst ratio is 2.61 at ff_hot, so the bank keeps a small margin only if its routing adds little fixed capacitance.
+- Q of 13.6 at ss_hot is the cell's own, and the bank's limit is 12 at code 255. The LSB cells carry a larger share of the bias loss, so the bank's Q must be checked by its own bench.
+- The resistors are the kit's lumped models. The second review's case 1 shows that a resistor is an RC line at 2 GHz. rhigh at 100 kOhm is about 31 um long and has about 3 fF of body capacitance, so the effect is far smaller than for the 385 um rppd of that case, but it is not simulated here.
+- The settling time constant of this cell is 122 ns at tt and 176 ns at the wcs sheet of rhigh at -40 C (budget in `doc/budgets.md`), so 5.5 time constants take 970 ns there, before the driver adds anything. rhigh rises by 15% from 27 C to -40 C. Lower R_G and R_SD buy settling at a small cost in Q, and the choice is left to the driver and settle work, where the whole path is simulated.
+- SD_OFF of 2.4 V comes from ideal sources here. The second review's case 2 shows how far a simple reference drifts with temperature.
+- The study changed no device width, so the width sweep of the next step starts from 250 um.
