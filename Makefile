@@ -31,6 +31,10 @@ sim: build
 	    --wells build/pex/dtc_cell_32.wells.spice --run build/sim/cell_settle
 	$(PYTHON) -m yancap.analysis.budget --device build/sim/switch_device/report.txt \
 	    --cv build/sim/cell_cv/report.txt --settle build/sim/cell_settle/report.txt
+	$(PYTHON) -m yancap.analysis.twotone --state ON --netlist build/netlist/dtc_cell_32.spice \
+	    --wells build/pex/dtc_cell_32.wells.spice --run build/sim/twotone_on
+	$(PYTHON) -m yancap.analysis.twotone --state OFF --netlist build/netlist/dtc_cell_32.spice \
+	    --wells build/pex/dtc_cell_32.wells.spice --run build/sim/twotone_off
 
 # BIAS STUDY OF THE UNIT CELL, one description of designs/study a run
 study: setup

@@ -4,7 +4,7 @@ import pytest
 
 # Bench parameter against the field of the description's [bias] table that it must equal
 LEVELS = {"vdd": "vddh", "vddl": "vddl", "g_off": "g_off", "sd_off": "sd_off"}
-DECKS = ["cell_cv.sp", "cell_settle.sp", "stress_cell.sp", "switch_device.sp"]
+DECKS = ["cell_cv.sp", "cell_settle.sp", "stress_cell.sp", "switch_device.sp", "twotone.sp"]
 
 
 def parameters(text):

@@ -1,5 +1,6 @@
 import argparse
 import math
+import numbers
 import re
 import shutil
 import subprocess
@@ -20,6 +21,7 @@ NETLIST_NAME = "cell.spice"
 WELLS_NAME = "cell.wells.spice"
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(.*)$")
+PARAMETER_NAME = re.compile(r"^[A-Za-z_]\w*$")
 ERROR_LINE = re.compile(r"\berror\b|\bfatal\b|aborted|timestep too small|singular matrix", re.IGNORECASE)
 
 
@@ -75,11 +77,39 @@ def with_includes(deck_text, includes):
     return "\n".join([title] + [".include %s" % name for name in includes] + [rest])
 
 
-def run(netlist, wells, folder, bench=BENCH, names=FIGURES, confirmations=WELLS_PASSED, derive=None):
+def parameter_text(parameters):
+    """`name=value` pairs of a .param line, each name checked and each value a finite number."""
+    values = []
+    for name, value in parameters.items():
+        if not PARAMETER_NAME.match(name):
+            raise SimulationError("%r is not a parameter name" % name)
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise SimulationError("parameter %s must be a finite number, not %r" % (name, value))
+        values.append("%s=%s" % (name, int(value) if isinstance(value, numbers.Integral) else repr(float(value))))
+    return " ".join(values)
+
+
+def with_parameters(deck_text, parameters):
+    """The deck with a .param line of the given values put right before its closing .end.
+
+    ngspice takes the last value given to a parameter, so this line overrides the deck's own.
+    """
+    if not parameters:
+        return deck_text
+    line = ".param " + parameter_text(parameters)
+    lines = deck_text.rstrip("\n").split("\n")
+    if lines[-1].strip().lower() != ".end":
+        raise SimulationError("the deck does not close with .end, so its parameters cannot be set")
+    return "\n".join(lines[:-1] + [line, lines[-1]]) + "\n"
+
+
+def run(netlist, wells, folder, bench=BENCH, names=FIGURES, confirmations=WELLS_PASSED, derive=None,
+        parameters=None):
     """Run a deck in its own folder on a cell and its wells include, and write report.txt there.
 
     A deck of kit devices alone takes neither, and then netlist and wells are None. derive, if
     given, returns further figures computed from the printed ones, and they go into the report too.
+    parameters, if given, override the deck's own .param values of the same names.
     """
     bench = Path(bench)
     folder = Path(folder)
@@ -113,7 +143,8 @@ def run(netlist, wells, folder, bench=BENCH, names=FIGURES, confirmations=WELLS_
         shutil.copyfile(netlist, folder / NETLIST_NAME)
         shutil.copyfile(wells, folder / WELLS_NAME)
         includes = [NETLIST_NAME, WELLS_NAME]
-    (folder / bench.name).write_text(with_includes(bench.read_text(), includes))
+    deck_text = with_parameters(with_includes(bench.read_text(), includes), parameters)
+    (folder / bench.name).write_text(deck_text)
 
     # SIMULATION
     version = ngspice_version(ngspice, folder)
@@ -137,6 +168,8 @@ def run(netlist, wells, folder, bench=BENCH, names=FIGURES, confirmations=WELLS_
     # REPORT
     lines = ["ngspice = %s" % version, "deck = %s" % bench.resolve()]
     lines += ["%s = %s" % (label.split()[0], Path(path).resolve()) for label, path in inputs]
+    if parameters:
+        lines.append("parameters = %s" % parameter_text(parameters))
     lines += ["wall_s = %.2f" % wall, ""]
     lines += ["%s = %.6g" % (name, figures[name]) for name in reported]
     (folder / "report.txt").write_text("\n".join(lines) + "\n")
