@@ -35,6 +35,8 @@ sim: build
 	    --wells build/pex/dtc_cell_32.wells.spice --run build/sim/twotone_on
 	$(PYTHON) -m yancap.analysis.twotone --state OFF --netlist build/netlist/dtc_cell_32.spice \
 	    --wells build/pex/dtc_cell_32.wells.spice --run build/sim/twotone_off
+	$(PYTHON) -m yancap.analysis.cv_poly --run build/sim/cv_poly --twotone-off build/sim/twotone_off/report.txt \
+	    --twotone-on build/sim/twotone_on/report.txt
 
 # BIAS STUDY OF THE UNIT CELL, one description of designs/study a run
 study: setup
