@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF := signoff/dtc8.toml
 
-.PHONY: all setup build sim study check test check-well-lvs signoff clean
+.PHONY: all setup build sim sizing study check test check-well-lvs signoff clean
 
 all: build
 
@@ -37,6 +37,10 @@ sim: build
 	    --wells build/pex/dtc_cell_32.wells.spice --run build/sim/twotone_off
 	$(PYTHON) -m yancap.analysis.cv_poly --run build/sim/cv_poly --twotone-off build/sim/twotone_off/report.txt \
 	    --twotone-on build/sim/twotone_on/report.txt
+
+# SWITCH WIDTH SWEEP OF THE UNIT CELL, every width built into build/sizing
+sizing: setup
+	$(PYTHON) -m yancap.analysis.sizing sweep --design $(DESIGN) --out build/sizing --plot doc/sizing_im3.svg
 
 # BIAS STUDY OF THE UNIT CELL, one description of designs/study a run
 study: setup

@@ -1,4 +1,22 @@
+import argparse
+import copy
 import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from functools import partial
+from pathlib import Path
+
+from .. import description, pdk
+from . import twotone
+from .switch_sim import ROOT, SimulationError
+
+CELL = "dtc_cell_32"
 
 # SWEEP
 # Fixed list of switch widths in equal steps of log width, around the first design point.
@@ -49,3 +67,503 @@ def steps_from_crossing(chosen_um, widths, im3_on, im3_off, step=STEP):
     if not found:
         raise SizingError("IM3 ON and IM3 OFF do not cross between %g and %g um" % (widths[0], widths[-1]))
     return min(abs(math.log(chosen_um / width)) / math.log(step) for width in found), found
+
+
+# VARIANTS
+# A variant keeps the chosen C_C per um of width, so that the OFF division of the stack stays as chosen.
+COUPLING_DIGITS = 3             # fF, far below what the MIM grid can draw
+VARIANT_NOTE = "# Written by python -m yancap.analysis.sizing from %s: switch width %g um, C_C scaled with it.\n"
+WIDTH_LINE = re.compile(r"^(\s*width_um\s*=\s*)([^#\s]+)(.*)$")
+COUPLING_LINE = re.compile(r"^(\s*coupling_ff\s*=\s*)(\[[^#\]]*\])(.*)$")
+TABLE_LINE = re.compile(r"^\s*\[([^\]]+)\]\s*(#.*)?$")
+
+
+def scaled_coupling(switch, width_um):
+    scale = width_um / switch["width_um"]
+    return [round(value * scale, COUPLING_DIGITS) for value in switch["coupling_ff"]]
+
+
+def variant_text(text, width_um, source="designs/dtc8.toml"):
+    """The description text with the switch width set to width_um and C_C scaled in proportion.
+
+    Every other line stays as written. The variant is refused when its C_C does not fit over the
+    device or its width is off the finger grid.
+    """
+    if isinstance(width_um, bool) or not (isinstance(width_um, (int, float)) and math.isfinite(width_um)
+                                          and width_um > 0):
+        raise SizingError("the width must be a positive number, not %r" % (width_um,))
+    try:
+        chosen = tomllib.loads(text)
+        switch = chosen["switch"]
+        coupling = scaled_coupling(switch, width_um)
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ZeroDivisionError) as error:
+        raise SizingError("%s is not a description with a [switch] width and C_C (%s)" % (source, error)) from None
+
+    # SWITCH TABLE
+    lines = text.splitlines(keepends=True)
+    table = None
+    replaced = {"width": 0, "coupling": 0}
+    for index, line in enumerate(lines):
+        heading = TABLE_LINE.match(line)
+        if heading:
+            table = heading.group(1).strip()
+            continue
+        if table != "switch":
+            continue
+        ending = "\n" if line.endswith("\n") else ""
+        match = WIDTH_LINE.match(line.rstrip("\n"))
+        if match:
+            lines[index] = match.group(1) + repr(float(width_um)) + match.group(3) + ending
+            replaced["width"] += 1
+            continue
+        match = COUPLING_LINE.match(line.rstrip("\n"))
+        if match:
+            values = ", ".join(repr(float(value)) for value in coupling)
+            lines[index] = match.group(1) + "[" + values + "]" + match.group(3) + ending
+            replaced["coupling"] += 1
+    if replaced != {"width": 1, "coupling": 1}:
+        raise SizingError("%s: the [switch] table must hold width_um and coupling_ff on one line each" % source)
+    result = VARIANT_NOTE % (source, width_um) + "".join(lines)
+
+    # NOTHING ELSE CHANGED
+    variant = tomllib.loads(result)
+    expected = copy.deepcopy(chosen)
+    expected["switch"]["width_um"] = float(width_um)
+    expected["switch"]["coupling_ff"] = coupling
+    if variant != expected:
+        raise SizingError("%s: the variant at %g um changed more than the width and C_C" % (source, width_um))
+
+    # FIT OVER THE DEVICE
+    try:
+        description.check_switch(variant["switch"])
+    except description.DescriptionError as error:
+        raise SizingError("a width of %g um cannot be drawn with C_C scaled from %s: %s"
+                          % (width_um, source, error)) from None
+    return result
+
+
+def write_variant(design, width_um, path):
+    design, path = Path(design), Path(path)
+    try:
+        text = design.read_text()
+    except OSError as error:
+        raise SizingError("cannot read %s (%s)" % (design, error.strerror)) from None
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(variant_text(text, width_um, design.as_posix()))
+    return path
+
+
+def chosen_width(design):
+    try:
+        with open(design, "rb") as handle:
+            width = tomllib.load(handle)["switch"]["width_um"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise SizingError("cannot read the switch width of %s (%s)" % (design, error)) from None
+    if not (isinstance(width, (int, float)) and width > 0):
+        raise SizingError("%s: switch.width_um must be a positive number" % design)
+    return float(width)
+
+
+# BUILDS AND RUNS
+def width_name(width_um):
+    return "w%g" % width_um
+
+
+def build_variant(design, width_um, folder):
+    """Description and build of one width in its own folder, as (netlist, wells include)."""
+    folder = Path(folder)
+    netlist, wells = folder / "netlist" / (CELL + ".spice"), folder / "pex" / (CELL + ".wells.spice")
+    for path in (netlist, wells):
+        path.unlink(missing_ok=True)
+    variant = write_variant(design, width_um, folder / "description.toml")
+    result = subprocess.run([sys.executable, "-m", "yancap", "build", str(variant), "--out", str(folder)],
+                            cwd=ROOT, capture_output=True, text=True)
+    (folder / "build.txt").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SizingError("the build of %g um failed: %s" % (width_um, (result.stderr or result.stdout).strip()))
+    for path in (netlist, wells):
+        if not path.is_file():
+            raise SizingError("the build of %g um wrote no %s" % (width_um, path))
+    return netlist, wells
+
+
+def parallel(jobs, workers):
+    """Results of the named jobs, run on at most `workers` threads; every job ends before a failure is raised."""
+    results, failures = {}, []
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(jobs)))) as pool:
+        futures = {pool.submit(job): name for name, job in jobs.items()}
+        for future in as_completed(futures):
+            try:
+                results[futures[future]] = future.result()
+            except (SimulationError, SizingError, OSError) as error:
+                failures.append("%s: %s" % (futures[future], error))
+    if failures:
+        raise SimulationError("%d of %d runs failed:\n  %s" % (len(failures), len(jobs), "\n  ".join(sorted(failures))))
+    return results
+
+
+def default_workers():
+    return os.cpu_count() or 1
+
+
+def measure_widths(design, widths, out, pav_dbm=twotone.DEFAULT_PAV_DBM, workers=None, bench=None, levels=None,
+                   extra=None):
+    """Two-tone figures of every width, ON and OFF, each width built from the design into out/wNNN.
+
+    extra holds further named runs, which share the pool with those of the widths.
+    """
+    out = Path(out)
+    workers = workers or default_workers()
+    builds = parallel({width: partial(build_variant, design, width, out / width_name(width)) for width in widths},
+                      workers)
+    jobs = dict(extra or {})
+    for width in widths:
+        netlist, wells = builds[width]
+        for state in twotone.STATES:
+            folder = out / width_name(width) / ("twotone_%s" % state.lower())
+            jobs[(width, state)] = partial(twotone.run, netlist, wells, state, pav_dbm, folder, bench, levels)
+    return parallel(jobs, workers)
+
+
+def larger_im3(figures, key, state):
+    value = figures.get((key, state), {}).get("p_im3_dbm")
+    if value is None or not math.isfinite(value):
+        raise SimulationError("no IM3 figure for %s %s" % (key, state))
+    return value
+
+
+# SWEEP COMMAND
+def sweep(design, out, pav_dbm=twotone.DEFAULT_PAV_DBM, workers=None, plot=None):
+    """(steps, lines) of the whole sweep, or steps None without a crossing; writes out/sweep.txt and the plot."""
+    out = Path(out)
+    chosen = chosen_width(design)
+    figures = measure_widths(design, SWEEP_UM, out, pav_dbm, workers)
+    rows = []
+    for width in SWEEP_UM:
+        on, off = figures[(width, "ON")], figures[(width, "OFF")]
+        rows.append({"width_um": width,
+                     "im3_on_dbm": larger_im3(figures, width, "ON"), "im3_off_dbm": larger_im3(figures, width, "OFF"),
+                     "iip3_on_dbm": on["iip3_dbm"], "iip3_off_dbm": off["iip3_dbm"]})
+    found = crossings(SWEEP_UM, [row["im3_on_dbm"] for row in rows], [row["im3_off_dbm"] for row in rows])
+    steps = None
+    if found:
+        steps, _ = steps_from_crossing(chosen, SWEEP_UM, [row["im3_on_dbm"] for row in rows],
+                                       [row["im3_off_dbm"] for row in rows])
+    lines = sweep_lines(rows, found, steps, chosen, pav_dbm)
+    (out / "sweep.txt").write_text("\n".join(lines) + "\n")
+    if plot is not None:
+        Path(plot).write_text(plot_svg(rows, found, chosen, pav_dbm))
+    return steps, lines
+
+
+def nearest_sweep_width(found, chosen):
+    """The sweep width nearest in log width to the crossing nearest the chosen width."""
+    crossing = min(found, key=lambda width: abs(math.log(chosen / width)))
+    return min(SWEEP_UM, key=lambda width: abs(math.log(width / crossing)))
+
+
+def sweep_lines(rows, found, steps, chosen, pav_dbm):
+    lines = ["two-tone IM3 of %s, schematic with wells, tt, %g dBm available per tone, larger sideband"
+             % (CELL, pav_dbm), "",
+             "| width (um) | IM3 ON (dBm) | IM3 OFF (dBm) | ON - OFF (dB) | IIP3 ON (dBm) | IIP3 OFF (dBm) |",
+             "|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append("| %g | %.2f | %.2f | %+.2f | %.2f | %.2f |"
+                     % (row["width_um"], row["im3_on_dbm"], row["im3_off_dbm"],
+                        row["im3_on_dbm"] - row["im3_off_dbm"], row["iip3_on_dbm"], row["iip3_off_dbm"]))
+    lines.append("")
+    lines.append("chosen_um = %g" % chosen)
+    if not found:
+        lines.append("NOT MET: IM3 ON and IM3 OFF do not cross between %g and %g um" % (SWEEP_UM[0], SWEEP_UM[-1]))
+        return lines
+    nearest = nearest_sweep_width(found, chosen)
+    lines.append("crossing_um = %s" % ", ".join("%.1f" % width for width in found))
+    lines.append("steps_from_crossing = %.3f" % steps)
+    lines.append("nearest_sweep_um = %g" % nearest)
+    if steps > 1:
+        lines.append("NOT MET: the chosen width of %g um is %.2f sweep steps from the crossing at %s um, more than "
+                     "one step; the sweep width nearest the crossing is %g um"
+                     % (chosen, steps, " and ".join("%.1f" % width for width in found), nearest))
+    else:
+        lines.append("met: the chosen width of %g um is %.2f sweep steps from the crossing, within one"
+                     % (chosen, steps))
+    return lines
+
+
+# PLOT
+def plot_svg(rows, found, chosen, pav_dbm):
+    """IM3 ON and OFF against log width, as a small SVG."""
+    width, height = 520, 330
+    left, right, top, bottom = 64, 20, 36, 48
+    widths = [row["width_um"] for row in rows]
+    levels = [row[name] for row in rows for name in ("im3_on_dbm", "im3_off_dbm")]
+    low_x, high_x = math.log(widths[0] / 1.1), math.log(widths[-1] * 1.1)
+    low_y, high_y = 5 * math.floor(min(levels) / 5), 5 * math.ceil(max(levels) / 5)
+
+    def x(value):
+        return left + (math.log(value) - low_x) / (high_x - low_x) * (width - left - right)
+
+    def y(value):
+        return top + (high_y - value) / (high_y - low_y) * (height - top - bottom)
+
+    parts = ['<svg xmlns="http://www.w3.org/2000/svg" width="%d" height="%d" viewBox="0 0 %d %d" '
+             'font-family="sans-serif" font-size="11">' % (width, height, width, height),
+             "<!-- Written by python -m yancap.analysis.sizing sweep; regenerate with make sizing. -->",
+             '<rect width="%d" height="%d" fill="white"/>' % (width, height),
+             '<text x="%d" y="20" font-size="12">IM3 of %s, larger sideband, schematic at tt, %g dBm per tone'
+             '</text>' % (left, CELL, pav_dbm)]
+
+    # AXES AND GRID
+    for level in range(int(low_y), int(high_y) + 1, 5):
+        parts.append('<line x1="%d" y1="%.1f" x2="%d" y2="%.1f" stroke="#dddddd"/>'
+                     % (left, y(level), width - right, y(level)))
+        parts.append('<text x="%d" y="%.1f" text-anchor="end">%d</text>' % (left - 6, y(level) + 4, level))
+    for value in widths:
+        parts.append('<line x1="%.1f" y1="%d" x2="%.1f" y2="%d" stroke="#dddddd"/>'
+                     % (x(value), top, x(value), height - bottom))
+        parts.append('<text x="%.1f" y="%d" text-anchor="middle">%g</text>' % (x(value), height - bottom + 15, value))
+    parts.append('<rect x="%d" y="%d" width="%d" height="%d" fill="none" stroke="black"/>'
+                 % (left, top, width - left - right, height - top - bottom))
+    parts.append('<text x="%d" y="%d" text-anchor="middle">switch width per device (um)</text>'
+                 % ((left + width - right) // 2, height - 12))
+    parts.append('<text transform="translate(16 %d) rotate(-90)" text-anchor="middle">IM3 into the source (dBm)'
+                 '</text>' % ((top + height - bottom) // 2))
+
+    # CROSSING AND CHOSEN WIDTH
+    for value in found:
+        parts.append('<line x1="%.1f" y1="%d" x2="%.1f" y2="%d" stroke="#888888" stroke-dasharray="2 3"/>'
+                     % (x(value), top, x(value), height - bottom))
+        parts.append('<text x="%.1f" y="%d" fill="#555555">crossing %.0f um</text>' % (x(value) + 4, top + 14, value))
+    parts.append('<line x1="%.1f" y1="%d" x2="%.1f" y2="%d" stroke="#cc6600" stroke-dasharray="6 3"/>'
+                 % (x(chosen), top, x(chosen), height - bottom))
+    parts.append('<text x="%.1f" y="%d" fill="#cc6600">chosen %g um</text>' % (x(chosen) + 4, top + 28, chosen))
+
+    # CURVES
+    for name, colour, label in (("im3_on_dbm", "#1f5fbf", "ON"), ("im3_off_dbm", "#b3261e", "OFF")):
+        points = " L ".join("%.1f %.1f" % (x(row["width_um"]), y(row[name])) for row in rows)
+        parts.append('<path d="M %s" fill="none" stroke="%s" stroke-width="1.5"/>' % (points, colour))
+        for row in rows:
+            parts.append('<circle cx="%.1f" cy="%.1f" r="3" fill="%s"/>' % (x(row["width_um"]), y(row[name]), colour))
+        last = rows[-1]
+        parts.append('<text x="%.1f" y="%.1f" fill="%s" text-anchor="end">%s</text>'
+                     % (x(last["width_um"]) - 6, y(last[name]) - 6, colour, label))
+    parts.append("</svg>")
+    return "\n".join(parts) + "\n"
+
+
+# SIGN-OFF BENCH
+# The bench runs the chosen width and the sweep points at least one step to either side of it, all on
+# schematic builds with their own wells, so that the three points are of one kind as in the sweep.
+# The extracted netlist of the chosen width is run too and printed beside them; its IM3 does not enter
+# the figure, because an extraction of the neighbours does not exist and a crossing between an
+# extracted point and schematic points would move with the extraction, not with the width.
+#
+# Three points without a crossing only show that it lies more than one step away, not how far, so the
+# figure is then NO_CROSSING_STEPS: 2, the distance of the next sweep points out, where the full sweep
+# (make sizing) would look. It is above the row's limit of 1, so the row fails.
+NO_CROSSING_STEPS = 2.0
+GRID_TOLERANCE = 1e-3           # the sweep widths are rounded to 0.1 um
+
+
+def local_widths(chosen_um, sweep=SWEEP_UM, step=STEP):
+    """(lower, upper): the nearest sweep points at least one step below and above the chosen width."""
+    lower = [width for width in sweep if width <= chosen_um / step * (1 + GRID_TOLERANCE)]
+    upper = [width for width in sweep if width >= chosen_um * step * (1 - GRID_TOLERANCE)]
+    if not lower or not upper:
+        raise SizingError("the chosen width of %g um has no sweep point one step %s it in %s um, so the bench "
+                          "cannot bracket it; run the full sweep" % (chosen_um, "below" if not lower else "above",
+                                                                     ", ".join("%g" % width for width in sweep)))
+    return max(lower), min(upper)
+
+
+def local_steps(chosen_um, measure, sweep=SWEEP_UM, step=STEP):
+    """(steps, found, widths, im3) of the three-point bench; measure(widths) gives {width: (on, off)} in dBm."""
+    lower, upper = local_widths(chosen_um, sweep, step)
+    widths = [lower, chosen_um, upper]
+    im3 = measure(widths)
+    if set(im3) != set(widths):
+        raise SimulationError("the runs gave widths %s, not %s" % (sorted(im3), widths))
+    on = [im3[width][0] for width in widths]
+    off = [im3[width][1] for width in widths]
+    found = crossings(widths, on, off)
+    if not found:
+        return NO_CROSSING_STEPS, found, widths, im3
+    steps, _ = steps_from_crossing(chosen_um, widths, on, off, step)
+    return steps, found, widths, im3
+
+
+def bench_lines(steps, found, widths, im3, extracted=None):
+    lines = ["sizing ran widths %s um, ON and OFF, on schematic builds with their wells"
+             % ", ".join("%g" % width for width in widths)]
+    for label, width in zip(("lower", "chosen", "upper"), widths):
+        lines.append("width_%s_um = %g" % (label, width))
+        lines.append("im3_on_%s_dbm = %.4f" % (label, im3[width][0]))
+        lines.append("im3_off_%s_dbm = %.4f" % (label, im3[width][1]))
+    if extracted is not None:
+        lines.append("the chosen width also ran on the extracted netlist, which does not enter the figure")
+        lines.append("im3_on_extracted_dbm = %.4f" % extracted[0])
+        lines.append("im3_off_extracted_dbm = %.4f" % extracted[1])
+    if found:
+        lines.append("crossing_um = %.2f" % min(found, key=lambda width: abs(math.log(widths[1] / width))))
+    else:
+        lines.append("IM3 ON and IM3 OFF do not cross between %g and %g um: the crossing lies more than one step "
+                     "from the chosen width, and steps_from_crossing is set to %g" % (widths[0], widths[-1], steps))
+    lines.append("steps_from_crossing = %.4f" % steps)
+    return lines
+
+
+def run_bench(chosen_um, measure, extracted=None, out=None, errors=None):
+    """Prints the bench's figures and returns 0, or prints why it failed and returns 1."""
+    out, errors = out or sys.stdout, errors or sys.stderr
+    try:
+        steps, found, widths, im3 = local_steps(chosen_um, measure)
+        extracted_im3 = extracted() if extracted is not None else None
+    except (SimulationError, SizingError) as error:
+        print("sizing: %s" % error, file=errors)
+        return 1
+    print("\n".join(bench_lines(steps, found, widths, im3, extracted_im3)), file=out)
+    return 0
+
+
+# SIGN-OFF HEADER
+def split_header(text, kit_root):
+    """(header lines to keep, wells include) of $SIGNOFF_HEADER.
+
+    The header also includes the wells of the chosen build, whose XW instances would clash with the
+    wells of each variant, so that include is taken out and each run gets the wells of its own build.
+    """
+    keep, wells = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            keep.append(line)
+            continue
+        keyword = words[0].lower()
+        if keyword in (".lib", ".option", ".options", ".temp", ".param"):
+            keep.append(line)
+        elif keyword == ".include" and len(words) == 2:
+            path = Path(words[1].strip("\"'"))
+            if path.name == CELL + ".wells.spice":
+                wells.append(path)
+            elif Path(kit_root) in path.parents:
+                keep.append(line)
+            else:
+                raise SizingError("the header includes %s, which is neither the kit's nor the wells of %s"
+                                  % (path, CELL))
+        else:
+            raise SizingError("unexpected line in the header: %r" % line)
+    if len(wells) != 1:
+        raise SizingError("the header must include the wells of %s exactly once, not %d times" % (CELL, len(wells)))
+    if not any(line.split()[0].lower() == ".lib" for line in keep if line.split()):
+        raise SizingError("the header names no model library")
+    return keep, wells[0]
+
+
+def corner_deck(deck_text, header_name):
+    """The two-tone deck with its own model libraries replaced by the header."""
+    lines = deck_text.splitlines()
+    kept = [line for line in lines if not line.lstrip().lower().startswith(".lib")]
+    if len(kept) == len(lines):
+        raise SizingError("the two-tone deck names no model library, so there is nothing to replace")
+    return "\n".join([kept[0], ".include %s" % header_name] + kept[1:]) + "\n"
+
+
+def signoff_bench(design, pav_dbm, workers):
+    """The bench under signoff: its folder, header and extracted netlist come from the environment."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDDL")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print("sizing: %s not set; the bench runs under signoff" % ", ".join(missing), file=sys.stderr)
+        return 2
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        levels = {"vdd": float(os.environ["SIGNOFF_VDD"]), "vddl": float(os.environ["SIGNOFF_VDDL"])}
+        chosen = chosen_width(design)
+        header, chosen_wells = split_header(Path(os.environ["SIGNOFF_HEADER"]).read_text(), pdk.kit_root())
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        for path in (netlist, chosen_wells):
+            if not path.is_file():
+                raise SizingError("%s not found" % path)
+    except (SizingError, ValueError, OSError, pdk.KitError) as error:
+        print("sizing: %s" % error, file=sys.stderr)
+        return 1
+
+    # CORNER DECK
+    decks = folder / "deck"
+    decks.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(twotone.BENCH.parent / ".spiceinit", decks / ".spiceinit")
+    (decks / "header.spice").write_text("\n".join(header) + "\n")
+    deck = decks / twotone.BENCH.name
+    try:
+        deck.write_text(corner_deck(twotone.BENCH.read_text(), (decks / "header.spice").resolve()))
+    except SizingError as error:
+        print("sizing: %s" % error, file=sys.stderr)
+        return 1
+
+    # RUNS
+    results = {}
+
+    def measure(widths):
+        extracted_runs = {("extracted", state): partial(twotone.run, netlist, chosen_wells, state, pav_dbm,
+                                                        folder / "extracted" / ("twotone_%s" % state.lower()),
+                                                        deck, levels)
+                          for state in twotone.STATES}
+        results.update(measure_widths(design, widths, folder, pav_dbm, workers, deck, levels, extracted_runs))
+        return {width: (larger_im3(results, width, "ON"), larger_im3(results, width, "OFF")) for width in widths}
+
+    def extracted():
+        return larger_im3(results, "extracted", "ON"), larger_im3(results, "extracted", "OFF")
+
+    return run_bench(chosen, measure, extracted)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m yancap.analysis.sizing",
+                                     description="switch width sweep of %s against two-tone IM3" % CELL)
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, text in (("sweep", "run every width of the sweep ON and OFF and find the crossing"),
+                       ("bench", "signoff command bench: the chosen width and its two neighbours"),
+                       ("variant", "write the description of one width")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--design", type=Path, default=Path("designs/dtc8.toml"))
+        if name == "variant":
+            command.add_argument("width_um", type=float)
+            command.add_argument("--out", type=Path, required=True, help="description to write")
+            continue
+        command.add_argument("--pav-dbm", type=float, default=twotone.DEFAULT_PAV_DBM,
+                             help="available power of each tone")
+        command.add_argument("--jobs", type=int, default=default_workers(), help="runs at once, one thread each")
+        if name == "sweep":
+            command.add_argument("--out", type=Path, default=Path("build/sizing"))
+            command.add_argument("--plot", type=Path, help="SVG of IM3 against width")
+    arguments = parser.parse_args(argv)
+
+    if arguments.command == "variant":
+        try:
+            write_variant(arguments.design, arguments.width_um, arguments.out)
+        except SizingError as error:
+            print("sizing: %s" % error, file=sys.stderr)
+            return 1
+        print("wrote %s" % arguments.out)
+        return 0
+
+    if arguments.command == "bench":
+        return signoff_bench(arguments.design, arguments.pav_dbm, arguments.jobs)
+
+    start = time.monotonic()
+    try:
+        steps, lines = sweep(arguments.design, arguments.out, arguments.pav_dbm, arguments.jobs, arguments.plot)
+    except (SimulationError, SizingError) as error:
+        print("sizing: %s" % error, file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    print("wall_s = %.1f" % (time.monotonic() - start))
+    print("report: %s" % (arguments.out / "sweep.txt"))
+
+    # A chosen width too far from the crossing is a result of the sweep, which the sizing row of
+    # signoff judges; a sweep without a crossing has no result.
+    return 0 if steps is not None else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -282,10 +282,19 @@ def report(figures, state_on):
 
 
 # SIMULATION
-def run(netlist, wells, state, pav_dbm, run_folder):
-    """Two-tone run of one cell in one state and at one available power per tone, in its own folder."""
+def run(netlist, wells, state, pav_dbm, run_folder, bench=None, levels=None):
+    """Two-tone run of one cell in one state and at one available power per tone, in its own folder.
+
+    bench, if given, replaces benches/twotone.sp (a corner copy of it), and levels are further .param
+    values such as vdd.
+    """
     if state not in STATES:
         raise SimulationError("state must be ON or OFF, not %r" % (state,))
+    parameters = {"on": STATES[state], "pav_dbm": float(pav_dbm)}
+    clashes = sorted(set(parameters) & set(levels or {}))
+    if clashes:
+        raise SimulationError("levels may not set %s, which the run sets itself" % ", ".join(clashes))
+    parameters.update(levels or {})
     folder = Path(run_folder)
     for name in (WAVEFORMS, RUN_FILE):
         (folder / name).unlink(missing_ok=True)
@@ -303,8 +312,7 @@ def run(netlist, wells, state, pav_dbm, run_folder):
             raise SimulationError("the run file gives state_on = %g, not %s" % (state_on, state))
         return figures
 
-    return run_deck(netlist, wells, folder, BENCH, DECK_FIGURES, CONFIRMATIONS, derive,
-                    {"on": STATES[state], "pav_dbm": float(pav_dbm)})
+    return run_deck(netlist, wells, folder, bench or BENCH, DECK_FIGURES, CONFIRMATIONS, derive, parameters)
 
 
 def main(argv=None):
