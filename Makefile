@@ -24,7 +24,7 @@ build: setup
 sim: build
 	$(PYTHON) -m yancap.analysis.switch_sim --netlist build/netlist/dtc_switch.spice \
 	    --wells build/pex/dtc_switch.wells.spice --run build/sim/switch
-	$(PYTHON) -m yancap.analysis.cell_sim device --run build/sim/switch_device
+	$(PYTHON) -m yancap.analysis.cell_sim device --design $(DESIGN) --run build/sim/switch_device
 	$(PYTHON) -m yancap.analysis.cell_sim cv --netlist build/netlist/dtc_cell_32.spice \
 	    --wells build/pex/dtc_cell_32.wells.spice --run build/sim/cell_cv
 	$(PYTHON) -m yancap.analysis.cell_sim settle --netlist build/netlist/dtc_cell_32.spice \

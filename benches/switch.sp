@@ -25,8 +25,6 @@ set num_threads=1
 
 let vddh = 3.3
 let limit = 0.1
-let width_um = 250
-let devices = 4
 let measure_hz = 2e9
 
 * ON STATE
@@ -56,9 +54,7 @@ echo "wells check passed: ON"
 ac lin 1 1e3 1e3
 let admittance = -vt#branch / v(t)
 let ron_ohm = real(1 / admittance)
-let ron_w_kohm_um = ron_ohm * width_um / devices / 1000
 print ron_ohm
-print ron_w_kohm_um
 
 ac lin 1 $&measure_hz $&measure_hz
 let admittance = -vt#branch / v(t)

@@ -7,15 +7,19 @@ One sg13_hv_nmos of the switch, ON: gate and body capacitance and their 2 GHz pa
 * LEVELS
 .param vdd=3.3
 
+* GEOMETRY
+* The runner appends switch_width, switch_length and switch_fingers from the design description, so
+* the deck holds no geometry of its own.
+
 * GATE PATH
 * Drain, source and body move together, so the only AC current is the one into the gate.
-xgate x1 g1 x1 x1 sg13_hv_nmos w=250u l=0.45u ng=10 m=1
+xgate x1 g1 x1 x1 sg13_hv_nmos w={switch_width} l={switch_length} ng={switch_fingers} m=1
 vgate_x x1 0 dc 0 ac 1
 vgate_g g1 0 dc {vdd}
 
 * BODY PATH
 * Drain, source and gate move together, so the only AC current is the one into the body.
-xbody x2 g2 x2 b2 sg13_hv_nmos w=250u l=0.45u ng=10 m=1
+xbody x2 g2 x2 b2 sg13_hv_nmos w={switch_width} l={switch_length} ng={switch_fingers} m=1
 vbody_x x2 0 dc 0 ac 1
 vbody_g g2 0 dc {vdd} ac 1
 vbody_b b2 0 dc 0

@@ -24,11 +24,11 @@ def bare_stack(**changes):
 
 
 @pytest.fixture(scope="module")
-def runs(built, tmp_path_factory):
+def runs(design, built, tmp_path_factory):
     folder = tmp_path_factory.mktemp("budget")
     netlist = built / "netlist" / "dtc_cell_32.spice"
     wells = built / "pex" / "dtc_cell_32.wells.spice"
-    return {"device": cell_sim.run("device", folder / "device"),
+    return {"device": cell_sim.run("device", folder / "device", design=design),
             "cv": cell_sim.run("cv", folder / "cv", netlist, wells),
             "settle": cell_sim.run("settle", folder / "settle", netlist, wells)}
 

@@ -1,3 +1,5 @@
+import dataclasses
+import shutil
 import subprocess
 import sys
 
@@ -29,10 +31,10 @@ def cv_run(built, tmp_path_factory):
 
 
 # CV BENCH
-def test_cv_figures(cv_run):
+def test_cv_figures(design, cv_run):
     figures, _ = cv_run
     # C_U in series with the stack and C_U: shunts on the stack lift C_on towards one C_U, never past it
-    assert 0 < figures["c_off_ff"] < figures["c_on_ff"] < 280, figures
+    assert 0 < figures["c_off_ff"] < figures["c_on_ff"] < design["cell"]["unit_cap_ff"], figures
     assert figures["ratio"] == pytest.approx(figures["c_on_ff"] / figures["c_off_ff"], rel=1e-5)
     assert figures["q_on"] > 0 and figures["q_off"] > 0
 
@@ -136,12 +138,31 @@ def test_slowest_fails_on_a_missing_device():
 
 
 # DEVICE BENCH
-def test_device_bench_runs_without_a_cell(tmp_path):
-    figures = cell_sim.run("device", tmp_path / "run", netlist=ROOT / "no_such.spice", wells=None)
-    assert figures["width_um"] == 250 and figures["fingers"] == 10
+def test_device_bench_runs_without_a_cell(design, tmp_path):
+    figures = cell_sim.run("device", tmp_path / "run", netlist=ROOT / "no_such.spice", wells=None, design=design)
+    assert figures["width_um"] == pytest.approx(design["switch"]["width_um"], rel=1e-9)
+    assert figures["fingers"] == design["switch"]["fingers"]
     assert figures["gate_path_ff"] == pytest.approx(figures["gate_ff"], rel=0.05)
     assert 0 < figures["body_path_ohm"] and 0 < figures["gate_path_ohm"]
     assert not (tmp_path / "run" / "cell.spice").exists()
+
+
+def test_device_bench_without_a_description_fails(tmp_path):
+    with pytest.raises(SimulationError, match="needs the description"):
+        cell_sim.run("device", tmp_path / "run")
+    assert not (tmp_path / "run" / "report.txt").exists()
+
+
+def test_device_deck_with_its_own_width_fails(design, tmp_path, monkeypatch):
+    # A deck that draws a fixed width instead of the description's must not pass as the design's device.
+    bench = cell_sim.BENCHES["device"]
+    deck = tmp_path / "deck" / bench.deck.name
+    deck.parent.mkdir()
+    shutil.copyfile(bench.deck.parent / ".spiceinit", deck.parent / ".spiceinit")
+    altered(bench.deck, deck, "w={switch_width}", "w=%gu" % (design["switch"]["width_um"] * 1.3))
+    monkeypatch.setitem(cell_sim.BENCHES, "device", dataclasses.replace(bench, deck=deck))
+    with pytest.raises(SimulationError, match="width_um"):
+        cell_sim.run("device", tmp_path / "run", design=design)
 
 
 # COMMAND

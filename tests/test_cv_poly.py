@@ -6,10 +6,12 @@ import pytest
 
 from conftest import CASES, ROOT
 from yancap.analysis import cv_poly, twotone
+from yancap.analysis.budget import isolbox_capacitance
 from yancap.analysis.cv_poly import (GRID_COLUMNS, CvPolyError, Element, Network, Response, agreement, capacitor,
                                      fit_junction, fit_polynomial, im3_figures, iip3_dbm, larger_product,
                                      read_grid, read_network, source_emf)
 from yancap.analysis.switch_sim import SimulationError
+from yancap.cells.unit import dtc_cell
 
 CASE_FOLDER = CASES / "cv_poly"
 F1, F2 = 1.95e9, 2.05e9
@@ -353,16 +355,19 @@ def transient_reports(built, tmp_path_factory):
     return {"off": folder / "off" / "report.txt", "on": folder / "on" / "report.txt"}
 
 
-def test_cell_figures(cell_figures):
+def test_cell_figures(design, cell_figures):
     figures, _, _ = cell_figures
     for state in ("off", "on"):
         assert figures["%s_im3_dbm" % state] == max(figures["%s_im3_low_dbm" % state],
                                                      figures["%s_im3_high_dbm" % state])
         assert figures["%s_iip3_dbm" % state] == pytest.approx(
             iip3_dbm(figures["pav_dbm"], figures["%s_im3_dbm" % state]))
-    # isolbox junctions at 3.3 V, as budget.isolbox_capacitance has them
-    assert figures["pwell_c0_ff"] == pytest.approx(200.36, rel=1e-3)
-    assert figures["nbl_c0_ff"] == pytest.approx(39.44, rel=1e-3)
+    # isolbox junctions of the cell's own wells at VDDH, as budget.isolbox_capacitance has them
+    (size,) = {(device.params["l"], device.params["w"]) for device in dtc_cell(design).devices
+               if device.kind == "isolbox"}
+    well, substrate = isolbox_capacitance(*size, design["bias"]["vddh"])
+    assert figures["pwell_c0_ff"] == pytest.approx(well * 1e15, rel=1e-3)
+    assert figures["nbl_c0_ff"] == pytest.approx(substrate * 1e15, rel=1e-3)
     assert figures["nbl_a1"] < 0 < figures["nbl_a2"]
 
 
@@ -393,8 +398,10 @@ def test_sweep_off_the_cell_bias_fails(cell_figures):
 
 def test_unequal_switches_fail(built, tmp_path):
     netlist, wells = inputs(built)
-    netlist = altered(netlist, tmp_path / "cell.spice", "XM2 n1 g2 n2 body2 sg13_hv_nmos w=250u",
-                      "XM2 n1 g2 n2 body2 sg13_hv_nmos w=200u")
+    line = next(line for line in netlist.read_text().splitlines() if line.startswith("XM2 "))
+    narrower = re.sub(r" w=(\S+)u ", lambda match: " w=%gu " % (float(match.group(1)) * 0.8), line)
+    assert narrower != line
+    netlist = altered(netlist, tmp_path / "cell.spice", line, narrower)
     with pytest.raises(CvPolyError, match="differ in size"):
         cv_poly.simulate(netlist, wells, tmp_path / "run", cv_poly.DEFAULT_PAV_DBM)
 

@@ -5,6 +5,7 @@ import tomllib
 
 import pytest
 
+from conftest import ROOT
 from yancap import description
 from yancap.cells.switch import dtc_switch
 from yancap.description import DescriptionError, load
@@ -68,6 +69,14 @@ def case(cases, name):
     return path
 
 
+# COUPLING LIMITS OF THE DESCRIPTION
+# The largest C_C follows the switch width, so both edges come from the description itself.
+with open(ROOT / "designs" / "dtc8.toml", "rb") as handle:
+    SWITCH = tomllib.load(handle)["switch"]
+LEAST_FF, MOST_FF = description.coupling_range(SWITCH)
+EDGE_STEP_FF = 0.01
+
+
 # ACCEPTED
 ACCEPTED = [
     pytest.param({}, id="real description"),
@@ -75,8 +84,10 @@ ACCEPTED = [
     pytest.param({"switch.length_um": 1}, id="length as a whole number"),
     pytest.param({"switch.width_um": 250.1, "switch.fingers": 10}, id="finger of 25.01 um on grid"),
     pytest.param({"switch.devices": 1, "switch.coupling_ff": [100.0]}, id="one device"),
-    pytest.param({"switch.devices": 4, "switch.coupling_ff": [14.42] * 4}, id="coupling just above smallest cap"),
-    pytest.param({"switch.devices": 4, "switch.coupling_ff": [306.2] * 4}, id="coupling just below largest cap"),
+    pytest.param({"switch.devices": 4, "switch.coupling_ff": [LEAST_FF + EDGE_STEP_FF] * 4},
+                 id="coupling just above smallest cap"),
+    pytest.param({"switch.devices": 4, "switch.coupling_ff": [MOST_FF - EDGE_STEP_FF] * 4},
+                 id="coupling just below largest cap"),
     pytest.param({"switch.devices": 4, "switch.coupling_ff": [100, 60, 40, 25]}, id="coupling as whole numbers"),
     pytest.param({"resistors.width_um": 0.5}, id="resistor width at the minimum"),
     pytest.param({"resistors.ring.kind": "rhigh"}, id="rhigh resistor"),
@@ -95,13 +106,16 @@ def test_accepted(root, tmp_path, changes):
 
 @pytest.mark.parametrize("changes", [
     pytest.param({"switch.width_um": 3.0, "switch.fingers": 10}, id="finger of 0.30 um"),
-    pytest.param({"switch.width_um": 250, "switch.fingers": 1}, id="one finger"),
+    pytest.param({"switch.width_um": SWITCH["width_um"], "switch.fingers": 1}, id="one finger"),
 ])
 def test_legal_finger_passes_the_finger_check(root, tmp_path, changes):
-    # These fingers are legal, but no cap_cmim of the description fits over so narrow a device,
-    # so C_C is what is refused.
-    path, _ = variant(root, tmp_path, changes)
-    with pytest.raises(DescriptionError) as error:
+    # These fingers are legal, and M1 is given a C_C just past the largest that fits over so narrow
+    # a device, so C_C is what is refused.
+    narrow = dict(SWITCH, width_um=changes["switch.width_um"], fingers=changes["switch.fingers"])
+    least, most = description.coupling_range(narrow)
+    coupling = [max(least, most) + EDGE_STEP_FF] + SWITCH["coupling_ff"][1:]
+    path, _ = variant(root, tmp_path, dict(changes, **{"switch.coupling_ff": coupling}))
+    with pytest.raises(DescriptionError, match="largest cap_cmim that fits") as error:
         load(path)
     assert error.value.field == "switch.coupling_ff[0]"
 
@@ -126,10 +140,10 @@ REFUSED = [
                  id="coupling zero"),
     pytest.param({"switch.devices": 4, "switch.coupling_ff": [100.0, 60.0, -40.0, 25.0]}, "switch.coupling_ff[2]",
                  id="coupling negative"),
-    pytest.param({"switch.devices": 4, "switch.coupling_ff": [100.0, 60.0, 40.0, 14.40]}, "switch.coupling_ff[3]",
-                 id="coupling just below smallest cap"),
-    pytest.param({"switch.devices": 4, "switch.coupling_ff": [306.3, 60.0, 40.0, 25.0]}, "switch.coupling_ff[0]",
-                 id="coupling just above largest cap"),
+    pytest.param({"switch.devices": 4, "switch.coupling_ff": [100.0, 60.0, 40.0, LEAST_FF - EDGE_STEP_FF]},
+                 "switch.coupling_ff[3]", id="coupling just below smallest cap"),
+    pytest.param({"switch.devices": 4, "switch.coupling_ff": [MOST_FF + EDGE_STEP_FF, 60.0, 40.0, 25.0]},
+                 "switch.coupling_ff[0]", id="coupling just above largest cap"),
     pytest.param({"switch.devices": 4, "switch.coupling_ff": [True, 60.0, 40.0, 25.0]}, "switch.coupling_ff[0]",
                  id="coupling entry bool"),
     pytest.param({"switch.devices": 4, "switch.coupling_ff": [100.0, "60", 40.0, 25.0]}, "switch.coupling_ff[1]",
@@ -297,6 +311,11 @@ def smallest_coupling(data):
     data["switch"]["coupling_ff"] = [2.14] * data["switch"]["devices"]
 
 
+def largest_coupling(data):
+    _, most = description.coupling_range(data["switch"])
+    data["switch"]["coupling_ff"] = [most] * data["switch"]["devices"]
+
+
 def smallest_resistance(data):
     for role in description.ROLES:
         data["resistors"][role]["kohm"] = 0.001
@@ -312,6 +331,7 @@ def legal_resistor(device):
 
 EDGES = [
     pytest.param(smallest_coupling, ("cmim",), legal_cap, id="smallest coupling"),
+    pytest.param(largest_coupling, ("cmim",), legal_cap, id="largest coupling"),
     pytest.param(smallest_resistance, description.RESISTOR_KINDS, legal_resistor, id="smallest resistance"),
 ]
 

@@ -1,5 +1,6 @@
 import copy
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -87,6 +88,20 @@ def test_chosen_width_missing_fails():
 
 # VARIANTS
 DESIGN = ROOT / "designs" / "dtc8.toml"
+DESIGN_250UM = CASES / "sizing" / "design_250um.toml"     # switch of 250 um with 220, 135, 85 and 50 fF
+EDGE_STEP_FF = 0.01
+
+
+def chosen_switch():
+    return tomllib.loads(DESIGN.read_text())["switch"]
+
+
+def with_coupling(text, coupling, broken=False):
+    """The description text with its coupling_ff line replaced, on one line or broken after the bracket."""
+    line = "coupling_ff = [%s%s]" % ("\n" if broken else "", ", ".join(repr(float(value)) for value in coupling))
+    new, count = re.subn(r"(?m)^coupling_ff\s*=\s*\[[^\]\n]*\]", lambda match: line, text)
+    assert count == 1, "the description has no coupling_ff line of its own"
+    return new
 
 
 def without_width_and_coupling(design):
@@ -113,12 +128,13 @@ def test_variant_keeps_every_other_line_as_written():
 
 @pytest.mark.parametrize("width", [87.5, 325.0, 714.0])
 def test_variant_scales_coupling_with_the_width(width):
-    chosen = tomllib.loads(DESIGN.read_text())["switch"]
+    chosen = chosen_switch()
     variant = tomllib.loads(sizing.variant_text(DESIGN.read_text(), width))["switch"]
     for old, new in zip(chosen["coupling_ff"], variant["coupling_ff"]):
         assert new / width == pytest.approx(old / chosen["width_um"], rel=1e-4)
-    # by hand: 220 fF at 250 um is 0.88 fF/um, so 286 fF at 325 um
+    # by hand, on the 250 um case: 220 fF at 250 um is 0.88 fF/um, so 286 fF at 325 um
     if width == 325.0:
+        variant = tomllib.loads(sizing.variant_text(DESIGN_250UM.read_text(), width))["switch"]
         assert variant["coupling_ff"][0] == pytest.approx(286.0, abs=1e-3)
 
 
@@ -129,9 +145,19 @@ def test_every_sweep_width_gives_a_variant_that_loads(tmp_path):
 
 
 def test_width_whose_coupling_does_not_fit_is_refused():
-    # 50 fF at M4 scales to 12 fF at 60 um, below the 14.41 fF of the smallest MIM over the device
-    with pytest.raises(SizingError, match="cannot be drawn.*coupling_ff\\[3\\]"):
-        sizing.variant_text(DESIGN.read_text(), 60.0)
+    # The smallest C_C scales to the smallest MIM over the device at the edge width. A grid width
+    # more than one step above the edge loads, and one more than a step below it is refused.
+    switch = chosen_switch()
+    least, _ = description.coupling_range(switch)
+    smallest = min(switch["coupling_ff"])
+    edge = switch["width_um"] * least / smallest
+    step = switch["fingers"] * description.FINGER_GRID_UM
+    inside = round((math.ceil(edge / step) + 1) * step, 6)
+    past = round((math.floor(edge / step) - 1) * step, 6)
+    assert tomllib.loads(sizing.variant_text(DESIGN.read_text(), inside))["switch"]["width_um"] == inside
+    field = "coupling_ff\\[%d\\]" % switch["coupling_ff"].index(smallest)
+    with pytest.raises(SizingError, match="cannot be drawn.*" + field):
+        sizing.variant_text(DESIGN.read_text(), past)
 
 
 def test_width_off_the_finger_grid_is_refused():
@@ -140,11 +166,13 @@ def test_width_off_the_finger_grid_is_refused():
 
 
 def test_coupling_that_outgrows_the_device_is_refused():
-    # C_C near the largest that fits at 250 um grows faster than the MIM can over a wider device
-    text = DESIGN.read_text().replace("coupling_ff = [220.0, 135.0, 85.0, 50.0]",
-                                      "coupling_ff = [305.0, 135.0, 85.0, 50.0]")
-    assert tomllib.loads(text)["switch"]["coupling_ff"][0] == 305.0
-    sizing.variant_text(text, 250.0)
+    # C_C just inside the largest that fits at the chosen width grows faster than the MIM can over a wider device
+    switch = chosen_switch()
+    _, most = description.coupling_range(switch)
+    coupling = [most - EDGE_STEP_FF] + switch["coupling_ff"][1:]
+    text = with_coupling(DESIGN.read_text(), coupling)
+    assert tomllib.loads(text)["switch"]["coupling_ff"] == coupling
+    sizing.variant_text(text, switch["width_um"])
     with pytest.raises(SizingError, match="cannot be drawn.*coupling_ff\\[0\\]"):
         sizing.variant_text(text, 714.0)
 
@@ -156,8 +184,8 @@ def test_missing_or_bad_width_is_refused(width):
 
 
 def test_description_without_coupling_line_is_refused():
-    text = DESIGN.read_text().replace("coupling_ff = [220.0, 135.0, 85.0, 50.0]",
-                                      "coupling_ff = [\n220.0, 135.0, 85.0, 50.0]")
+    text = with_coupling(DESIGN.read_text(), chosen_switch()["coupling_ff"], broken=True)
+    assert tomllib.loads(text)["switch"] == chosen_switch()
     with pytest.raises(SizingError, match="one line each"):
         sizing.variant_text(text, 325.0)
 

@@ -11,10 +11,7 @@ from yancap.analysis.switch_sim import SimulationError
 CASE_FOLDER = CASES / "switch_sim"
 
 # HAND CALCULATION
-RON_W_KOHM_UM = 1.38  # sg13_hv_nmos at tt, ng = 10
-WIDTH_UM = 250.0
-DEVICES = 4
-RON_OHM = DEVICES * RON_W_KOHM_UM * 1000 / WIDTH_UM  # 22.1 Ohm
+RON_W_KOHM_UM = 1.38  # sg13_hv_nmos at tt, ng = 10, from the plan's budget table
 LOW, HIGH = 0.75, 1.33
 
 
@@ -28,18 +25,27 @@ def write_wells(path, misspelt=None, wells=4):
 
 
 @pytest.fixture(scope="module")
-def switch_run(built, tmp_path_factory):
+def switch_run(built, design, tmp_path_factory):
     run = tmp_path_factory.mktemp("switch") / "run"
-    figures = switch_sim.run(built / "netlist" / "dtc_switch.spice", built / "pex" / "dtc_switch.wells.spice", run)
+    figures = switch_sim.run(built / "netlist" / "dtc_switch.spice", built / "pex" / "dtc_switch.wells.spice", run,
+                             derive=switch_sim.per_width(design))
     return figures, run
 
 
 # SIMULATION
-def test_ron_matches_hand_calculation(switch_run):
+def test_ron_matches_hand_calculation(switch_run, design):
+    # four devices in series, each 1.38 kOhm um over its width: 28.7 Ohm at 192.3 um
+    width, devices = design["switch"]["width_um"], design["switch"]["devices"]
+    ron_ohm = devices * RON_W_KOHM_UM * 1000 / width
     figures, _ = switch_run
     assert LOW * RON_W_KOHM_UM <= figures["ron_w_kohm_um"] <= HIGH * RON_W_KOHM_UM, figures
-    assert LOW * RON_OHM <= figures["ron_ohm"] <= HIGH * RON_OHM, figures
-    assert figures["ron_w_kohm_um"] == pytest.approx(figures["ron_ohm"] * WIDTH_UM / DEVICES / 1000, rel=1e-5)
+    assert LOW * ron_ohm <= figures["ron_ohm"] <= HIGH * ron_ohm, figures
+    assert figures["ron_w_kohm_um"] == pytest.approx(figures["ron_ohm"] * width / devices / 1000, rel=1e-5)
+
+
+def test_ron_per_width_uses_the_description():
+    derive = switch_sim.per_width({"switch": {"width_um": 100.0, "devices": 4}})
+    assert derive({"ron_ohm": 55.2})["ron_w_kohm_um"] == pytest.approx(1.38)
 
 
 def test_off_capacitance_below_on(switch_run):

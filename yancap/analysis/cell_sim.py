@@ -3,10 +3,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import description
 from .switch_sim import ROOT, SimulationError, run as run_deck
 
 DEVICES = 4
 CELL = "dtc_cell_32"
+ECHO_TOLERANCE = 1e-6           # relative, for the geometry a deck prints back
 
 
 @dataclass(frozen=True)
@@ -16,6 +18,7 @@ class Bench:
     confirmations: tuple = ()
     on_cell: bool = True            # False for a deck of kit devices alone
     derive: object = None
+    switch: bool = False            # True for a deck that draws one switch device of the description
 
 
 def slowest(figures, prefix, suffix, devices=DEVICES):
@@ -30,6 +33,23 @@ def slowest(figures, prefix, suffix, devices=DEVICES):
     return device, values[device]
 
 
+def switch_parameters(design):
+    """.param values of one switch device of the description, in metres."""
+    switch = design["switch"]
+    return {"switch_width": switch["width_um"] * 1e-6, "switch_length": switch["length_um"] * 1e-6,
+            "switch_fingers": switch["fingers"]}
+
+
+def check_switch_echo(figures, design):
+    """The device must have been drawn with the width and fingers of the description."""
+    switch = design["switch"]
+    for name, wanted in (("width_um", switch["width_um"]), ("fingers", switch["fingers"])):
+        if abs(figures[name] - wanted) > ECHO_TOLERANCE * abs(wanted):
+            raise SimulationError("the device ran with %s = %g, and the description gives %g"
+                                  % (name, figures[name], wanted))
+    return {}
+
+
 def settle_figures(figures):
     device, tau = slowest(figures, "tau_m", "_ns")
     _, settle = slowest(figures, "settle_m", "_ns")
@@ -40,7 +60,7 @@ BENCHES = {
     "device": Bench(ROOT / "benches" / "switch_device.sp",
                     ("width_um", "fingers", "gate_ff", "body_ff",
                      "gate_path_ohm", "gate_path_ff", "body_path_ohm", "body_path_ff"),
-                    on_cell=False),
+                    on_cell=False, switch=True),
     "cv": Bench(ROOT / "benches" / "cell_cv.sp",
                 ("c_on_ff", "c_off_ff", "ratio", "q_on", "q_off"),
                 ("wells check passed: ON", "levels check passed: ON",
@@ -53,8 +73,11 @@ BENCHES = {
 }
 
 
-def run(name, folder, netlist=None, wells=None):
-    """Run one bench of the unit cell in its own folder. The cell benches need the netlist and wells."""
+def run(name, folder, netlist=None, wells=None, design=None):
+    """Run one bench of the unit cell in its own folder.
+
+    The cell benches need the netlist and wells, and the device bench needs the loaded description.
+    """
     if name not in BENCHES:
         raise SimulationError("no bench %s, only %s" % (name, ", ".join(BENCHES)))
     bench = BENCHES[name]
@@ -62,7 +85,18 @@ def run(name, folder, netlist=None, wells=None):
         raise SimulationError("bench %s runs on the cell, so it needs the netlist and the wells include" % name)
     if not bench.on_cell:
         netlist = wells = None
-    return run_deck(netlist, wells, folder, bench.deck, bench.names, bench.confirmations, bench.derive)
+    if not bench.switch:
+        return run_deck(netlist, wells, folder, bench.deck, bench.names, bench.confirmations, bench.derive)
+
+    # SWITCH DEVICE OF THE DESCRIPTION
+    if design is None:
+        raise SimulationError("bench %s draws the switch device of a design, so it needs the description" % name)
+    try:
+        parameters = switch_parameters(design)
+    except (KeyError, TypeError) as error:
+        raise SimulationError("bench %s: the description has no switch geometry (%s)" % (name, error)) from None
+    return run_deck(netlist, wells, folder, bench.deck, bench.names, bench.confirmations,
+                    lambda figures: check_switch_echo(figures, design), parameters)
 
 
 def main(argv=None):
@@ -71,12 +105,15 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--netlist", type=Path, default=Path("build/netlist/%s.spice" % CELL))
     parser.add_argument("--wells", type=Path, default=Path("build/pex/%s.wells.spice" % CELL))
+    parser.add_argument("--design", type=Path, default=Path("designs/dtc8.toml"),
+                        help="description whose switch device the device bench draws")
     parser.add_argument("--run", type=Path, help="run folder (default build/sim/ and the deck's name)")
     arguments = parser.parse_args(argv)
     folder = arguments.run or Path("build/sim") / BENCHES[arguments.bench].deck.stem
     try:
-        run(arguments.bench, folder, arguments.netlist, arguments.wells)
-    except SimulationError as error:
+        design = description.load(arguments.design) if BENCHES[arguments.bench].switch else None
+        run(arguments.bench, folder, arguments.netlist, arguments.wells, design)
+    except (SimulationError, description.DescriptionError) as error:
         print("cell_sim: %s" % error, file=sys.stderr)
         return 1
     for line in (folder / "report.txt").read_text().partition("\n\n")[2].splitlines():

@@ -8,11 +8,12 @@ import sys
 import time
 from pathlib import Path
 
+from .. import description as design_description
 from .. import pdk
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "switch.sp"
-FIGURES = ("ron_ohm", "ron_w_kohm_um", "coff_ff", "con_ff", "q_on")
+FIGURES = ("ron_ohm", "coff_ff", "con_ff", "q_on")
 WELLS_PASSED = ("wells check passed: ON", "wells check passed: OFF")
 
 # The decks include neither the cell nor its wells, so that signoff can supply its own.
@@ -190,20 +191,31 @@ def read_report(path, names):
         raise SimulationError("%s: %s" % (path, error)) from None
 
 
+def per_width(design):
+    """R_on W of one device, from the stack's R_on and the description's width and device count."""
+    switch = design["switch"]
+
+    def derive(figures):
+        return {"ron_w_kohm_um": figures["ron_ohm"] * switch["width_um"] / switch["devices"] / 1000}
+    return derive
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m yancap.analysis.switch_sim",
                                      description="ON resistance and 2 GHz capacitance of dtc_switch at tt")
+    parser.add_argument("--design", type=Path, default=Path("designs/dtc8.toml"))
     parser.add_argument("--netlist", type=Path, default=Path("build/netlist/dtc_switch.spice"))
     parser.add_argument("--wells", type=Path, default=Path("build/pex/dtc_switch.wells.spice"))
     parser.add_argument("--run", type=Path, default=Path("build/sim/switch"), help="run folder")
     parser.add_argument("--bench", type=Path, default=BENCH)
     arguments = parser.parse_args(argv)
     try:
-        figures = run(arguments.netlist, arguments.wells, arguments.run, arguments.bench)
-    except SimulationError as error:
+        design = design_description.load(arguments.design)
+        figures = run(arguments.netlist, arguments.wells, arguments.run, arguments.bench, derive=per_width(design))
+    except (SimulationError, design_description.DescriptionError) as error:
         print("switch_sim: %s" % error, file=sys.stderr)
         return 1
-    for name in FIGURES:
+    for name in FIGURES + ("ron_w_kohm_um",):
         print("%s = %.6g" % (name, figures[name]))
     print("report: %s" % (arguments.run / "report.txt"))
     return 0

@@ -6,9 +6,9 @@ The unit cell `dtc_cell_32` must stand an 8 V peak 2 GHz tone in the OFF state w
 
 | setting | value |
 |---|---|
-| devices | 4 x sg13_hv_nmos, 250 um, 10 fingers, L 0.45 um |
-| C_U | 400 fF each |
-| C_C, M1 to M4 | 220, 135, 85, 50 fF |
+| devices | 4 x sg13_hv_nmos, 192.3 um, 10 fingers, L 0.45 um |
+| C_U | 320 fF each |
+| C_C, M1 to M4 | 169.2, 103.8, 65.4, 38.5 fF |
 | bias resistors | rhigh 100 kOhm for every role (gate, source-drain, body, ring) |
 | G_OFF | VDDL, 1.2 V |
 | SD_OFF | 2.4 V |
@@ -16,20 +16,22 @@ The unit cell `dtc_cell_32` must stand an 8 V peak 2 GHz tone in the OFF state w
 
 | figure (worst of five corners, extracted, 8 V peak) | value | row |
 |---|---|---|
-| peak abs Vds | 1.80 V (M1, ff_hot) | cell_vds, at most 2.6 V |
-| peak abs Vgd | 2.75 V (M1, ff_hot) | cell_vgd, at most 3.0 V |
-| largest forward bias of any junction | +0.03 V (ss_cold) | cell_forward, at most 0.3 V |
-| largest reverse bias of a well junction | 6.79 V (ss_cold) | cell_reverse, at most 9.0 V |
+| peak abs Vds | 1.93 V (M1, ff_hot) | cell_vds, at most 2.6 V |
+| peak abs Vgd | 2.87 V (M1, ff_hot) | cell_vgd, at most 3.0 V |
+| largest forward bias of any junction | +0.01 V (tt) | cell_forward, at most 0.3 V |
+| largest reverse bias of a well junction | 6.60 V (ss_cold) | cell_reverse, at most 9.0 V |
 
 | corner | C_on (fF) | C_off (fF) | ratio | Q ON | Q OFF |
 |---|---|---|---|---|---|
-| tt | 241.5 | 88.8 | 2.72 | 18.2 | 43.6 |
-| ss_cold | 261.2 | 92.1 | 2.84 | 20.2 | 60.1 |
-| ss_hot | 261.0 | 92.7 | 2.81 | 13.6 | 46.7 |
-| ff_cold | 220.4 | 83.9 | 2.63 | 24.6 | 37.7 |
-| ff_hot | 220.7 | 84.5 | 2.61 | 16.9 | 29.1 |
+| tt | 195.7 | 73.0 | 2.68 | 17.4 | 38.7 |
+| ss_cold | 211.6 | 75.7 | 2.80 | 19.4 | 53.4 |
+| ss_hot | 211.4 | 76.2 | 2.77 | 13.0 | 41.5 |
+| ff_cold | 178.8 | 69.0 | 2.59 | 23.2 | 33.6 |
+| ff_hot | 179.1 | 69.5 | 2.58 | 16.0 | 25.9 |
 
-These come from `bash benches/study.sh designs/study/a17_chosen.toml`, which builds the description into its own folder and runs the `stress_cell` and `cell_cv` benches of `signoff/dtc8.toml` through `signoff sim` on the extracted cell. The same point is `designs/dtc8.toml`, so every CI run measures the stress rows again.
+These come from `bash benches/study.sh designs/study/a21_w192_cu320.toml`, which builds the description into its own folder and runs the `stress_cell` and `cell_cv` benches of `signoff/dtc8.toml` through `signoff sim` on the extracted cell. The same point is `designs/dtc8.toml`, so every CI run measures the stress rows again.
+
+The study first settled on 250 um and C_U of 400 fF (a17). The width sweep of `doc/sizing.md` then put the crossing of IM3 ON and IM3 OFF at 140 um for that point, 2.2 sweep steps away. Every point tried at 147.9 um, within one step of that crossing, broke Q ON or cell_vgd (a18 to a20 and a22). At 192.3 um with C_U of 320 fF (a21) all four stress rows hold with Q of 13.0 and a ratio of 2.58, and the OFF IIP3 is 1.3 dB better than at 250 um. We took a21. Its own crossing lies at 115 um, 1.96 steps away, so the sizing row stays open with that figure.
 
 ## Attempts
 
@@ -53,8 +55,13 @@ Each attempt is a whole description in `designs/study/`, run with `bash benches/
 | a15_softer_cc | 250 | 400 | 220/135/85/50 | rhigh 100/100/100/100 | 2.4 | 1.82 (ff_hot) | 2.77 (ff_hot) | +0.00 (ss_cold) | 6.76 | 2.60 (ff_hot) | 13.8 (ss_hot) |
 | a16_cu440 | 250 | 440 | 250/150/90/50 | rhigh 100/100/100/100 | 2.4 | 1.75 (ff_hot) | 2.75 (ff_hot) | +0.06 (ss_cold) | 6.84 | 2.69 (ff_hot) | 12.6 (ss_hot) |
 | a17_chosen | 250 | 400 | 220/135/85/50 | rhigh 100/100/100/100 | 2.4 | 1.80 (ff_hot) | 2.75 (ff_hot) | +0.03 (ss_cold) | 6.79 | 2.61 (ff_hot) | 13.6 (ss_hot) |
+| a18_sizing_width | 147.9 | 400 | 130.2/79.9/50.3/29.6 | rhigh 100/100/100/100 | 2.4 | 2.62 (ff_hot) | 3.37 (ff_hot) | +0.25 (ss_cold) | 6.64 | 3.32 (ff_hot) | 8.1 (ss_hot) |
+| a19_w148_cu280 | 147.9 | 280 | 130.2/79.9/50.3/29.6 | rhigh 100/100/100/100 | 2.4 | 2.24 (ff_hot) | 3.11 (ff_hot) | +0.13 (tt) | 6.44 | 2.67 (ff_hot) | 11.5 (ss_hot) |
+| a20_w148_cu250 | 147.9 | 250 | 130.2/79.9/50.3/29.6 | rhigh 100/100/100/100 | 2.4 | 2.11 (ff_hot) | 3.03 (ff_hot) | +0.10 (tt) | 6.38 | 2.50 (ff_hot) | 12.8 (ss_hot) |
+| a21_w192_cu320 | 192.3 | 320 | 169.2/103.8/65.4/38.5 | rhigh 100/100/100/100 | 2.4 | 1.93 (ff_hot) | 2.87 (ff_hot) | +0.01 (tt) | 6.60 | 2.58 (ff_hot) | 13.0 (ss_hot) |
+| a22_w148_cu300_steep | 147.9 | 300 | 150/90/55/30 | rhigh 100/100/100/100 | 2.4 | 2.10 (ff_hot) | 3.06 (ff_hot) | +0.13 (tt) | 6.50 | 2.71 (ff_hot) | 10.8 (ss_hot) |
 
-Attempts a2 to a16 were drawn while the compiler sized rhigh with the width correction of rppd. The kit model then gave each rhigh 1.21 times its nominal value and length, so "100 kOhm" in those rows is 121 kOhm of the kit model and "200 kOhm" is 242 kOhm. The sizing was corrected before a17, which is a15 again at the right resistance, and every rhigh of a17 is 100.0 kOhm in the kit model. a0 and a1 used rppd, whose sizing was already right.
+Attempts a2 to a16 were drawn while the compiler sized rhigh with the width correction of rppd. The kit model then gave each rhigh 1.21 times its nominal value and length, so "100 kOhm" in those rows is 121 kOhm of the kit model and "200 kOhm" is 242 kOhm. The sizing was corrected before a17, which is a15 again at the right resistance, and every rhigh from a17 on is 100.0 kOhm in the kit model. a18 was written by `python -m yancap.analysis.sizing variant 147.9`, which scales C_C with the width, and a19 to a22 change C_U and C_C from it. a0 and a1 used rppd, whose sizing was already right.
 
 ## What the attempts show
 
@@ -63,14 +70,13 @@ Attempts a2 to a16 were drawn while the compiler sized rhigh with the width corr
 - Steeper C_C grading lowers M1's Vds, and every fF of C_C across a device adds to C_off. The ratio falls from 2.57 to 2.39 as C_C1 goes from 200 to 300 fF (a4, a7, a8).
 - C_U sets the ratio most directly. 400 fF against 280 fF takes the worst ratio from 2.12 to 2.57 (a2 against a4), at the price of Q (21.0 to 14.5 at ss_hot), because the same R_on then carries more reactive current.
 - abs Vgd stays near 2.7 V even when Vds is under 1.8 V. The gate is held at 1.2 V and the stack nodes at 2.4 V, which is 1.2 V of DC before any swing, and the gates' own capacitance to the substrate keeps them from following the channel fully. Lowering SD_OFF to 2.2 V takes 0.08 V off Vgd and gives it back as forward bias on M1's body junction (a11).
-- A narrower device raises the ratio and costs more Q than C_U does (a9, Q of 11.6 at ss_hot).
-- The extracted cell has about 37 fF of wiring capacitance across each device, from the interdigitated Metal1 and Metal2 strips of its source and drain, which a schematic does not have. At the chosen point the schematic gives a ratio of 3.40 at tt and the extraction 2.72. This wiring is the floor of C_C, and the next place to win ratio is the comb itself (fewer Metal2 strips where the finger resistance allows).
+- A narrower device raises the ratio and costs more Q than C_U does (a9, Q of 11.6 at ss_hot). At 147.9 um, a smaller C_U buys Q back, but at 250 fF Q reaches only 12.8 at ss_hot while Vgd is 3.03 V and the ratio 2.50 (a20), and a steeper C_C at 300 fF keeps Vgd at 3.06 V with Q of 10.8 (a22).
+- The extracted cell has about 37 fF of wiring capacitance across each device, from the interdigitated Metal1 and Metal2 strips of its source and drain, which a schematic does not have. At a17 the schematic gives a ratio of 3.40 at tt and the extraction 2.72. This wiring is the floor of C_C, and the next place to win ratio is the comb itself (fewer Metal2 strips where the finger resistance allows).
 
 ## Limits of this study
 
-- The bank needs a ratio of 2.5 after its own wiring. The cell's worst ratio is 2.61 at ff_hot, so the bank keeps a small margin only if its routing adds little fixed capacitance.
-- Q of 13.6 at ss_hot is the cell's own, and the bank's limit is 12 at code 255. The LSB cells carry a larger share of the bias loss, so the bank's Q must be checked by its own bench.
+- The bank needs a ratio of 2.5 after its own wiring. The cell's worst ratio is 2.58 at ff_hot, so the bank keeps a small margin only if its routing adds little fixed capacitance.
+- Q of 13.0 at ss_hot is the cell's own, and the bank's limit is 12 at code 255. The LSB cells carry a larger share of the bias loss, so the bank's Q must be checked by its own bench.
 - The resistors are the kit's lumped models. The second review's case 1 shows that a resistor is an RC line at 2 GHz. rhigh at 100 kOhm is about 31 um long and has about 3 fF of body capacitance, so the effect is far smaller than for the 385 um rppd of that case, but it is not simulated here.
-- The settling time constant of this cell is 122 ns at tt and 176 ns at the wcs sheet of rhigh at -40 C (budget in `doc/budgets.md`), so 5.5 time constants take 970 ns there, before the driver adds anything. rhigh rises by 15% from 27 C to -40 C. Lower R_G and R_SD buy settling at a small cost in Q, and the choice is left to the driver and settle work, where the whole path is simulated.
+- The settling time constant of the 250 um cell (a17) is 122 ns at tt and 176 ns at the wcs sheet of rhigh at -40 C (budget in `doc/budgets.md`), so 5.5 time constants take 970 ns there, before the driver adds anything. The 192.3 um cell has less gate and unit capacitance to charge, and `doc/budgets.md` gives its figures. rhigh rises by 15% from 27 C to -40 C. Lower R_G and R_SD buy settling at a small cost in Q, and the choice is left to the driver and settle work, where the whole path is simulated.
 - SD_OFF of 2.4 V comes from ideal sources here. The second review's case 2 shows how far a simple reference drifts with temperature.
-- The study changed no device width, so the width sweep of the next step starts from 250 um.
