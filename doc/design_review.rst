@@ -128,7 +128,7 @@ The closed form is that of a uniform line, Y = sqrt(jwc/r) coth(sqrt(jwcr) L), w
 The 40 sections agree with it within 0.8%, and the test holds them to 1.5%. The 20 sections of 10 kOhm read 3.0% high on rppd, which is the error that a bench keeps under the rule above.
 
 - sqrt(wRC) is 9.7 for the rppd and 3.9 for the rhigh, so both are long lines at 2 GHz. Re(Y) then tends to sqrt(wc/2r), which depends on width and sheet resistance but not on length, so a longer resistor buys no Q.
-- The kit model puts half the body capacitance at each end. Its 112.6 kOhm is 1/R plus the 70 Ohm contact in series with the near half (112.5 kOhm by hand), and its input capacitance is about seven times that of the line.
+- The kit model puts half the body capacitance at each end. Its 112.6 kOhm is 1/R plus the 70 Ohm contact in series with the near half (112.5 kOhm from that expression), and its input capacitance is about seven times that of the line.
 - The case gave 66 kOhm for rhigh, and we get 73 kOhm.
 
 No Q bench was run. The plan's probe gave Q(255) of 14 with 50 kOhm lumped resistors, so bias resistors that each load their node like 29 kOhm would take Q below 12 unless the resistor plan changes.

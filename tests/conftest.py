@@ -37,3 +37,15 @@ def built(tmp_path_factory):
 def kit_present():
     root = os.environ.get("PDK_ROOT")
     return bool(root) and (Path(root) / "ihp-sg13g2").is_dir()
+
+
+def cell_inputs(built, cell="dtc_cell_32"):
+    return built / "netlist" / (cell + ".spice"), built / "pex" / (cell + ".wells.spice")
+
+
+def altered(source, target, old, new):
+    """A copy of a file with one piece of text replaced; the piece must be there."""
+    text = source.read_text()
+    assert old in text
+    target.write_text(text.replace(old, new))
+    return target

@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import altered, cell_inputs, CASES, ROOT
 from yancap.analysis import cell_sim
 from yancap.analysis.switch_sim import SimulationError, parse, read_report
 
@@ -14,14 +14,7 @@ CELL = "dtc_cell_32"
 
 
 def inputs(built):
-    return built / "netlist" / (CELL + ".spice"), built / "pex" / (CELL + ".wells.spice")
-
-
-def altered(source, target, old, new):
-    text = source.read_text()
-    assert old in text
-    target.write_text(text.replace(old, new))
-    return target
+    return cell_inputs(built, CELL)
 
 
 @pytest.fixture(scope="module")

@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import altered, cell_inputs, CASES, ROOT
 from yancap.analysis import cv_poly, twotone
 from yancap.analysis.budget import isolbox_capacitance
 from yancap.analysis.cv_poly import (GRID_COLUMNS, CvPolyError, Element, Network, Response, agreement, capacitor,
@@ -330,14 +330,7 @@ def test_comparison_with_a_twotone_report():
 
 # THE CELL
 def inputs(built):
-    return built / "netlist" / (CELL + ".spice"), built / "pex" / (CELL + ".wells.spice")
-
-
-def altered(source, target, old, new):
-    text = source.read_text()
-    assert old in text
-    target.write_text(text.replace(old, new))
-    return target
+    return cell_inputs(built, CELL)
 
 
 @pytest.fixture(scope="module")

@@ -132,7 +132,7 @@ def test_variant_scales_coupling_with_the_width(width):
     variant = tomllib.loads(sizing.variant_text(DESIGN.read_text(), width))["switch"]
     for old, new in zip(chosen["coupling_ff"], variant["coupling_ff"]):
         assert new / width == pytest.approx(old / chosen["width_um"], rel=1e-4)
-    # by hand, on the 250 um case: 220 fF at 250 um is 0.88 fF/um, so 286 fF at 325 um
+    # hand calculation on the 250 um case: 220 fF at 250 um is 0.88 fF/um, so 286 fF at 325 um
     if width == 325.0:
         variant = tomllib.loads(sizing.variant_text(DESIGN_250UM.read_text(), width))["switch"]
         assert variant["coupling_ff"][0] == pytest.approx(286.0, abs=1e-3)
@@ -311,18 +311,18 @@ def test_width_between_sweep_points_takes_a_full_step_each_side():
 # SIGN-OFF HEADER
 # A header in the shape that signoff writes, with the wells include of [spice] last
 HEADER = (CASES / "sizing" / "header.spice").read_text()
-KIT = Path("/opt/pdk/ihp-sg13g2")
+KIT = Path("/kits/ihp-sg13g2")   # made-up roots, the header is only parsed
 
 
 def test_header_loses_only_its_wells():
     keep, wells = sizing.split_header(HEADER, KIT)
-    assert wells == Path("/work/build/pex/dtc_cell_32.wells.spice")
+    assert wells == Path("/project/build/pex/dtc_cell_32.wells.spice")
     assert keep == HEADER.splitlines()[:-1]
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace('.include "/work/build/pex/dtc_cell_32.wells.spice"\n', ""), "exactly once"),
-    (lambda text: text + ".include /work/other.spice\n", "neither the kit's"),
+    (lambda text: text.replace('.include "/project/build/pex/dtc_cell_32.wells.spice"\n', ""), "exactly once"),
+    (lambda text: text + ".include /project/other.spice\n", "neither the kit's"),
     (lambda text: text + "R1 a 0 1k\n", "unexpected line"),
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith(".lib")), "no model library"),
 ])

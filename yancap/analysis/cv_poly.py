@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .wrdata import read_columns
+
 from .. import wells as well_files
 from .switch_sim import ROOT, SimulationError, read_report, run as run_deck
 
@@ -107,33 +109,7 @@ def agreement(figure_dbm, reference_dbm, tolerance_db=TOLERANCE_DB, name="im3"):
 # TABLES
 def read_table(path, columns, minimum_rows=1):
     """Columns of an ngspice wrdata file (wr_vecnames, wr_singlescale), which must be exactly these."""
-    path = Path(path)
-    if not path.is_file():
-        raise CvPolyError("file %s not found" % path)
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise CvPolyError("%s is empty" % path)
-    names = tuple(lines[0].split())
-    if names != tuple(columns):
-        missing = [name for name in columns if name not in names]
-        raise CvPolyError("%s does not hold the expected columns%s"
-                          % (path, " (missing %s)" % ", ".join(missing) if missing else ""))
-
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(names):
-            raise CvPolyError("%s line %d holds %d values for %d columns" % (path, number, len(words), len(names)))
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise CvPolyError("%s line %d is not all numbers: %r" % (path, number, line.strip())) from None
-    if len(rows) < minimum_rows:
-        raise CvPolyError("%s holds %d rows, fewer than %d" % (path, len(rows), minimum_rows))
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise CvPolyError("%s holds a value that is not finite" % path)
-    return {name: data[:, index] for index, name in enumerate(names)}
+    return read_columns(path, columns, CvPolyError, exact=True, minimum_rows=minimum_rows, label="table")
 
 
 # POLYNOMIAL FITS

@@ -1,10 +1,11 @@
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from .wrdata import read_columns, read_values
 
 # The deck writes both files into its run folder.
 WAVEFORMS = "stress_waveforms.txt"
@@ -23,7 +24,6 @@ JUNCTIONS = {"forward_sd_body": "S/D-to-body junction",
              "forward_body_ring": "body-to-ring junction",
              "forward_ring_sub": "ring-to-substrate junction"}
 
-NUMBER_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)$")
 
 
 class StressError(RuntimeError):
@@ -47,67 +47,16 @@ COLUMNS = ("time",
 
 # INPUT FILES
 def read_waveforms(path):
-    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
-    path = Path(path)
-    if not path.is_file():
-        raise StressError("waveform file %s not found" % path)
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise StressError("%s is empty" % path)
-
-    names = [name.lower() for name in lines[0].split()]
-    if len(set(names)) != len(names):
-        raise StressError("%s names a column twice: %s" % (path, lines[0].strip()))
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise StressError("%s has no column %s" % (path, ", ".join(missing)))
-
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(names):
-            raise StressError("%s line %d holds %d values for %d columns" % (path, number, len(words), len(names)))
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise StressError("%s line %d is not all numbers: %r" % (path, number, line.strip())) from None
-    if len(rows) < 2:
-        raise StressError("%s holds fewer than two time points" % path)
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise StressError("%s holds a value that is not finite" % path)
-    if np.any(np.diff(data[:, 0]) <= 0):
+    """Columns of the stress waveforms, with time rising from row to row."""
+    waveforms = read_columns(path, COLUMNS, StressError)
+    if np.any(np.diff(waveforms["time"]) <= 0):
         raise StressError("%s: time does not rise from row to row" % path)
-    return {name: data[:, index] for index, name in enumerate(names)}
+    return waveforms
 
 
 def read_windows(path):
     """The windows and the deck's own measures, from lines `name = number`."""
-    path = Path(path)
-    if not path.is_file():
-        raise StressError("window file %s not found" % path)
-    values = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if not line.strip():
-            continue
-        match = NUMBER_LINE.match(line.strip())
-        if match is None:
-            raise StressError("%s line %d is not `name = number`: %r" % (path, number, line.strip()))
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise StressError("%s line %d is not `name = number`: %r" % (path, number, line.strip())) from None
-        if not math.isfinite(value):
-            raise StressError("%s line %d: %s is not finite" % (path, number, name))
-        if name in values:
-            raise StressError("%s gives %s twice" % (path, name))
-        values[name] = value
-
-    missing = [name for name in WINDOW_KEYS + MEAS_KEYS if name not in values]
-    if missing:
-        raise StressError("%s gives no %s" % (path, ", ".join(missing)))
+    values = read_values(path, WINDOW_KEYS + MEAS_KEYS, StressError, "window")
     if values["frequency_hz"] <= 0:
         raise StressError("%s: frequency_hz must be above 0" % path)
     if not values["early_from_s"] < values["late_from_s"] < values["late_to_s"]:

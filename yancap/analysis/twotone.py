@@ -1,11 +1,12 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from .wrdata import read_columns, read_values
 
 from .switch_sim import ROOT, SimulationError, run as run_deck
 
@@ -33,7 +34,6 @@ FLOOR_MARGIN_DB = 20.0          # IM3 must stand this far above the largest bin 
 BIN_TOLERANCE = 1e-6            # in cycles, for a frequency to count as on a bin
 ECHO_TOLERANCE_DB = 1e-4        # ngspice echoes a parameter to six digits
 
-NUMBER_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)$")
 
 
 class TwoToneError(RuntimeError):
@@ -58,70 +58,20 @@ def iip3_dbm(pav_dbm, im3_dbm):
 
 # INPUT FILES
 def read_waveforms(path):
-    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
-    path = Path(path)
-    if not path.is_file():
-        raise TwoToneError("waveform file %s not found" % path)
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise TwoToneError("%s is empty" % path)
-
-    names = [name.lower() for name in lines[0].split()]
-    if len(set(names)) != len(names):
-        raise TwoToneError("%s names a column twice: %s" % (path, lines[0].strip()))
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise TwoToneError("%s has no column %s" % (path, ", ".join(missing)))
-
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(names):
-            raise TwoToneError("%s line %d holds %d values for %d columns" % (path, number, len(words), len(names)))
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise TwoToneError("%s line %d is not all numbers: %r" % (path, number, line.strip())) from None
-    if len(rows) < 2:
-        raise TwoToneError("%s holds fewer than two time points" % path)
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise TwoToneError("%s holds a value that is not finite" % path)
-    steps = np.diff(data[:, 0])
+    """Columns of the two-tone waveforms, on a fixed and rising time step."""
+    waveforms = read_columns(path, COLUMNS, TwoToneError)
+    steps = np.diff(waveforms["time"])
     if np.any(steps <= 0):
         raise TwoToneError("%s: time does not rise from row to row" % path)
     step = float(np.median(steps))
     if np.max(np.abs(steps - step)) > 1e-3 * step:
         raise TwoToneError("%s: the time step is not fixed (from %.6g s to %.6g s)" % (path, steps.min(), steps.max()))
-    return {name: data[:, index] for index, name in enumerate(names)}
+    return waveforms
 
 
 def read_run(path):
     """Tones, source and windows of the run, from lines `name = number`."""
-    path = Path(path)
-    if not path.is_file():
-        raise TwoToneError("run file %s not found" % path)
-    values = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if not line.strip():
-            continue
-        match = NUMBER_LINE.match(line.strip())
-        try:
-            if match is None:
-                raise ValueError
-            name, value = match.group(1), float(match.group(2))
-        except ValueError:
-            raise TwoToneError("%s line %d is not `name = number`: %r" % (path, number, line.strip())) from None
-        if not math.isfinite(value):
-            raise TwoToneError("%s line %d: %s is not finite" % (path, number, name))
-        if name in values:
-            raise TwoToneError("%s gives %s twice" % (path, name))
-        values[name] = value
-
-    missing = [name for name in RUN_KEYS if name not in values]
-    if missing:
-        raise TwoToneError("%s gives no %s" % (path, ", ".join(missing)))
+    values = read_values(path, RUN_KEYS, TwoToneError, "run")
     if values["state_on"] not in (0, 1):
         raise TwoToneError("%s: state_on must be 0 or 1, not %g" % (path, values["state_on"]))
     if not 0 < values["f1_hz"] < values["f2_hz"] < 2 * values["f1_hz"]:

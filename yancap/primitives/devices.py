@@ -1,5 +1,3 @@
-import math
-
 from ..pdk import MIM_FF_PER_UM2, SHEET_OHMS, snap
 
 # KIT PCELL GEOMETRY

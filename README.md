@@ -2,23 +2,33 @@
 
 Yancap builds digitally tuned capacitor (DTC) banks for the balance network of an electrical-balance duplexer near 2 GHz, on IHP SG13G2. One design description in TOML (`designs/dtc8.toml`) is read by the `yancap` Python package, which writes the SPICE netlist and the GDS of every cell from the same primitive objects. The netlister and the layout writer never read each other's output, so LVS compares two independent renderings of one design.
 
-The first cell is the switch column `dtc_switch`: four sg13_hv_nmos in series between T and B, each in its own isolated p-well (the kit's isolbox), a cap_cmim coupling capacitor drawn over each device, and rppd bias resistors from the gates to G, the bodies to VSS, the five stack nodes to SD and the well rings to VDDH. A guard ring of substrate contacts encloses it.
+The switch column `dtc_switch` holds four sg13_hv_nmos in series between T and B, each in its own isolated p-well (the kit's isolbox), a cap_cmim coupling capacitor drawn over each device, and rhigh bias resistors from the gates to G, the bodies to VSS, the five stack nodes to SD and the well rings to VDDH. A guard ring of substrate contacts encloses it. The unit cell `dtc_cell_32` puts a matched pair of unit capacitors around the same column, from A to n0 and from n4 to B.
 
 | port | function |
 |---|---|
-| T, B | stack ends (RF) |
+| A, B | cell terminals (RF), T and B in `dtc_switch` |
 | G | gate bias line |
 | SD | source-drain bias line |
 | VSS | ground, substrate and bodies |
 | VDDH | 3.3 V, feeds the isolation rings |
 
-Every inner net that a bench probes carries a label in the top cell (`n1` to `n3`, `g1` to `g4`, `body1` to `body4`, `ring1` to `ring4`).
+Every inner net that a bench probes carries a label in the top cell (`n0` to `n4`, `g1` to `g4`, `body1` to `body4`, `ring1` to `ring4`).
+
+| note | subject |
+|---|---|
+| doc/switch.md | the switch column and its first figures |
+| doc/bias.md | the bias and well study and the chosen point of the unit cell |
+| doc/budgets.md | the Q and settling budgets of the unit cell |
+| doc/im3.md | two-tone IM3 and its quasi-static cross-check |
+| doc/sizing.md | the width sweep |
+| doc/design_review.rst | the review findings and what covers each |
 
 ## Commands
 
-- `make` sets up a Python virtual environment in `.venv` (klayout, numpy, psutil, pytest from PyPI) and builds `build/netlist/*.spice`, `build/gds/*.gds` and the wells include `build/pex/dtc_switch.wells.spice`.
+- `make` sets up a Python virtual environment in `.venv` (klayout, numpy, psutil, pytest from PyPI) and builds `build/netlist/*.spice`, `build/gds/*.gds` and the wells includes `build/pex/*.wells.spice`.
 - `make check` builds, runs pytest, runs the kit's KLayout LVS deck on `dtc_well`, and runs `signoff run signoff/dtc8.toml`, then prints `signoff/pending`.
-- `make sim` runs the switch-column bench on the schematic at tt (R_on, C_off, C_on and Q_on at 2 GHz).
+- `make sim` runs the schematic benches at tt: the switch column, the unit cell's cv and settle runs with both budgets, and the two-tone IM3 with its quasi-static cross-check.
+- `make sizing` runs the width sweep, and `make study` every description of `designs/study` through the stress and cv benches of the sign-off configuration.
 
 The machine needs `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, and ngspice, Magic, KLayout and `signoff` on the path. CI runs `.ci/run`, which calls `make check`.
 
@@ -28,8 +38,8 @@ Sign-off is the command `signoff`, a tool that this project needs and does not c
 
 ## Wells
 
-The sign-off tool extracts the layout with Magic, which gives each device in an isolated p-well its own body net but holds none of the well junctions. The build therefore writes one kit isolbox per drawn well, with its drawn size, into `build/pex/dtc_switch.wells.spice`, connected to the labelled body and ring nets of the bench instance `xdut` by hierarchical names. The small cell `dtc_well` has a schematic that names the isolbox. The sign-off tool cannot check it (its two rows in `signoff/pending` start with `tool:`), so `make check` runs the kit's own KLayout LVS deck on it instead.
+The sign-off tool extracts the layout with Magic, which gives each device in an isolated p-well its own body net but holds none of the well junctions. The build therefore writes one kit isolbox per drawn well, with its drawn size, into `build/pex/CELL.wells.spice`, connected to the labelled body and ring nets of the bench instance `xdut` by hierarchical names. The small cell `dtc_well` has a schematic that names the isolbox. The sign-off tool cannot check it (its two rows in `signoff/pending` start with `tool:`), so `make check` runs the kit's own KLayout LVS deck on it instead.
 
 ## Packages
 
-Every package named in the specification that the project uses so far is served: klayout (with the kit's SG13_dev PCells), numpy and pytest. scipy and scikit-rf are not used yet.
+Every package named in the specification that the project uses so far is served: klayout (with the kit's SG13_dev PCells), numpy and pytest. scipy and scikit-rf are not used yet. The kit's PCell library needs psutil, which the set-up installs too.

@@ -10,34 +10,52 @@ with P_av the available power of one tone and P_IM3 the larger of the two produc
 
 `benches/twotone.sp` ramps the tones in over 60 ns, runs to 240 ns, and stores two 40 ns windows. `yancap/analysis/twotone.py` takes a rectangular FFT of the source current over each window. It refuses a window that is not a whole number of 20 ns periods, because 1.95 GHz completes only 19.5 cycles in one 10 ns beat period, so every tone and product must fall on a bin. It also fails when IM3 is less than 20 dB above the floor read from the empty bins, and when the tone power in the source voltage differs from P_av by more than 0.05 dB.
 
-The default is 4 dBm per tone. There IM3 grows by 3.02 dB per dB between 1 and 4 dBm in both states, while at 10 to 16 dBm the OFF slope rises to 3.08 to 3.46 dB per dB. The swing on A is about 2 V peak, a quarter of the 8 V stress point.
+The default is 4 dBm per tone. There IM3 grows by 3.01 dB per dB between 1 and 4 dBm in both states, while above 10 dBm the OFF slope rises to 3.16 dB per dB (10 to 13 dBm) and 3.41 dB per dB (13 to 16 dBm). The swing on A is about 2 V peak at 4 dBm, a quarter of the 8 V stress point, and 7.9 V at 16 dBm.
+
+| P_av per tone (dBm) | 1 | 4 | 7 | 10 | 13 | 16 |
+|---|---|---|---|---|---|---|
+| IM3 OFF (dBm) | -107.00 | -97.96 | -88.86 | -79.65 | -70.17 | -59.96 |
+| IM3 ON (dBm) | -111.42 | -102.40 | -93.33 | -84.20 | -74.92 | -65.33 |
+| peak swing on A, OFF (V) | 1.41 | 1.99 | 2.82 | 3.98 | 5.62 | 7.94 |
 
 ## Quasi-static cross-check
 
 `yancap/analysis/cv_poly.py` computes IM3 without a transient. It fits the capacitance and conductance matrices of one switch device (drain, source and body against the gate) over a DC grid read by AC at 1 kHz, and the C(v) of both junctions of one isolbox, each as a polynomial of order 4 over the swing that the first-order solution gives at the chosen power. A third-order Volterra analysis by the method of nonlinear currents then solves the cell's linear network (from ngspice AC at every mixing frequency) with these elements.
 
-Two findings shaped this model:
+Two findings on the 250 um point (C_U of 400 fF) shaped this model:
 
 - The body does not follow the channel at 2 GHz. In the OFF state M1's drain moves by 0.83 of A, its source by 0.62, its gate by 0.66 and its body only by 0.54, because the well junction holds it, so the drain junction carries most of the swing.
 - The wells set the IM3 in both states. With each isolbox replaced by linear capacitors of its own values, the transient's IM3 falls by about 14 dB at 10 dBm. The NBL-to-substrate junction is the largest term.
 
+The analysis also prints the IM3 of the devices alone and of the wells alone. At 192.3 um the wells alone stand 6.4 to 7.4 dB above the devices alone, in both states and at both powers.
+
+| P_av per tone | state | devices alone (dBm) | wells alone (dBm) | both (dBm) |
+|---|---|---|---|---|
+| 4 dBm | OFF | -108.81 | -102.40 | -98.01 |
+| 4 dBm | ON | -113.82 | -106.53 | -102.95 |
+| 10 dBm | OFF | -91.89 | -84.53 | -80.14 |
+| 10 dBm | ON | -95.90 | -88.67 | -85.06 |
+
 ## Results at the chosen design
 
-Schematic with wells, tt, from `make sim` (which runs the commands below after the build).
+Schematic with wells, tt. The 4 dBm rows are from `make sim`, which runs the first three commands below after the build, and the 10 dBm rows from the two commands after them.
 
 | P_av per tone | state | transient IM3 low / high (dBm) | quasi-static IM3 low / high (dBm) | difference (dB) | IIP3 transient / quasi-static (dBm) |
 |---|---|---|---|---|---|
-| 4 dBm | OFF | -96.77 / -95.43 | -96.75 / -95.54 | +0.02 / -0.11 | 53.71 / 53.77 |
-| 4 dBm | ON | -101.60 / -100.42 | -102.03 / -100.87 | -0.43 / -0.46 | 56.21 / 56.44 |
-| 10 dBm | OFF | -78.39 / -77.05 | -78.88 / -77.65 | -0.50 / -0.60 | 53.52 / 53.82 |
-| 10 dBm | ON | -83.41 / -82.21 | -84.17 / -83.02 | -0.77 / -0.81 | 56.10 / 56.51 |
+| 4 dBm | OFF | -99.32 / -97.96 | -99.20 / -98.01 | +0.11 / -0.04 | 54.98 / 55.00 |
+| 4 dBm | ON | -103.63 / -102.40 | -104.16 / -102.95 | -0.53 / -0.55 | 57.20 / 57.47 |
+| 10 dBm | OFF | -81.00 / -79.65 | -81.37 / -80.14 | -0.36 / -0.49 | 54.83 / 55.07 |
+| 10 dBm | ON | -85.44 / -84.20 | -86.27 / -85.06 | -0.83 / -0.86 | 57.10 / 57.53 |
 
-The two agree within 1 dB in both states, against the 3 dB that `tests/test_cv_poly.py` holds them to at the chosen width. The extracted cell through `signoff sim` (`--at on=0,1` on the `twotone` bench) gave IM3 of -98.0 dBm OFF and -102.5 dBm ON at 4 dBm, so the OFF state is the worse one at 250 um on both netlists.
+The two agree within 1 dB in both states, against the 3 dB that `tests/test_cv_poly.py` holds them to at the chosen width. The OFF state is the worse one by 4.4 dB at 4 dBm. At 250 um the extracted cell through `signoff sim` (`--at on=0,1` on the `twotone` bench) gave IM3 of -98.0 dBm OFF and -102.5 dBm ON at 4 dBm, so there the OFF state was the worse one on both netlists. The extracted 192.3 um cell has not been through the two-tone bench for this note.
 
 | figure | command |
 |---|---|
 | transient, OFF | `.venv/bin/python -m yancap.analysis.twotone --state OFF --pav-dbm 4 --run build/sim/twotone_off` |
 | transient, ON | `.venv/bin/python -m yancap.analysis.twotone --state ON --pav-dbm 4 --run build/sim/twotone_on` |
 | quasi-static, both states, with the comparison | `.venv/bin/python -m yancap.analysis.cv_poly --run build/sim/cv_poly --twotone-off build/sim/twotone_off/report.txt --twotone-on build/sim/twotone_on/report.txt` |
+| transient, 10 dBm | `.venv/bin/python -m yancap.analysis.twotone --state OFF --pav-dbm 10 --run build/sim/twotone_off_10dbm`, and the same with `ON` into `build/sim/twotone_on_10dbm` |
+| quasi-static, 10 dBm | `.venv/bin/python -m yancap.analysis.cv_poly --run build/sim/cv_poly_10dbm --pav-dbm 10 --twotone-off build/sim/twotone_off_10dbm/report.txt --twotone-on build/sim/twotone_on_10dbm/report.txt` |
+| IM3 against power | the transient at `--pav-dbm` 1, 7, 13 and 16 into `build/sim/twotone_off_1dbm` and the like, both states, with the 4 and 10 dBm runs above |
 
-The 10 dBm rows used `--pav-dbm 10` and their own run folders. Only tt was run for this note.
+Only tt was run for this note.
