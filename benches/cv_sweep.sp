@@ -8,9 +8,8 @@ Quasi-static C-V and I-V of one switch device and one isolation well of dtc_cell
 .param vdd=3.3 vddl=1.2 sd_off=2.4
 
 * GEOMETRY
-* The runner sets the geometry of the cell under test after these, and the last .param wins.
-.param switch_width=250u switch_length=0.45u switch_fingers=10
-.param well_length=14.57u well_width=29.15u
+* The runner sets switch_width, switch_length, switch_fingers, well_length and well_width from the cell
+* under test. The deck has no defaults for them, so a run without the cell's geometry stops with an error.
 
 * GRID
 * The device grid is centred on the bias and has grid_steps levels on each axis, over +-span. The

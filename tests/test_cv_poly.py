@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from conftest import altered, cell_inputs, CASES, ROOT
-from yancap.analysis import cv_poly, twotone
+from yancap.analysis import cv_poly, switch_sim, twotone
 from yancap.analysis.budget import isolbox_capacitance
 from yancap.analysis.cv_poly import (GRID_COLUMNS, CvPolyError, Element, Network, Response, agreement, capacitor,
                                      fit_junction, fit_polynomial, im3_figures, iip3_dbm, larger_product,
@@ -412,3 +412,10 @@ def test_network_deck_checks_its_levels(built, tmp_path):
     netlist = altered(netlist, tmp_path / "cell.spice", "XRSDN2 n2 SD VSS", "XRSDN2 n2 G VSS")
     with pytest.raises(SimulationError, match="levels check failed: off"):
         cv_poly.simulate(netlist, wells, tmp_path / "run", cv_poly.DEFAULT_PAV_DBM)
+
+
+def test_sweep_deck_without_the_cell_geometry_fails(root, tmp_path):
+    # The deck holds no default sizes, so a run that forgets them must stop, not sweep a stale device.
+    with pytest.raises(SimulationError, match="ngspice exited"):
+        switch_sim.run(None, None, tmp_path / "run", bench=root / "benches" / "cv_sweep.sp",
+                       names=cv_poly.SWEEP_FIGURES, confirmations=())
