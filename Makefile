@@ -1,7 +1,14 @@
-DESIGN := designs/dtc8.toml
+DESIGN ?= designs/dtc8.toml
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF := signoff/dtc8.toml
+
+# Another description builds into a folder of its own, so the default build stays as it is.
+ifeq ($(DESIGN),designs/dtc8.toml)
+OUT ?= build
+else
+OUT ?= build/design/$(basename $(notdir $(DESIGN)))
+endif
 
 .PHONY: all setup build sim sizing study check test check-well-lvs signoff clean
 
@@ -18,29 +25,29 @@ setup: $(VENV)/installed
 
 # BUILD
 build: setup
-	$(PYTHON) -m yancap build $(DESIGN) --out build
+	$(PYTHON) -m yancap build $(DESIGN) --out $(OUT)
 
 # SIMULATION
 sim: build
-	$(PYTHON) -m yancap.analysis.switch_sim --netlist build/netlist/dtc_switch.spice \
-	    --wells build/pex/dtc_switch.wells.spice --run build/sim/switch
-	$(PYTHON) -m yancap.analysis.cell_sim device --design $(DESIGN) --run build/sim/switch_device
-	$(PYTHON) -m yancap.analysis.cell_sim cv --netlist build/netlist/dtc_cell_32.spice \
-	    --wells build/pex/dtc_cell_32.wells.spice --run build/sim/cell_cv
-	$(PYTHON) -m yancap.analysis.cell_sim settle --netlist build/netlist/dtc_cell_32.spice \
-	    --wells build/pex/dtc_cell_32.wells.spice --run build/sim/cell_settle
-	$(PYTHON) -m yancap.analysis.budget --device build/sim/switch_device/report.txt \
-	    --cv build/sim/cell_cv/report.txt --settle build/sim/cell_settle/report.txt
-	$(PYTHON) -m yancap.analysis.twotone --state ON --netlist build/netlist/dtc_cell_32.spice \
-	    --wells build/pex/dtc_cell_32.wells.spice --run build/sim/twotone_on
-	$(PYTHON) -m yancap.analysis.twotone --state OFF --netlist build/netlist/dtc_cell_32.spice \
-	    --wells build/pex/dtc_cell_32.wells.spice --run build/sim/twotone_off
-	$(PYTHON) -m yancap.analysis.cv_poly --run build/sim/cv_poly --twotone-off build/sim/twotone_off/report.txt \
-	    --twotone-on build/sim/twotone_on/report.txt
+	$(PYTHON) -m yancap.analysis.switch_sim --netlist $(OUT)/netlist/dtc_switch.spice \
+	    --wells $(OUT)/pex/dtc_switch.wells.spice --run $(OUT)/sim/switch
+	$(PYTHON) -m yancap.analysis.cell_sim device --design $(DESIGN) --run $(OUT)/sim/switch_device
+	$(PYTHON) -m yancap.analysis.cell_sim cv --netlist $(OUT)/netlist/dtc_cell_32.spice \
+	    --wells $(OUT)/pex/dtc_cell_32.wells.spice --run $(OUT)/sim/cell_cv
+	$(PYTHON) -m yancap.analysis.cell_sim settle --netlist $(OUT)/netlist/dtc_cell_32.spice \
+	    --wells $(OUT)/pex/dtc_cell_32.wells.spice --run $(OUT)/sim/cell_settle
+	$(PYTHON) -m yancap.analysis.budget --device $(OUT)/sim/switch_device/report.txt \
+	    --cv $(OUT)/sim/cell_cv/report.txt --settle $(OUT)/sim/cell_settle/report.txt
+	$(PYTHON) -m yancap.analysis.twotone --state ON --netlist $(OUT)/netlist/dtc_cell_32.spice \
+	    --wells $(OUT)/pex/dtc_cell_32.wells.spice --run $(OUT)/sim/twotone_on
+	$(PYTHON) -m yancap.analysis.twotone --state OFF --netlist $(OUT)/netlist/dtc_cell_32.spice \
+	    --wells $(OUT)/pex/dtc_cell_32.wells.spice --run $(OUT)/sim/twotone_off
+	$(PYTHON) -m yancap.analysis.cv_poly --run $(OUT)/sim/cv_poly --twotone-off $(OUT)/sim/twotone_off/report.txt \
+	    --twotone-on $(OUT)/sim/twotone_on/report.txt
 
-# SWITCH WIDTH SWEEP OF THE UNIT CELL, every width built into build/sizing
+# SWITCH WIDTH SWEEP OF THE UNIT CELL, every width built into $(OUT)/sizing
 sizing: setup
-	$(PYTHON) -m yancap.analysis.sizing sweep --design $(DESIGN) --out build/sizing --plot doc/sizing_im3.svg
+	$(PYTHON) -m yancap.analysis.sizing sweep --design $(DESIGN) --out $(OUT)/sizing --plot doc/sizing_im3.svg
 
 # BIAS STUDY OF THE UNIT CELL, one description of designs/study a run
 study: setup
@@ -51,14 +58,16 @@ test: build
 	$(PYTHON) -m pytest -q
 
 check-well-lvs: build
-	bash scripts/well_lvs.sh
+	PYTHON=$(PYTHON) bash scripts/well_lvs.sh $(OUT)
 
+# SIGNOFF OPEN exits 0, so make goes on; the verdict is the last line that make check prints.
 signoff: build
-	signoff run $(SIGNOFF)
+	signoff run -D build=$(OUT) $(SIGNOFF)
 
-check: build test check-well-lvs signoff
+check: build test check-well-lvs
 	@echo "Pending rows of $(SIGNOFF):"
 	@cat signoff/pending
+	signoff run -D build=$(OUT) $(SIGNOFF)
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ dtc_cell_32 OFF-state stress at 8 V peak and 2 GHz
 xdut A B G SD 0 VDDH dtc_cell_32
 
 * OFF LEVELS
-.param g_off=1.2 sd_off=2.4
+* g_off and sd_off come from the build's bias include, written from the description's [bias] table.
 
 * TONE AND TIMING
 * The tone ramps up because the isolbox model does not converge on a full swing from time zero.
@@ -26,8 +26,8 @@ xdut A B G SD 0 VDDH dtc_cell_32
 .csparam late_from={t_stop - t_window}
 .csparam late_to={t_stop}
 
-* reltol is tightened because at the default of 1e-3 the gates, bodies and rings behind their 200 kOhm
-* resistors drifted with the number of time steps, and the M1 peak went from 3.6 V at 10 ps to 4.2 V at 2.5 ps.
+* reltol is tightened because at the default of 1e-3 the gates, bodies and rings behind their bias
+* resistors drift with the number of time steps.
 .options reltol=1e-4
 
 * SOURCES

@@ -59,9 +59,10 @@ print ron_ohm
 ac lin 1 $&measure_hz $&measure_hz
 let admittance = -vt#branch / v(t)
 let con_ff = imag(admittance) / (2 * pi * measure_hz) * 1e15
-let q_on = imag(admittance) / real(admittance)
+* omega R_on C_on, R_on and C_on in parallel at T
+let wrc_on = imag(admittance) / real(admittance)
 print con_ff
-print q_on
+print wrc_on
 
 * OFF STATE
 alter vg dc = 1.2

@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan of the bank (Yancap architecture) was reviewed before any design work, and the plan was corrected for every finding. This page keeps the findings, what was done about each, and the test or run that covers it.
+The plan of the bank (Yancap architecture) was reviewed before any design work, and the plan was corrected for every finding. The findings and the corrected plan are recorded in the Design review of the first plan, beside the architecture. This page keeps the findings, what was done about each, and the test or run of this project that covers it.
 
-Of the plan, the switch column ``dtc_switch`` and the unit cell ``dtc_cell_32`` are built so far (Yancap architecture, Order of work, steps 1 and 2). Both are laid out by our compiler, have no violation in the kit's DRC deck and match their schematics in LVS in the sign-off run of CI, and their wells includes are written from the GDS. The unit cell's stress bench runs on its extraction at all five corners in every sign-off run, and the bias study behind its operating point is in ``doc/bias.md``. Every other covering test or run below is not built yet, and the step of the order of work that will build it is named.
+The failing cases of the first table are quoted from that review. Their figures (8.1 V across M1, C(0) of 172 and 708 fF, the ratios 6.5 and 2.55, Q(255) of 14 and 13.8, 6.0 s for 256 operating points, the stop at 0.36 ns) come from the reviewers' own probes of the plan, not from a run of this project. Every figure that a run of ours made names that run.
+
+Of the plan, the switch column ``dtc_switch`` and the unit cell ``dtc_cell_32`` are built so far (Yancap architecture, Order of work, steps 1 to 3). Both are laid out by our compiler, have no violation in the kit's DRC deck and match their schematics in LVS in the sign-off run of CI, and their wells includes are written from the GDS. The unit cell's stress bench loads that include through the ``[spice] include`` of ``signoff/dtc8.toml`` and runs on the extraction at all five corners in every sign-off run. The bias study behind the cell's operating point is in ``doc/bias.md``. Every other covering test or run below is not built yet, and the step of the order of work that will build it is named.
 
 Findings of the first review
 ----------------------------
@@ -19,43 +21,43 @@ Findings of the first review
    * - With every isolation ring tied to VDDH, the p-well junctions hold the bodies at AC ground. An MSB cell at tt and code 0 then puts 8.1 V peak across M1 at 8 V on A, and its body-drain junction conducts.
      - high
      - Each ring is fed from VDDH through its own resistor, C_C is graded with the largest at M1, and G_OFF and SD_OFF come from a stress study.
-     - Stress bench of the unit cell (step 2, built), with the rows cell_vds, cell_vgd, cell_forward and cell_reverse at five corners on the extracted cell. The fed ring, the graded C_C and the OFF levels come from the study in ``doc/bias.md``. The stress bench of the bank (step 6) is not built yet.
+     - Stress bench of the unit cell (step 2, built), with the rows cell_vds, cell_vgd, cell_forward and cell_reverse at five corners on the extracted cell. At the chosen point the worst peak abs Vds is 1.93 V and abs Vgd 2.87 V (``bash benches/study.sh designs/study/a21_w192_cu320.toml``, ``doc/bias.md``). The stress bench of the bank (step 10) is not built yet.
    * - Only the stress bench loaded the well junctions. At ss and 85 C they raise C(0) from 172 fF to 708 fF and take the ratio from 6.5 to 2.55, so ratio, Q, steps and the model were signed off without their largest OFF load.
      - high
      - Every bench loads a wells include written from the drawn GDS, one kit isolbox per well on the hierarchical body and ring nets, and checks the DC level of each net it reaches. The sign-off tool does not know the isolbox, so ``dtc_well`` keeps that gap in view with the kit's KLayout LVS deck as our own check.
-     - Step 1, built. The wells include of ``dtc_switch`` is written from its GDS and held to it by ``tests/test_wells.py``. The ``make sim`` bench checks the DC level at every isolbox it loads and fails on a misspelt net (``tests/test_switch_sim.py``). ``dtc_well`` stands in ``signoff/pending`` with a tool row, and ``make check`` runs the kit's KLayout LVS deck on it (``scripts/well_lvs.sh``). No sign-off bench loads the include yet.
+     - Step 1, built. The wells include is written from the GDS and held to it by ``tests/test_wells.py``. Every bench of the unit cell, in ``make sim`` and under ``signoff``, loads it and checks the DC level at every isolbox it reaches, so a misspelt net fails the run (``tests/test_switch_sim.py``). ``dtc_well`` stands in ``signoff/pending`` with two tool rows, and ``make check`` runs the kit's KLayout LVS deck on it (``scripts/well_lvs.sh``). The include holds the wells of ``dtc_cell_32`` only, so a bench of another cell needs its own first (``brief:wells_in_signoff``).
    * - With a fed ring and G_OFF at 0 V, the body-drain junction of M1 is forward-biased by 0.8 V at each negative peak. The isolbox model is written for reverse bias and has no vertical NPN.
      - medium
      - Our own rows hold every S/D-to-body and well junction below 0.3 V forward and 9.0 V reverse at 8 V peak at every corner. A breach is a design failure.
-     - Junction figures of the unit cell's stress bench and the rows cell_forward and cell_reverse (step 2, built). Those of the bank (step 6) are not built yet.
+     - Junction figures of the unit cell's stress bench and the rows cell_forward and cell_reverse (step 2, built). At the chosen point the largest forward bias is +0.01 V and the largest reverse bias 6.60 V (``bash benches/study.sh designs/study/a21_w192_cu320.toml``). Those of the bank (step 10) are not built yet.
    * - The Q budget had no bias resistor loss. With 13 resistors of 50 kOhm per cell a schematic bank gave Q(255) of 14 at tt and 13.8 at ss and 85 C, and the plan took R_on W as twice the kit's 1.38 kOhm um.
      - high
      - Q is budgeted as wC_max over the sum of cell conductances, with resistor values per role and weight or chained, and rhigh where rppd is too large. Case 1 below changes this budget again.
-     - R_on of the column from the ``make sim`` bench of ``dtc_switch`` at tt (built). The Q budget of the unit cell with its hand-calculation tests, held within 10% to ``benches/cell_cv.sp`` on the schematic at tt by ``tests/test_budget.py`` (built, doc/budgets.md). The cv bench of the bank at five corners (step 5) is not built yet.
+     - R_on W of 1.384 kOhm um per device from the ``make sim`` bench of ``dtc_switch`` at tt (built). The Q budget of the unit cell with its hand-calculation tests, held within 10% to ``benches/cell_cv.sp`` on the schematic at tt by ``tests/test_budget.py`` (built, ``doc/budgets.md``). The cv bench of the bank at five corners (step 8) is not built yet.
    * - The settling time constant was understated tenfold. A 475 um device has 0.73 pF of gate, so 100 kOhm of R_G gives 73 ns, and about 140 ns with the shared charge at the wcs resistor corner. 5.5 time constants use 800 ns of the 1 us limit.
      - medium
      - R_G is sized per weight from C_gg, together with the Q budget. Case 3 below adds the SD lines to this budget.
-     - The settling budget of the unit cell with its hand-calculation tests, held within 20% to ``benches/cell_settle.sp`` on the schematic at tt by ``tests/test_budget.py`` (built, doc/budgets.md). The driver's part (step 7) and the settle bench of ``dtc8`` (step 8) are not built yet.
+     - The settling budget of the unit cell with its hand-calculation tests, held within 20% to ``benches/cell_settle.sp`` on the schematic at tt by ``tests/test_budget.py`` (built, ``doc/budgets.md``). The driver's part (step 11) and the settle bench of ``dtc8`` (step 12) are not built yet.
    * - Without shunts to ground, M1 stays under 2.6 V with its C_C removed unless C_C is so large that the ratio is already below 2.5, so the coupling-capacitor fault may go uncaught. The Vgd half of its entry never trips.
      - high
      - One fault entry against stress_vds, sized with the real well shunts. If the final design passes without the top C_C, the entry stays and the miss is listed. The design is never weakened to catch it.
-     - Fault run of step 6. Not built yet.
+     - Fault run of step 10. Not built yet.
    * - Under a layout fault only nets labelled in the top cell can be probed. The stress bench reads about 156 inner nets, so its fault run would be void.
      - medium
      - Every probed net carries a unique label in the top cell of ``dtc_bank``.
-     - Labels in step 5 and the fault run of step 6. Not built yet.
+     - The unit cell labels every probed net in its top cell (``n0`` to ``n4``, gates, bodies and rings, held by ``tests/test_wells.py``). The bank's labels (step 8) and the fault run (step 10) are not built yet.
    * - The steps row does not fit CI. 256 operating points took 6.0 s on one thread on the schematic bank, so 40 samples at 5 corners cost 20 CPU minutes before the step fault repeats them.
      - high
      - 13 runs per sample combined by superposition, with direct runs at 32 fixed codes that hold the superposition error below 0.05 LSB.
-     - Steps bench and its hand case in pytest (step 5). Not built yet.
+     - Steps bench and its hand case in pytest (step 9). Not built yet.
    * - On a fresh clone ``make`` has no extracted table for the Verilog-A model, so it fails or reads the committed model, and the rebuilt check is circular.
      - high
      - ``make table`` runs the cv bench in the sign-off tool and writes a committed table, the views are built from it, and the model bench on the fresh extraction catches a stale table.
-     - Step 9. Not built yet.
+     - Step 13. Not built yet.
    * - A full 8 V tone from time zero with a fed ring stops at 0.36 ns with a timestep error at the body node. With tied rings at 27 C and -40 C the wells reach breakdown and draw tens of microamps from VDDH.
      - medium
      - Large-signal benches ramp the tone over 60 ns, measure in a later window, and print the change between two windows to show that the self-bias has settled.
-     - The unit cell's stress bench ramps over 60 ns, runs 400 ns, and holds the change between its last two 20 ns windows to 2 mV in the row cell_settled (step 2, built). The bank's stress bench (step 6) and the iip3 bench (step 10) are not built yet.
+     - The unit cell's stress bench ramps over 60 ns, runs 400 ns, and holds the change between its last two 20 ns windows to 2 mV in the row cell_settled, and the two-tone bench prints its own change between windows (steps 2 and 3, built). The bank's stress bench (step 10) and the iip3 bench (step 14) are not built yet.
 
 Cases from a second review
 --------------------------
@@ -73,15 +75,15 @@ Three cases were filed against the corrected plan. Each was run as one short ngs
    * - Case 1. A bias resistor is an RC line at 2 GHz, so its loss is far above 1/R and the lumped kit model hides it.
      - 200 kOhm of rppd (0.5 um) looks like 29.4 kOhm at 2 GHz as 40 RC sections, and 112.6 kOhm in the kit model. Rhigh gives 73.2 and 191.4 kOhm.
      - holds
-     - Every bench simulates each bias and ring resistor as a chain of RC sections of 10 kOhm or less, carrying the body capacitance that the kit's model gives for the drawn size. The Q, ratio and settling budgets are worked again on that model before the resistor plan is fixed (steps 2 and 4), and the cv bench uses it (step 5).
+     - Every bias resistor is to be drawn as a chain of rhigh segments of 10 kOhm or less, each its own device in layout and schematic, so that the extraction holds the line. The Q and settling budgets are then worked again on the extracted chains (step 4). Not built yet, listed as ``brief:rc_line_resistors``.
    * - Case 2. SD_OFF from a diode stack drifts by about +0.47 V at -40 C and -0.4 V at 85 C.
      - Four diode-connected sg13_hv_nmos fed through 450 kOhm give 2.398 V at 27 C, +0.157 V at -40 C and -0.159 V at 85 C. The feed current reaches 2.33 uA at 85 C.
      - holds in part
-     - The drift is real but about a third of the case's figure. The bank benches take G and SD levels as measured on the extracted ``dtc8`` at the same corner and temperature, and fail when a level is missing. The stress and junction rows must hold over an SD_OFF tolerance budgeted from the reference's spread, and the iq bench counts the reference at 85 C (steps 5 to 7).
+     - The drift is real but about a third of the case's figure. The bank benches take G and SD levels as measured on the extracted ``dtc8`` at the same corner and temperature, and fail when a level is missing. The stress and junction rows must hold over an SD_OFF tolerance budgeted from the reference's spread, and the iq bench counts the reference at 85 C (steps 10 and 11). Not built yet, listed as ``brief:sd_off_levels``.
    * - Case 3. An SD_OFF source inside the 2 uA budget cannot charge the SD lines of the bank within 1 us.
      - 4.5 pF reaches 1.29 V at 1 us through 450 kOhm from 3.3 V, and 1.18 V from a 2.4 V divider. Within 1% of 2.4 V takes 2.58 us and 6.78 us.
      - holds
-     - The SD_OFF stage sources a large current only while the lines charge and falls back to its standing current once they arrive. Its charge and output resistance enter the settling budget, and the settle bench runs with that stage (steps 7 and 8).
+     - The SD_OFF stage sources a large current only while the lines charge and falls back to its standing current once they arrive. Its charge and output resistance enter the settling budget, and the settle bench runs with that stage (steps 11 and 12). Not built yet, listed as ``brief:sd_off_charging``.
 
 Every figure in this section comes from ``bash benches/studies/run.sh``, run from the repository root with ngspice 45. It runs the three decks in ``benches/studies/``, each in its own folder under ``build/studies/`` with one thread, prints every figure as ``name = value``, and fails when ngspice fails or a figure is missing. ``tests/test_studies.py`` runs it again and holds the figures to the closed forms below.
 
@@ -131,7 +133,7 @@ The 40 sections agree with it within 0.8%, and the test holds them to 1.5%. The 
 - The kit model puts half the body capacitance at each end. Its 112.6 kOhm is 1/R plus the 70 Ohm contact in series with the near half (112.5 kOhm from that expression), and its input capacitance is about seven times that of the line.
 - The case gave 66 kOhm for rhigh, and we get 73 kOhm.
 
-No Q bench was run. The plan's probe gave Q(255) of 14 with 50 kOhm lumped resistors, so bias resistors that each load their node like 29 kOhm would take Q below 12 unless the resistor plan changes.
+No Q bench was run for this case. The plan's review quotes Q(255) of 14 with 50 kOhm lumped resistors (a reviewers' probe, not a run of ours), so bias resistors that each load their node like 29 kOhm would take Q below 12 unless the resistor plan changes.
 
 Case 2, SD_OFF from a diode stack
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -191,3 +193,29 @@ Deck ``benches/studies/case3_sd_charging.sp``, ideal elements only. The load is 
      - 1.473 ln(100) = 6.782 us
 
 Both are lower bounds. A shunt stack starts to draw current below 2.4 V, and the junctions of the cells add to the load. The whole code change has 1 us to settle, and the gate charge already takes 800 ns of it.
+
+Cases from the review of the unit cell
+--------------------------------------
+
+The unit cell, once built and signed off, was reviewed again, and three cases were added to the Design review of the first plan (cases 14 to 16). The figures quoted in the failing cases were made by that review with a copy of our sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The sign-off extraction holds no wire resistance (``parasitics = "c"``), so Q ON of the extracted cell (13.0 at ss_hot) leaves out the comb, the MIM plates and the routing. With ``"rc"`` the review measured 10.7 at tt, 8.8 at ss_hot and 10.4 at ff_hot.
+     - high
+     - Every RF cell is extracted with ``parasitics = "rc"``, the well junctions are spread over the body pieces, and the comb and the body taps are drawn for low resistance.
+     - Step 4, not built yet. Until then the Q figures of ``doc/bias.md`` are those of the extraction without wire resistance and say so.
+   * - The cell's worst ratio of 2.58 (ff_hot) leaves a bank of seven such cells with binary cells of ratio 2.2 at 2.49 with 2% of routing, under the limit of 2.5.
+     - high
+     - A cell ratio of 2.75 and Q ON of 13.5 at every corner are the targets of the next cell, with the Q-ratio frontier as its record.
+     - Step 5 and the bank budget of step 7. Not built yet.
+   * - The sizing row is set by the NBL junction above about 115 um, so the crossing lies where Q ON at ss_hot is near 10. The sign-off bench printed an unmeasured 2 when its bracket held no crossing, and the netlister shorted M5 of a 5-device stack.
+     - medium
+     - The junction analysis goes into ``doc/sizing.md`` with its runs. The sign-off bench widens its bracket one sweep point at a time until it holds the crossing, and fails when the whole sweep holds none. The compiler follows the device count, and the description takes four devices only, because every bench probes four.
+     - ``doc/sizing.md`` (junction table and its command), ``tests/test_sizing.py`` (bracket widening), ``tests/test_build.py`` (a column of 3 and 5 devices, and the refusal of those counts). The row stays in ``signoff/pending`` with its best figure.

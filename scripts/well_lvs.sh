@@ -2,6 +2,7 @@
 set -euo pipefail
 
 build=${1:-build}
+python=${PYTHON:-.venv/bin/python}
 cell=dtc_well
 layout=$build/gds/$cell.gds
 schematic=$build/netlist/$cell.spice
@@ -18,10 +19,10 @@ deck=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 for file in "$deck" "$layout" "$schematic"; do
     [[ -f $file ]] || fail "missing $file"
 done
-for tool in python3 klayout; do
+for tool in "$python" klayout; do
     command -v "$tool" >/dev/null || fail "$tool not found"
 done
-python3 -c "import klayout.db" || fail "python3 has no klayout.db"
+"$python" -c "import klayout.db" || fail "$python has no klayout.db"
 
 # KIT DECK
 rm -rf "$run"
@@ -29,7 +30,7 @@ mkdir -p "$run"
 start=$SECONDS
 # The deck cannot name the isolbox tub (IHP-Open-PDK issue 875), so the ring port never gets its
 # label and strict port mode always fails. Ports are checked below instead, with that one exception.
-if ! python3 "$deck" --layout="$layout" --netlist="$schematic" --topcell="$cell" --run_mode=deep \
+if ! "$python" "$deck" --layout="$layout" --netlist="$schematic" --topcell="$cell" --run_mode=deep \
         --run_dir="$run" --ignore_top_ports_mismatch >"$run/deck.out" 2>&1; then
     tail -n 20 "$run/deck.out" >&2
     fail "run_lvs.py failed, see $run/deck.out"
@@ -41,7 +42,7 @@ if ! grep -q "INFO : Congratulations! Netlists match." "$log" || grep -q "ERROR 
 fi
 
 # PORT NAMES
-python3 - "$run/$cell.lvsdb" "$cell" <<'EOF' || fail "port check failed on $run/$cell.lvsdb"
+"$python" - "$run/$cell.lvsdb" "$cell" <<'EOF' || fail "port check failed on $run/$cell.lvsdb"
 import sys
 
 import klayout.db as db

@@ -104,3 +104,73 @@ def test_switch_resistors(design, switch_devices):
         ohms = resistor_ohms(kind, width, length, int(params["b"]))
         assert ohms == pytest.approx(resistors[role]["kohm"] * 1e3, rel=1e-3), name
     assert found == {"gate": count, "body": count, "ring": count, "source_drain": count + 1}
+
+
+# STACK COUNT
+# The description takes four devices only, because the benches probe four. The compiler itself follows
+# the count, so a column of three or five is drawn from the cell builder directly.
+def stack(design, count):
+    import copy
+    changed = copy.deepcopy(design)
+    coupling = design["switch"]["coupling_ff"]
+    changed["switch"]["devices"] = count
+    changed["switch"]["coupling_ff"] = (coupling * 2)[:count]
+    return changed
+
+
+@pytest.mark.parametrize("count", [3, 5])
+def test_unit_cell_stack_follows_the_count(design, tmp_path, count):
+    from yancap import netlist
+    from yancap.cells.unit import dtc_cell
+    path = tmp_path / "cell.spice"
+    netlist.write(dtc_cell(stack(design, count)), path)
+    devices = netlist_devices(path)
+    nodes = ["n%d" % k for k in range(count + 1)]
+
+    # M_k runs from n(k-1) to n(k)
+    transistors = sorted(name for name, item in devices.items() if item[0] == MODELS["nmos_hv"])
+    assert transistors == ["M%d" % k for k in range(1, count + 1)]
+    for k in range(1, count + 1):
+        drain, gate, source, body = devices["M%d" % k][1]
+        assert (drain, source) == (nodes[k - 1], nodes[k])
+        assert (gate, body) == ("g%d" % k, "body%d" % k)
+
+    # C_U pair on the stack ends, one C_C and one R_SD on every node
+    assert devices["CU1"][1] == ["A", "n0"]
+    assert devices["CU2"][1] == ["B", nodes[-1]]
+    assert sorted(tuple(sorted(devices["CC%d" % k][1])) for k in range(1, count + 1)) == \
+        sorted(tuple(sorted(nodes[k - 1:k + 1])) for k in range(1, count + 1))
+    stack_resistors = sorted(net for name, item in devices.items() if name.startswith("RSD")
+                             for net in item[1][:2] if net != "SD")
+    assert stack_resistors == sorted(nodes)
+    inner = {net for _, nets, _ in devices.values() for net in nets if re.fullmatch(r"n\d+", net)}
+    assert inner == set(nodes)
+
+
+@pytest.mark.parametrize("count", [3, 5])
+def test_description_refuses_other_counts(root, tmp_path, count):
+    from yancap.description import DescriptionError, load
+    text = (root / "designs" / "dtc8.toml").read_text()
+    text = text.replace("devices = 4", "devices = %d" % count)
+    text = re.sub(r"coupling_ff = \[[^\]]*\]", "coupling_ff = [%s]" % ", ".join(["60.0"] * count), text)
+    path = tmp_path / "count.toml"
+    path.write_text(text)
+    with pytest.raises(DescriptionError, match="exactly 4") as caught:
+        load(path)
+    assert caught.value.field == "switch.devices"
+
+
+# PROBE LABELS
+# Under a layout fault only nets labelled in the top cell keep their names, so every net that a bench
+# probes carries one label there.
+def test_probed_nets_are_labelled_in_the_top_cell(built):
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    layout.read(str(built / "gds" / "dtc_cell_32.gds"))
+    top = layout.cell("dtc_cell_32")
+    texts = []
+    for index in layout.layer_indexes():
+        texts += [shape.text.string for shape in top.shapes(index).each() if shape.is_text()]
+    probed = ["n%d" % k for k in range(5)]
+    probed += ["%s%d" % (role, k) for role in ("g", "body", "ring") for k in range(1, 5)]
+    assert {name: texts.count(name) for name in probed if texts.count(name) != 1} == {}

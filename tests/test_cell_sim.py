@@ -8,6 +8,7 @@ import pytest
 from conftest import altered, cell_inputs, CASES, ROOT
 from yancap.analysis import cell_sim
 from yancap.analysis.switch_sim import SimulationError, parse, read_report
+from test_switch_sim import SINE_TOLERANCE, sine_admittance
 
 CASE_FOLDER = CASES / "cell_sim"
 CELL = "dtc_cell_32"
@@ -30,6 +31,13 @@ def test_cv_figures(design, cv_run):
     assert 0 < figures["c_off_ff"] < figures["c_on_ff"] < design["cell"]["unit_cap_ff"], figures
     assert figures["ratio"] == pytest.approx(figures["c_on_ff"] / figures["c_off_ff"], rel=1e-5)
     assert figures["q_on"] > 0 and figures["q_off"] > 0
+
+
+def test_q_off_matches_sine_run(built, cv_run, tmp_path):
+    # second simulation, a transient with a 1 mV sine on A at the OFF levels, fitted at 2 GHz
+    figures, _ = cv_run
+    admittance = sine_admittance(CASE_FOLDER / "cell_sine.sp", *inputs(built), tmp_path)
+    assert figures["q_off"] == pytest.approx(admittance.imag / admittance.real, rel=SINE_TOLERANCE), figures
 
 
 def test_cv_report_holds_every_figure(cv_run):
@@ -156,6 +164,20 @@ def test_device_deck_with_its_own_width_fails(design, tmp_path, monkeypatch):
     monkeypatch.setitem(cell_sim.BENCHES, "device", dataclasses.replace(bench, deck=deck))
     with pytest.raises(SimulationError, match="width_um"):
         cell_sim.run("device", tmp_path / "run", design=design)
+
+
+@pytest.mark.parametrize("name", ["width_um", "fingers"])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("scale, passes", [(0.99, True), (1.01, False)])
+def test_switch_echo_tolerance(design, name, sign, scale, passes):
+    wanted = design["switch"][name]
+    figures = {"width_um": design["switch"]["width_um"], "fingers": design["switch"]["fingers"]}
+    figures[name] = wanted * (1 + sign * scale * cell_sim.ECHO_TOLERANCE)
+    if passes:
+        assert cell_sim.check_switch_echo(figures, design) == {}
+    else:
+        with pytest.raises(SimulationError, match="ran with %s" % name):
+            cell_sim.check_switch_echo(figures, design)
 
 
 # COMMAND

@@ -1,5 +1,7 @@
 import math
 import re
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -7,9 +9,9 @@ import pytest
 from conftest import altered, cell_inputs, CASES, ROOT
 from yancap.analysis import cv_poly, switch_sim, twotone
 from yancap.analysis.budget import isolbox_capacitance
-from yancap.analysis.cv_poly import (GRID_COLUMNS, CvPolyError, Element, Network, Response, agreement, capacitor,
-                                     fit_junction, fit_polynomial, im3_figures, iip3_dbm, larger_product,
-                                     read_grid, read_network, source_emf)
+from yancap.analysis.cv_poly import (GRID_COLUMNS, CvPolyError, DeviceGrid, Element, Junction, Network, Response,
+                                     agreement, capacitor, fit_junction, fit_polynomial, im3_figures, iip3_dbm,
+                                     larger_product, read_grid, read_network, source_emf)
 from yancap.analysis.switch_sim import SimulationError
 from yancap.cells.unit import dtc_cell
 
@@ -62,6 +64,11 @@ def test_cubic_capacitor_against_hand_calculation():
         assert agreement(figures["im3_%s_dbm" % side], hand, 0.001) == pytest.approx(0, abs=0.001)
     # EMF 2 V, |A| = 1.7054 V, |B| = 1.6815 V, |I| = 12.287 uA, so -54.23 dBm; 10% more C2 gives -53.40
     assert figures["im3_low_dbm"] == pytest.approx(-54.23, abs=0.01)
+    # The upper product has |A| = 1.6815 V, |B| = 1.7054 V and |I| = 13.495 uA at 2.15 GHz, so -53.42 dBm.
+    # It is the larger, and IIP3 = 10 + 63.42 / 2 = 41.71 dBm.
+    assert figures["im3_high_dbm"] == pytest.approx(-53.42, abs=0.01)
+    assert figures["im3_dbm"] == pytest.approx(-53.42, abs=0.01)
+    assert figures["iip3_dbm"] == pytest.approx(41.71, abs=0.01)
 
 
 def test_cubic_capacitor_falls_three_to_one():
@@ -157,11 +164,12 @@ def test_larger_product_in_both_orders():
 
 
 def test_figures_take_the_larger_product():
+    # Here the lower product is the larger, where the cubic capacitor above has the upper one larger.
     network = shunt_network(two_node_admittance)
     element = Element("X", ("v1", "v2"), K0, K1, K2, G1, G2)
     figures = im3_figures(network, [element], 0.0, F1, F2)
-    assert figures["im3_low_dbm"] != pytest.approx(figures["im3_high_dbm"], abs=0.01)
-    assert figures["im3_dbm"] == max(figures["im3_low_dbm"], figures["im3_high_dbm"])
+    assert figures["im3_low_dbm"] > figures["im3_high_dbm"] + 0.5
+    assert figures["im3_dbm"] == figures["im3_low_dbm"]
 
 
 def test_iip3_hand_calculation():
@@ -170,14 +178,20 @@ def test_iip3_hand_calculation():
     assert source_emf(10.0, 50.0) == pytest.approx(2.0, rel=1e-12)
 
 
-@pytest.mark.parametrize("difference", [2.99, -2.99])
+@pytest.mark.parametrize("difference", [1.485, -1.485])
 def test_agreement_inside_tolerance(difference):
     assert agreement(-95.0 + difference, -95.0) == pytest.approx(difference)
 
 
-@pytest.mark.parametrize("difference", [3.01, -3.01])
+@pytest.mark.parametrize("difference", [1.515, -1.515])
 def test_agreement_just_past_tolerance_fails(difference):
-    with pytest.raises(CvPolyError, match="more than 3.00 dB"):
+    with pytest.raises(CvPolyError, match="more than 1.50 dB"):
+        agreement(-95.0 + difference, -95.0)
+
+
+@pytest.mark.parametrize("difference", [10 * math.log10(2), -10 * math.log10(2)])
+def test_agreement_refuses_a_factor_of_two(difference):
+    with pytest.raises(CvPolyError, match="%s dB apart, more than 1.50 dB" % re.escape("%+.2f" % difference)):
         agreement(-95.0 + difference, -95.0)
 
 
@@ -260,11 +274,148 @@ def test_grid_with_a_missing_point_fails(tmp_path):
         read_grid(tmp_path / "grid.txt")
 
 
+def slope_pair(asymmetry):
+    """A slope tensor whose two orders of derivative differ by twice the asymmetry."""
+    tensor = np.zeros((3, 3, 3))
+    tensor[0, 1, 2], tensor[0, 2, 1] = 1e-3 + asymmetry, 1e-3 - asymmetry
+    return tensor
+
+
+def curvature_triple(asymmetry):
+    """A curvature tensor whose largest departure from its average over the orders is the asymmetry."""
+    tensor = np.zeros((3, 3, 3, 3))
+    tensor[1, 0, 0, 2] = 1e-3 + asymmetry
+    tensor[1, 0, 2, 0] = tensor[1, 2, 0, 0] = 1e-3 - asymmetry / 2
+    return tensor
+
+
+@pytest.mark.parametrize("build", [slope_pair, curvature_triple])
+@pytest.mark.parametrize("share", [0.0099, -0.0099])
+def test_asymmetry_just_inside_the_tolerance(build, share):
+    averaged = cv_poly.symmetric(build(share * 2e-3), "M1", 2e-3)
+    assert averaged == pytest.approx(build(0.0), abs=1e-15)
+
+
+@pytest.mark.parametrize("build", [slope_pair, curvature_triple])
+@pytest.mark.parametrize("share", [0.0101, -0.0101])
+def test_asymmetry_just_past_the_tolerance_fails(build, share):
+    with pytest.raises(CvPolyError, match=r"not symmetric in its derivatives \(0.0101 of"):
+        cv_poly.symmetric(build(share * 2e-3), "M1", 2e-3)
+
+
 def test_asymmetric_conductance_fails():
     tensor = np.zeros((3, 3, 3))
     tensor[0, 1, 2] = 1e-3
     with pytest.raises(CvPolyError, match="not symmetric"):
         cv_poly.symmetric(tensor, "M1 conductance_slope", 1e-3)
+
+
+# SPANS, GEOMETRY AND BIAS
+@pytest.mark.parametrize("kind, swing, span", [("off", 0.99, 0.99), ("on", 0.297, 0.3), ("well", 1.98, 1.98)])
+def test_swing_just_inside_its_span_limit(kind, swing, span):
+    assert cv_poly.rounded_span(swing, kind, kind) == span
+
+
+@pytest.mark.parametrize("kind, swing, limit", [("off", 1.01, "1.00"), ("on", 0.303, "0.30"), ("well", 2.02, "2.00")])
+def test_swing_just_past_its_span_limit_fails(kind, swing, limit):
+    with pytest.raises(CvPolyError, match="the %s swing of %.3f V lies beyond %s V" % (kind, swing, limit)):
+        cv_poly.rounded_span(swing, kind, kind)
+
+
+SPANS = {"off_drain_span": 0.55, "on_body_span": 0.12, "well_span": 0.35}
+
+
+@pytest.mark.parametrize("offset", [0.99e-6, -0.99e-6])
+def test_sweep_just_inside_its_asked_span(offset):
+    cv_poly.check_spans(dict(SPANS, on_body_span=0.12 + offset), SPANS, 4.0)
+
+
+@pytest.mark.parametrize("offset", [1.01e-6, -1.01e-6])
+def test_sweep_just_past_its_asked_span_fails(offset):
+    with pytest.raises(CvPolyError, match="the sweep spans on_body_span = %.6f V" % (0.12 + offset)):
+        cv_poly.check_spans(dict(SPANS, on_body_span=0.12 + offset), SPANS, 4.0)
+
+
+def test_sweep_without_a_span_fails():
+    swept = {name: span for name, span in SPANS.items() if name != "well_span"}
+    with pytest.raises(CvPolyError, match="give no well_span"):
+        cv_poly.check_spans(swept, SPANS, 4.0)
+
+
+# Sizes of the 192.3 um cell, and the deck's printout of them
+GEOMETRY = {"switch_width": 192.3e-6, "switch_length": 0.45e-6, "switch_fingers": 10,
+            "well_length": 14.57e-6, "well_width": 23.38e-6}
+PRINTED = {"switch_width_um": 192.3, "switch_length_um": 0.45, "switch_fingers": 10.0,
+           "well_length_um": 14.57, "well_width_um": 23.38}
+
+
+@pytest.mark.parametrize("name", sorted(PRINTED))
+@pytest.mark.parametrize("share", [0.99e-6, -0.99e-6])
+def test_printed_geometry_just_inside_its_tolerance(name, share):
+    cv_poly.check_geometry(dict(PRINTED, **{name: PRINTED[name] * (1 + share)}), GEOMETRY)
+
+
+@pytest.mark.parametrize("name", sorted(PRINTED))
+@pytest.mark.parametrize("share", [1.01e-6, -1.01e-6])
+def test_printed_geometry_just_past_its_tolerance_fails(name, share):
+    with pytest.raises(SimulationError, match="the sweep ran with %s = " % name):
+        cv_poly.check_geometry(dict(PRINTED, **{name: PRINTED[name] * (1 + share)}), GEOMETRY)
+
+
+def test_printed_geometry_of_another_cell_fails():
+    with pytest.raises(SimulationError, match="switch_width_um = 250, not 192.3"):
+        cv_poly.check_geometry(dict(PRINTED, switch_width_um=250.0), GEOMETRY)
+
+
+def biased_cell(coordinate=None, offset=0.0):
+    """A grid centred 1.2 V above the gate on drain and source and 1.2 V below it on the body, wells
+    swept about 3.3 V, and a cell that sits there but for one coordinate moved by offset."""
+    grid = DeviceGrid(1.2, np.array([2.4, 2.4, 0.0]), np.zeros((1, 3)), np.zeros((1, 3, 3), dtype=complex))
+    junctions = {name: Junction(3.3, 100e-15, -0.05, 0.01) for name in cv_poly.JUNCTIONS}
+    point = {name: {"d": 1.2, "s": 1.2, "b": -1.2}.get(name.split("_")[1], 3.3) for name in cv_poly.COORDINATES}
+    if coordinate is not None:
+        point[coordinate] += offset
+    return Network(cv_poly.COORDINATES, R_SOURCE, {}, point), grid, junctions
+
+
+def test_cell_on_its_sweep_bias():
+    cv_poly.check_bias(*biased_cell(), "off")
+
+
+@pytest.mark.parametrize("coordinate", ["m3_d", "m1_b", "w2_nbl"])
+@pytest.mark.parametrize("offset", [0.0198, -0.0198])
+def test_cell_just_inside_the_bias_tolerance(coordinate, offset):
+    cv_poly.check_bias(*biased_cell(coordinate, offset), "off")
+
+
+@pytest.mark.parametrize("coordinate, message", [
+    ("m3_d", "M3 d sits at %.3f V from its gate in the cell, and the grid is centred at 1.200 V"),
+    ("m1_b", "M1 b sits at %.3f V from its gate in the cell, and the grid is centred at -1.200 V"),
+    ("w2_nbl", "well 2 nbl junction sits at %.3f V in the cell, and its sweep is centred at 3.300 V"),
+])
+@pytest.mark.parametrize("offset", [0.0202, -0.0202])
+def test_cell_just_past_the_bias_tolerance_fails(coordinate, message, offset):
+    network, grid, junctions = biased_cell(coordinate, offset)
+    with pytest.raises(CvPolyError, match=message % network.operating_point[coordinate]):
+        cv_poly.check_bias(network, grid, junctions, "off")
+
+
+def one_frequency_network(hz):
+    response = Response(np.array([1.0 + 1.0j]), np.eye(1, dtype=complex), np.ones(1, dtype=complex))
+    return Network(("v1",), R_SOURCE, {hz: response}, {"v1": 0.0})
+
+
+@pytest.mark.parametrize("offset", [0.99, -0.99])
+def test_frequency_just_inside_its_tolerance(offset):
+    network = one_frequency_network(2.15e9)
+    assert network.at(2.15e9 + offset).source == pytest.approx([1.0 + 1.0j])
+    assert network.at(-2.15e9 - offset).source == pytest.approx([1.0 - 1.0j])
+
+
+@pytest.mark.parametrize("offset", [1.01, -1.01])
+def test_frequency_just_past_its_tolerance_fails(offset):
+    with pytest.raises(CvPolyError, match="holds no response"):
+        one_frequency_network(2.15e9).at(2.15e9 + offset)
 
 
 # SWEEP AND NETWORK FILES
@@ -316,16 +467,93 @@ def test_tones_and_power_match_twotone():
     assert cv_poly.DEFAULT_PAV_DBM == transient["pav_dbm"]
 
 
+REPORT_OFF = CASE_FOLDER / "twotone_off_report.txt"
+REPORT_ON = CASE_FOLDER / "twotone_on_report.txt"
+OFF_FIGURES = {"pav_dbm": 4.0, "off_im3_low_dbm": -96.7739, "off_im3_high_dbm": -95.4273}
+
+
 def test_comparison_with_a_twotone_report():
-    report = CASE_FOLDER / "twotone_off_report.txt"
-    figures = {"pav_dbm": 4.0, "off_im3_low_dbm": -96.7739 + 2.9, "off_im3_high_dbm": -95.4273 - 2.9}
-    assert cv_poly.compare(figures, report, "off") == pytest.approx({"low": 2.9, "high": -2.9})
-    with pytest.raises(CvPolyError, match="more than"):
-        cv_poly.compare(dict(figures, off_im3_high_dbm=-95.4273 - 3.01), report, "off")
+    figures = dict(OFF_FIGURES, off_im3_low_dbm=-96.7739 + 1.485, off_im3_high_dbm=-95.4273 - 1.485)
+    assert cv_poly.compare(figures, REPORT_OFF, "off") == pytest.approx({"low": 1.485, "high": -1.485})
     with pytest.raises(CvPolyError, match="not ON"):
-        cv_poly.compare(dict(figures, on_im3_low_dbm=-90.0, on_im3_high_dbm=-90.0), report, "on")
+        cv_poly.compare(dict(figures, on_im3_low_dbm=-90.0, on_im3_high_dbm=-90.0), REPORT_OFF, "on")
     with pytest.raises(CvPolyError, match="10 dBm"):
-        cv_poly.compare(dict(figures, pav_dbm=10.0), report, "off")
+        cv_poly.compare(dict(figures, pav_dbm=10.0), REPORT_OFF, "off")
+    on = {"pav_dbm": 4.0, "on_im3_low_dbm": -103.631, "on_im3_high_dbm": -102.404}
+    assert cv_poly.compare(on, REPORT_ON, "on") == pytest.approx({"low": 0.0, "high": 0.0}, abs=1e-9)
+
+
+@pytest.mark.parametrize("side, difference", [("low", 1.516), ("low", -1.516), ("high", 1.516), ("high", -1.516),
+                                              ("low", 10 * math.log10(2)), ("low", -10 * math.log10(2)),
+                                              ("high", 10 * math.log10(2)), ("high", -10 * math.log10(2))])
+def test_comparison_past_its_tolerance_fails(side, difference):
+    name = "off_im3_%s_dbm" % side
+    figures = dict(OFF_FIGURES, **{name: OFF_FIGURES[name] + difference})
+    with pytest.raises(CvPolyError, match="off im3 %s: .* %s dB apart, more than 1.50 dB"
+                       % (side, re.escape("%+.2f" % difference))):
+        cv_poly.compare(figures, REPORT_OFF, "off")
+
+
+@pytest.mark.parametrize("offset", [0.99e-6, -0.99e-6])
+def test_report_just_inside_the_figure_power(offset):
+    cv_poly.compare(dict(OFF_FIGURES, pav_dbm=4.0 + offset), REPORT_OFF, "off")
+
+
+@pytest.mark.parametrize("offset", [1.01e-6, -1.01e-6])
+def test_report_just_past_the_figure_power_fails(offset):
+    with pytest.raises(CvPolyError, match="is a run at 4 dBm a tone, and this figure is for %.7g dBm" % (4 + offset)):
+        cv_poly.compare(dict(OFF_FIGURES, pav_dbm=4.0 + offset), REPORT_OFF, "off")
+
+
+@pytest.mark.parametrize("case, message", [("twotone_off_report_garbled.txt", "unparsed figure line"),
+                                           ("twotone_off_report_missing_figure.txt", "missing .*p_im3_high_dbm")])
+def test_garbled_twotone_report_fails(case, message):
+    with pytest.raises(SimulationError, match=message):
+        cv_poly.compare(OFF_FIGURES, CASE_FOLDER / case, "off")
+
+
+# COMMAND
+def command(tmp_path, *arguments):
+    """cv_poly on a netlist that is not there, so that only the reports are read before it stops."""
+    return subprocess.run([sys.executable, "-m", "yancap.analysis.cv_poly", "--run", str(tmp_path / "run"),
+                           "--netlist", str(tmp_path / "none.spice"), "--wells", str(tmp_path / "none.wells.spice")]
+                          + [str(argument) for argument in arguments], cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("given, missing", [("--twotone-on", "--twotone-off"), ("--twotone-off", "--twotone-on")])
+def test_command_without_a_report_fails(tmp_path, given, missing):
+    report = REPORT_ON if given == "--twotone-on" else REPORT_OFF
+    result = command(tmp_path, given, report)
+    assert result.returncode != 0
+    assert "the following arguments are required: %s" % missing in result.stderr
+    assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("off, on, message", [
+    ("none.txt", REPORT_ON, "report .*none.txt not found"),
+    (REPORT_OFF, "none.txt", "report .*none.txt not found"),
+    (CASE_FOLDER / "twotone_off_report_garbled.txt", REPORT_ON, "unparsed figure line: 'p_im3_high_dbm = -95.42.73'"),
+    (CASE_FOLDER / "twotone_off_report_missing_figure.txt", REPORT_ON, "missing .*p_im3_high_dbm"),
+    (REPORT_OFF, REPORT_OFF, "twotone_off_report.txt is a run with state_on = 0, not ON"),
+])
+def test_command_with_a_bad_report_fails(tmp_path, off, on, message):
+    off, on = (tmp_path / name if isinstance(name, str) else name for name in (off, on))
+    result = command(tmp_path, "--twotone-off", off, "--twotone-on", on)
+    assert result.returncode == 1
+    assert re.search(message, result.stderr), result.stderr
+    assert not (tmp_path / "run").exists()
+
+
+def test_command_at_another_power_than_its_reports_fails(tmp_path):
+    result = command(tmp_path, "--pav-dbm", 10, "--twotone-off", REPORT_OFF, "--twotone-on", REPORT_ON)
+    assert result.returncode == 1
+    assert "is a run at 4 dBm a tone, and this figure is for 10 dBm" in result.stderr
+
+
+def test_command_reads_both_reports_before_the_netlist(tmp_path):
+    result = command(tmp_path, "--twotone-off", REPORT_OFF, "--twotone-on", REPORT_ON)
+    assert result.returncode == 1
+    assert "none.spice not found" in result.stderr
 
 
 # THE CELL
@@ -350,11 +578,6 @@ def transient_reports(built, tmp_path_factory):
 
 def test_cell_figures(design, cell_figures):
     figures, _, _ = cell_figures
-    for state in ("off", "on"):
-        assert figures["%s_im3_dbm" % state] == max(figures["%s_im3_low_dbm" % state],
-                                                     figures["%s_im3_high_dbm" % state])
-        assert figures["%s_iip3_dbm" % state] == pytest.approx(
-            iip3_dbm(figures["pav_dbm"], figures["%s_im3_dbm" % state]))
     # isolbox junctions of the cell's own wells at VDDH, as budget.isolbox_capacitance has them
     (size,) = {(device.params["l"], device.params["w"]) for device in dtc_cell(design).devices
                if device.kind == "isolbox"}

@@ -7,7 +7,7 @@ import pytest
 
 from conftest import ROOT
 from yancap import description
-from yancap.cells.switch import dtc_switch
+from yancap.cells.unit import dtc_cell
 from yancap.description import DescriptionError, load
 from yancap.pdk import RULES
 
@@ -70,11 +70,27 @@ def case(cases, name):
 
 
 # COUPLING LIMITS OF THE DESCRIPTION
-# The largest C_C follows the switch width, so both edges come from the description itself.
+# Hand figures for the 192.3 um, 10-finger column at L = 0.45 um. The diffusion is 10 (0.45 + 0.38) + 0.30
+# = 8.6 um wide and the MIM 0.6 um narrower, 8.0 um. With 1.5 fF/um2 and 0.08 fF/um of perimeter pair,
+# the least C_C is 8.0 x 1.14 um (13.68 + 0.7312 fF) and the largest 8.0 x (19.23 + 0.30) um
+# (234.36 + 2.2024 fF).
 with open(ROOT / "designs" / "dtc8.toml", "rb") as handle:
     SWITCH = tomllib.load(handle)["switch"]
-LEAST_FF, MOST_FF = description.coupling_range(SWITCH)
+LEAST_FF, MOST_FF = 14.4112, 236.5624
 EDGE_STEP_FF = 0.01
+
+# Least rhigh of 0.5 um width: seven 0.5 um segments and six bends of 2 / 1.85 x 0.46 + 0.18 um make
+# 7.563784 um, over 0.42 um of effective width 18.00901 squares of 1360 Ohm, plus two 80 Ohm um heads.
+LEAST_RHIGH_KOHM = 24.812253
+
+# Least cap_cmim, 1.14 um square: 1.5 x 1.2996 + 0.08 x 2.28 fF
+LEAST_UNIT_FF = 2.1318
+
+
+def test_coupling_range_matches_hand_figures():
+    least, most = description.coupling_range(SWITCH)
+    assert least == pytest.approx(LEAST_FF, abs=1e-4)
+    assert most == pytest.approx(MOST_FF, abs=1e-4)
 
 
 # ACCEPTED
@@ -83,7 +99,6 @@ ACCEPTED = [
     pytest.param({"switch.length_um": 0.45}, id="length at the minimum"),
     pytest.param({"switch.length_um": 1}, id="length as a whole number"),
     pytest.param({"switch.width_um": 250.1, "switch.fingers": 10}, id="finger of 25.01 um on grid"),
-    pytest.param({"switch.devices": 1, "switch.coupling_ff": [100.0]}, id="one device"),
     pytest.param({"switch.devices": 4, "switch.coupling_ff": [LEAST_FF + EDGE_STEP_FF] * 4},
                  id="coupling just above smallest cap"),
     pytest.param({"switch.devices": 4, "switch.coupling_ff": [MOST_FF - EDGE_STEP_FF] * 4},
@@ -92,7 +107,10 @@ ACCEPTED = [
     pytest.param({"resistors.width_um": 0.5}, id="resistor width at the minimum"),
     pytest.param({"resistors.ring.kind": "rhigh"}, id="rhigh resistor"),
     pytest.param({"resistors.gate.kind": "rppd", "resistors.gate.kohm": 4.14}, id="rppd just above its shortest segments"),
-    pytest.param({"resistors.ring.kind": "rhigh", "resistors.ring.kohm": 24.82}, id="rhigh just above its shortest"),
+    pytest.param({"resistors.ring.kind": "rhigh", "resistors.ring.kohm": LEAST_RHIGH_KOHM + EDGE_STEP_FF},
+                 id="rhigh just above its shortest"),
+    pytest.param({"cell.weight": 1, "cell.unit_cap_ff": LEAST_UNIT_FF + EDGE_STEP_FF},
+                 id="weight 1 with the least cap_cmim"),
     pytest.param({"bias.sd_on": 0}, id="bias at 0 V"),
     pytest.param({"bias.vddh": 3.3, "bias.g_on": 3.3}, id="bias at vddh"),
 ]
@@ -131,6 +149,8 @@ REFUSED = [
     pytest.param({"switch.fingers": 0}, "switch.fingers", id="no fingers"),
     pytest.param({"switch.fingers": -2}, "switch.fingers", id="negative fingers"),
     pytest.param({"switch.devices": 0, "switch.coupling_ff": []}, "switch.devices", id="no devices"),
+    pytest.param({"switch.devices": 1, "switch.coupling_ff": [100.0]}, "switch.devices", id="one device"),
+    pytest.param({"switch.devices": 5, "switch.coupling_ff": [100.0] * 5}, "switch.devices", id="five devices"),
 
     # coupling capacitors
     pytest.param({"switch.devices": 4, "switch.coupling_ff": [100.0] * 3}, "switch.coupling_ff", id="coupling short"),
@@ -155,10 +175,11 @@ REFUSED = [
     pytest.param({"resistors.ring.kohm": -1.0}, "resistors.ring.kohm", id="resistance negative"),
     pytest.param({"resistors.width_um": 0.49}, "resistors.width_um", id="resistor width 0.49 um"),
     pytest.param({"cell.weight": 0}, "cell.weight", id="cell weight 0"),
-    pytest.param({"cell.unit_cap_ff": 2.1}, "cell.unit_cap_ff", id="unit capacitor below the smallest cap_cmim"),
+    pytest.param({"cell.weight": 1, "cell.unit_cap_ff": LEAST_UNIT_FF - EDGE_STEP_FF}, "cell.unit_cap_ff",
+                 id="unit capacitor just below the smallest cap_cmim"),
     pytest.param({"resistors.gate.kind": "rppd", "resistors.gate.kohm": 4.12}, "resistors.gate.kohm", id="rppd below its shortest segments"),
-    pytest.param({"resistors.ring.kind": "rhigh", "resistors.ring.kohm": 24.80}, "resistors.ring.kohm",
-                 id="rhigh below its shortest segments"),
+    pytest.param({"resistors.ring.kind": "rhigh", "resistors.ring.kohm": LEAST_RHIGH_KOHM - EDGE_STEP_FF},
+                 "resistors.ring.kohm", id="rhigh just below its shortest segments"),
 
     # bias
     pytest.param({"bias.vddh": 3.3, "bias.g_on": 3.4}, "bias.g_on", id="bias above vddh"),
@@ -215,6 +236,30 @@ def test_unknown_key(root, tmp_path, new, field):
         load(path)
     assert caught.value.field == field
     assert "unknown" in str(caught.value)
+
+
+# ADVICE OF A REFUSAL
+# The value that a refusal advises must itself be accepted.
+ADVISED = [
+    pytest.param({"switch.coupling_ff": [100.0, 60.0, 40.0, 14.0]}, "switch.coupling_ff", 3, 14.42, id="least C_C"),
+    pytest.param({"switch.coupling_ff": [240.0, 60.0, 40.0, 25.0]}, "switch.coupling_ff", 0, 236.5, id="largest C_C"),
+    pytest.param({"resistors.ring.kohm": 20.0}, "resistors.ring.kohm", None, 24.82, id="least rhigh"),
+    pytest.param({"cell.weight": 1, "cell.unit_cap_ff": 2.0}, "cell.unit_cap_ff", None, 2.132, id="least C_U"),
+]
+
+
+@pytest.mark.parametrize("changes, field, index, advised", ADVISED)
+def test_advised_value_is_accepted(root, tmp_path, changes, field, index, advised):
+    path, data = variant(root, tmp_path, changes)
+    with pytest.raises(DescriptionError) as caught:
+        load(path)
+    assert "Use %g " % advised in str(caught.value)
+    value = advised
+    if index is not None:
+        value = list(dict(changes)[field])
+        value[index] = advised
+    path, _ = variant(root, tmp_path, dict(changes, **{field: value}))
+    load(path)
 
 
 def test_finger_message_names_both_fields(root, tmp_path):
@@ -306,19 +351,23 @@ def test_build_writes_nothing(root, tmp_path, cases, make):
 
 
 # ACCEPTED EDGES BUILD LEGAL DEVICES
-# A value the validator accepts must give devices the kit can draw. Refusing it is also correct.
+# Each edge is the least or largest legal value, so the validator must accept it and the kit must
+# be able to draw every device it gives.
 def smallest_coupling(data):
-    data["switch"]["coupling_ff"] = [2.14] * data["switch"]["devices"]
+    data["switch"]["coupling_ff"] = [LEAST_FF] * data["switch"]["devices"]
 
 
 def largest_coupling(data):
-    _, most = description.coupling_range(data["switch"])
-    data["switch"]["coupling_ff"] = [most] * data["switch"]["devices"]
+    data["switch"]["coupling_ff"] = [MOST_FF] * data["switch"]["devices"]
 
 
 def smallest_resistance(data):
     for role in description.ROLES:
-        data["resistors"][role]["kohm"] = 0.001
+        data["resistors"][role] = {"kind": "rhigh", "kohm": LEAST_RHIGH_KOHM}
+
+
+def smallest_unit(data):
+    data["cell"].update(weight=1, unit_cap_ff=LEAST_UNIT_FF)
 
 
 def legal_cap(device):
@@ -333,6 +382,7 @@ EDGES = [
     pytest.param(smallest_coupling, ("cmim",), legal_cap, id="smallest coupling"),
     pytest.param(largest_coupling, ("cmim",), legal_cap, id="largest coupling"),
     pytest.param(smallest_resistance, description.RESISTOR_KINDS, legal_resistor, id="smallest resistance"),
+    pytest.param(smallest_unit, ("cmim",), legal_cap, id="smallest unit capacitor"),
 ]
 
 
@@ -341,11 +391,8 @@ def test_accepted_edge_builds_legal_devices(root, tmp_path, change, kinds, legal
     path, data = variant(root, tmp_path)
     change(data)
     path.write_text(toml_text(data))
-    try:
-        accepted = load(path)
-    except DescriptionError:
-        return
-    devices = [device for device in dtc_switch(accepted).devices if device.kind in kinds]
+    accepted = load(path)
+    devices = [device for device in dtc_cell(accepted).devices if device.kind in kinds]
     assert devices
     illegal = ["%s %s" % (device.name, device.params) for device in devices if not legal(device)]
     assert illegal == []

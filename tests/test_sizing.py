@@ -195,7 +195,10 @@ def test_garbled_description_is_refused():
         sizing.variant_text("[switch]\nwidth_um = \n", 325.0)
 
 
-# LOCAL BENCH
+# SIGN-OFF BENCH
+SWEEP_192UM = CASES / "sizing" / "sweep_192um.csv"     # the sweep table of doc/sizing.md, chosen 192.3 um
+
+
 def fake_measure(on, off, calls=None):
     """measure() of the bench from IM3 lines in dBm against log2 of the width."""
     def measure(widths):
@@ -205,50 +208,167 @@ def fake_measure(on, off, calls=None):
     return measure
 
 
-def crossing_at(width_um):
+def crossing_at(width_um, calls=None):
     # ON falls and OFF rises by 6 dB an octave, equal at width_um
     centre = math.log2(width_um)
-    return fake_measure(lambda octave: -100.0 - 6 * (octave - centre), lambda octave: -100.0 + 6 * (octave - centre))
+    return fake_measure(lambda octave: -100.0 - 6 * (octave - centre), lambda octave: -100.0 + 6 * (octave - centre),
+                        calls)
 
 
-def test_bench_runs_the_chosen_width_and_its_neighbours():
-    calls = []
-    sizing.local_steps(250.0, fake_measure(lambda octave: -100.0, lambda octave: -95.0, calls))
-    assert calls == [[192.3, 250.0, 325.0]]
+def table_measure(table, calls=None):
+    """measure() of the bench from {width: (on, off)}."""
+    def measure(widths):
+        if calls is not None:
+            calls.append(list(widths))
+        return {width: table[width] for width in widths}
+    return measure
 
 
-def test_bench_crossing_inside_the_three_points():
+def sweep_table():
+    rows = SWEEP_192UM.read_text().splitlines()[1:]
+    return {float(width): (float(on), float(off)) for width, on, off in (row.split(",") for row in rows)}
+
+
+def steps_between(a, b):
+    return abs(math.log(a / b)) / math.log(STEP)
+
+
+def assert_each_width_once(calls):
+    widths = [width for call in calls for width in call]
+    assert len(widths) == len(set(widths))
+
+
+def test_bench_crossing_inside_the_first_bracket():
     # equal at 220 um: log(250/220)/log(1.3) = 0.487 steps
-    steps, found, widths, _ = sizing.local_steps(250.0, crossing_at(220.0))
+    calls = []
+    steps, found, im3 = sizing.bench_steps(250.0, crossing_at(220.0, calls))
+    assert calls == [[192.3, 250.0, 325.0]]
     assert found == [pytest.approx(220.0, rel=1e-9)]
-    assert steps == pytest.approx(math.log(250.0 / 220.0) / math.log(1.3), abs=1e-9)
-    assert steps < 1
+    assert steps == pytest.approx(0.487, abs=1e-3)
+    assert sorted(im3) == [192.3, 250.0, 325.0]
 
 
-@pytest.mark.parametrize("crossing, inside", [(250.0 / 1.3 ** 0.99, True), (190.0, False),
-                                              (250.0 * 1.3 ** 0.99, True), (330.0, False)])
-def test_bench_crossing_just_either_side_of_one_step(crossing, inside):
-    steps, found, _, _ = sizing.local_steps(250.0, crossing_at(crossing))
-    if inside:
-        assert steps == pytest.approx(0.99, abs=1e-3)
-    else:
-        assert found == [] and steps == sizing.NO_CROSSING_STEPS
+@pytest.mark.parametrize("crossing, calls_expected, steps", [
+    (250.0 / 1.3 ** 0.99, [[192.3, 250.0, 325.0]], 0.99),
+    (250.0 / 1.3 ** 1.01, [[192.3, 250.0, 325.0], [147.9, 422.5]], 1.01),
+    (250.0 * 1.3 ** 0.99, [[192.3, 250.0, 325.0]], 0.99),
+    (250.0 * 1.3 ** 1.01, [[192.3, 250.0, 325.0], [147.9, 422.5]], 1.01),
+], ids=["0.99 below", "1.01 below", "0.99 above", "1.01 above"])
+def test_bench_crossing_just_either_side_of_one_step(crossing, calls_expected, steps):
+    calls = []
+    found_steps, _, _ = sizing.bench_steps(250.0, crossing_at(crossing, calls))
+    assert calls == calls_expected
+    assert found_steps == pytest.approx(steps, abs=1e-3)
 
 
-@pytest.mark.parametrize("crossing", [140.4, 420.0], ids=["below", "above"])
-def test_bench_crossing_outside_gives_a_figure_above_one(crossing):
-    steps, found, _, _ = sizing.local_steps(250.0, crossing_at(crossing))
-    assert found == []
-    assert steps == sizing.NO_CROSSING_STEPS
-    assert steps > 1
+@pytest.mark.parametrize("crossing", [130.0, 480.0], ids=["below", "above"])
+def test_bench_crossing_after_two_widenings(crossing):
+    calls = []
+    steps, found, im3 = sizing.bench_steps(250.0, crossing_at(crossing, calls))
+    assert calls == [[192.3, 250.0, 325.0], [147.9, 422.5], [113.8, 549.2]]
+    assert_each_width_once(calls)
+    # 250/130 and 480/250 are both 1.92, 2.49 steps of 1.3
+    assert steps == pytest.approx(2.49, abs=5e-3)
+    assert found == [pytest.approx(crossing, rel=1e-9)]
 
 
-def test_bench_prints_the_figure_and_the_widths(capsys):
-    assert sizing.run_bench(250.0, crossing_at(140.4)) == 0
+def test_bench_at_the_chosen_width_gives_the_figure_of_the_sweep():
+    # Hand calculation from the sweep table: ON - OFF is +0.15 dB at 113.8 um and -3.38 dB at 147.9 um,
+    # so the crossing is 0.15/3.53 = 0.0425 of a step above 113.8 um, at 115.07 um, and 192.3/115.07
+    # is 1.957 steps of 1.3.
+    calls = []
+    steps, found, _ = sizing.bench_steps(192.3, table_measure(sweep_table(), calls))
+    assert calls == [[147.9, 192.3, 250.0], [113.8, 325.0]]
+    assert found == [pytest.approx(115.07, abs=0.01)]
+    assert steps == pytest.approx(1.957, abs=1e-3)
+
+
+def test_bench_only_one_side_left():
+    # 147.9 um has two sweep points below and six above, equal at 600 um
+    calls = []
+    steps, found, _ = sizing.bench_steps(147.9, crossing_at(600.0, calls))
+    assert calls == [[113.8, 147.9, 192.3], [87.5, 250.0], [325.0], [422.5], [549.2], [714.0]]
+    assert steps == pytest.approx(steps_between(600.0, 147.9), abs=1e-9)
+
+
+# Off the grid the two sides are unequally far: at 200 um the points below are 1.15, 2.15 and 3.15 steps
+# away and those above 1.85, 2.85, 3.85 and 4.85 steps, at 230 um those below 1.68, 2.68 and 3.68 steps
+# and those above 1.32, 2.32, 3.32 and 4.32 steps. ON - OFF in dB at each width run.
+OFF_GRID = {
+    200.0: ({87.5: 3.0, 113.8: -0.5, 147.9: -1.0, 200.0: -2.0, 325.0: -3.0, 422.5: 0.5, 549.2: 1.0, 714.0: 1.0},
+            [[147.9, 200.0, 325.0], [113.8, 422.5], [87.5, 549.2]], 109.6, 2.29),
+    230.0: ({87.5: -1.0, 113.8: -0.5, 147.9: 3.0, 230.0: 2.0, 325.0: 1.0, 422.5: 0.5, 549.2: -3.0, 714.0: -1.0},
+            [[147.9, 230.0, 325.0], [113.8, 422.5], [87.5, 549.2]], 438.6, 2.46),
+}
+
+
+@pytest.mark.parametrize("chosen", sorted(OFF_GRID))
+def test_bench_off_the_grid_goes_on_to_the_nearer_crossing(chosen):
+    # Hand calculation. At 200 um the second ring finds a crossing 6/7 of a step above 325 um (407.0 um,
+    # 2.71 steps) while 113.8 um is only 2.15 steps away, and the third finds the nearer one 6/7 of a
+    # step above 87.5 um (109.6 um, 2.29 steps). At 230 um the second ring finds one 1/7 of a step above
+    # 113.8 um (118.1 um, 2.54 steps) while 422.5 um is 2.32 steps away, and the third finds the nearer
+    # one 1/7 of a step above 422.5 um (438.6 um, 2.46 steps).
+    differences, calls_expected, crossing, steps_expected = OFF_GRID[chosen]
+    calls = []
+    steps, found, _ = sizing.bench_steps(chosen, table_measure(
+        {width: (-100.0 + value, -100.0) for width, value in differences.items()}, calls))
+    assert calls == calls_expected
+    assert len(found) == 2
+    assert min(found, key=lambda width: steps_between(width, chosen)) == pytest.approx(crossing, abs=0.1)
+    assert steps == pytest.approx(steps_expected, abs=5e-3)
+
+
+@pytest.mark.parametrize("chosen, crossing, calls_expected, steps", [
+    (87.5, 130.0, [[87.5, 113.8], [147.9]], 1.51),
+    (714.0, 480.0, [[549.2, 714.0], [422.5]], 1.51),
+], ids=["bottom", "top"])
+def test_bench_at_the_edge_of_the_sweep_widens_one_side(chosen, crossing, calls_expected, steps):
+    # 130/87.5 and 714/480 are both 1.486, 1.51 steps of 1.3
+    calls = []
+    found_steps, _, _ = sizing.bench_steps(chosen, crossing_at(crossing, calls))
+    assert calls == calls_expected
+    assert found_steps == pytest.approx(steps, abs=5e-3)
+
+
+def test_bench_without_a_sweep_point_a_step_away_fails():
+    with pytest.raises(SizingError, match="no sweep point one step"):
+        sizing.bracket_sides(250.0, sweep=(200.0, 300.0))
+
+
+def test_width_between_sweep_points_takes_a_full_step_each_side():
+    # 200 um: 153.8 and 260 um are one step away, so 147.9 and 325 um come first
+    assert sizing.bracket_sides(200.0) == ([147.9, 113.8, 87.5], [325.0, 422.5, 549.2, 714.0])
+    assert sizing.bracket_sides(250.0) == ([192.3, 147.9, 113.8, 87.5], [325.0, 422.5, 549.2, 714.0])
+
+
+def test_bench_without_a_crossing_in_the_sweep_fails(capsys):
+    calls = []
+    measure = fake_measure(lambda octave: -100.0, lambda octave: -95.0, calls)
+    assert sizing.run_bench(250.0, measure) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "do not cross anywhere in the sweep" in captured.err
+    assert "-5.00, -5.00" in captured.err
+    assert len(calls) == 4
+    assert sorted(width for call in calls for width in call) == list(SWEEP_UM)
+
+
+def test_bench_prints_every_width_and_the_figure(capsys):
+    assert sizing.run_bench(192.3, table_measure(sweep_table()), lambda: (-104.5, -99.25)) == 0
     printed = capsys.readouterr().out.splitlines()
-    assert printed[0] == "sizing ran widths 192.3, 250, 325 um, ON and OFF, on schematic builds with their wells"
-    assert "steps_from_crossing = 2.0000" in printed
-    assert not any(line.startswith("crossing_um") for line in printed)
+    assert printed[0] == ("sizing ran widths 113.8, 147.9, 192.3, 250, 325 um, ON and OFF, "
+                          "on schematic builds with their wells")
+    for label, width, on, off in (("lower_2", 113.8, -100.28, -100.43), ("lower_1", 147.9, -102.57, -99.19),
+                                  ("chosen", 192.3, -102.40, -97.96), ("upper_1", 250, -101.56, -96.86),
+                                  ("upper_2", 325, -100.75, -96.02)):
+        assert "width_%s_um = %g" % (label, width) in printed
+        assert "im3_on_%s_dbm = %.4f" % (label, on) in printed
+        assert "im3_off_%s_dbm = %.4f" % (label, off) in printed
+    assert "im3_on_extracted_dbm = -104.5000" in printed
+    assert "crossing_um = 115.07" in printed
+    name, value = printed[-1].split(" = ")
+    assert name == "steps_from_crossing" and float(value) == pytest.approx(1.957, abs=1e-3)
 
 
 def test_bench_failed_simulation_fails(capsys):
@@ -267,11 +387,42 @@ def test_bench_failed_extracted_run_fails(capsys):
     assert "steps_from_crossing" not in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("value", [None, math.nan])
-def test_bench_missing_figure_fails(capsys, value):
-    measure = fake_measure(lambda octave: -100.0, lambda octave: value)
+def missing_width(result):
+    return dict(list(result.items())[1:])
+
+
+def extra_width(result):
+    return {**result, 999.0: (-100.0, -100.0)}
+
+
+def nan_off(result):
+    return {width: (on, math.nan) for width, (on, off) in result.items()}
+
+
+def none_on(result):
+    return {width: (None, off) for width, (on, off) in result.items()}
+
+
+def one_figure(result):
+    return {width: (on,) for width, (on, off) in result.items()}
+
+
+@pytest.mark.parametrize("garble", [missing_width, extra_width, nan_off, none_on, one_figure])
+@pytest.mark.parametrize("ring", [1, 2])
+def test_bench_garbled_runs_fail(capsys, garble, ring):
+    # the crossing at 130 um needs three rings, and one ring's runs are garbled
+    calls = []
+    clean = crossing_at(130.0, calls)
+
+    def measure(widths):
+        result = clean(widths)
+        return garble(result) if len(calls) == ring else result
+
     assert sizing.run_bench(250.0, measure) == 1
-    assert "steps_from_crossing" not in capsys.readouterr().out
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("sizing: ")
+    assert len(calls) == ring
 
 
 def test_one_failed_run_fails_after_every_run_ends():
@@ -290,34 +441,37 @@ def test_one_failed_run_fails_after_every_run_ends():
     assert sorted(finished) == ["a", "c"]
 
 
-def test_bench_runs_missing_a_width_fail(capsys):
-    def measure(widths):
-        return {width: (-100.0, -95.0) for width in widths[:2]}
-    assert sizing.run_bench(250.0, measure) == 1
-
-
-@pytest.mark.parametrize("chosen", [87.5, 714.0, 60.0])
-def test_chosen_width_at_the_end_of_the_sweep_fails(chosen):
-    with pytest.raises(SizingError, match="no sweep point one step"):
-        sizing.local_widths(chosen)
-
-
-def test_width_between_sweep_points_takes_a_full_step_each_side():
-    # 200 um: 153.8 and 260 um are one step away, so 147.9 and 325 um
-    assert sizing.local_widths(200.0) == (147.9, 325.0)
-    assert sizing.local_widths(250.0) == (192.3, 325.0)
-
-
 # SIGN-OFF HEADER
-# A header in the shape that signoff writes, with the wells include of [spice] last
+# Headers in the shape that signoff writes, with the includes of [spice] last
 HEADER = (CASES / "sizing" / "header.spice").read_text()
+HEADER_BIAS = (CASES / "sizing" / "header_bias.spice").read_text()
 KIT = Path("/kits/ihp-sg13g2")   # made-up roots, the header is only parsed
 
 
 def test_header_loses_only_its_wells():
-    keep, wells = sizing.split_header(HEADER, KIT)
+    keep, wells, bias = sizing.split_header(HEADER, KIT)
     assert wells == Path("/project/build/pex/dtc_cell_32.wells.spice")
     assert keep == HEADER.splitlines()[:-1]
+    assert bias == []
+
+
+def test_header_keeps_its_bias_levels():
+    keep, wells, bias = sizing.split_header(HEADER_BIAS, KIT)
+    assert wells == Path("/project/build/pex/dtc_cell_32.wells.spice")
+    assert bias == [Path("/project/build/netlist/bias.spice")]
+    lines = HEADER_BIAS.splitlines()
+    assert keep == lines[:-2] + lines[-1:]
+
+
+def test_bias_include_sets_parameters_only(tmp_path):
+    sizing.check_bias(CASES / "sizing" / "bias.spice")
+    with pytest.raises(SizingError, match="may only set parameters"):
+        sizing.check_bias(CASES / "sizing" / "bias_garbled.spice")
+    (tmp_path / "bias.spice").write_text("* nothing\n")
+    with pytest.raises(SizingError, match="sets no parameter"):
+        sizing.check_bias(tmp_path / "bias.spice")
+    with pytest.raises(SizingError, match="cannot read"):
+        sizing.check_bias(tmp_path / "missing" / "bias.spice")
 
 
 @pytest.mark.parametrize("change, message", [
@@ -344,6 +498,60 @@ def test_bench_outside_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDDL"):
         monkeypatch.delenv(name, raising=False)
     assert sizing.main(["bench"]) != 0
+
+
+def signoff_folder(monkeypatch, tmp_path, bias_case="bias.spice"):
+    """A kit, build and header in tmp_path, in the shape that signoff gives the bench."""
+    kit = tmp_path / "kit" / "ihp-sg13g2"
+    (kit / "libs.tech").mkdir(parents=True)
+    wells = tmp_path / "pex" / "dtc_cell_32.wells.spice"
+    wells.parent.mkdir()
+    wells.write_text("* wells\n")
+    bias = tmp_path / "netlist" / "bias.spice"
+    bias.parent.mkdir()
+    bias.write_text((CASES / "sizing" / bias_case).read_text())
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER_BIAS.replace("/kits/ihp-sg13g2", str(kit)).replace(
+        "/project/build/pex/dtc_cell_32.wells.spice", str(wells)).replace(
+        "/project/build/netlist/bias.spice", str(bias)))
+    for name, value in (("PDK_ROOT", kit.parent), ("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_HEADER", header),
+                        ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_VDD", "3.3"), ("SIGNOFF_VDDL", "1.2")):
+        monkeypatch.setenv(name, str(value))
+
+
+def test_bench_with_garbled_bias_include_fails(monkeypatch, tmp_path, capsys):
+    signoff_folder(monkeypatch, tmp_path, "bias_garbled.spice")
+    monkeypatch.setattr(sizing, "measure_widths", None)
+    assert sizing.signoff_bench(DESIGN, 4.0, 2) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "may only set parameters" in captured.err
+
+
+def test_bench_extracted_runs_join_only_the_first_ring(monkeypatch, tmp_path, capsys):
+    signoff_folder(monkeypatch, tmp_path)
+    table, pools = sweep_table(), []
+
+    def measure_widths(design, widths, out, pav_dbm, workers, bench, levels, extra):
+        pools.append((list(widths), sorted(extra)))
+        figures = {key: {"p_im3_dbm": -104.0 if key[1] == "ON" else -99.0} for key in extra}
+        for width in widths:
+            figures[(width, "ON")] = {"p_im3_dbm": table[width][0]}
+            figures[(width, "OFF")] = {"p_im3_dbm": table[width][1]}
+        return figures
+
+    monkeypatch.setattr(sizing, "measure_widths", measure_widths)
+    assert sizing.signoff_bench(DESIGN, 4.0, 2) == 0
+    assert pools == [([147.9, 192.3, 250.0], [("extracted", "OFF"), ("extracted", "ON")]), ([113.8, 325.0], [])]
+    printed = capsys.readouterr().out.splitlines()
+    assert "im3_off_extracted_dbm = -99.0000" in printed
+    header = (tmp_path / "run" / "deck" / "header.spice").read_text().splitlines()
+    assert header[-1] == '.include "%s"' % (tmp_path / "netlist" / "bias.spice")
+    assert not any("wells" in line for line in header)
+    name, value = printed[-1].split(" = ")
+    assert name == "steps_from_crossing" and float(value) == pytest.approx(1.957, abs=1e-3)
 
 
 # SWEEP REPORT

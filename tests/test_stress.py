@@ -188,6 +188,33 @@ def test_sparse_sampling_fails(tmp_path):
         stress.analyse(folder)
 
 
+@pytest.mark.parametrize("periods, passes", [(1.01, True), (0.99, False)])
+def test_one_period_window_limit(periods, passes):
+    time = time_axis()
+    waveforms = {"time": time}
+    start = 5e-9
+    if passes:
+        assert np.count_nonzero(stress.window(waveforms, start, start + periods * PERIOD, FREQUENCY)) > 1
+    else:
+        with pytest.raises(StressError, match="shorter than one period"):
+            stress.window(waveforms, start, start + periods * PERIOD, FREQUENCY)
+
+
+@pytest.mark.parametrize("scale, passes", [(0.99, True), (1.01, False)])
+def test_sampling_limit(scale, passes):
+    # every step a 40th of a period but one, inside the late window, at the given share of a 20th
+    spacing = PERIOD / stress.POINTS_PER_PERIOD
+    step = spacing / 2
+    before = np.arange(int(round(7e-9 / step)) + 1) * step
+    after = before[-1] + scale * spacing + np.arange(int(round(3e-9 / step)) + 1) * step
+    waveforms = {"time": np.concatenate([before, after])}
+    if passes:
+        assert np.count_nonzero(stress.window(waveforms, *LATE, FREQUENCY)) > 1
+    else:
+        with pytest.raises(StressError, match="more than one 20th of a period"):
+            stress.window(waveforms, *LATE, FREQUENCY)
+
+
 def test_windows_out_of_order_fail(tmp_path):
     time = time_axis()
     folder = write_run(tmp_path, quiet_cell(time), early=(6e-9, 5e-9))
@@ -245,6 +272,23 @@ def test_deck_measure_that_disagrees_fails(tmp_path):
     folder = write_run(tmp_path, waves, measured=[1.8, 0.0, 0.0, 0.0])
     with pytest.raises(StressError, match="peak \\|Vds\\| of M1 is 1.9 V from the waveforms but 1.8 V"):
         stress.analyse(folder)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("scale, passes", [(0.99, True), (1.01, False)])
+def test_deck_measure_tolerance(tmp_path, sign, scale, passes):
+    # M1 peaks at 1.9 V in the waveforms, and the deck's measure is put that far off
+    time = time_axis()
+    waves = quiet_cell(time)
+    waves[stress.node("n0")] = sine(time, 1.5, offset=0.4)
+    measured = 1.9 + sign * scale * stress.MEAS_TOLERANCE_V
+    folder = write_run(tmp_path, waves, measured=[measured, 0.0, 0.0, 0.0])
+    if passes:
+        _, _, late = stress.analyse(folder)
+        assert late["M1"]["vds"] == pytest.approx(1.9, abs=1e-9)
+    else:
+        with pytest.raises(StressError, match="peak \\|Vds\\| of M1 is 1.9 V from the waveforms"):
+            stress.analyse(folder)
 
 
 # COMMAND

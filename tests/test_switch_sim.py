@@ -1,18 +1,48 @@
+import math
 import shutil
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
 from yancap.analysis import switch_sim
 from yancap.analysis.switch_sim import SimulationError
+from yancap.analysis.wrdata import read_columns
 
 CASE_FOLDER = CASES / "switch_sim"
 
 # HAND CALCULATION
 RON_W_KOHM_UM = 1.38  # sg13_hv_nmos at tt, ng = 10, from the plan's budget table
 LOW, HIGH = 0.75, 1.33
+
+# SECOND SIMULATION
+# A 1 mV sine keeps every device linear, and at 500 steps a period the trapezoidal rule is off by about
+# 1e-5, so the transient must give the AC figures to 1%. A factor of 2, or Re and Im swapped, is far outside.
+SINE_HZ = 2e9
+SINE_TOLERANCE = 0.01
+SETTLED_S = 2e-9
+
+
+def sine_admittance(deck, netlist, wells, folder, parameters=None):
+    """Admittance at the driven port, from a fit of the last periods of the deck's sine.txt."""
+    bench = folder / "deck" / deck.name
+    bench.parent.mkdir(parents=True)
+    shutil.copyfile(switch_sim.BENCH.parent / ".spiceinit", bench.parent / ".spiceinit")
+    shutil.copyfile(deck, bench)
+    switch_sim.run(netlist, wells, folder / "run", bench, names=(), confirmations=(), parameters=parameters)
+    table = read_columns(folder / "run" / "sine.txt", ("time", "voltage", "current"), SimulationError, exact=True)
+
+    settled = table["time"] >= SETTLED_S
+    time = table["time"][settled]
+    phase = 2 * math.pi * SINE_HZ * time
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(time), time])
+    phasors = []
+    for name in ("voltage", "current"):
+        (in_phase, quadrature, _, _), *_ = np.linalg.lstsq(basis, table[name][settled], rcond=None)
+        phasors.append(complex(in_phase, quadrature))
+    return phasors[1] / phasors[0]
 
 
 def write_wells(path, misspelt=None, wells=4):
@@ -40,7 +70,6 @@ def test_ron_matches_hand_calculation(switch_run, design):
     figures, _ = switch_run
     assert LOW * RON_W_KOHM_UM <= figures["ron_w_kohm_um"] <= HIGH * RON_W_KOHM_UM, figures
     assert LOW * ron_ohm <= figures["ron_ohm"] <= HIGH * ron_ohm, figures
-    assert figures["ron_w_kohm_um"] == pytest.approx(figures["ron_ohm"] * width / devices / 1000, rel=1e-5)
 
 
 def test_ron_per_width_uses_the_description():
@@ -51,6 +80,35 @@ def test_ron_per_width_uses_the_description():
 def test_off_capacitance_below_on(switch_run):
     figures, _ = switch_run
     assert 0 < figures["coff_ff"] < figures["con_ff"], figures
+
+
+@pytest.fixture(scope="module")
+def switch_sine(built, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("switch_sine")
+    inputs = built / "netlist" / "dtc_switch.spice", built / "pex" / "dtc_switch.wells.spice"
+    return {state: sine_admittance(CASE_FOLDER / "switch_sine.sp", *inputs, folder / state, {"on": on})
+            for state, on in (("ON", 1), ("OFF", 0))}
+
+
+def test_on_capacitance_matches_sine_run(switch_run, switch_sine):
+    figures, _ = switch_run
+    capacitance_ff = switch_sine["ON"].imag / (2 * math.pi * SINE_HZ) * 1e15
+    assert figures["con_ff"] == pytest.approx(capacitance_ff, rel=SINE_TOLERANCE), (figures, capacitance_ff)
+
+
+def test_off_capacitance_matches_sine_run(switch_run, switch_sine):
+    figures, _ = switch_run
+    capacitance_ff = switch_sine["OFF"].imag / (2 * math.pi * SINE_HZ) * 1e15
+    assert figures["coff_ff"] == pytest.approx(capacitance_ff, rel=SINE_TOLERANCE), (figures, capacitance_ff)
+
+
+def test_wrc_on_matches_sine_run(switch_run, switch_sine):
+    figures, _ = switch_run
+    admittance = switch_sine["ON"]
+    assert figures["wrc_on"] == pytest.approx(admittance.imag / admittance.real, rel=SINE_TOLERANCE), figures
+    # hand calculation from the 1 kHz R_on, as Re(Y) at 2 GHz is 1/R_on within 1%
+    omega_rc = 2 * math.pi * SINE_HZ * figures["ron_ohm"] * figures["con_ff"] * 1e-15
+    assert figures["wrc_on"] == pytest.approx(omega_rc, rel=0.01), figures
 
 
 def test_report_holds_version_and_figures(switch_run):
@@ -117,13 +175,13 @@ def test_parser_fails_on_garbled_figure(case):
 
 
 def test_parser_fails_on_nan():
-    with pytest.raises(SimulationError, match="q_on is not a finite number"):
+    with pytest.raises(SimulationError, match="wrc_on is not a finite number"):
         switch_sim.parse((CASE_FOLDER / "garbled_nan.log").read_text())
 
 
 def test_parser_fails_on_missing_figure():
-    with pytest.raises(SimulationError, match="missing from the ngspice output: q_on"):
-        switch_sim.parse((CASE_FOLDER / "missing_q_on.log").read_text())
+    with pytest.raises(SimulationError, match="missing from the ngspice output: wrc_on"):
+        switch_sim.parse((CASE_FOLDER / "missing_wrc_on.log").read_text())
 
 
 def test_parser_fails_on_ngspice_error():

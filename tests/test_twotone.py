@@ -103,10 +103,11 @@ def test_iip3_of_a_known_run_by_hand(tmp_path):
     (3.0e-6, 2.0e-6, 1.85e9, "lower product 2f1-f2"),
 ])
 def test_larger_sideband_in_both_orders(tmp_path, low, high, larger_hz, side):
+    # 3 uA peak gives (3 uA)^2 x 50 Ohm / 2 = 0.225 nW, -66.478 dBm, and IIP3 = 4 + 70.478 / 2 = 39.239 dBm
     figures, state_on = twotone.analyse(write_run(tmp_path, waves(dict(TONES, im3_low=low, im3_high=high))))
-    assert figures["p_im3_dbm"] == pytest.approx(power_dbm(3.0e-6), abs=0.1)
+    assert figures["p_im3_dbm"] == pytest.approx(-66.478, abs=1e-3)
     assert figures["im3_larger_hz"] == pytest.approx(larger_hz)
-    assert figures["iip3_dbm"] == pytest.approx(PAV_DBM + (PAV_DBM - power_dbm(3.0e-6)) / 2, abs=0.05)
+    assert figures["iip3_dbm"] == pytest.approx(39.239, abs=1e-3)
     assert "p_im3_dbm is set by the %s" % side in "\n".join(twotone.report(figures, state_on))
 
 
@@ -131,6 +132,17 @@ def test_window_off_the_bins_fails(tmp_path, late, message):
         twotone.analyse(folder)
 
 
+@pytest.mark.parametrize("cycles", [0.99e-6, -0.99e-6])
+def test_window_just_inside_the_bin_tolerance(cycles):
+    twotone.check_window(40e-9 + cycles / 2.15e9, F1, F2)
+
+
+@pytest.mark.parametrize("cycles", [1.01e-6, -1.01e-6])
+def test_window_just_past_the_bin_tolerance_fails(cycles):
+    with pytest.raises(TwoToneError, match="periods of im3_high at 2.15 GHz, so it falls between two bins"):
+        twotone.check_window(40e-9 + cycles / 2.15e9, F1, F2)
+
+
 def test_window_past_the_waveforms_fails(tmp_path):
     folder = write_run(tmp_path, waves(stop=110e-9))
     with pytest.raises(TwoToneError, match="not inside the waveforms"):
@@ -153,6 +165,36 @@ def test_step_that_is_not_fixed_fails(tmp_path):
 def test_source_off_its_declared_power_fails(tmp_path):
     folder = write_run(tmp_path, waves(), pav_dbm=PAV_DBM + 0.1)
     with pytest.raises(TwoToneError, match="the source gives 4.0000 dBm at f1, but the run declares"):
+        twotone.analyse(folder)
+
+
+@pytest.mark.parametrize("offset_db", [0.0495, -0.0495])
+def test_source_just_inside_its_declared_power(tmp_path, offset_db):
+    figures, _ = twotone.analyse(write_run(tmp_path, waves(), pav_dbm=PAV_DBM + offset_db))
+    assert figures["p_av_dbm"] == pytest.approx(PAV_DBM + offset_db, abs=1e-12)
+
+
+@pytest.mark.parametrize("offset_db, declared", [(0.0505, "4.0505"), (-0.0505, "3.9495")])
+def test_source_just_past_its_declared_power_fails(tmp_path, offset_db, declared):
+    folder = write_run(tmp_path, waves(), pav_dbm=PAV_DBM + offset_db)
+    with pytest.raises(TwoToneError, match="the source gives 4.0000 dBm at f1, but the run declares pav_dbm = %s"
+                       % declared):
+        twotone.analyse(folder)
+
+
+def floor_line(margin_db):
+    """A line on a bin between the mixing products, margin_db under the larger IM3 product (3 uA)."""
+    return {1.925e9: 3.0e-6 * 10 ** (-margin_db / 20)}
+
+
+def test_im3_just_clear_of_the_floor(tmp_path):
+    figures, _ = twotone.analyse(write_run(tmp_path, waves(extra=floor_line(20.2))))
+    assert figures["p_im3_dbm"] - figures["floor_dbm"] == pytest.approx(20.2, abs=1e-6)
+
+
+def test_im3_just_short_of_the_floor_margin_fails(tmp_path):
+    folder = write_run(tmp_path, waves(extra=floor_line(19.8)))
+    with pytest.raises(TwoToneError, match="stands only 19.8 dB above"):
         twotone.analyse(folder)
 
 
@@ -294,6 +336,23 @@ def test_deck_that_ignores_its_state_fails(tmp_path, monkeypatch):
         twotone.run(tmp_path / "cell.spice", tmp_path / "wells.spice", "OFF", 4.0, tmp_path / "run")
 
 
+@pytest.mark.parametrize("echoed", [4.000099, 3.999901])
+def test_echo_just_inside_the_asked_power(echoed):
+    twotone.check_echo({"state_on": 0, "pav_dbm": echoed}, "OFF", 4.0)
+
+
+@pytest.mark.parametrize("echoed", [4.000101, 3.999899])
+def test_echo_just_past_the_asked_power_fails(echoed):
+    with pytest.raises(SimulationError, match="the deck ran with pav_dbm = %.7g, not 4$" % echoed):
+        twotone.check_echo({"state_on": 0, "pav_dbm": echoed}, "OFF", 4.0)
+
+
+@pytest.mark.parametrize("echoed, state", [(1, "OFF"), (0, "ON")])
+def test_echo_of_the_other_state_fails(echoed, state):
+    with pytest.raises(SimulationError, match="the deck ran with state_on = %d, not %s" % (echoed, state)):
+        twotone.check_echo({"state_on": echoed, "pav_dbm": 4.0}, state, 4.0)
+
+
 def test_unknown_state_fails(tmp_path):
     with pytest.raises(SimulationError, match="state must be ON or OFF"):
         twotone.run(tmp_path / "cell.spice", tmp_path / "wells.spice", "off", 4.0, tmp_path / "run")
@@ -333,7 +392,6 @@ def test_default_run_stays_small_and_settled(off_runs):
     assert figures["p_av_dbm"] == twotone.DEFAULT_PAV_DBM
     assert figures["a_peak_v"] < 4.0        # half of the 8 V stress point
     assert figures["settle_delta_db"] < 0.1
-    assert figures["iip3_dbm"] == pytest.approx(twotone.iip3_dbm(figures["p_av_dbm"], figures["p_im3_dbm"]))
 
 
 def test_fundamental_agrees_with_the_cv_bench(off_runs):
@@ -345,3 +403,30 @@ def test_fundamental_agrees_with_the_cv_bench(off_runs):
     admittance = omega * cv["c_off_ff"] * 1e-15 * (1 / cv["q_off"] + 1j) * F1 / 2e9
     current = emf(twotone.DEFAULT_PAV_DBM) * abs(admittance / (1 + RESISTANCE * admittance))
     assert figures["p_f1_dbm"] == pytest.approx(power_dbm(current), abs=0.2)
+
+
+# TIME STEP LIMITS
+# The step may be at most a 10th of the period of the highest IM3 product (2.15 GHz), 46.51 ps. The
+# window of 40 ns must hold whole steps, so the cases are 869 and 851 steps (0.990 and 1.011 of it).
+@pytest.mark.parametrize("samples, passes", [(869, True), (851, False)])
+def test_step_against_the_samples_per_period(samples, passes):
+    step = 40e-9 / samples
+    columns = {"time": np.arange(int(130e-9 / step)) * step}
+    if passes:
+        assert np.count_nonzero(twotone.window(columns, 40e-9, 80e-9, F1, F2)) > 0
+    else:
+        with pytest.raises(TwoToneError, match="more than one 10th of a period"):
+            twotone.window(columns, 40e-9, 80e-9, F1, F2)
+
+
+# Every step must lie within 1e-3 of the median step.
+@pytest.mark.parametrize("fraction, passes", [(0.99, True), (1.01, False), (-0.99, True), (-1.01, False)])
+def test_step_against_the_fixed_step_tolerance(tmp_path, fraction, passes):
+    columns = waves()
+    columns["time"][5000:] += fraction * 1e-3 * STEP
+    path = write_run(tmp_path, columns) / twotone.WAVEFORMS
+    if passes:
+        assert len(twotone.read_waveforms(path)["time"]) == len(columns["time"])
+    else:
+        with pytest.raises(TwoToneError, match="time step is not fixed"):
+            twotone.read_waveforms(path)

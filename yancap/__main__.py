@@ -21,6 +21,16 @@ def build(path, out):
             found = wells.find_wells(gds, cell.name)
             wells.write_wells(found, cell.name, gds, out / "pex" / (cell.name + ".wells.spice"))
         print("built %s" % cell.name)
+    write_bias(design, out / "netlist" / "bias.spice")
+
+
+def write_bias(design, path):
+    """The switch levels of [bias] as parameters for every bench; vdd and vddl come from the corner."""
+    bias = design["bias"]
+    names = ("g_on", "g_off", "sd_on", "sd_off")
+    lines = ["* bias levels of %s, written by yancap from the design description" % design["design"]["name"],
+             ".param " + " ".join("%s=%g" % (name, bias[name]) for name in names)]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None):

@@ -19,6 +19,7 @@ MIN_RESISTOR_WIDTH_UM = RULES["res.min_width"]
 MIN_SEGMENT_UM = RULES["res.min_length"]
 RESISTOR_KINDS = tuple(SHEET_OHMS)
 ROLES = ("gate", "body", "source_drain", "ring")
+BENCH_DEVICES = 4        # the benches probe n0 to n4, wells 1 to 4 and four devices
 TOLERANCE = 1e-9         # absorbs float error at a limit, far below the 5 nm layout grid
 
 # SCHEMA
@@ -51,6 +52,12 @@ class DescriptionError(ValueError):
 
 def refuse(field, problem, fix):
     raise DescriptionError("%s: %s. %s." % (field, problem, fix), field)
+
+
+def legal_figure(value, up):
+    """value to four significant digits, rounded toward the legal side so that the advice is accepted."""
+    scale = 10.0 ** (3 - math.floor(math.log10(abs(value))))
+    return (math.ceil(value * scale - 1e-6) if up else math.floor(value * scale + 1e-6)) / scale
 
 
 def is_number(value):
@@ -117,8 +124,10 @@ def check_kit(design):
 
 # SWITCH
 def check_switch(switch):
-    if switch["devices"] < 1:
-        refuse("switch.devices", "%d devices" % switch["devices"], "Use at least 1 device")
+    if switch["devices"] != BENCH_DEVICES:
+        refuse("switch.devices", "%d devices, but the benches and sign-off probe a stack of exactly %d (nodes n0 to "
+               "n%d, wells 1 to %d)" % (switch["devices"], BENCH_DEVICES, BENCH_DEVICES, BENCH_DEVICES),
+               "Use %d devices" % BENCH_DEVICES)
     if switch["fingers"] < 1:
         refuse("switch.fingers", "%d fingers" % switch["fingers"], "Use at least 1 finger")
     length = switch["length_um"]
@@ -161,10 +170,10 @@ def check_switch(switch):
         least, most = coupling_range(switch)
         if value < least - TOLERANCE:
             refuse(field, "%g fF for %s is below %.4g fF, the cap_cmim of %g um side that the column draws over it"
-                   % (value, device, least, MIN_MIM_SIDE_UM), "Use %.4g fF or more" % least)
+                   % (value, device, least, MIN_MIM_SIDE_UM), "Use %.4g fF or more" % legal_figure(least, True))
         if value > most + TOLERANCE:
             refuse(field, "%g fF for %s is above %.4g fF, the largest cap_cmim that fits over the device"
-                   % (value, device, most), "Use %.4g fF or less, or widen the device" % most)
+                   % (value, device, most), "Use %.4g fF or less, or widen the device" % legal_figure(most, False))
 
 
 def coupling_range(switch):
@@ -181,7 +190,7 @@ def check_cell(cell):
     least = mim_capacitance(MIN_MIM_SIDE_UM, MIN_MIM_SIDE_UM)
     if cell["unit_cap_ff"] < least - TOLERANCE:
         refuse("cell.unit_cap_ff", "%g fF is below %.4g fF, the smallest cap_cmim" % (cell["unit_cap_ff"], least),
-               "Use %.4g fF or more" % least)
+               "Use %.4g fF or more" % legal_figure(least, True))
 
 
 # RESISTORS
@@ -202,7 +211,7 @@ def check_resistors(resistors):
         if table["kohm"] < least - TOLERANCE:
             refuse("resistors.%s.kohm" % role, "%g kohm is below %.4g kohm, the %s with %d bends and %g um segments"
                    % (table["kohm"], least, table["kind"], RESISTOR_BENDS, MIN_SEGMENT_UM),
-                   "Use %.4g kohm or more" % least)
+                   "Use %.4g kohm or more" % legal_figure(least, True))
 
 
 # BIAS

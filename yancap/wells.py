@@ -41,7 +41,10 @@ def find_wells(gds_path, cell):
     if not path.is_file():
         raise WellError("%s: no such GDS" % path)
     layout = pya.Layout()
-    layout.read(str(path))
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise WellError("%s: not a readable GDS (%s)" % (path, str(error).split(" in Layout.read")[0])) from None
     top = layout.cell(cell)
     if top is None:
         raise WellError("%s holds no cell %s" % (path, cell))

@@ -19,7 +19,8 @@ CELL = "dtc_cell_32"
 STATES = ("off", "on")
 DEVICES = 4
 DEFAULT_PAV_DBM = 4.0           # the pav_dbm of twotone.sp
-TOLERANCE_DB = 3.0              # against the two-tone transient, each product and state
+# IM3 of the two methods differs by under 0.9 dB at 4 and 10 dBm, and a factor of 2 in IM3 power is 3.01 dB.
+TOLERANCE_DB = 1.5              # against the two-tone transient, each product and state
 
 # FITS
 # Each sweep spans the peak two-tone swing of its element at the available power, as the first-order
@@ -39,6 +40,9 @@ SYMMETRY_TOLERANCE = 0.01       # of the largest slope, between dG_ij/dx_k and d
 BAND_HZ = 2e9
 BIAS_TOLERANCE_V = 0.02         # centre of a sweep against the cell's own operating point
 FREQUENCY_TOLERANCE_HZ = 1.0
+GEOMETRY_TOLERANCE = 1e-6       # relative, the sweep deck's printed sizes against the cell's
+SPAN_MATCH_TOLERANCE_V = 1e-6   # sweep span against the one the swing asks for
+POWER_MATCH_TOLERANCE_DB = 1e-6  # power of a two-tone report against the figure's
 
 # FILES
 # The decks write these into their run folders.
@@ -492,7 +496,7 @@ def check_geometry(printed, geometry):
              ("switch_fingers", geometry["switch_fingers"]), ("well_length_um", geometry["well_length"] * 1e6),
              ("well_width_um", geometry["well_width"] * 1e6))
     for name, wanted in pairs:
-        if abs(printed[name] - wanted) > 1e-6 * abs(wanted):
+        if abs(printed[name] - wanted) > GEOMETRY_TOLERANCE * abs(wanted):
             raise SimulationError("the sweep ran with %s = %g, not %g" % (name, printed[name], wanted))
 
 
@@ -502,7 +506,9 @@ def peak_swing(network, f1_hz, f2_hz, pav_dbm):
     return (np.abs(network.at(f1_hz).source) + np.abs(network.at(f2_hz).source)) * emf
 
 
-def rounded_span(swing, limit, name):
+def rounded_span(swing, kind, name):
+    """Sweep span of a swing, rounded up to the step, within the limit of its kind (off, on or well)."""
+    limit = SPAN_LIMITS_V[kind]
     span = max(SPAN_FLOOR_V, math.ceil(round(swing / SPAN_STEP_V, 6)) * SPAN_STEP_V)
     if span > limit:
         raise CvPolyError("the %s swing of %.3f V lies beyond %.2f V, where the sweep would no longer describe "
@@ -520,10 +526,10 @@ def sweep_spans(network_folder, pav_dbm):
         swing = dict(zip(network.columns, peak_swing(network, tones["f1_hz"], tones["f2_hz"], pav_dbm)))
         for terminal, axis in zip(TERMINALS, AXES):
             largest = max(swing["m%d_%s" % (index, terminal)] for index in range(1, DEVICES + 1))
-            spans["%s_%s_span" % (state, axis)] = rounded_span(largest, SPAN_LIMITS_V[state], "%s %s" % (state, axis))
+            spans["%s_%s_span" % (state, axis)] = rounded_span(largest, state, "%s %s" % (state, axis))
         junction = max([junction] + [swing["w%d_%s" % (index, name)]
                                      for index in range(1, DEVICES + 1) for name in JUNCTIONS])
-    spans["well_span"] = rounded_span(junction, SPAN_LIMITS_V["well"], "well junction")
+    spans["well_span"] = rounded_span(junction, "well", "well junction")
     return spans
 
 
@@ -577,6 +583,16 @@ def check_bias(network, grid, junctions, state):
                                   "at %.3f V" % (state, index, junction, cell, junctions[junction].bias_volts))
 
 
+def check_spans(swept, spans, pav_dbm):
+    """Each sweep must span what the swing at this power asks for."""
+    for name, span in spans.items():
+        if name not in swept:
+            raise CvPolyError("the sweeps give no %s" % name)
+        if abs(swept[name] - span) > SPAN_MATCH_TOLERANCE_V:
+            raise CvPolyError("the sweep spans %s = %.6f V, and the swing at %g dBm asks for %.6f V"
+                              % (name, swept[name], pav_dbm, span))
+
+
 def analyse(sweep, network_folder, pav_dbm):
     """Figures of both states from the two run folders."""
     sweep, network_folder = Path(sweep), Path(network_folder)
@@ -597,11 +613,8 @@ def analyse(sweep, network_folder, pav_dbm):
     for state, grid in grids.items():
         for axis, span in zip(AXES, np.max(np.abs(grid.offsets), axis=0)):
             swept["%s_%s_span" % (state, axis)] = float(span)
-    for name, span in spans.items():
-        if abs(swept[name] - span) > 1e-6:
-            raise CvPolyError("the sweep spans %s = %.3f V, and the swing at %g dBm asks for %.3f V"
-                              % (name, swept[name], pav_dbm, span))
-        figures[name + "_v"] = span
+    check_spans(swept, spans, pav_dbm)
+    figures.update({name + "_v": span for name, span in spans.items()})
 
     for state in STATES:
         grid = grids[state]
@@ -618,14 +631,20 @@ def analyse(sweep, network_folder, pav_dbm):
 
 
 # COMPARISON WITH THE TRANSIENT
-def compare(figures, report, state, tolerance_db=TOLERANCE_DB):
-    """Differences of both IM3 products from a twotone.py report of the same state and power."""
+def read_transient(report, state, pav_dbm):
+    """Figures of a twotone.py report, which must be of this state and power."""
     transient = read_report(report, TWOTONE_FIGURES)
     if transient["state_on"] != (1 if state == "on" else 0):
         raise CvPolyError("%s is a run with state_on = %g, not %s" % (report, transient["state_on"], state.upper()))
-    if abs(transient["p_av_dbm"] - figures["pav_dbm"]) > 1e-6:
-        raise CvPolyError("%s is a run at %g dBm a tone, and this figure is for %g dBm"
-                          % (report, transient["p_av_dbm"], figures["pav_dbm"]))
+    if abs(transient["p_av_dbm"] - pav_dbm) > POWER_MATCH_TOLERANCE_DB:
+        raise CvPolyError("%s is a run at %.7g dBm a tone, and this figure is for %.7g dBm"
+                          % (report, transient["p_av_dbm"], pav_dbm))
+    return transient
+
+
+def compare(figures, report, state, tolerance_db=TOLERANCE_DB):
+    """Differences of both IM3 products from a twotone.py report of the same state and power."""
+    transient = read_transient(report, state, figures["pav_dbm"])
     differences = {}
     for side in ("low", "high"):
         differences[side] = agreement(figures["%s_im3_%s_dbm" % (state, side)], transient["p_im3_%s_dbm" % side],
@@ -647,9 +666,20 @@ def main(argv=None):
     parser.add_argument("--wells", type=Path, default=Path("build/pex/%s.wells.spice" % CELL))
     parser.add_argument("--run", type=Path, default=Path("build/sim/cv_poly"), help="folder of both runs")
     parser.add_argument("--pav-dbm", type=float, default=DEFAULT_PAV_DBM, help="available power of each tone")
-    parser.add_argument("--twotone-off", type=Path, help="report.txt of a twotone.py run OFF, to compare with")
-    parser.add_argument("--twotone-on", type=Path, help="report.txt of a twotone.py run ON, to compare with")
+    parser.add_argument("--twotone-off", type=Path, required=True,
+                        help="report.txt of a twotone.py run OFF, to compare with")
+    parser.add_argument("--twotone-on", type=Path, required=True,
+                        help="report.txt of a twotone.py run ON, to compare with")
     arguments = parser.parse_args(argv)
+    reports = (("off", arguments.twotone_off), ("on", arguments.twotone_on))
+
+    # Both reports are read ahead of the simulation, so that a missing or garbled one fails in seconds.
+    try:
+        for state, report in reports:
+            read_transient(report, state, arguments.pav_dbm)
+    except (CvPolyError, SimulationError) as error:
+        print("cv_poly: %s" % error, file=sys.stderr)
+        return 1
 
     try:
         sweep, network = simulate(arguments.netlist, arguments.wells, arguments.run, arguments.pav_dbm)
@@ -660,9 +690,7 @@ def main(argv=None):
         print("report: %s" % (arguments.run / REPORT))
 
         failed = False
-        for state, report in (("off", arguments.twotone_off), ("on", arguments.twotone_on)):
-            if report is None:
-                continue
+        for state, report in reports:
             try:
                 differences = compare(figures, report, state)
             except (CvPolyError, SimulationError) as error:

@@ -203,7 +203,7 @@ def parallel(jobs, workers):
 
 
 def default_workers():
-    return os.cpu_count() or 1
+    return len(os.sched_getaffinity(0)) or 1
 
 
 def measure_widths(design, widths, out, pav_dbm=twotone.DEFAULT_PAV_DBM, workers=None, bench=None, levels=None,
@@ -352,62 +352,84 @@ def plot_svg(rows, found, chosen, pav_dbm):
 
 
 # SIGN-OFF BENCH
-# The bench runs the chosen width and the sweep points at least one step to either side of it, all on
-# schematic builds with their own wells, so that the three points are of one kind as in the sweep.
-# The extracted netlist of the chosen width is run too and printed beside them; its IM3 does not enter
-# the figure, because an extraction of the neighbours does not exist and a crossing between an
-# extracted point and schematic points would move with the extraction, not with the width.
-#
-# Three points without a crossing only show that it lies more than one step away, not how far, so the
-# figure is then NO_CROSSING_STEPS: 2, the distance of the next sweep points out, where the full sweep
-# (make sizing) would look. It is above the row's limit of 1, so the row fails.
-NO_CROSSING_STEPS = 2.0
+# Every width runs on a schematic build with its own wells, as in the sweep. The extracted chosen cell
+# is printed beside the figure but kept out of it, because a crossing between an extracted point and
+# schematic neighbours would move with the extraction rather than with the width.
 GRID_TOLERANCE = 1e-3           # the sweep widths are rounded to 0.1 um
 
 
-def local_widths(chosen_um, sweep=SWEEP_UM, step=STEP):
-    """(lower, upper): the nearest sweep points at least one step below and above the chosen width."""
-    lower = [width for width in sweep if width <= chosen_um / step * (1 + GRID_TOLERANCE)]
-    upper = [width for width in sweep if width >= chosen_um * step * (1 - GRID_TOLERANCE)]
-    if not lower or not upper:
-        raise SizingError("the chosen width of %g um has no sweep point one step %s it in %s um, so the bench "
-                          "cannot bracket it; run the full sweep" % (chosen_um, "below" if not lower else "above",
-                                                                     ", ".join("%g" % width for width in sweep)))
-    return max(lower), min(upper)
+def bracket_sides(chosen_um, sweep=SWEEP_UM, step=STEP):
+    """(below, above): the sweep points at least one step below and above the chosen width, nearest first."""
+    below = sorted((width for width in sweep if width <= chosen_um / step * (1 + GRID_TOLERANCE)), reverse=True)
+    above = sorted(width for width in sweep if width >= chosen_um * step * (1 - GRID_TOLERANCE))
+    if not below and not above:
+        raise SizingError("the chosen width of %g um has no sweep point one step from it in %s um, so the bench "
+                          "cannot bracket it" % (chosen_um, ", ".join("%g" % width for width in sweep)))
+    return below, above
 
 
-def local_steps(chosen_um, measure, sweep=SWEEP_UM, step=STEP):
-    """(steps, found, widths, im3) of the three-point bench; measure(widths) gives {width: (on, off)} in dBm."""
-    lower, upper = local_widths(chosen_um, sweep, step)
-    widths = [lower, chosen_um, upper]
-    im3 = measure(widths)
-    if set(im3) != set(widths):
-        raise SimulationError("the runs gave widths %s, not %s" % (sorted(im3), widths))
-    on = [im3[width][0] for width in widths]
-    off = [im3[width][1] for width in widths]
-    found = crossings(widths, on, off)
-    if not found:
-        return NO_CROSSING_STEPS, found, widths, im3
-    steps, _ = steps_from_crossing(chosen_um, widths, on, off, step)
-    return steps, found, widths, im3
+def checked_im3(im3, widths):
+    if not isinstance(im3, dict) or set(im3) != set(widths):
+        raise SimulationError("the runs gave widths %s, not %s" % (", ".join("%s" % width for width in im3),
+                                                                     ", ".join("%g" % width for width in widths)))
+    for width in widths:
+        pair = im3[width]
+        if not (isinstance(pair, (tuple, list)) and len(pair) == 2
+                and all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                        for value in pair)):
+            raise SimulationError("no finite IM3 ON and OFF for %g um: %r" % (width, pair))
+    return im3
 
 
-def bench_lines(steps, found, widths, im3, extracted=None):
+def bench_steps(chosen_um, measure, sweep=SWEEP_UM, step=STEP):
+    """(steps, found, im3) of the bench; measure(widths) gives {width: (on, off)} in dBm.
+
+    Each ring adds the next sweep point below and above until the widths run hold a crossing. Off the
+    sweep grid the two sides reach unequal distances, so the bench goes on while a side with points left
+    could still hold a nearer crossing.
+    """
+    below, above = bracket_sides(chosen_um, sweep, step)
+    im3, new = {}, [chosen_um]
+    for ring in range(1, len(sweep) + 1):
+        new += below[ring - 1:ring] + above[ring - 1:ring]
+        if not new:
+            break
+        im3.update(checked_im3(measure(sorted(new)), new))
+        new = []
+
+        widths = sorted(im3)
+        on, off = [im3[width][0] for width in widths], [im3[width][1] for width in widths]
+        if not crossings(widths, on, off):
+            continue
+        steps, found = steps_from_crossing(chosen_um, widths, on, off, step)
+        edges = ([widths[0]] if below[ring:] else []) + ([widths[-1]] if above[ring:] else [])
+        if all(steps <= abs(math.log(chosen_um / width)) / math.log(step) for width in edges):
+            return steps, found, im3
+
+    widths = sorted(im3)
+    raise SizingError("IM3 ON and IM3 OFF do not cross anywhere in the sweep; ON - OFF is %s dB at %s um"
+                      % (", ".join("%+.2f" % (im3[width][0] - im3[width][1]) for width in widths),
+                         ", ".join("%g" % width for width in widths)))
+
+
+def bench_lines(chosen_um, steps, found, im3, extracted=None):
+    widths = sorted(im3)
     lines = ["sizing ran widths %s um, ON and OFF, on schematic builds with their wells"
              % ", ".join("%g" % width for width in widths)]
-    for label, width in zip(("lower", "chosen", "upper"), widths):
-        lines.append("width_%s_um = %g" % (label, width))
-        lines.append("im3_on_%s_dbm = %.4f" % (label, im3[width][0]))
-        lines.append("im3_off_%s_dbm = %.4f" % (label, im3[width][1]))
+    below = sorted((width for width in widths if width < chosen_um), reverse=True)
+    above = [width for width in widths if width > chosen_um]
+    labels = {width: "lower_%d" % number for number, width in enumerate(below, 1)}
+    labels.update({width: "upper_%d" % number for number, width in enumerate(above, 1)})
+    labels[chosen_um] = "chosen"
+    for width in widths:
+        lines.append("width_%s_um = %g" % (labels[width], width))
+        lines.append("im3_on_%s_dbm = %.4f" % (labels[width], im3[width][0]))
+        lines.append("im3_off_%s_dbm = %.4f" % (labels[width], im3[width][1]))
     if extracted is not None:
         lines.append("the chosen width also ran on the extracted netlist, which does not enter the figure")
         lines.append("im3_on_extracted_dbm = %.4f" % extracted[0])
         lines.append("im3_off_extracted_dbm = %.4f" % extracted[1])
-    if found:
-        lines.append("crossing_um = %.2f" % min(found, key=lambda width: abs(math.log(widths[1] / width))))
-    else:
-        lines.append("IM3 ON and IM3 OFF do not cross between %g and %g um: the crossing lies more than one step "
-                     "from the chosen width, and steps_from_crossing is set to %g" % (widths[0], widths[-1], steps))
+    lines.append("crossing_um = %.2f" % min(found, key=lambda width: abs(math.log(chosen_um / width))))
     lines.append("steps_from_crossing = %.4f" % steps)
     return lines
 
@@ -416,23 +438,26 @@ def run_bench(chosen_um, measure, extracted=None, out=None, errors=None):
     """Prints the bench's figures and returns 0, or prints why it failed and returns 1."""
     out, errors = out or sys.stdout, errors or sys.stderr
     try:
-        steps, found, widths, im3 = local_steps(chosen_um, measure)
+        steps, found, im3 = bench_steps(chosen_um, measure)
         extracted_im3 = extracted() if extracted is not None else None
     except (SimulationError, SizingError) as error:
         print("sizing: %s" % error, file=errors)
         return 1
-    print("\n".join(bench_lines(steps, found, widths, im3, extracted_im3)), file=out)
+    print("\n".join(bench_lines(chosen_um, steps, found, im3, extracted_im3)), file=out)
     return 0
 
 
 # SIGN-OFF HEADER
+BIAS_INCLUDE = "bias.spice"     # switch levels of [bias], which every variant shares
+
+
 def split_header(text, kit_root):
-    """(header lines to keep, wells include) of $SIGNOFF_HEADER.
+    """(header lines to keep, wells include, bias includes) of $SIGNOFF_HEADER.
 
     The header also includes the wells of the chosen build, whose XW instances would clash with the
     wells of each variant, so that include is taken out and each run gets the wells of its own build.
     """
-    keep, wells = [], []
+    keep, wells, bias = [], [], []
     for line in text.splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -445,18 +470,35 @@ def split_header(text, kit_root):
             path = Path(words[1].strip("\"'"))
             if path.name == CELL + ".wells.spice":
                 wells.append(path)
+            elif path.name == BIAS_INCLUDE:
+                bias.append(path)
+                keep.append(line)
             elif Path(kit_root) in path.parents:
                 keep.append(line)
             else:
-                raise SizingError("the header includes %s, which is neither the kit's nor the wells of %s"
-                                  % (path, CELL))
+                raise SizingError("the header includes %s, which is neither the kit's, the bias levels nor the "
+                                  "wells of %s" % (path, CELL))
         else:
             raise SizingError("unexpected line in the header: %r" % line)
     if len(wells) != 1:
         raise SizingError("the header must include the wells of %s exactly once, not %d times" % (CELL, len(wells)))
     if not any(line.split()[0].lower() == ".lib" for line in keep if line.split()):
         raise SizingError("the header names no model library")
-    return keep, wells[0]
+    return keep, wells[0], bias
+
+
+def check_bias(path):
+    """Refuses a bias include that holds more than comments and .param lines."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SizingError("cannot read %s (%s)" % (path, error.strerror)) from None
+    lines = [line for line in text.splitlines() if line.split() and not line.lstrip().startswith("*")]
+    if not lines:
+        raise SizingError("%s sets no parameter" % path)
+    for line in lines:
+        if line.split()[0].lower() != ".param":
+            raise SizingError("%s holds %r, and a bias include may only set parameters" % (path, line))
 
 
 def corner_deck(deck_text, header_name):
@@ -479,11 +521,13 @@ def signoff_bench(design, pav_dbm, workers):
     try:
         levels = {"vdd": float(os.environ["SIGNOFF_VDD"]), "vddl": float(os.environ["SIGNOFF_VDDL"])}
         chosen = chosen_width(design)
-        header, chosen_wells = split_header(Path(os.environ["SIGNOFF_HEADER"]).read_text(), pdk.kit_root())
+        header, chosen_wells, bias = split_header(Path(os.environ["SIGNOFF_HEADER"]).read_text(), pdk.kit_root())
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         for path in (netlist, chosen_wells):
             if not path.is_file():
                 raise SizingError("%s not found" % path)
+        for path in bias:
+            check_bias(path)
     except (SizingError, ValueError, OSError, pdk.KitError) as error:
         print("sizing: %s" % error, file=sys.stderr)
         return 1
@@ -504,10 +548,12 @@ def signoff_bench(design, pav_dbm, workers):
     results = {}
 
     def measure(widths):
-        extracted_runs = {("extracted", state): partial(twotone.run, netlist, chosen_wells, state, pav_dbm,
-                                                        folder / "extracted" / ("twotone_%s" % state.lower()),
-                                                        deck, levels)
-                          for state in twotone.STATES}
+        extracted_runs = {}
+        if not results:
+            extracted_runs = {("extracted", state): partial(twotone.run, netlist, chosen_wells, state, pav_dbm,
+                                                            folder / "extracted" / ("twotone_%s" % state.lower()),
+                                                            deck, levels)
+                              for state in twotone.STATES}
         results.update(measure_widths(design, widths, folder, pav_dbm, workers, deck, levels, extracted_runs))
         return {width: (larger_im3(results, width, "ON"), larger_im3(results, width, "OFF")) for width in widths}
 
@@ -522,7 +568,7 @@ def main(argv=None):
                                      description="switch width sweep of %s against two-tone IM3" % CELL)
     commands = parser.add_subparsers(dest="command", required=True)
     for name, text in (("sweep", "run every width of the sweep ON and OFF and find the crossing"),
-                       ("bench", "signoff command bench: the chosen width and its two neighbours"),
+                       ("bench", "signoff command bench: the chosen width and sweep points out to a crossing"),
                        ("variant", "write the description of one width")):
         command = commands.add_parser(name, help=text)
         command.add_argument("--design", type=Path, default=Path("designs/dtc8.toml"))

@@ -13,7 +13,7 @@ from .. import pdk
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "switch.sp"
-FIGURES = ("ron_ohm", "coff_ff", "con_ff", "q_on")
+FIGURES = ("ron_ohm", "coff_ff", "con_ff", "wrc_on")
 WELLS_PASSED = ("wells check passed: ON", "wells check passed: OFF")
 
 # The decks include neither the cell nor its wells, so that signoff can supply its own.

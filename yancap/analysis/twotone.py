@@ -232,6 +232,14 @@ def report(figures, state_on):
 
 
 # SIMULATION
+def check_echo(printed, state, pav_dbm):
+    """The deck must have run in the state and at the power it was given."""
+    if printed["state_on"] != STATES[state]:
+        raise SimulationError("the deck ran with state_on = %g, not %s" % (printed["state_on"], state))
+    if abs(printed["pav_dbm"] - pav_dbm) > ECHO_TOLERANCE_DB:
+        raise SimulationError("the deck ran with pav_dbm = %.7g, not %.7g" % (printed["pav_dbm"], pav_dbm))
+
+
 def run(netlist, wells, state, pav_dbm, run_folder, bench=None, levels=None):
     """Two-tone run of one cell in one state and at one available power per tone, in its own folder.
 
@@ -250,10 +258,7 @@ def run(netlist, wells, state, pav_dbm, run_folder, bench=None, levels=None):
         (folder / name).unlink(missing_ok=True)
 
     def derive(printed):
-        if printed["state_on"] != STATES[state]:
-            raise SimulationError("the deck ran with state_on = %g, not %s" % (printed["state_on"], state))
-        if abs(printed["pav_dbm"] - pav_dbm) > ECHO_TOLERANCE_DB:
-            raise SimulationError("the deck ran with pav_dbm = %g, not %g" % (printed["pav_dbm"], pav_dbm))
+        check_echo(printed, state, pav_dbm)
         try:
             figures, state_on = analyse(folder)
         except TwoToneError as error:

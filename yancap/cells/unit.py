@@ -8,7 +8,7 @@ PORTS = ["A", "B", "G", "SD", "VSS", "VDDH"]
 def dtc_cell(description, weight=None):
     """Unit cell: A, top C_U, switch column, bottom C_U, B.
 
-    The stack ends are n0 and n4, because SPICE names ignore case and b would be the port B.
+    The stack ends are n0 and nN for N devices, because SPICE names ignore case and b would be the port B.
     """
     cell_table = description["cell"]
     weight = cell_table["weight"] if weight is None else weight
@@ -21,4 +21,5 @@ def dtc_cell(description, weight=None):
             bar_x, bar = column.terminals[inner]
             cell.add(unit_capacitor(name, capacitance, inner, outer, bar_x, bar, centre, side))
 
-    return dtc_switch(description, "dtc_cell_%d" % weight, PORTS, {"T": "n0", "B": "n4", "B_out": "B"}, around)
+    bottom = "n%d" % description["switch"]["devices"]
+    return dtc_switch(description, "dtc_cell_%d" % weight, PORTS, {"T": "n0", "B": bottom, "B_out": "B"}, around)

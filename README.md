@@ -25,16 +25,24 @@ Every inner net that a bench probes carries a label in the top cell (`n0` to `n4
 
 ## Commands
 
-- `make` sets up a Python virtual environment in `.venv` (klayout, numpy, psutil, pytest from PyPI) and builds `build/netlist/*.spice`, `build/gds/*.gds` and the wells includes `build/pex/*.wells.spice`.
-- `make check` builds, runs pytest, runs the kit's KLayout LVS deck on `dtc_well`, and runs `signoff run signoff/dtc8.toml`, then prints `signoff/pending`.
-- `make sim` runs the schematic benches at tt: the switch column, the unit cell's cv and settle runs with both budgets, and the two-tone IM3 with its quasi-static cross-check.
-- `make sizing` runs the width sweep, and `make study` every description of `designs/study` through the stress and cv benches of the sign-off configuration.
+| command | what it does |
+|---|---|
+| `make` | sets up a Python virtual environment in `.venv` (klayout, numpy, psutil, pytest from PyPI) and builds `build/netlist/*.spice`, `build/gds/*.gds`, the wells includes `build/pex/*.wells.spice` and the bias levels `build/netlist/bias.spice` |
+| `make test` | the pytest suite alone, on a build of its own |
+| `make check` | builds, runs pytest, runs the kit's KLayout LVS deck on `dtc_well`, prints `signoff/pending` and runs `signoff run signoff/dtc8.toml`, whose verdict is the last line |
+| `make sim` | the schematic benches at tt: the switch column, the unit cell's cv and settle runs with both budgets, and the two-tone IM3 with its quasi-static cross-check |
+| `make sizing` | the width sweep, every width built into `build/sizing` |
+| `make study` | every description of `designs/study` through the stress and cv benches of the sign-off configuration |
+
+Another description is built with `make DESIGN=path/to/name.toml`, which writes into `build/design/name` and leaves the default build alone (`OUT=folder` chooses another folder). `make sim`, `make check-well-lvs` and `make signoff` take the same variables. The benches of `make sim` hold the OFF levels of the default description in their own parameters, so the `make sim` figures of another description are at those levels.
 
 The machine needs `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, and ngspice, Magic, KLayout and `signoff` on the path. CI runs `.ci/run`, which calls `make check`.
 
 ## Sign-off
 
 Sign-off is the command `signoff`, a tool that this project needs and does not contain. Its configuration is `signoff/dtc8.toml`, which includes the locked specification table `signoff/dtc8.limits.toml` (copied unchanged from the lock). Only a run whose last line is `SIGNOFF PASS` is signed off. Every item that is not met yet stands in `signoff/pending` with its reason, and CI prints that list.
+
+`signoff run` ends on one of three verdicts that matter here. `SIGNOFF PASS` exits 0 and is signed off. `SIGNOFF OPEN` also exits 0, because every failing item is on the pending list, and it is not signed off. `SIGNOFF FAIL` exits 1, for a failing item that is not on the list or a listed row under which nothing fails any more. CI passes when `make check` exits 0, which means pytest passed, the kit's LVS deck matched `dtc_well` and sign-off ended PASS or OPEN. No release is cut while the list holds a row.
 
 ## Wells
 

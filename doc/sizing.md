@@ -37,12 +37,90 @@ The table, the plot `doc/sizing_im3.svg` and the figures below come from `make s
 The crossing is found by linear interpolation of ON - OFF in log width between 113.8 and 147.9 um, and it is the only one in the sweep.
 
 - The OFF state's IM3 rises with the width, by 6.1 dB from 87.5 to 549.2 um, and falls by 0.4 dB from there to 714 um.
-- The ON state's IM3 falls by 7.5 dB from 87.5 to 147.9 um as R_on falls, and then rises again by 2.7 dB up to 549.2 um, so above about 150 um something other than R_on sets it, which we have not traced. IM3 ON stays 3.4 to 4.7 dB under IM3 OFF from 147.9 um up, and no second crossing lies inside the sweep.
+- The ON state's IM3 falls by 7.5 dB from 87.5 to 147.9 um as R_on falls, and then rises again by 2.7 dB up to 549.2 um, because above about 150 um the NBL-to-substrate junctions of the wells set it (section Well junctions and the crossing). IM3 ON stays 3.4 to 4.7 dB under IM3 OFF from 147.9 um up, and no second crossing lies inside the sweep.
 - Every IIP3 of the cell alone is between 53.5 and 57.3 dBm at this power.
+
+## Well junctions and the crossing
+
+Each switch device sits in its own isolated p-well, and the wells include adds one kit `isolbox` per well. Its p-well-to-NBL junction lies between body and ring, and its NBL-to-substrate junction between ring and VSS. At the two-tone bias both junctions are reverse biased by VDDH, because the bodies sit at 0 V through R_B and the rings at 3.3 V through R_NW. We ran the two-tone bench with each junction kept, made linear or removed, to find which one sets IM3.
+
+The study (`yancap.analysis.wells_linear`) writes its deck into the run folder from `benches/twotone.sp` with one change. Its wells check reads the body and ring nets (v(xdut.bodyK) within 0.1 V of 0, v(xdut.ringK) within 0.1 V of VDDH) instead of the isolbox diodes, so it runs with any wells include or none. The study fails when a line that it replaces is not found exactly once in `benches/twotone.sp`, and `tests/test_wells_linear.py` holds the derived deck to the bench outside those lines. The variants are:
+
+- `as_built`, the wells include of the build.
+- `kit_halves`, both halves of each isolbox placed as the separate kit subcircuits `dpwdnw` and `ddnwpsub`, as the partly linear variants place them. It gives the `as_built` figures to the last digit.
+- `linear`, both junctions replaced by linear capacitors of their operating-point value.
+- `pwell_linear`, only the p-well-to-NBL junction linear, and `nbl_linear`, only the NBL-to-substrate junction linear.
+- `removed`, no wells.
+
+Each linear capacitor is the sum of the `[cd]` of every diode instance of that kit half in an op run with both tones at zero (`benches/studies/wells_op.sp`, at the bench's bias and state). Only `dincaparea` in the p-well half and `doutcapcorner` and `doutcaparea` in the NBL half carry capacitance in this kit. The values are the same ON and OFF.
+
+| width (um) | p-well-to-NBL (fF) | NBL-to-substrate (fF) |
+|---|---|---|
+| 113.8 | 102.22 | 26.27 |
+| 147.9 | 126.80 | 29.56 |
+| 192.3 | 158.79 | 33.86 |
+
+At 192.3 um the kit's model equations give the same two values within 0.5% (hand calculation in `tests/test_wells_linear.py`). The C(v) fit of `yancap.analysis.cv_poly`, read by AC, gives 158.788 and 33.861 fF. In every variant each body and ring stays within 2 uV of its as-built DC level, which the study checks against a limit of 1 mV. The as-built bodies sit 2.0 uV above 0 V from junction leakage through R_B.
+
+Every run is on the schematic with its own wells, at tt and 4 dBm per tone. The transients end at 480 ns instead of the deck's 240 ns (windows 400 to 440 and 440 to 480 ns). With the wells removed, the ON run at 240 ns gives -115.26 dBm, only 18.9 dB above the largest empty bin, and the bench refuses it because that margin must be 20 dB. The other 192.3 um variants at 240 ns agree with the table within 0.03 dB. The as-built row at 240 ns also equals `benches/twotone.sp` run through `yancap.analysis.twotone` (-102.399 dBm ON, -97.9615 dBm OFF). IM3 is the larger of the two products, which is the upper one (2.15 GHz) in every run, and IIP3 is extrapolated from that one point.
+
+| width (um) | variant | IM3 ON (dBm) | IM3 OFF (dBm) | ON - OFF (dB) | IIP3 ON (dBm) | IIP3 OFF (dBm) |
+|---|---|---|---|---|---|---|
+| 192.3 | as_built | -102.39 | -97.96 | -4.43 | 57.20 | 54.98 |
+| 192.3 | kit_halves | -102.39 | -97.96 | -4.43 | 57.20 | 54.98 |
+| 192.3 | linear | -113.07 | -109.81 | -3.26 | 62.54 | 60.91 |
+| 192.3 | pwell_linear | -102.00 | -97.62 | -4.38 | 57.00 | 54.81 |
+| 192.3 | nbl_linear | -113.13 | -110.01 | -3.12 | 62.56 | 61.01 |
+| 192.3 | removed | -115.25 | -129.09 | +13.84 | 63.62 | 70.55 |
+| 147.9 | as_built | -102.56 | -99.19 | -3.37 | 57.28 | 55.60 |
+| 147.9 | linear | -107.30 | -108.87 | +1.56 | 59.65 | 60.43 |
+| 147.9 | nbl_linear | -107.31 | -109.08 | +1.77 | 59.66 | 60.54 |
+| 113.8 | as_built | -100.28 | -100.43 | +0.15 | 56.14 | 56.21 |
+| 113.8 | linear | -101.13 | -107.90 | +6.77 | 56.57 | 59.95 |
+| 113.8 | removed | -101.76 | -134.00 | +32.24 | 56.88 | 73.00 |
+
+The as-built rows match the sweep table within 0.01 dB.
+
+### What sets IM3
+
+- At 192.3 um the NBL-to-substrate junction sets IM3 in both states. With only that junction linear, IM3 comes within 0.2 dB of fully linear wells. With only the p-well junction linear, IM3 stays within 0.4 dB of the as-built figures, 0.34 to 0.39 dB higher. The same holds at 147.9 um, where `nbl_linear` and `linear` differ by 0.01 dB ON and 0.21 dB OFF.
+- A hand calculation explains this. At 2 GHz the ring floats behind R_NW (100 kOhm against 2.35 kOhm for 33.86 fF), so the two junctions divide the body's swing. The NBL junction takes 158.79 / (158.79 + 33.86) = 0.82 of it and the p-well junction 0.18. The C(v) fit of `cv_poly` gives both junctions nearly the same relative slope (-0.085 and -0.082 per V), so the third-order charge scales as C_0 v^3. The p-well junction's term is then about 27 dB under the NBL junction's, and it can move IM3 by at most 0.39 dB, as the table shows.
+- Linear wells give the devices' own IM3 in the cell. The wells lift the OFF IM3 by 7.5, 9.7 and 11.8 dB at 113.8, 147.9 and 192.3 um, and the ON IM3 by 0.9, 4.7 and 10.7 dB. At the crossing the ON IM3 is therefore still the devices' own, set by R_on, while the OFF IM3 is already set by the wells. Above about 115 um the NBL junction takes over the ON state as well. It is the term that the sweep finds above about 150 um, where something other than R_on sets the ON IM3. We checked this at 147.9 and 192.3 um only, and we did not split the two junctions at 113.8 um.
+- Removing the wells does not give the devices alone. Without the well capacitance holding the body, the OFF IM3 falls to -129.09 and -134.00 dBm, 19 to 26 dB under the linear wells. This fits the finding in Two-tone IM3 of the unit cell that the well holds the body, so the drain junction carries most of the swing. For the ON state, removing the wells moves IM3 by at most 2.2 dB from the linear-wells figure.
+- `cv_poly` computes the devices alone at 192.3 um as -108.81 dBm OFF and -113.82 dBm ON. The `linear` rows give -109.81 and -113.07 dBm, so the two methods agree within 1.0 dB.
+
+### What this means for the sizing row
+
+The same interpolation as the sweep gives the crossing at 115.1 um (1.96 steps) from the three as-built rows. From the three `linear` rows it gives 161.1 um, which puts the chosen 192.3 um 0.68 steps away. So the crossing at 115 um is set by the NBL-to-substrate junctions and not by the switch devices. If the NBL junction's third-order term were gone, the chosen point would meet the row without a change of width. A real junction cannot be linear, so this is a bound and not a design. A well scheme that takes swing or area off the NBL junction would move the crossing towards the chosen width. We have not tried one.
+
+With the wells as they are, both sweeps put the crossing near the same W/C_U, 0.36 um/fF in this sweep (115.0 um at 320 fF) and 0.35 um/fF in the first sweep (140.4 um at 400 fF). One step above it is about 0.46 to 0.47 um/fF. The bias study's attempts at 147.9 um show what Q ON at ss_hot costs near that ratio. We did not run them again for this note.
+
+| attempt | W/C_U (um/fF) | Q ON at ss_hot |
+|---|---|---|
+| a18_sizing_width | 0.37 | 8.1 |
+| a22_w148_cu300_steep | 0.49 | 10.8 |
+| a19_w148_cu280 | 0.53 | 11.5 |
+| a20_w148_cu250 | 0.59 | 12.8 (cell_vgd missed) |
+| a21_w192_cu320 | 0.60 | 13.0 |
+
+A width within one step of the crossing needs W/C_U of about 0.47 or less. Q ON then falls to about 10 at ss_hot, under the limit of 12, and no attempt so far holds both rows while the NBL junction sets the OFF IM3. We ran only tt, 4 dBm and the schematic netlist, and we did not run `pwell_linear` or `nbl_linear` at 113.8 um. We did not vary the well scheme, and we did not run the extracted cell or the Q bench.
+
+| figures | command |
+|---|---|
+| 192.3 um, every variant, and the junction values | `.venv/bin/python -m yancap.analysis.wells_linear --t-stop-ns 480 --out build/wells_linear/w192` |
+| 192.3 um at the deck's 240 ns, without `removed` | `.venv/bin/python -m yancap.analysis.wells_linear --variants as_built,kit_halves,linear,pwell_linear,nbl_linear --out build/wells_linear/w192_240ns` |
+| 147.9 um | `.venv/bin/python -m yancap.analysis.sizing variant 147.9 --out build/wells_linear/w148.toml`, `.venv/bin/python -m yancap build build/wells_linear/w148.toml --out build/wells_linear/w148`, then `.venv/bin/python -m yancap.analysis.wells_linear --netlist build/wells_linear/w148/netlist/dtc_cell_32.spice --wells build/wells_linear/w148/pex/dtc_cell_32.wells.spice --variants as_built,linear,nbl_linear --t-stop-ns 480 --out build/wells_linear/w148_study` |
+| 113.8 um | `.venv/bin/python -m yancap.analysis.sizing variant 113.8 --out build/wells_linear/w113.toml`, `.venv/bin/python -m yancap build build/wells_linear/w113.toml --out build/wells_linear/w113`, then `.venv/bin/python -m yancap.analysis.wells_linear --netlist build/wells_linear/w113/netlist/dtc_cell_32.spice --wells build/wells_linear/w113/pex/dtc_cell_32.wells.spice --variants as_built,linear,removed --t-stop-ns 480 --out build/wells_linear/w113_study` |
+| the crossing of each variant | `yancap.analysis.sizing.steps_from_crossing(192.3, [113.8, 147.9, 192.3], ON, OFF)` on the rows above |
+| `benches/twotone.sp` at 240 ns | `.venv/bin/python -m yancap.analysis.twotone --state OFF --run build/wells_linear/twotone_off`, and the same with `ON` |
+| C(v) fit and devices alone | `.venv/bin/python -m yancap.analysis.cv_poly --run build/wells_linear/cv_poly --twotone-off build/wells_linear/w192/as_built_off/report.txt --twotone-on build/wells_linear/w192/as_built_on/report.txt` |
+| tests of the study, the decks and the junction values | `.venv/bin/python -m pytest -q tests/test_wells_linear.py` |
+
+The 192.3 um study took 75 s of wall time, two runs at once with one ngspice thread each. Each 480 ns run took 9 to 14 s.
 
 ## Sizing row
 
-The chosen width of 192.3 um is 1.96 sweep steps from the crossing at 115.0 um, so the specification's `sizing_crossing` row (at most 1 step) is not met. 1.96 steps is the best figure we have for a point that meets the cell's stress rows, and the row stays on the pending list of the sign-off configuration (`signoff/pending`). No row of the specification is eased. A width within one step of this crossing would be at most 149.6 um, and every point tried in that range broke Q ON or cell_vgd (see below).
+The chosen width of 192.3 um is 1.96 sweep steps from the crossing at 115.0 um, so the specification's `sizing_crossing` row (at most 1 step) is not met. 1.96 steps is the best figure we have for a point that meets the cell's stress rows, and the row stays on the pending list of the sign-off configuration (`signoff/pending`). No row of the specification is eased. A width within one step of this crossing would be at most 149.6 um, and every point tried in that range broke Q ON or cell_vgd (see below). The crossing is set by the NBL-to-substrate junctions of the wells, so a change of the well scheme, not of the width, is what can bring the row within reach.
 
 ## First sweep, at 250 um
 
@@ -85,23 +163,25 @@ Q ON is held to the bank's limit of 12, and the stress rows are at most 2.6 V fo
 
 ## Sign-off bench
 
-The `sizing` bench of `signoff/dtc8.toml` is a command bench, `.venv/bin/python -m yancap.analysis.sizing bench`, run at tt only, as the row names only tt. To fit CI it runs the chosen width from `designs/dtc8.toml` and the nearest sweep points at least one step below and above it (147.9, 192.3 and 250 um for the current description), ON and OFF, each built in its own folder under `$SIGNOFF_DIR`. It finds the crossing of those three points with the same interpolation as the sweep and prints `steps_from_crossing`.
+The `sizing` bench of `signoff/dtc8.toml` is a command bench, `.venv/bin/python -m yancap.analysis.sizing bench`, run at tt only, as the row names only tt. It runs the chosen width from `designs/dtc8.toml` and the nearest sweep points at least one step below and above it, ON and OFF, each built in its own folder under `$SIGNOFF_DIR`. When those points hold no crossing it adds the next sweep point on each side and runs only the new widths, one ring at a time, up to the whole sweep. It then prints every width run and `steps_from_crossing`, the distance of the chosen width from the nearest crossing, with the same interpolation as the sweep.
 
-- All three points run on schematic builds with their own wells include, like the sweep. The neighbours have no extraction, and a crossing between an extracted point and two schematic points would move with the extraction rather than with the width. The extracted chosen cell (`$SIGNOFF_NETLIST` with the wells of `[spice] include`) runs as well, and its IM3 is printed beside the figure without entering it.
-- Each deck is `benches/twotone.sp` with its own model libraries replaced by `$SIGNOFF_HEADER`, so the runs take signoff's corner, temperature and levels. The header's wells include is taken out and every build gets its own, because the wells of the chosen width would clash with those of a neighbour.
-- When the three points hold no crossing, it lies more than one step away, and three points cannot say how far. The bench then prints `steps_from_crossing = 2`, the distance of the next sweep points out, and says so in a line of its own, so the row fails.
-- Any failed build or simulation, a missing figure or a header line that the bench does not know makes it exit with status 1 and print no figure.
+- Every width runs on a schematic build with its own wells include, like the sweep. The neighbours have no extraction, and a crossing between an extracted point and schematic points would move with the extraction rather than with the width. The extracted chosen cell (`$SIGNOFF_NETLIST` with the wells of `[spice] include`) runs as well, and its IM3 is printed beside the figure without entering it.
+- Each deck is `benches/twotone.sp` with its own model libraries replaced by `$SIGNOFF_HEADER`, so the runs take signoff's corner, temperature and levels. The header's wells include is taken out and every build gets its own, because the wells of the chosen width would clash with those of a neighbour. The bias include (`bias.spice`) stays, and any line in it other than a comment or `.param` fails the bench.
+- When the chosen width is off the sweep grid, the two sides reach unequal distances, and the bench takes one more ring while a side with points left could still hold a nearer crossing.
+- When the whole sweep holds no crossing, the bench prints why and exits with status 1, with no figure. Any failed build or simulation, a missing or non-finite figure, or a header line that the bench does not know fails it the same way.
 
-For 192.3 um the sweep gives ON - OFF of -3.38, -4.44 and -4.70 dB at the bench's three points, so they hold no crossing, and by the rule above the bench prints 2 where the full sweep gives 1.96. We have not run the bench on the current description for this note.
+For 192.3 um the first ring (147.9, 192.3 and 250 um) holds no crossing, so the bench runs 113.8 and 325 um next.
 
-At the 250 um point the bench ran 192.3, 250 and 325 um.
+| width (um) | IM3 ON (dBm) | IM3 OFF (dBm) |
+|---|---|---|
+| 113.8 | -100.28 | -100.43 |
+| 147.9 | -102.57 | -99.19 |
+| 192.3 | -102.40 | -97.96 |
+| 250 | -101.56 | -96.86 |
+| 325 | -100.75 | -96.02 |
+| 192.3, extracted | -104.72 | -100.69 |
 
-| run | 192.3 um | 250 um | 325 um | 250 um, extracted |
-|---|---|---|---|---|
-| IM3 ON (dBm) | -101.02 | -100.42 | -99.42 | -102.49 |
-| IM3 OFF (dBm) | -96.74 | -95.43 | -94.33 | -97.99 |
-
-These are from `signoff sim` on a scratch copy of `signoff/dtc8.toml` with the `sizing` bench added and the locked limits included by absolute path. The three schematic points equal the first sweep to 0.01 dB through signoff's header, and the bench printed `steps_from_crossing = 2`, so the row read missed. The extraction lowers both states by 2.1 to 2.6 dB and leaves ON - OFF at -4.50 dB against -4.99 dB on the schematic. The bench took 47 s of wall time on this machine, extraction included, and the two extracted runs took 41.5 s of it while the six schematic runs took 9 to 10 s each.
+It finds the crossing at 115.05 um and prints `steps_from_crossing = 1.9580`, so the row reads missed with the figure of the full sweep. These come from `taskset -c 0,1 signoff sim signoff/dtc8.toml sizing --corner tt -j 2`, which took 77 s on two cores for five builds, ten schematic runs and two extracted runs. The five schematic points equal the sweep table to 0.01 dB.
 
 ## Commands
 
@@ -113,5 +193,6 @@ Run from the repository root.
 | the first sweep, at 250 um | `.venv/bin/python -m yancap.analysis.sizing sweep --design designs/study/a17_chosen.toml --out build/sizing_a17` |
 | the description of one width | `.venv/bin/python -m yancap.analysis.sizing variant WIDTH --out FILE` |
 | the extracted cell of an attempt at five corners (`build/study/NAME/figures.txt`) | `bash benches/study.sh designs/study/NAME.toml` |
-| the sign-off bench, three points and the extracted cell | `signoff sim signoff/dtc8.toml sizing` |
+| the sign-off bench, the widths out to the crossing and the extracted cell | `signoff sim signoff/dtc8.toml sizing` |
+| the well-junction table | the commands of section Well junctions and the crossing |
 | the tests of the variant writer, the crossing and the bench logic | `.venv/bin/python -m pytest -q tests/test_sizing.py` |

@@ -16,8 +16,9 @@ The bias resistors are 100 kOhm rhigh serpentines, 0.5 um wide, with six bends. 
 | R_on W per device | 1.384 kOhm um | same |
 | C at T, OFF (G 1.2 V, SD 2.4 V) | 65.9 fF | same |
 | C at T, ON | 81.2 fF | same |
+| omega R_on C_on at 2 GHz (`wrc_on`) | 0.0293 | same |
 
-The plan gives R_on W of 1.38 kOhm um for sg13_hv_nmos at tt, and `tests/test_switch_sim.py` holds the simulated figure to it. The figures of `make sim` are on the schematic, not on the extraction, and at tt only.
+The plan gives R_on W of 1.38 kOhm um for sg13_hv_nmos at tt, and `tests/test_switch_sim.py` holds the simulated figure to it. The ON figure `wrc_on` is Im(Y)/Re(Y) at T, which is omega R_on C_on because R_on and C_on sit in parallel there, so it is not a Q of the switch. The tests hold both capacitances and `wrc_on` to a second simulation, a transient run with a 1 mV sine at 2 GHz on T (`tests/cases/switch_sim/switch_sine.sp`) whose current is fitted for Re(Y) and Im(Y). It agrees with the AC figures to about 1e-5, and the tests allow 1%. They also hold `wrc_on` to 2 pi f R_on C_on with the 1 kHz R_on, which is 0.13% apart. The figures of `make sim` are on the schematic, not on the extraction, and at tt only.
 
 The bench checks the voltage of every well before it measures, so it cannot run without the wells include. We ran a copy of `benches/switch.sp` with both wells checks taken out (`sed '/^foreach well/,/^echo "wells check passed/d'`) and with `build/netlist/dtc_switch.spice` as its only include, by `ngspice -b` in a scratch folder. It reads 36.9 fF at T in the OFF state, so the well junctions add about 29 fF there.
 
