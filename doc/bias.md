@@ -31,11 +31,11 @@ The unit cell `dtc_cell_32` must stand an 8 V peak 2 GHz tone in the OFF state w
 
 These come from `bash benches/study.sh designs/study/a21_w192_cu320.toml`, which builds the description into its own folder and runs the `stress_cell` and `cell_cv` benches of `signoff/dtc8.toml` through `signoff sim` on the extracted cell. The same point is `designs/dtc8.toml`, so every CI run measures the stress rows again.
 
-The study first settled on 250 um and C_U of 400 fF (a17). The width sweep of `doc/sizing.md` then put the crossing of IM3 ON and IM3 OFF at 140 um for that point, 2.2 sweep steps away. Every point tried at 147.9 um, within one step of that crossing, broke Q ON or cell_vgd (a18 to a20 and a22). At 192.3 um with C_U of 320 fF (a21) all four stress rows hold with Q of 13.0 and a ratio of 2.58, and the OFF IIP3 is 1.3 dB better than at 250 um. We took a21. Its own crossing lies at 115 um, 1.96 steps away, so the sizing row stays open with that figure.
+The study first settled on 250 um and C_U of 400 fF (a17). The width sweep of `doc/sizing.md` then put the crossing of IM3 ON and IM3 OFF at 140 um for that point, 2.2 sweep steps away. Every point tried at 147.9 um, within one step of that crossing, broke Q ON or cell_vgd (a18 to a20 and a22). At 192.3 um with C_U of 320 fF (a21) all four stress rows hold with Q of 13.0 and a ratio of 2.58, and the OFF IIP3 on the schematic is 1.3 dB better than at 250 um (54.98 dBm from `make sim` against 53.71 dBm at commit 66ef1e2, `doc/im3.md`). We took a21. Its own crossing lies at 115 um, 1.96 steps away, so the sizing row stays open with that figure. `doc/sizing.md` gives both sweeps with their commands.
 
 ## Attempts
 
-Each attempt is a whole description in `designs/study/`, run with `bash benches/study.sh designs/study/NAME.toml`. Every figure is the worst over the five corners, with its corner. Resistances are gate/source-drain/body/ring in kOhm.
+Each attempt is a whole description in `designs/study/`, run with `bash benches/study.sh designs/study/NAME.toml`. Every figure is the worst over the five corners, with its corner. Rows a0 to a17 were written at commit fc67a23 and a18 to a22 at commit 2b09e21. a21 has since been run again on the current tree and gives its row unchanged. Resistances are gate/source-drain/body/ring in kOhm.
 
 | attempt | width (um) | C_U (fF) | C_C (fF) | resistors | SD_OFF (V) | abs Vds (V) | abs Vgd (V) | forward (V) | reverse (V) | ratio | Q ON |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -61,22 +61,22 @@ Each attempt is a whole description in `designs/study/`, run with `bash benches/
 | a21_w192_cu320 | 192.3 | 320 | 169.2/103.8/65.4/38.5 | rhigh 100/100/100/100 | 2.4 | 1.93 (ff_hot) | 2.87 (ff_hot) | +0.01 (tt) | 6.60 | 2.58 (ff_hot) | 13.0 (ss_hot) |
 | a22_w148_cu300_steep | 147.9 | 300 | 150/90/55/30 | rhigh 100/100/100/100 | 2.4 | 2.10 (ff_hot) | 3.06 (ff_hot) | +0.13 (tt) | 6.50 | 2.71 (ff_hot) | 10.8 (ss_hot) |
 
-Attempts a2 to a16 were drawn while the compiler sized rhigh with the width correction of rppd. The kit model then gave each rhigh 1.21 times its nominal value and length, so "100 kOhm" in those rows is 121 kOhm of the kit model and "200 kOhm" is 242 kOhm. The sizing was corrected before a17, which is a15 again at the right resistance, and every rhigh from a17 on is 100.0 kOhm in the kit model. a18 was written by `python -m yancap.analysis.sizing variant 147.9`, which scales C_C with the width, and a19 to a22 change C_U and C_C from it. a0 and a1 used rppd, whose sizing was already right.
+Attempts a2 to a16 were drawn while the compiler sized rhigh with the width correction of rppd. The kit model then gave each rhigh about 1.2 times its nominal value, so "100 kOhm" in those rows is 119.4 kOhm of the kit model and "200 kOhm" is 239.9 kOhm. These are `resistor_ohms` of `yancap/primitives/devices.py` at the segment lengths that the sizing before commit fc67a23 gives, 4.675 and 9.99 um against 3.815 and 8.23 um now. The sizing was corrected before a17, which is a15 again at the right resistance, and every rhigh from a17 on is 99.95 kOhm in the kit model, contacts included. The correction is in the compiler, so `benches/study.sh` no longer gives rows a2 to a16 as they stand. a18 was written by `python -m yancap.analysis.sizing variant 147.9`, which scales C_C with the width, at a time when `designs/dtc8.toml` was a17. a19 to a22 change C_U and C_C from it. a0 and a1 used rppd, whose sizing was already right.
 
 ## What the attempts show
 
-- The parasitic capacitance of the bias resistors to the substrate sets how unevenly the swing divides. The kit's rppd model puts about 18 fF at each end of a 200 kOhm resistor, and the stack nodes, gates and bodies then pull M1's share of the swing to 3.6 V (a0). rhigh has about one sixth of that capacitance for the same resistance, and the same grading then gives 1.76 V (a1 against a2). Shorter resistors (lower values) help for the same reason (a12 to a14), while a 1 MOhm ring feed hurts (a10).
-- A fed ring follows the body at 2 GHz already at 100 kOhm, because the NBL junction of about 40 fF has an impedance of 2 kOhm there. A larger R_NW adds only resistor capacitance.
+- The parasitic capacitance of the bias resistors to the substrate sets how unevenly the swing divides. The kit's rppd model puts 18.7 fF at each end of a 200 kOhm resistor, and the stack nodes, gates and bodies then pull M1's share of the swing to 3.6 V (a0). rhigh has about one sixth of that capacitance for the same resistance (2.98 fF), and the same grading then gives 1.76 V (a1 against a2). Both end capacitances are Im(Y)/omega of the kit models at 2 GHz in case 1 of `doc/design_review.rst` (`case1_rppd_kit_cin_ff` and `case1_rhigh_kit_cin_ff` of `bash benches/studies/run.sh`). Shorter resistors (lower values) help for the same reason (a12 to a14), while a 1 MOhm ring feed hurts (a10).
+- A fed ring follows the body at 2 GHz already at 100 kOhm, because the NBL junction has an impedance of 2.35 kOhm there (33.9 fF at 192.3 um, `nbl_c0_ff` of the quasi-static run in `doc/im3.md`). A larger R_NW adds only resistor capacitance.
 - Steeper C_C grading lowers M1's Vds, and every fF of C_C across a device adds to C_off. The ratio falls from 2.57 to 2.39 as C_C1 goes from 200 to 300 fF (a4, a7, a8).
 - C_U sets the ratio most directly. 400 fF against 280 fF takes the worst ratio from 2.12 to 2.57 (a2 against a4), at the price of Q (21.0 to 14.5 at ss_hot), because the same R_on then carries more reactive current.
-- abs Vgd stays near 2.7 V even when Vds is under 1.8 V. The gate is held at 1.2 V and the stack nodes at 2.4 V, which is 1.2 V of DC before any swing, and the gates' own capacitance to the substrate keeps them from following the channel fully. Lowering SD_OFF to 2.2 V takes 0.08 V off Vgd and gives it back as forward bias on M1's body junction (a11).
+- abs Vgd stays near 2.7 V even when Vds is under 1.8 V. The gate is held at 1.2 V and the stack nodes at 2.4 V, which is 1.2 V of DC before any swing, and the gates' own capacitance to the substrate keeps them from following the channel fully. Lowering SD_OFF to 2.2 V takes 0.08 V off Vgd and gives it back as forward bias, +0.06 V against -0.07 V (a11 against a7).
 - A narrower device raises the ratio and costs more Q than C_U does (a9, Q of 11.6 at ss_hot). At 147.9 um, a smaller C_U buys Q back, but at 250 fF Q reaches only 12.8 at ss_hot while Vgd is 3.03 V and the ratio 2.50 (a20), and a steeper C_C at 300 fF keeps Vgd at 3.06 V with Q of 10.8 (a22).
-- The extracted cell has about 37 fF of wiring capacitance across each device, from the interdigitated Metal1 and Metal2 strips of its source and drain, which a schematic does not have. At a17 the schematic gives a ratio of 3.40 at tt and the extraction 2.72. This wiring is the floor of C_C, and the next place to win ratio is the comb itself (fewer Metal2 strips where the finger resistance allows).
+- The extracted cell has about 29 fF of wiring capacitance across each device, from the interdigitated Metal1 and Metal2 strips of its source and drain, which a schematic does not have. At a21 the schematic gives a ratio of 3.39 at tt and the extraction 2.68, and `doc/budgets.md` gives the commands. The 250 um cell (a17) had 37 fF, 3.40 and 2.72 at commit fc67a23. This wiring is the floor of C_C, and the next place to win ratio is the comb itself (fewer Metal2 strips where the finger resistance allows).
 
 ## Limits of this study
 
 - The bank needs a ratio of 2.5 after its own wiring. The cell's worst ratio is 2.58 at ff_hot, so the bank keeps a small margin only if its routing adds little fixed capacitance.
 - Q of 13.0 at ss_hot is the cell's own, and the bank's limit is 12 at code 255. The LSB cells carry a larger share of the bias loss, so the bank's Q must be checked by its own bench.
-- The resistors are the kit's lumped models. The second review's case 1 shows that a resistor is an RC line at 2 GHz. rhigh at 100 kOhm is about 31 um long and has about 3 fF of body capacitance, so the effect is far smaller than for the 385 um rppd of that case, but it is not simulated here.
-- The settling time constant of the 250 um cell (a17) is 122 ns at tt and 176 ns at the wcs sheet of rhigh at -40 C (budget in `doc/budgets.md`), so 5.5 time constants take 970 ns there, before the driver adds anything. The 192.3 um cell has less gate and unit capacitance to charge, and `doc/budgets.md` gives its figures. rhigh rises by 15% from 27 C to -40 C. Lower R_G and R_SD buy settling at a small cost in Q, and the choice is left to the driver and settle work, where the whole path is simulated.
+- The resistors are the kit's lumped models. The second review's case 1 shows that a resistor is an RC line at 2 GHz. rhigh at 100 kOhm is about 31 um long in the kit model (99.63 kOhm of body at 1360 Ohm/sq is 73.3 squares of 0.42 um) and has 3.0 fF of body capacitance, so the effect is far smaller than for the 393.6 um rppd of that case, but it is not simulated here. `doc/budgets.md` estimates its cost in Q.
+- The settling time constant of the chosen cell is 94 ns at tt and 136 ns at the wcs sheet of rhigh at -40 C, from `.venv/bin/python -m yancap.analysis.budget` without and with `--sheet-ohms 1962` (`doc/budgets.md`), so 5.5 time constants take 747 ns there, before the driver adds anything. The 250 um cell (a17), with more gate and unit capacitance to charge, had 122 and 176 ns at commit fc67a23. rhigh rises by 15% from 27 C to -40 C. Lower R_G and R_SD buy settling at a small cost in Q, and the choice is left to the driver and settle work, where the whole path is simulated.
 - SD_OFF of 2.4 V comes from ideal sources here. The second review's case 2 shows how far a simple reference drifts with temperature.

@@ -4,7 +4,7 @@ The Q of the bank and its settling time are both set by the bias network of the 
 
 The cell is the current design of `designs/dtc8.toml`. It has two C_U of 320 fF and four sg13_hv_nmos of 192.3 um in 10 fingers, with coupling capacitors of 169.2, 103.8, 65.4 and 38.5 fF from M1 to M4. The 17 bias resistors are rhigh of 100 kOhm, 0.5 um wide, with seven segments of 3.815 um and 6 bends.
 
-The kit's resistor models add their width correction twice, once in the subcircuit and once more as xw in r3_cmc. That is +0.006 um for rppd and -0.04 um for rhigh, so a 0.5 um rhigh is 0.42 um wide in r3_cmc. The compiler now sizes the resistors for this, and each one is 100.0 kOhm in the kit model (99.95 kOhm with its contacts).
+The kit's resistor models add their width correction twice, once in the subcircuit and once more as xw in r3_cmc. That is +0.006 um for rppd and -0.04 um for rhigh, so a 0.5 um rhigh is 0.42 um wide in r3_cmc. The compiler now sizes the resistors for this, and each one is 99.95 kOhm in the kit model, 99.63 kOhm of body and 160 Ohm of contact at each end.
 
 ## Q in the ON state
 
@@ -20,7 +20,7 @@ The budget is the admittance at A with B grounded, Q = Im(Y)/Re(Y) at 2 GHz, of 
 
 The gate and body paths are the kit model's own, measured on one device at the ON bias with the other three terminals moving together. The body path is the well loss, since its current flows through the kit's body resistance into the isolated p-well. The network is solved as a ladder from B up to A, and the power of every element for 1 V at A gives the share of each loss (`on_solution`).
 
-A resistor whose node swings by v against its line adds |v|^2 Re(Y_R) at A, which gives the plan's 13/(4R) for 13 ideal resistors at v = 1/2. In the ladder of this cell the gate and body paths and the wells load the stack, so it swings by 0.42 to 0.43 of A. The gates follow it, while the bodies swing by 0.35 and the rings by 0.29 behind the body paths and the well junctions. The 17 resistors then add 24.6 uS at A, where 1/(4R) for each of them would give 42.5 uS.
+A resistor whose node swings by v against its line adds |v|^2 Re(Y_R) at A, which gives the plan's 13/(4R) for 13 ideal resistors at v = 1/2. In the ladder of this cell the gate and body paths and the wells load the stack, so it swings by 0.42 to 0.43 of A. The gates follow it, while the bodies swing by 0.35 and the rings by 0.29 behind the body paths and the well junctions. The 17 resistors then add 24.6 uS at A, where 1/(4R) for each of them would give 42.5 uS. The AC solution of `benches/cv_network.sp` at 1.95 GHz gives the same swings within 0.002 (the ON table of the 4 dBm quasi-static run of `doc/im3.md`, with the nodes rebuilt as that note describes).
 
 The gate paths carry almost none of the loss. Each gate is loaded only by its rhigh (100 kOhm and a 1.51 fF end), so it follows the channel and very little current flows in the gate path.
 
@@ -72,7 +72,7 @@ The kit's wcs corner gives rhigh a sheet of 1700 Ohm/sq at 27 C. With the tc1 of
 ## What this means for the bank
 
 - With 100 kOhm of rhigh everywhere, `dtc_cell_32` has Q of 15.3 at tt in the budget and 15.2 on the schematic, against the bank's limit of 12. R_on and the well loss make up 83.7% of the loss, and the 17 bias resistors 16.3%, in the kit's lumped model.
-- The second review found that a bias resistor is an RC line at 2 GHz. Spread along a 100 kOhm rhigh, the kit's 3.0 fF of body capacitance gives omega R C of 3.8. As a line (Y = (gamma/R) coth gamma, gamma^2 = j omega R C) with its 160 Ohm contacts at both ends, it loads its node like 77.8 kOhm at 2 GHz, against 99.4 kOhm in the lumped model. The resistor share would then be about 1.28 times larger and Q near 14.7, before the swing changes with the smaller end capacitance. The cv bench keeps the kit model until the RC sections are in the netlist.
+- The second review found that a bias resistor is an RC line at 2 GHz. Spread along a 100 kOhm rhigh, the kit's 3.0 fF of body capacitance gives omega R C of 3.8. As a line (Y = (gamma/R) coth gamma, gamma^2 = j omega R C) with its 160 Ohm contacts at both ends, it loads its node like 77.8 kOhm at 2 GHz, against 99.4 kOhm in the lumped model. As an estimate, the resistors' 16.3% of Re(Y) would then grow by 99.4/77.8 = 1.28, which raises Re(Y) by 0.163 x 0.28 = 4.5% and takes Q to 15.34/1.045, near 14.7, before the swing changes with the smaller end capacitance. The cv bench keeps the kit model until the RC sections are in the netlist.
 - The settling fits the 1 us limit, which holds 5.5 time constants for 1 LSB in 255. At tt the budget's time constant of 94 ns gives 518 ns, and the simulated Vgs comes within 1/255 in 480 ns. At the wcs sheet at -40 C the budget gives 136 ns and 747 ns, which leaves 253 ns for the driver and the SD_OFF source.
 - Lowering R_SD buys more time than lowering R_G, and costs the most Q, because the SD resistors are the largest of the resistor losses. R_B and R_NW do not enter the time constant.
 - The sign-off tool's extraction of the chosen point (the same description as `designs/dtc8.toml`) gives the figures in the table below. At tt it reads Q of 17.41, against 15.25 on the schematic.
@@ -102,7 +102,7 @@ Run from the repository root.
 | time constant and Q at the wcs sheet | `.venv/bin/python -m yancap.analysis.budget --sheet-ohms 1700` |
 | time constant and Q at the wcs sheet at -40 C | `.venv/bin/python -m yancap.analysis.budget --sheet-ohms 1962` |
 | the extracted cell at five corners (`cell_cv` lines of `build/study/a21_w192_cu320/figures.txt`) and its netlist | `bash benches/study.sh designs/study/a21_w192_cu320.toml` |
-| junction capacitances, node swings, Re(Y), the resistor load at A and the parts of C2 and S | `design_cells`, `on_ladder`, `on_solution` and `settle_tau` of `yancap/analysis/budget.py` on `designs/dtc8.toml` and the device report, since the budget prints only its totals |
+| resistor values, junction capacitances, node swings, Re(Y), the resistor load at A and the parts of C2 and S | `design_cells`, `on_ladder`, `on_solution` and `settle_tau` of `yancap/analysis/budget.py` on `designs/dtc8.toml` and the device report, since the budget prints only its totals |
 | wiring across each device | the `Cw` capacitors between n0 and n1, n1 and n2, n2 and n3, n3 and n4 of the extracted netlist, summed per pair |
 | the tests | `.venv/bin/python -m pytest -q tests/test_budget.py tests/test_cell_sim.py` |
 
