@@ -2,6 +2,7 @@ DESIGN ?= designs/dtc8.toml
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF := signoff/dtc8.toml
+EXTRACTED_CELLS := dtc_switch dtc_cell_32
 
 # Another description builds into a folder of its own, so the default build stays as it is.
 ifeq ($(DESIGN),designs/dtc8.toml)
@@ -24,8 +25,13 @@ $(VENV)/installed: pyproject.toml
 setup: $(VENV)/installed
 
 # BUILD
+# The extraction is saved for sign-off, which simulates it as it stands, and the wells include is spread
+# over its body pieces. extracted= is emptied here so that signoff runs Magic instead of reading the copy.
 build: setup
 	$(PYTHON) -m yancap build $(DESIGN) --out $(OUT)
+	signoff extract $(SIGNOFF) $(EXTRACTED_CELLS) -D build=$(OUT) -D extracted= \
+	    --to $(OUT)/pex/extracted --out $(OUT)/pex/extracted/logs
+	$(PYTHON) -m yancap spread $(EXTRACTED_CELLS) --out $(OUT)
 
 # SIMULATION
 sim: build
@@ -38,6 +44,13 @@ sim: build
 	    --wells $(OUT)/pex/dtc_cell_32.wells.spice --run $(OUT)/sim/cell_settle
 	$(PYTHON) -m yancap.analysis.budget --device $(OUT)/sim/switch_device/report.txt \
 	    --cv $(OUT)/sim/cell_cv/report.txt --settle $(OUT)/sim/cell_settle/report.txt
+	$(PYTHON) -m yancap.analysis.cell_sim cv --netlist $(OUT)/pex/extracted/dtc_cell_32.spice \
+	    --wells $(OUT)/pex/dtc_cell_32.rc_wells.spice --run $(OUT)/sim/cell_cv_rc
+	$(PYTHON) -m yancap.analysis.cell_sim settle --netlist $(OUT)/pex/extracted/dtc_cell_32.spice \
+	    --wells $(OUT)/pex/dtc_cell_32.rc_wells.spice --run $(OUT)/sim/cell_settle_rc
+	$(PYTHON) -m yancap.analysis.budget --device $(OUT)/sim/switch_device/report.txt \
+	    --cv $(OUT)/sim/cell_cv_rc/report.txt --settle $(OUT)/sim/cell_settle_rc/report.txt \
+	    --extracted $(OUT)/pex/extracted/dtc_cell_32.spice
 	$(PYTHON) -m yancap.analysis.twotone --state ON --netlist $(OUT)/netlist/dtc_cell_32.spice \
 	    --wells $(OUT)/pex/dtc_cell_32.wells.spice --run $(OUT)/sim/twotone_on
 	$(PYTHON) -m yancap.analysis.twotone --state OFF --netlist $(OUT)/netlist/dtc_cell_32.spice \

@@ -11,8 +11,8 @@ out=build/study/$name
 rm -rf "$out"
 mkdir -p "$out"
 
-# BUILD
-.venv/bin/python -m yancap build "$design" --out "$out" > "$out/build.txt"
+# BUILD, EXTRACTION AND WELLS
+make build DESIGN="$design" OUT="$out" > "$out/build.txt"
 
 # BENCHES ON THE EXTRACTED CELL
 # The decks hold the description's SD_OFF as a .param, and a study's own level goes in with --at.

@@ -5,7 +5,7 @@ The plan of the bank (Yancap architecture) was reviewed before any design work, 
 
 The failing cases of the first table are quoted from that review. Their figures (8.1 V across M1, C(0) of 172 and 708 fF, the ratios 6.5 and 2.55, Q(255) of 14 and 13.8, 6.0 s for 256 operating points, the stop at 0.36 ns) come from the reviewers' own probes of the plan, not from a run of this project. Every figure that a run of ours made names that run.
 
-Of the plan, the switch column ``dtc_switch`` and the unit cell ``dtc_cell_32`` are built so far (Yancap architecture, Order of work, steps 1 to 3). Both are laid out by our compiler, have no violation in the kit's DRC deck and match their schematics in LVS in the sign-off run of CI, and their wells includes are written from the GDS. The unit cell's stress bench loads that include through the ``[spice] include`` of ``signoff/dtc8.toml`` and runs on the extraction at all five corners in every sign-off run. The bias study behind the cell's operating point is in ``doc/bias.md``. Every other covering test or run below is not built yet, and the step of the order of work that will build it is named.
+Of the plan, the switch column ``dtc_switch`` and the unit cell ``dtc_cell_32`` are built so far (Yancap architecture, Order of work, steps 1 to 4). Both are laid out by our compiler, have no violation in the kit's DRC deck and match their schematics in LVS in the sign-off run of CI, and both are signed off on an extraction with wire resistance that ``make`` saves. Their wells includes are written from the GDS and, for the extraction, spread over its body pieces. The unit cell's stress bench loads that include through the ``[spice] include`` of ``signoff/dtc8.toml`` and runs on the extraction at all five corners in every sign-off run. The bias study behind the cell's operating point is in ``doc/bias.md``. Every other covering test or run below is not built yet, and the step of the order of work that will build it is named.
 
 Findings of the first review
 ----------------------------
@@ -21,7 +21,7 @@ Findings of the first review
    * - With every isolation ring tied to VDDH, the p-well junctions hold the bodies at AC ground. An MSB cell at tt and code 0 then puts 8.1 V peak across M1 at 8 V on A, and its body-drain junction conducts.
      - high
      - Each ring is fed from VDDH through its own resistor, C_C is graded with the largest at M1, and G_OFF and SD_OFF come from a stress study.
-     - Stress bench of the unit cell (step 2, built), with the rows cell_vds, cell_vgd, cell_forward and cell_reverse at five corners on the extracted cell. At the chosen point the worst peak abs Vds is 1.93 V and abs Vgd 2.87 V (``bash benches/study.sh designs/study/a21_w192_cu320.toml``, ``doc/bias.md``). The stress bench of the bank (step 10) is not built yet.
+     - Stress bench of the unit cell (step 2, built), with the rows cell_vds, cell_vgd, cell_forward and cell_reverse at five corners on the extracted cell. At the chosen point, extracted with wire resistance, the worst peak abs Vds is 1.86 V and abs Vgd 2.78 V (``bash benches/study.sh designs/dtc8.toml``, ``doc/bias.md``). The stress bench of the bank (step 10) is not built yet.
    * - Only the stress bench loaded the well junctions. At ss and 85 C they raise C(0) from 172 fF to 708 fF and take the ratio from 6.5 to 2.55, so ratio, Q, steps and the model were signed off without their largest OFF load.
      - high
      - Every bench loads a wells include written from the drawn GDS, one kit isolbox per well on the hierarchical body and ring nets, and checks the DC level of each net it reaches. The sign-off tool does not know the isolbox, so ``dtc_well`` keeps that gap in view with the kit's KLayout LVS deck as our own check.
@@ -29,11 +29,11 @@ Findings of the first review
    * - With a fed ring and G_OFF at 0 V, the body-drain junction of M1 is forward-biased by 0.8 V at each negative peak. The isolbox model is written for reverse bias and has no vertical NPN.
      - medium
      - Our own rows hold every S/D-to-body and well junction below 0.3 V forward and 9.0 V reverse at 8 V peak at every corner. A breach is a design failure.
-     - Junction figures of the unit cell's stress bench and the rows cell_forward and cell_reverse (step 2, built). At the chosen point the largest forward bias is +0.01 V and the largest reverse bias 6.60 V (``bash benches/study.sh designs/study/a21_w192_cu320.toml``). Those of the bank (step 10) are not built yet.
+     - Junction figures of the unit cell's stress bench and the rows cell_forward and cell_reverse (step 2, built). At the chosen point the largest forward bias is +0.15 V and the largest reverse bias 6.68 V (``bash benches/study.sh designs/dtc8.toml``). Those of the bank (step 10) are not built yet.
    * - The Q budget had no bias resistor loss. With 13 resistors of 50 kOhm per cell a schematic bank gave Q(255) of 14 at tt and 13.8 at ss and 85 C, and the plan took R_on W as twice the kit's 1.38 kOhm um.
      - high
      - Q is budgeted as wC_max over the sum of cell conductances, with resistor values per role and weight or chained, and rhigh where rppd is too large. Case 1 below changes this budget again.
-     - R_on W of 1.384 kOhm um per device from the ``make sim`` bench of ``dtc_switch`` at tt (built). The Q budget of the unit cell with its hand-calculation tests, held within 10% to ``benches/cell_cv.sp`` on the schematic at tt by ``tests/test_budget.py`` (built, ``doc/budgets.md``). The cv bench of the bank at five corners (step 8) is not built yet.
+     - R_on W of 1.384 kOhm um per device from the ``make sim`` bench of ``dtc_switch`` at tt (built). The Q budget of the unit cell with its hand-calculation tests, each bias resistor a chain of kit segments, held within 10% to ``benches/cell_cv.sp`` at tt on the schematic and on the extraction with wire resistance by ``tests/test_budget.py`` (built, ``doc/budgets.md``, ``doc/losses.md``). The cv bench of the bank at five corners (step 8) is not built yet.
    * - The settling time constant was understated tenfold. A 475 um device has 0.73 pF of gate, so 100 kOhm of R_G gives 73 ns, and about 140 ns with the shared charge at the wcs resistor corner. 5.5 time constants use 800 ns of the 1 us limit.
      - medium
      - R_G is sized per weight from C_gg, together with the Q budget. Case 3 below adds the SD lines to this budget.
@@ -75,7 +75,7 @@ Three cases were filed against the corrected plan. Each was run as one short ngs
    * - Case 1. A bias resistor is an RC line at 2 GHz, so its loss is far above 1/R and the lumped kit model hides it.
      - 200 kOhm of rppd (0.5 um) looks like 29.4 kOhm at 2 GHz as 40 RC sections, and 112.6 kOhm in the kit model. Rhigh gives 73.2 and 191.4 kOhm.
      - holds
-     - Every bias resistor is to be drawn as a chain of rhigh segments of 10 kOhm or less, each its own device in layout and schematic, so that the extraction holds the line. The Q and settling budgets are then worked again on the extracted chains (step 4). Not built yet, listed as ``brief:rc_line_resistors``.
+     - Every bias resistor is drawn as a chain of ten 10 kOhm rhigh segments, each its own device in layout and schematic, so that the extraction holds the line (step 4, built). In ngspice at tt the chain loads its node like 69.91 kOhm at 2 GHz and the 100 kOhm serpentine that the cell drew before like 99.38 kOhm (``case1_cell_chain_rp_kohm`` and ``case1_cell_single_rp_kohm`` of ``bash benches/studies/run.sh``), and the budget's chain model gives the same. The chains took Q ON of the extracted cell from 12.63 to 12.34 at tt (``doc/losses.md``).
    * - Case 2. SD_OFF from a diode stack drifts by about +0.47 V at -40 C and -0.4 V at 85 C.
      - Four diode-connected sg13_hv_nmos fed through 450 kOhm give 2.398 V at 27 C, +0.157 V at -40 C and -0.159 V at 85 C. The feed current reaches 2.33 uA at 85 C.
      - holds in part
@@ -210,7 +210,7 @@ The unit cell, once built and signed off, was reviewed again, and three cases we
    * - The sign-off extraction holds no wire resistance (``parasitics = "c"``), so Q ON of the extracted cell (13.0 at ss_hot) leaves out the comb, the MIM plates and the routing. With ``"rc"`` the review measured 10.7 at tt, 8.8 at ss_hot and 10.4 at ff_hot.
      - high
      - Every RF cell is extracted with ``parasitics = "rc"``, the well junctions are spread over the body pieces, and the comb and the body taps are drawn for low resistance.
-     - Step 4, not built yet. Until then the Q figures of ``doc/bias.md`` are those of the extraction without wire resistance and say so.
+     - Step 4, built. Both RF cells are extracted with ``parasitics = "rc"`` in every sign-off run, and each p-well junction is spread over the body pieces under the fingers. The comb of the extraction reads about 1.5 times the hand figure of its metal, because Magic joins each strip's Via1 array at one node, so the hand figure stands in and ``tool:comb_extraction`` stands in ``signoff/pending``. Q ON of the cell as built is 12.34 at tt and 9.74 at ss_hot (``doc/losses.md``, ``doc/bias.md``). The comb and the body taps have not been redrawn for lower resistance (step 5).
    * - The cell's worst ratio of 2.58 (ff_hot) leaves a bank of seven such cells with binary cells of ratio 2.2 at 2.49 with 2% of routing, under the limit of 2.5.
      - high
      - A cell ratio of 2.75 and Q ON of 13.5 at every corner are the targets of the next cell, with the Q-ratio frontier as its record.

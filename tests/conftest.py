@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -32,6 +33,25 @@ def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
     build(ROOT / "designs" / "dtc8.toml", out)
     return out
+
+
+@pytest.fixture(scope="session")
+def extracted(built, tmp_path_factory):
+    """dtc_cell_32 of the session build, extracted with wire resistance as make saves it."""
+    folder = tmp_path_factory.mktemp("extracted")
+    command = ["signoff", "extract", str(ROOT / "signoff" / "dtc8.toml"), "dtc_cell_32", "-D", "build=%s" % built,
+               "-D", "extracted=", "--to", str(folder), "--out", str(folder / "logs")]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "dtc_cell_32.spice"
+
+
+@pytest.fixture(scope="session")
+def spread(built, extracted, tmp_path_factory):
+    """The spread wells include of dtc_cell_32 over that extraction, and its path."""
+    from yancap.wells import spread_cell
+    path = tmp_path_factory.mktemp("spread") / "dtc_cell_32.rc_wells.spice"
+    return spread_cell(built / "gds" / "dtc_cell_32.gds", extracted, "dtc_cell_32", path), path
 
 
 def kit_present():

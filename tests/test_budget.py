@@ -1,10 +1,11 @@
 import dataclasses
 import math
 
+import numpy as np
 import pytest
 
 from yancap.analysis import budget, cell_sim
-from yancap.analysis.budget import (DEVICE_FIGURES, LOSSES, Q_TOLERANCE, TAU_TOLERANCE, BudgetError, OnCell,
+from yancap.analysis.budget import (DEVICE_FIGURES, LOSSES, Q_TOLERANCE, TAU_TOLERANCE, BudgetError, Chain, OnCell,
                                     Resistor, SettleCell, check_agreement, design_cells, isolbox_capacitance,
                                     on_solution, q_on, poly_resistor, settle_tau, slower_pole)
 from yancap.cells.unit import dtc_cell
@@ -31,6 +32,13 @@ def runs(design, built, tmp_path_factory):
     return {"device": cell_sim.run("device", folder / "device", design=design),
             "cv": cell_sim.run("cv", folder / "cv", netlist, wells),
             "settle": cell_sim.run("settle", folder / "settle", netlist, wells)}
+
+
+@pytest.fixture(scope="module")
+def extracted_runs(extracted, spread, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("budget_rc")
+    _, wells = spread
+    return {"cv": cell_sim.run("cv", folder / "cv", extracted, wells)}
 
 
 @pytest.fixture(scope="module")
@@ -145,6 +153,16 @@ def test_tau_budget_matches_cell_settle(cells, runs):
     assert check_agreement("tau", budget, runs["settle"]["tau_ns"], TAU_TOLERANCE) == pytest.approx(0, abs=TAU_TOLERANCE)
 
 
+# The budget takes the comb of the same extraction, so that both hold the same metal. The settle run of
+# the extracted cell takes about 3 minutes, so make sim holds tau to it and pytest does not.
+def test_q_budget_matches_the_extracted_cell(design, runs, extracted, extracted_runs):
+    extracted_comb, hand_comb = budget.stack_combs(extracted, design)
+    assert 5.0 < hand_comb < extracted_comb
+    on, _ = design_cells(dtc_cell(design), runs["device"], design["bias"]["vddh"], comb_ohms=extracted_comb)
+    assert check_agreement("q_on", q_on(on), extracted_runs["cv"]["q_on"], Q_TOLERANCE) == \
+        pytest.approx(0, abs=Q_TOLERANCE)
+
+
 # TOLERANCES
 @pytest.mark.parametrize("tolerance", [Q_TOLERANCE, TAU_TOLERANCE])
 def test_agreement_just_inside_passes(tolerance):
@@ -236,3 +254,65 @@ def test_command_fails_on_a_settle_report_without_tau(runs, tmp_path, capsys):
     settle.write_text("ngspice = ngspice-45\n\nsettle_ns = 1217.0\n")
     assert budget.main(["--device", str(device), "--cv", str(cv), "--settle", str(settle)]) == 1
     assert "tau_ns" in capsys.readouterr().err
+
+
+# CHAINS AND COMB
+def test_chain_of_one_is_the_resistor():
+    segment = poly_resistor("rhigh", 0.5, 2.99, 0)
+    assert Chain(segment, 1).admittance(OMEGA) == pytest.approx(segment.admittance(OMEGA), rel=1e-12)
+    assert Chain(segment, 10).dc_ohms == pytest.approx(10 * segment.dc_ohms, rel=1e-12)
+
+
+def test_chain_of_two_by_hand():
+    # R = 50 kOhm, 1 fF at each end, no contacts. The far segment is jwC in parallel with 1/R to the
+    # line, and the near one sees 2 jwC + 1/R at its far node:
+    # Y = jwC + 1 / (R + 1 / (2 jwC + 1/R)) = 1.2566e-5 j + 1 / (50e3 + 1 / (2e-5 + 2.5133e-5 j))
+    # The far node is 19386 - 24362j Ohm, so Re Y = 69386 / (69386^2 + 24362^2) = 1.2830e-5 S.
+    segment = Resistor(ohms=50e3, contact_ohms=0.0, end_farads=1e-15)
+    far = 1 / (2e-5 + 2j * OMEGA * 1e-15)
+    by_hand = 1j * OMEGA * 1e-15 + 1 / (50e3 + far)
+    assert Chain(segment, 2).admittance(OMEGA) == pytest.approx(by_hand, rel=1e-12)
+    assert by_hand.real == pytest.approx(1.2830e-5, rel=1e-4)
+
+
+def test_long_chain_is_the_rc_line():
+    # The rhigh of the second review's case 1, 200 kOhm and 5.965 fF, as a uniform line with its far end
+    # grounded: Y = sqrt(jwC/R) coth(sqrt(jwCR)), 73.1 kOhm. 40 sections hold it within 1%.
+    line = (1j * OMEGA * 5.965e-15 / 200e3) ** 0.5 / np.tanh((1j * OMEGA * 5.965e-15 * 200e3) ** 0.5)
+    segment = Resistor(ohms=5e3, contact_ohms=0.0, end_farads=5.965e-15 / 80)
+    chain = Chain(segment, 40).admittance(OMEGA)
+    assert chain.real == pytest.approx(line.real, rel=0.01)
+    assert 1 / line.real == pytest.approx(73.1e3, rel=0.01)
+
+
+@pytest.mark.parametrize("count", [0, -1, 2.0, True])
+def test_chain_count_must_be_whole(count):
+    with pytest.raises(BudgetError, match="count"):
+        Chain(Resistor(ohms=1e3, contact_ohms=0.0, end_farads=0.0), count)
+
+
+def test_comb_adds_to_the_stack():
+    # Q = 2 / (w C (R_on + comb)) = 2 / (1.25664e10 * 280e-15 * 30) = 18.95
+    cell = bare_stack(on_ohms=22.08, comb_ohms=7.92)
+    assert q_on(cell) == pytest.approx(18.946, rel=1e-4)
+    admittance, losses = on_solution(cell)
+    assert losses["comb"] / losses["on_resistance"] == pytest.approx(7.92 / 22.08, rel=1e-6)
+
+
+def test_broken_chain_fails(design):
+    cell = dtc_cell(design)
+    for device in cell.devices:
+        if device.name == "RG1_5":
+            device.nets = ("RG1_4_5", "G") + tuple(device.nets[2:])
+    with pytest.raises(BudgetError, match="RG1 is not one chain"):
+        budget.resistors_by_line(cell, None)
+
+
+def test_chains_of_unequal_length_fail(design):
+    cell = dtc_cell(design)
+    cell.devices = [device for device in cell.devices if device.name != "RB2_10"]
+    for device in cell.devices:
+        if device.name == "RB2_9":
+            device.nets = (device.nets[0], "VSS") + tuple(device.nets[2:])
+    with pytest.raises(BudgetError, match="body chain length"):
+        budget.resistors_by_line(cell, None)

@@ -1,16 +1,20 @@
+import copy
+import math
 import re
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 import pytest
 
-from yancap.pdk import MIM_FF_PER_UM2, MODELS, RULES
+from yancap.pdk import LAYERS, METALS, MIM_FF_PER_UM2, MODELS, RULES, VIAS
 from yancap.primitives.devices import mim_capacitance, resistor_ohms
 
 CELLS = ["dtc_switch", "dtc_well"]
-ROLES = {"G": "gate", "B": "body", "NW": "ring", "SD": "source_drain"}
-RESISTOR_NAME = re.compile(r"R(G|B|NW|SD)\w+$")
+SEGMENT_NAME = re.compile(r"(R(G|B|NW|SD)[A-Z0-9]*)_(\d+)$")
+MOST_SEGMENT_OHMS = 10e3
+LINES = {"gate": "G", "body": "VSS", "ring": "VDDH", "source_drain": "SD"}
 
 
 def files(folder):
@@ -86,24 +90,165 @@ def test_switch_coupling_capacitors(design, switch_devices):
         assert mim_capacitance(width, length) == pytest.approx(coupling[int(name[2:]) - 1], abs=tolerance), name
 
 
-def test_switch_resistors(design, switch_devices):
-    resistors = design["resistors"]
-    count = design["switch"]["devices"]
-    found = {role: 0 for role in ROLES.values()}
-    for name, (model, nets, params) in switch_devices.items():
-        if not name.startswith("R"):
+# RESISTOR CHAINS
+def chain_ends(count, top="T", bottom="B"):
+    """Role and cell net of every bias resistor chain of a column of count devices."""
+    ends = {}
+    for k in range(1, count + 1):
+        ends["RG%d" % k] = ("gate", "g%d" % k)
+        ends["RB%d" % k] = ("body", "body%d" % k)
+        ends["RNW%d" % k] = ("ring", "ring%d" % k)
+    for k in range(1, count):
+        ends["RSDN%d" % k] = ("source_drain", "n%d" % k)
+    ends["RSDT"] = ("source_drain", top)
+    ends["RSDB"] = ("source_drain", bottom)
+    return ends
+
+
+def check_chains(resistors, devices, ends):
+    """Each chain holds ceil(R / 10 kOhm) segments of at most 10 kOhm that sum to R, in series from its
+    cell net to its line, and each inner net joins two segments and nothing else."""
+    chains = {}
+    for name, item in devices.items():
+        if name.startswith("R"):
+            match = SEGMENT_NAME.match(name)
+            assert match, "%s is no segment of a known role" % name
+            chains.setdefault(match.group(1), {})[int(match.group(3))] = item
+    assert sorted(chains) == sorted(ends)
+    uses = Counter(net for _, nets, _ in devices.values() for net in nets)
+    for name, segments in chains.items():
+        role, net = ends[name]
+        kind, kohm = resistors[role]["kind"], resistors[role]["kohm"]
+        count = math.ceil(kohm * 1e3 / MOST_SEGMENT_OHMS)
+        assert sorted(segments) == list(range(1, count + 1)), name
+        total = 0.0
+        for index in range(1, count + 1):
+            model, (first, second, bulk), params = segments[index]
+            segment = "%s_%d" % (name, index)
+            assert model == MODELS[kind], segment
+            assert first != second, "%s is shorted" % segment
+            assert net in (first, second), "%s does not continue from %s" % (segment, net)
+            net = second if first == net else first
+            if index < count:
+                assert uses[net] == 2, "inner net %s of %s touches %d terminals" % (net, name, uses[net])
+            width, length = micro(params["w"]), micro(params["l"])
+            assert width == pytest.approx(resistors["width_um"], abs=1e-6), segment
+            assert int(params["b"]) == 0, segment
+
+            # length is snapped to the layout grid, so allow half a grid step of it
+            assert resistor_ohms(kind, width, length - RULES["grid"] / 2, 0) <= MOST_SEGMENT_OHMS, segment
+            total += resistor_ohms(kind, width, length, 0)
+        assert net == LINES[role], "%s ends on %s" % (name, net)
+        assert total == pytest.approx(kohm * 1e3, rel=1e-3), name
+
+
+def test_switch_resistor_chains(design, switch_devices):
+    # dtc8 gives every role 100 kOhm, so ten segments of 10 kOhm, 170 in all
+    assert sum(1 for name in switch_devices if name.startswith("R")) == 170
+    check_chains(design["resistors"], switch_devices, chain_ends(design["switch"]["devices"]))
+
+
+# A design with a chain of every parity: one segment, an odd count, an even count and a long odd count
+MIXED = {"gate": 95.0, "source_drain": 45.0, "body": 1.94, "ring": 250.0}
+
+
+def mixed(design):
+    changed = copy.deepcopy(design)
+    for role, kohm in MIXED.items():
+        changed["resistors"][role]["kohm"] = kohm
+    return changed
+
+
+@pytest.fixture(scope="module")
+def mixed_build(design, tmp_path_factory):
+    from yancap import layout, netlist
+    from yancap.cells.switch import dtc_switch
+    folder = tmp_path_factory.mktemp("mixed")
+    cell = dtc_switch(mixed(design))
+    netlist.write(cell, folder / "dtc_switch.spice")
+    layout.write(cell, folder / "dtc_switch.gds")
+    return cell, folder
+
+
+def test_mixed_resistor_chains(design, mixed_build):
+    _, folder = mixed_build
+    devices = netlist_devices(folder / "dtc_switch.spice")
+    check_chains(mixed(design)["resistors"], devices, chain_ends(design["switch"]["devices"]))
+
+
+def head_nets(cell, gds):
+    """Net of the drawn metal under each resistor head: (device, terminal) to a net id of the layout."""
+    import klayout.db as kdb
+    from yancap import pdk
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, layout.cell(cell.name), []))
+    stack = []
+    for metal in METALS:
+        stack.append(extractor.make_layer(layout.layer(*LAYERS[metal]), metal))
+        if metal in VIAS:
+            stack.append(extractor.make_layer(layout.layer(*LAYERS[VIAS[metal]]), VIAS[metal]))
+    for lower, upper in zip(stack, stack[1:]):
+        extractor.connect(lower)
+        extractor.connect(lower, upper)
+    extractor.connect(stack[-1])
+    extractor.extract_netlist()
+    nets = {}
+    for device in cell.devices:
+        if device.kind not in ("rppd", "rhigh"):
             continue
-        match = RESISTOR_NAME.match(name)
-        assert match, "%s has no known role" % name
-        role = ROLES[match.group(1)]
-        found[role] += 1
-        kind = resistors[role]["kind"]
-        assert model == MODELS[kind], name
-        width, length = micro(params["w"]), micro(params["l"])
-        assert width == pytest.approx(resistors["width_um"], abs=1e-6), name
-        ohms = resistor_ohms(kind, width, length, int(params["b"]))
-        assert ohms == pytest.approx(resistors[role]["kohm"] * 1e3, rel=1e-3), name
-    assert found == {"gate": count, "body": count, "ring": count, "source_drain": count + 1}
+        heads = sorted(pdk.pcell_geometry(device.kind, device.params)["Metal1"], key=lambda box: box[1])
+        for terminal, head in enumerate(heads):
+            point = kdb.DPoint(device.x + (head[0] + head[2]) / 2, device.y + (head[1] + head[3]) / 2)
+            net = extractor.probe_net(stack[0], point)
+            assert net is not None, "no metal on head %d of %s" % (terminal, device.name)
+            nets[device.name, terminal] = net.cluster_id
+    return nets
+
+
+@pytest.mark.parametrize("which", ["dtc8", "mixed"])
+def test_drawn_chains_follow_the_netlist(design, built, mixed_build, which):
+    # Every net of the netlist is one piece of metal in the layout, and no two share one.
+    from yancap.cells.switch import dtc_switch
+    cell, gds = (dtc_switch(design), built / "gds" / "dtc_switch.gds") if which == "dtc8" else \
+        (mixed_build[0], mixed_build[1] / "dtc_switch.gds")
+    drawn = {}
+    for (name, terminal), net in head_nets(cell, gds).items():
+        device = next(device for device in cell.devices if device.name == name)
+        drawn.setdefault(device.nets[terminal], set()).add(net)
+    assert {net: pieces for net, pieces in drawn.items() if len(pieces) != 1} == {}
+    owners = Counter(next(iter(pieces)) for pieces in drawn.values())
+    assert [net for net, pieces in drawn.items() if owners[next(iter(pieces))] > 1] == []
+
+
+def test_resistor_rows_fit_the_column(design):
+    from yancap.cells.switch import dtc_switch
+    cell = dtc_switch(design)
+    wells = [device for device in cell.devices if device.kind == "isolbox"]
+    column = max(device.x + device.params["l"] for device in wells) - min(device.x for device in wells)
+    resistors = [device for device in cell.devices if device.kind in ("rppd", "rhigh")]
+    for above in (True, False):
+        row = [device for device in resistors if (device.y > 0) == above]
+        assert row
+        width = max(device.x + device.params["w"] for device in row) - min(device.x for device in row)
+        assert width <= column, "%s row is %.2f um wide, the column %.2f um" % ("top" if above else "bottom", width,
+                                                                               column)
+
+
+@pytest.mark.parametrize("count, levels, counts", [
+    (1, 1, [1]), (1, 2, [1]), (2, 1, [1, 1]), (10, 1, [5, 5]), (10, 2, [5, 5]), (12, 2, [7, 5]),
+    (9, 2, [9]), (9, 3, [3, 3, 3]), (25, 5, [5, 5, 5, 5, 5]), (2, 5, [1, 1]),
+])
+def test_level_counts(count, levels, counts):
+    from yancap.primitives.resistor_strip import level_counts
+    assert level_counts(count, levels) == counts
+
+
+@pytest.mark.parametrize("ohms, count", [(1939.0, 1), (9900.0, 1), (10e3, 1), (10.1e3, 2), (100e3, 10),
+                                         (100.1e3, 11), (250e3, 25)])
+def test_segment_count(ohms, count):
+    from yancap.primitives.resistor_strip import segment_count
+    assert segment_count(ohms) == count
 
 
 # STACK COUNT
@@ -135,14 +280,12 @@ def test_unit_cell_stack_follows_the_count(design, tmp_path, count):
         assert (drain, source) == (nodes[k - 1], nodes[k])
         assert (gate, body) == ("g%d" % k, "body%d" % k)
 
-    # C_U pair on the stack ends, one C_C and one R_SD on every node
+    # C_U pair on the stack ends, one C_C and one R_SD chain on every node
     assert devices["CU1"][1] == ["A", "n0"]
     assert devices["CU2"][1] == ["B", nodes[-1]]
     assert sorted(tuple(sorted(devices["CC%d" % k][1])) for k in range(1, count + 1)) == \
         sorted(tuple(sorted(nodes[k - 1:k + 1])) for k in range(1, count + 1))
-    stack_resistors = sorted(net for name, item in devices.items() if name.startswith("RSD")
-                             for net in item[1][:2] if net != "SD")
-    assert stack_resistors == sorted(nodes)
+    check_chains(design["resistors"], devices, chain_ends(count, nodes[0], nodes[-1]))
     inner = {net for _, nets, _ in devices.values() for net in nets if re.fullmatch(r"n\d+", net)}
     assert inner == set(nodes)
 

@@ -65,7 +65,7 @@ def test_cv_misspelt_ring_fails(built, tmp_path):
 def test_cv_stack_node_off_its_line_fails(built, tmp_path):
     # n2 fed from G instead of SD pulls the whole ON stack up from the SD level.
     netlist, wells = inputs(built)
-    netlist = altered(netlist, tmp_path / "cell.spice", "XRSDN2 n2 SD VSS", "XRSDN2 n2 G VSS")
+    netlist = altered(netlist, tmp_path / "cell.spice", "XRSDN2_10 RSDN2_9_10 SD VSS", "XRSDN2_10 RSDN2_9_10 G VSS")
     with pytest.raises(SimulationError, match="levels check failed: ON, n0"):
         cell_sim.run("cv", tmp_path / "run", netlist, wells)
 
@@ -73,7 +73,7 @@ def test_cv_stack_node_off_its_line_fails(built, tmp_path):
 def test_cv_stack_node_held_at_ground_fails_off(built, tmp_path):
     # n2 fed from VSS instead of SD passes in the ON state, where SD is 0 V too.
     netlist, wells = inputs(built)
-    netlist = altered(netlist, tmp_path / "cell.spice", "XRSDN2 n2 SD VSS", "XRSDN2 n2 VSS VSS")
+    netlist = altered(netlist, tmp_path / "cell.spice", "XRSDN2_10 RSDN2_9_10 SD VSS", "XRSDN2_10 RSDN2_9_10 VSS VSS")
     with pytest.raises(SimulationError, match="levels check failed: OFF"):
         cell_sim.run("cv", tmp_path / "run", netlist, wells)
     log = (tmp_path / "run" / "ngspice.log").read_text()

@@ -632,7 +632,7 @@ def test_misspelt_ring_fails(built, tmp_path):
 def test_network_deck_checks_its_levels(built, tmp_path):
     # n2 fed from G instead of SD passes the Python checks and must fail in the deck
     netlist, wells = inputs(built)
-    netlist = altered(netlist, tmp_path / "cell.spice", "XRSDN2 n2 SD VSS", "XRSDN2 n2 G VSS")
+    netlist = altered(netlist, tmp_path / "cell.spice", "XRSDN2_10 RSDN2_9_10 SD VSS", "XRSDN2_10 RSDN2_9_10 G VSS")
     with pytest.raises(SimulationError, match="levels check failed: off"):
         cv_poly.simulate(netlist, wells, tmp_path / "run", cv_poly.DEFAULT_PAV_DBM)
 

@@ -79,9 +79,12 @@ with open(ROOT / "designs" / "dtc8.toml", "rb") as handle:
 LEAST_FF, MOST_FF = 14.4112, 236.5624
 EDGE_STEP_FF = 0.01
 
-# Least rhigh of 0.5 um width: seven 0.5 um segments and six bends of 2 / 1.85 x 0.46 + 0.18 um make
-# 7.563784 um, over 0.42 um of effective width 18.00901 squares of 1360 Ohm, plus two 80 Ohm um heads.
-LEAST_RHIGH_KOHM = 24.812253
+# Least resistors of 0.5 um width, one straight segment 0.5 um long. For rhigh that is 0.5 um over
+# 0.5 - 2 x 0.04 = 0.42 um of effective width, 1.190476 squares of 1360 Ohm (1619.048 Ohm), plus two
+# heads of 80 Ohm um / 0.5 um (320 Ohm). For rppd it is 0.5 um over 0.5 + 2 x 0.006 = 0.512 um,
+# 0.9765625 squares of 260 Ohm (253.90625 Ohm), plus two heads of 35 Ohm um / 0.5 um (140 Ohm).
+LEAST_RHIGH_KOHM = 1.939048
+LEAST_RPPD_KOHM = 0.39390625
 
 # Least cap_cmim, 1.14 um square: 1.5 x 1.2996 + 0.08 x 2.28 fF
 LEAST_UNIT_FF = 2.1318
@@ -106,9 +109,12 @@ ACCEPTED = [
     pytest.param({"switch.devices": 4, "switch.coupling_ff": [100, 60, 40, 25]}, id="coupling as whole numbers"),
     pytest.param({"resistors.width_um": 0.5}, id="resistor width at the minimum"),
     pytest.param({"resistors.ring.kind": "rhigh"}, id="rhigh resistor"),
-    pytest.param({"resistors.gate.kind": "rppd", "resistors.gate.kohm": 4.14}, id="rppd just above its shortest segments"),
-    pytest.param({"resistors.ring.kind": "rhigh", "resistors.ring.kohm": LEAST_RHIGH_KOHM + EDGE_STEP_FF},
-                 id="rhigh just above its shortest"),
+    pytest.param({"resistors.gate.kind": "rppd", "resistors.gate.kohm": 1.01 * LEAST_RPPD_KOHM},
+                 id="rppd just above its shortest segment"),
+    pytest.param({"resistors.ring.kind": "rhigh", "resistors.ring.kohm": 1.01 * LEAST_RHIGH_KOHM},
+                 id="rhigh just above its shortest segment"),
+    pytest.param({"resistors.body.kohm": 10.0}, id="rhigh of one whole segment"),
+    pytest.param({"resistors.body.kohm": 10.01}, id="rhigh just over one segment"),
     pytest.param({"cell.weight": 1, "cell.unit_cap_ff": LEAST_UNIT_FF + EDGE_STEP_FF},
                  id="weight 1 with the least cap_cmim"),
     pytest.param({"bias.sd_on": 0}, id="bias at 0 V"),
@@ -177,9 +183,10 @@ REFUSED = [
     pytest.param({"cell.weight": 0}, "cell.weight", id="cell weight 0"),
     pytest.param({"cell.weight": 1, "cell.unit_cap_ff": LEAST_UNIT_FF - EDGE_STEP_FF}, "cell.unit_cap_ff",
                  id="unit capacitor just below the smallest cap_cmim"),
-    pytest.param({"resistors.gate.kind": "rppd", "resistors.gate.kohm": 4.12}, "resistors.gate.kohm", id="rppd below its shortest segments"),
-    pytest.param({"resistors.ring.kind": "rhigh", "resistors.ring.kohm": LEAST_RHIGH_KOHM - EDGE_STEP_FF},
-                 "resistors.ring.kohm", id="rhigh just below its shortest segments"),
+    pytest.param({"resistors.gate.kind": "rppd", "resistors.gate.kohm": 0.99 * LEAST_RPPD_KOHM},
+                 "resistors.gate.kohm", id="rppd just below its shortest segment"),
+    pytest.param({"resistors.ring.kind": "rhigh", "resistors.ring.kohm": 0.99 * LEAST_RHIGH_KOHM},
+                 "resistors.ring.kohm", id="rhigh just below its shortest segment"),
 
     # bias
     pytest.param({"bias.vddh": 3.3, "bias.g_on": 3.4}, "bias.g_on", id="bias above vddh"),
@@ -243,7 +250,9 @@ def test_unknown_key(root, tmp_path, new, field):
 ADVISED = [
     pytest.param({"switch.coupling_ff": [100.0, 60.0, 40.0, 14.0]}, "switch.coupling_ff", 3, 14.42, id="least C_C"),
     pytest.param({"switch.coupling_ff": [240.0, 60.0, 40.0, 25.0]}, "switch.coupling_ff", 0, 236.5, id="largest C_C"),
-    pytest.param({"resistors.ring.kohm": 20.0}, "resistors.ring.kohm", None, 24.82, id="least rhigh"),
+    pytest.param({"resistors.ring.kohm": 1.5}, "resistors.ring.kohm", None, 1.94, id="least rhigh"),
+    pytest.param({"resistors.gate.kind": "rppd", "resistors.gate.kohm": 0.3}, "resistors.gate.kohm", None, 0.394,
+                 id="least rppd"),
     pytest.param({"cell.weight": 1, "cell.unit_cap_ff": 2.0}, "cell.unit_cap_ff", None, 2.132, id="least C_U"),
 ]
 
@@ -260,6 +269,14 @@ def test_advised_value_is_accepted(root, tmp_path, changes, field, index, advise
         value[index] = advised
     path, _ = variant(root, tmp_path, dict(changes, **{field: value}))
     load(path)
+
+
+@pytest.mark.parametrize("kind, least", [("rhigh", LEAST_RHIGH_KOHM), ("rppd", LEAST_RPPD_KOHM)])
+def test_least_resistor_matches_hand_figure(root, tmp_path, kind, least):
+    path, _ = variant(root, tmp_path, {"resistors.body.kind": kind, "resistors.body.kohm": 0.9 * least})
+    with pytest.raises(DescriptionError) as caught:
+        load(path)
+    assert "below %.4g kohm" % least in str(caught.value)
 
 
 def test_finger_message_names_both_fields(root, tmp_path):
@@ -361,9 +378,14 @@ def largest_coupling(data):
     data["switch"]["coupling_ff"] = [MOST_FF] * data["switch"]["devices"]
 
 
-def smallest_resistance(data):
+def smallest_rhigh(data):
     for role in description.ROLES:
         data["resistors"][role] = {"kind": "rhigh", "kohm": LEAST_RHIGH_KOHM}
+
+
+def smallest_rppd(data):
+    for role in description.ROLES:
+        data["resistors"][role] = {"kind": "rppd", "kohm": LEAST_RPPD_KOHM}
 
 
 def smallest_unit(data):
@@ -375,13 +397,14 @@ def legal_cap(device):
 
 
 def legal_resistor(device):
-    return device.params["l"] > 0
+    return device.params["l"] >= RULES["res.min_length"] and device.params["b"] == 0
 
 
 EDGES = [
     pytest.param(smallest_coupling, ("cmim",), legal_cap, id="smallest coupling"),
     pytest.param(largest_coupling, ("cmim",), legal_cap, id="largest coupling"),
-    pytest.param(smallest_resistance, description.RESISTOR_KINDS, legal_resistor, id="smallest resistance"),
+    pytest.param(smallest_rhigh, description.RESISTOR_KINDS, legal_resistor, id="smallest rhigh"),
+    pytest.param(smallest_rppd, description.RESISTOR_KINDS, legal_resistor, id="smallest rppd"),
     pytest.param(smallest_unit, ("cmim",), legal_cap, id="smallest unit capacitor"),
 ]
 

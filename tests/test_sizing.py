@@ -455,6 +455,19 @@ def test_header_loses_only_its_wells():
     assert bias == []
 
 
+def test_header_loses_the_spread_wells_of_an_rc_extraction():
+    spread = HEADER.replace("dtc_cell_32.wells.spice", "dtc_cell_32.rc_wells.spice")
+    keep, wells, bias = sizing.split_header(spread, KIT)
+    assert wells == Path("/project/build/pex/dtc_cell_32.rc_wells.spice")
+    assert keep == HEADER.splitlines()[:-1]
+    both = spread + '.include "/project/build/pex/dtc_cell_32.wells.spice"\n'
+    with pytest.raises(SizingError, match="exactly once, not 2 times"):
+        sizing.split_header(both, KIT)
+    other = HEADER.replace("dtc_cell_32.wells.spice", "dtc_switch.rc_wells.spice")
+    with pytest.raises(SizingError, match="neither the kit's"):
+        sizing.split_header(other, KIT)
+
+
 def test_header_keeps_its_bias_levels():
     keep, wells, bias = sizing.split_header(HEADER_BIAS, KIT)
     assert wells == Path("/project/build/pex/dtc_cell_32.wells.spice")

@@ -7,11 +7,12 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, altered
 from yancap.analysis import stress
 from yancap.analysis.stress import StressError
 
 CASE_FOLDER = CASES / "stress"
+WELLS_CASES = CASES / "wells"
 FREQUENCY = 2e9
 PERIOD = 1 / FREQUENCY
 SAMPLES_PER_PERIOD = 400     # a multiple of 4, so the crest of a sine is a sample
@@ -58,6 +59,15 @@ def write_run(folder, waves, early=EARLY, late=LATE, frequency=FREQUENCY, measur
              "late_to_s = %r" % late[1]]
     lines += ["meas_vds_m%d = %.9g" % (index, value) for index, value in enumerate(measured, 1)]
     (folder / stress.WINDOWS).write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def with_deck(folder, cells="one_well.spice"):
+    """The deck, cells and wells include that signoff leaves beside the waveforms, for the names check."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("run.sp", "one_well.rc_wells.spice"):
+        shutil.copyfile(WELLS_CASES / name, folder / name)
+    shutil.copyfile(WELLS_CASES / cells, folder / stress.CELLS)
     return folder
 
 
@@ -296,10 +306,11 @@ def test_command_prints_figures_and_setters(tmp_path):
     time = time_axis()
     waves = quiet_cell(time)
     waves[stress.node("n0")] = sine(time, 1.5, offset=0.4)
-    folder = write_run(tmp_path / "run", waves)
+    folder = with_deck(write_run(tmp_path / "run", waves))
     result = subprocess.run([sys.executable, "-m", "yancap.analysis.stress"], cwd=ROOT, capture_output=True,
                             text=True, env=os.environ | {"SIGNOFF_DIR": str(folder)})
     assert result.returncode == 0, result.stderr
+    assert "wells names check passed: one_well.rc_wells.spice" in result.stdout
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", result.stdout))
     assert set(stress.FIGURES) <= set(figures)
     assert float(figures["vds_peak_max"]) == pytest.approx(1.9)
@@ -308,12 +319,55 @@ def test_command_prints_figures_and_setters(tmp_path):
 
 
 def test_command_exits_nonzero_on_garbled_run(tmp_path):
-    folder = write_run(tmp_path / "run", quiet_cell(time_axis()))
+    folder = with_deck(write_run(tmp_path / "run", quiet_cell(time_axis())))
     shutil.copyfile(CASE_FOLDER / "garbled_truncated.txt", folder / stress.WAVEFORMS)
     result = subprocess.run([sys.executable, "-m", "yancap.analysis.stress"], cwd=ROOT, capture_output=True,
                             text=True, env=os.environ | {"SIGNOFF_DIR": str(folder)})
     assert result.returncode != 0
     assert "holds 11 values for 19 columns" in result.stderr
+    assert not re.search(r"(?m)^\w+ = ", result.stdout)
+
+
+# WELLS NAMES
+def test_wells_names_of_the_run_pass(tmp_path):
+    folder = with_deck(tmp_path / "run")
+    assert stress.check_wells_names(folder) == folder / "one_well.rc_wells.spice"
+
+
+def test_renamed_piece_fails_the_wells_names(tmp_path):
+    folder = with_deck(tmp_path / "run")
+    text = (folder / stress.CELLS).read_text()
+    assert text.count("body1__label1xt0") == 4
+    (folder / stress.CELLS).write_text(text.replace("body1__label1xt0", "body1__label1xt3"))
+    with pytest.raises(StressError, match=r"names xdut\.body1__label1xt0, which one_well does not hold"):
+        stress.check_wells_names(folder)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda folder: (folder / stress.DECK).unlink(), "run.sp: no deck"),
+    (lambda folder: (folder / stress.CELLS).unlink(), "cells.spice: no such netlist"),
+    (lambda folder: (folder / "one_well.rc_wells.spice").unlink(), "one_well.rc_wells.spice: no wells file"),
+    (lambda folder: altered(folder / stress.DECK, folder / stress.DECK, '.include "one_well.rc_wells.spice"\n', ""),
+     "0 wells includes of one_well"),
+    (lambda folder: altered(folder / stress.DECK, folder / stress.DECK, "xdut T B G 0 VDDH one_well\n", ""),
+     "0 instances xdut"),
+    (lambda folder: shutil.copyfile(WELLS_CASES / "garbled_netlist.spice", folder / stress.CELLS),
+     "cells.spice:9: cannot parse"),
+])
+def test_wells_names_check_that_cannot_run_fails(tmp_path, edit, message):
+    folder = with_deck(tmp_path / "run")
+    edit(folder)
+    with pytest.raises(StressError, match=re.escape(message)):
+        stress.check_wells_names(folder)
+
+
+def test_command_fails_on_a_renamed_piece(tmp_path):
+    folder = with_deck(write_run(tmp_path / "run", quiet_cell(time_axis())))
+    altered(folder / stress.CELLS, folder / stress.CELLS, "body1__label1xt1 ", "body1__label1xt5 ")
+    result = subprocess.run([sys.executable, "-m", "yancap.analysis.stress"], cwd=ROOT, capture_output=True,
+                            text=True, env=os.environ | {"SIGNOFF_DIR": str(folder)})
+    assert result.returncode != 0
+    assert "names xdut.body1__label1xt1, which one_well does not hold" in result.stderr
     assert not re.search(r"(?m)^\w+ = ", result.stdout)
 
 

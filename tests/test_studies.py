@@ -102,6 +102,19 @@ def test_tolerance_edges():
     assert not within(1.0, 1.016, TOLERANCE)
 
 
+# The cell's own rhigh: the chain of ten that it draws now loads its node like 70 kOhm, and the
+# serpentine that it drew before like 99.4 kOhm. The budget's models of both are a second computation.
+def test_cell_chain_against_the_budget_model(figures):
+    from yancap.analysis.budget import Chain, poly_resistor
+    omega = 2 * np.pi * FREQUENCY
+    chain = Chain(poly_resistor("rhigh", 0.5, 2.99, 0), 10)
+    single = poly_resistor("rhigh", 0.5, 3.815, 6)
+    assert figures["case1_cell_chain_rdc_kohm"] == pytest.approx(chain.dc_ohms / 1e3, rel=1e-3)
+    assert figures["case1_cell_chain_rp_kohm"] == pytest.approx(1e-3 / chain.admittance(omega).real, rel=0.01)
+    assert figures["case1_cell_single_rp_kohm"] == pytest.approx(1e-3 / single.admittance(omega).real, rel=0.01)
+    assert figures["case1_cell_chain_rp_kohm"] < 0.75 * figures["case1_cell_single_rp_kohm"]
+
+
 # CASE 2, SD_OFF REFERENCE
 
 def test_reference_shifts_add_up(figures):

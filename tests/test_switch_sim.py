@@ -192,3 +192,4 @@ def test_parser_fails_on_ngspice_error():
 def test_parser_fails_without_wells_confirmation():
     with pytest.raises(SimulationError, match="wells check did not report: wells check passed: OFF"):
         switch_sim.parse((CASE_FOLDER / "wells_unconfirmed.log").read_text())
+

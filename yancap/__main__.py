@@ -24,6 +24,16 @@ def build(path, out):
     write_bias(design, out / "netlist" / "bias.spice")
 
 
+def spread(cells, out):
+    """Spread wells include of each cell, from its GDS and the extraction that make saved."""
+    for cell in cells:
+        gds = out / "gds" / (cell + ".gds")
+        extracted = out / wells.EXTRACTED / (cell + ".spice")
+        found = wells.spread_cell(gds, extracted, cell, out / "pex" / wells.spread_name(cell))
+        print("spread %d wells of %s over %d body pieces"
+              % (len(found), cell, sum(1 + len(item.fingers) for item in found)))
+
+
 def write_bias(design, path):
     """The switch levels of [bias] as parameters for every bench; vdd and vddl come from the corner."""
     bias = design["bias"]
@@ -39,9 +49,15 @@ def main(argv=None):
     command = commands.add_parser("build", help="write the netlists and layouts of a design")
     command.add_argument("design", type=Path)
     command.add_argument("--out", type=Path, default=Path("build"))
+    command = commands.add_parser("spread", help="spread the wells of built cells over their extracted body pieces")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--out", type=Path, default=Path("build"))
     arguments = parser.parse_args(argv)
     try:
-        build(arguments.design, arguments.out)
+        if arguments.command == "build":
+            build(arguments.design, arguments.out)
+        else:
+            spread(arguments.cells, arguments.out)
     except (design_description.DescriptionError, wells.WellError) as error:
         print("yancap: %s" % error, file=sys.stderr)
         return 2

@@ -4,7 +4,6 @@ import tomllib
 
 from . import pdk
 from .pdk import RULES, SHEET_OHMS
-from .cells.switch import RESISTOR_BENDS
 from .primitives.devices import hv_activ_width, mim_capacitance, resistor_ohms
 from .primitives.switch_column import MIM_INSET as MIM_INSET_UM
 from .primitives.switch_column import MIM_OVERHANG as MIM_OVERHANG_UM
@@ -207,10 +206,10 @@ def check_resistors(resistors):
         if table["kohm"] <= 0:
             refuse("resistors.%s.kohm" % role, "%g kohm is not positive" % table["kohm"],
                    "Give a resistance above zero")
-        least = resistor_ohms(table["kind"], width, MIN_SEGMENT_UM, RESISTOR_BENDS) / 1e3
+        least = resistor_ohms(table["kind"], width, MIN_SEGMENT_UM, 0) / 1e3
         if table["kohm"] < least - TOLERANCE:
-            refuse("resistors.%s.kohm" % role, "%g kohm is below %.4g kohm, the %s with %d bends and %g um segments"
-                   % (table["kohm"], least, table["kind"], RESISTOR_BENDS, MIN_SEGMENT_UM),
+            refuse("resistors.%s.kohm" % role, "%g kohm is below %.4g kohm, one straight %s segment %g um long"
+                   % (table["kohm"], least, table["kind"], MIN_SEGMENT_UM),
                    "Use %.4g kohm or more" % legal_figure(least, True))
 
 

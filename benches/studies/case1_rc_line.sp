@@ -57,6 +57,22 @@ xh20 h20 0 line20 cbody={c_rhigh}
 vh40 h40 0 dc 0 ac 1
 xh40 h40 0 line40 cbody={c_rhigh}
 
+* RHIGH OF THE UNIT CELL, 100 KOHM, FAR END AND BODY GROUNDED
+* The six-bend serpentine that the cell drew before, and the chain of ten 2.99 um segments it draws now.
+vhs hs 0 dc 0 ac 1
+xhs hs 0 0 rhigh w={width} l=3.815u b=6
+vhc hc 0 dc 0 ac 1
+xhc1 hc c1 0 rhigh w={width} l=2.99u b=0
+xhc2 c1 c2 0 rhigh w={width} l=2.99u b=0
+xhc3 c2 c3 0 rhigh w={width} l=2.99u b=0
+xhc4 c3 c4 0 rhigh w={width} l=2.99u b=0
+xhc5 c4 c5 0 rhigh w={width} l=2.99u b=0
+xhc6 c5 c6 0 rhigh w={width} l=2.99u b=0
+xhc7 c6 c7 0 rhigh w={width} l=2.99u b=0
+xhc8 c7 c8 0 rhigh w={width} l=2.99u b=0
+xhc9 c8 c9 0 rhigh w={width} l=2.99u b=0
+xhc10 c9 0 0 rhigh w={width} l=2.99u b=0
+
 * BODY CAPACITANCE, BOTH ENDS TIED
 vpkt pkt 0 dc 0 ac 1
 xpkt pkt pkt 0 rppd w={width} l={l_rppd} b=0
@@ -85,6 +101,10 @@ print case1_rppd_kit_cbody_ff
 print case1_rppd_sections_cbody_ff
 print case1_rhigh_kit_cbody_ff
 print case1_rhigh_sections_cbody_ff
+let case1_cell_single_rdc_kohm = 1e-3/real(-i(vhs))
+let case1_cell_chain_rdc_kohm = 1e-3/real(-i(vhc))
+print case1_cell_single_rdc_kohm
+print case1_cell_chain_rdc_kohm
 
 * 2 GHZ
 ac lin 1 2g 2g
@@ -109,5 +129,9 @@ print case1_rhigh_sec20_rp_kohm
 print case1_rhigh_sec40_rp_kohm
 print case1_rhigh_kit_cin_ff
 print case1_rhigh_sec40_cin_ff
+let case1_cell_single_rp_kohm = 1e-3/real(-i(vhs))
+let case1_cell_chain_rp_kohm = 1e-3/real(-i(vhc))
+print case1_cell_single_rp_kohm
+print case1_cell_chain_rp_kohm
 .endc
 .end

@@ -1,13 +1,17 @@
 import argparse
+import dataclasses
 import math
 import sys
+from collections import Counter
 from dataclasses import dataclass, fields
 from pathlib import Path
 
 from .. import description as design_description
+from .. import pdk
 from ..cells.unit import dtc_cell
 from ..pdk import SHEET_OHMS
 from ..primitives.devices import RES_CONTACT_OHM_UM, RES_KAPPA, RES_WIDTH_GROWTH, mim_capacitance
+from . import comb
 from .switch_sim import SimulationError, read_report
 
 FREQUENCY_HZ = 2e9
@@ -53,7 +57,7 @@ def check_fields(record, positive=(), resistors=()):
     for field in fields(record):
         value = getattr(record, field.name)
         if field.name in resistors:
-            if not isinstance(value, Resistor):
+            if not isinstance(value, (Resistor, Chain)):
                 raise BudgetError("%s: %s is missing" % (owner, field.name))
         else:
             checked(owner, field.name, value, field.name in positive)
@@ -86,12 +90,46 @@ class Resistor:
     def dc_ohms(self):
         return self.ohms + 2 * self.contact_ohms
 
+    def impedance(self, omega, load=0j):
+        """Seen from one end, with the other end's contact into the load impedance."""
+        end = 1j * omega * self.end_farads
+        outside = self.contact_ohms + load
+        far = 1 / (end + 1 / outside) if outside else 0
+        near = end + 1 / (self.ohms + far)
+        return self.contact_ohms + 1 / near
+
     def admittance(self, omega):
         """Seen from one end, with the other end on an AC-grounded line."""
-        end = 1j * omega * self.end_farads
-        far = 1 / (end + 1 / self.contact_ohms) if self.contact_ohms else 0
-        near = end + 1 / (self.ohms + far)
-        return 1 / (self.contact_ohms + 1 / near)
+        return 1 / self.impedance(omega)
+
+
+@dataclass(frozen=True)
+class Chain:
+    """Equal segments in series, each the kit's lumped model, as the cell draws every bias resistor."""
+    segment: Resistor
+    count: int
+
+    def __post_init__(self):
+        if not isinstance(self.segment, Resistor):
+            raise BudgetError("Chain: segment is missing")
+        if isinstance(self.count, bool) or not isinstance(self.count, int) or self.count < 1:
+            raise BudgetError("Chain: count = %r must be a whole number of 1 or more" % (self.count,))
+
+    @property
+    def dc_ohms(self):
+        return self.count * self.segment.dc_ohms
+
+    @property
+    def end_farads(self):
+        """Half the chain's capacitance, as one lumped resistor holds at each end."""
+        return self.count * self.segment.end_farads
+
+    def admittance(self, omega):
+        """Seen from one end, with the other end on an AC-grounded line."""
+        impedance = 0j
+        for _ in range(self.count):
+            impedance = self.segment.impedance(omega, impedance)
+        return 1 / impedance
 
 
 def poly_resistor(kind, width_um, length_um, bends, sheet_ohms=None):
@@ -142,17 +180,18 @@ class OnCell:
     body_path_farads: float
     well_farads: float              # each well, p-well to NBL
     substrate_farads: float         # each well, NBL to substrate
-    gate_resistor: Resistor
+    gate_resistor: Resistor         # or a Chain
     body_resistor: Resistor
     stack_resistor: Resistor
     ring_resistor: Resistor
+    comb_ohms: float = 0.0          # whole stack, source and drain metal of every device
 
     def __post_init__(self):
         check_fields(self, positive=("devices", "unit_farads"),
                      resistors=("gate_resistor", "body_resistor", "stack_resistor", "ring_resistor"))
 
 
-LOSSES = ("on_resistance", "stack_resistors", "gate_resistors", "body_resistors", "ring_resistors",
+LOSSES = ("on_resistance", "comb", "stack_resistors", "gate_resistors", "body_resistors", "ring_resistors",
           "gate_paths", "body_paths")
 
 
@@ -192,10 +231,12 @@ def on_ladder(cell, omega):
 
     unit = 1 / (1j * omega * cell.unit_farads)
     half = cell.on_ohms / cell.devices / 2
+    comb = cell.comb_ohms / cell.devices / 2
     steps = [("series", unit, None), ("shunt", stack_line, stack_split)]
     for _ in range(cell.devices):
-        steps += [("series", half, "on_resistance"), ("shunt", gate_branch + body_branch, channel_split),
-                  ("series", half, "on_resistance"), ("shunt", stack_line, stack_split)]
+        steps += [("series", comb, "comb"), ("series", half, "on_resistance"),
+                  ("shunt", gate_branch + body_branch, channel_split),
+                  ("series", half, "on_resistance"), ("series", comb, "comb"), ("shunt", stack_line, stack_split)]
     steps.append(("series", unit, None))
     return steps
 
@@ -299,26 +340,38 @@ def one_value(devices, key, what):
 
 
 def resistors_by_line(circuit, sheet_ohms):
+    """The chain model of each role and the number of chains of each role.
+
+    A chain is every resistor device of one name before its last _, from a cell node to a bias line.
+    """
     lines = {"G": "gate", "VSS": "body", "SD": "stack", "VDDH": "ring"}
-    found = {}
+    chains = {}
     for device in circuit.devices:
-        if device.kind not in ("rppd", "rhigh"):
-            continue
-        line = [net for net in device.nets[:2] if net in lines]
-        if len(line) != 1:
-            raise BudgetError("%s joins %s, not one node and one bias line" % (device.name, " ".join(device.nets[:2])))
-        found.setdefault(lines[line[0]], []).append(device)
+        if device.kind in ("rppd", "rhigh"):
+            chains.setdefault(device.name.rsplit("_", 1)[0], []).append(device)
+    found = {}
+    for name, segments in sorted(chains.items()):
+        ends = Counter(net for segment in segments for net in segment.nets[:2])
+        outer = sorted(net for net, count in ends.items() if count == 1)
+        inner = [net for net, count in ends.items() if count == 2]
+        line = [net for net in outer if net in lines]
+        if len(outer) != 2 or len(line) != 1 or len(inner) != len(segments) - 1 or len(ends) != len(segments) + 1:
+            raise BudgetError("%s is not one chain from a node to a bias line: its ends are %s"
+                              % (name, " ".join(sorted(ends))))
+        found.setdefault(lines[line[0]], []).append(segments)
     models = {}
     for role in lines.values():
         if role not in found:
             raise BudgetError("the cell has no %s resistor" % role)
-        geometry = one_value(found[role], lambda device: (device.kind, device.params["w"], device.params["l"],
-                                                          device.params["b"]), "%s resistor size" % role)
-        models[role] = poly_resistor(*geometry, sheet_ohms=sheet_ohms)
-    return models, {role: len(devices) for role, devices in found.items()}
+        segments = [segment for chain in found[role] for segment in chain]
+        geometry = one_value(segments, lambda device: (device.kind, device.params["w"], device.params["l"],
+                                                       device.params["b"]), "%s segment size" % role)
+        count = one_value(found[role], len, "%s chain length" % role)
+        models[role] = Chain(poly_resistor(*geometry, sheet_ohms=sheet_ohms), count)
+    return models, {role: len(chains) for role, chains in found.items()}
 
 
-def design_cells(circuit, device_figures, vddh, sheet_ohms=None):
+def design_cells(circuit, device_figures, vddh, sheet_ohms=None, comb_ohms=0.0):
     """The OnCell and SettleCell of a unit cell, from the compiler's circuit and one device's kit figures."""
     switches = [device for device in circuit.devices if device.kind == "nmos_hv"]
     units = [device for device in circuit.devices if device.name in ("CU1", "CU2")]
@@ -347,7 +400,7 @@ def design_cells(circuit, device_figures, vddh, sheet_ohms=None):
                 body_path_farads=figure(device_figures, "body_path_ff") * 1e-15,
                 well_farads=well, substrate_farads=substrate,
                 gate_resistor=resistors["gate"], body_resistor=resistors["body"],
-                stack_resistor=resistors["stack"], ring_resistor=resistors["ring"])
+                stack_resistor=resistors["stack"], ring_resistor=resistors["ring"], comb_ohms=comb_ohms)
 
     # The bodies come back through R_B faster than the gates charge, so the body coupling of each
     # device counts as capacitance from the stack to ground.
@@ -360,6 +413,20 @@ def design_cells(circuit, device_figures, vddh, sheet_ohms=None):
     return on, settle
 
 
+def stack_combs(netlist_path, design):
+    """(extracted, hand) source and drain metal of every device, in Ohm over the whole stack."""
+    netlist = comb.read_extracted(netlist_path)
+    sheets = comb.kit_sheets()
+    extracted = hand = 0.0
+    for device in range(1, design["switch"]["devices"] + 1):
+        rows, _, _ = comb.compare(netlist, design, device, sheets)
+        for name, _, extracted_ohms, hand_ohms, _ in rows:
+            if name.endswith("comb"):
+                extracted += extracted_ohms
+                hand += hand_ohms
+    return extracted, hand
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m yancap.analysis.budget",
                                      description="Q and settling budgets of the unit cell against its benches")
@@ -369,11 +436,18 @@ def main(argv=None):
     parser.add_argument("--settle", type=Path, default=Path("build/sim/cell_settle/report.txt"))
     parser.add_argument("--sheet-ohms", type=float, default=None,
                         help="sheet resistance of the bias resistors, in place of the kit's typical one")
+    parser.add_argument("--extracted", type=Path,
+                        help="rc extraction of the cell that --cv and --settle ran on, for its comb resistance")
     arguments = parser.parse_args(argv)
     try:
         design = design_description.load(arguments.design)
         device = read_report(arguments.device, DEVICE_FIGURES)
-        on, settle = design_cells(dtc_cell(design), device, design["bias"]["vddh"], arguments.sheet_ohms)
+        comb_ohms = hand_comb_ohms = 0.0
+        if arguments.extracted is not None:
+            comb_ohms, hand_comb_ohms = stack_combs(arguments.extracted, design)
+            print("comb_extracted_ohm = %.4g" % comb_ohms)
+            print("comb_hand_ohm = %.4g" % hand_comb_ohms)
+        on, settle = design_cells(dtc_cell(design), device, design["bias"]["vddh"], arguments.sheet_ohms, comb_ohms)
         admittance, losses = on_solution(on)
         q_budget = admittance.imag / admittance.real
         tau_budget = settle_tau(settle) * 1e9
@@ -381,6 +455,10 @@ def main(argv=None):
         print("q_on_budget = %.4g" % q_budget)
         for name in LOSSES:
             print("q_alone_%s = %.4g" % (name, admittance.imag / losses[name] if losses[name] else math.inf))
+        if arguments.extracted is not None:
+            # The extraction's comb is that of the tool's via model, and the hand comb stands in for silicon.
+            hand_on = dataclasses.replace(on, comb_ohms=hand_comb_ohms)
+            print("q_on_budget_hand_comb = %.4g" % q_on(hand_on))
         print("tau_budget_ns = %.4g" % tau_budget)
         # The benches run at tt, so a budget at another sheet resistance is printed, not compared.
         if arguments.sheet_ohms is None:
@@ -392,7 +470,8 @@ def main(argv=None):
             print("tau_difference = %+.4f" % check_agreement("tau", tau_budget, tau_simulated, TAU_TOLERANCE))
         else:
             print("no comparison: the benches run at the kit's typical sheet resistance")
-    except (BudgetError, SimulationError, design_description.DescriptionError) as error:
+    except (BudgetError, SimulationError, design_description.DescriptionError, comb.CombError,
+            pdk.KitError) as error:
         print("budget: %s" % error, file=sys.stderr)
         return 1
     return 0

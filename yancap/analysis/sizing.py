@@ -13,6 +13,7 @@ from functools import partial
 from pathlib import Path
 
 from .. import description, pdk
+from .. import wells as well_files
 from . import twotone
 from .switch_sim import ROOT, SimulationError
 
@@ -456,6 +457,7 @@ def split_header(text, kit_root):
 
     The header also includes the wells of the chosen build, whose XW instances would clash with the
     wells of each variant, so that include is taken out and each run gets the wells of its own build.
+    It is the spread include on an rc extraction and the lumped one otherwise.
     """
     keep, wells, bias = [], [], []
     for line in text.splitlines():
@@ -468,7 +470,7 @@ def split_header(text, kit_root):
             keep.append(line)
         elif keyword == ".include" and len(words) == 2:
             path = Path(words[1].strip("\"'"))
-            if path.name == CELL + ".wells.spice":
+            if path.name in (well_files.lumped_name(CELL), well_files.spread_name(CELL)):
                 wells.append(path)
             elif path.name == BIAS_INCLUDE:
                 bias.append(path)

@@ -5,11 +5,16 @@ from pathlib import Path
 
 import numpy as np
 
+from ..wells import INSTANCE, WellError, check_names, lumped_name, read_subcircuit, spread_name
 from .wrdata import read_columns, read_values
 
 # The deck writes both files into its run folder.
 WAVEFORMS = "stress_waveforms.txt"
 WINDOWS = "stress_windows.txt"
+
+# signoff leaves its deck and the cells it simulated in the same folder.
+DECK = "run.sp"
+CELLS = "cells.spice"
 
 DEVICES = 4
 POINTS_PER_PERIOD = 20
@@ -43,6 +48,41 @@ COLUMNS = ("time",
            *(node("g%d" % device) for device in range(1, DEVICES + 1)),
            *(node("body%d" % device) for device in range(1, DEVICES + 1)),
            *(node("ring%d" % device) for device in range(1, DEVICES + 1)))
+
+
+# WELLS NAMES
+def deck_wells(folder):
+    """(wells include, cell) of the deck that signoff ran in the folder."""
+    deck = folder / DECK
+    if not deck.is_file():
+        raise StressError("%s: no deck" % deck)
+    cells, includes = [], []
+    for line in deck.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == INSTANCE:
+            cells.append(words[-1])
+        elif words[0].lower() == ".include" and len(words) == 2:
+            includes.append(Path(words[1].strip("\"'")))
+    if len(cells) != 1:
+        raise StressError("%s: %d instances %s, needs exactly one" % (deck, len(cells), INSTANCE))
+    cell = cells[0]
+    wells = [path for path in includes if path.name in (lumped_name(cell), spread_name(cell))]
+    if len(wells) != 1:
+        raise StressError("%s: %d wells includes of %s, needs exactly one" % (deck, len(wells), cell))
+    return folder / wells[0], cell
+
+
+def check_wells_names(folder):
+    """Holds the wells include of the run to the nets and fingers of the simulated cell; returns the include."""
+    folder = Path(folder)
+    wells, cell = deck_wells(folder)
+    try:
+        check_names(wells, read_subcircuit(folder / CELLS, cell))
+    except WellError as error:
+        raise StressError(str(error)) from None
+    return wells
 
 
 # INPUT FILES
@@ -172,10 +212,12 @@ def main(argv=None):
         print("stress: give the run folder, or run as a post script with SIGNOFF_DIR set", file=sys.stderr)
         return 2
     try:
+        wells = check_wells_names(folder)
         result, setters, late = analyse(folder)
     except StressError as error:
         print("stress: %s" % error, file=sys.stderr)
         return 1
+    print("wells names check passed: %s" % wells.name)
     print("\n".join(report(result, setters, late)))
     return 0
 

@@ -1,7 +1,7 @@
 from ..pdk import RULES, snap
 from ..primitives import Circuit
 from ..primitives.guard_ring import guard_ring
-from ..primitives.resistor_strip import ResistorStrip
+from ..primitives.resistor_strip import SPACING, ResistorStrip
 from ..primitives.switch_column import SwitchColumn, node_names
 from ..tiler import channel, cut_array
 
@@ -11,8 +11,8 @@ RISER = 0.40
 LINE_WIDTH = 0.60
 LINE_PITCH = 1.20
 CLEARANCE = 1.50
-RESISTOR_BENDS = 6
 GUARD_MARGIN = 2.50
+MOST_LEVELS = 16
 
 
 def riser(circuit, net, x, y0, y1):
@@ -20,15 +20,27 @@ def riser(circuit, net, x, y0, y1):
 
 
 def place_row(strip, pins, x_left):
-    """First x of the row, from x_left on, that keeps every near head off every column riser."""
+    """x of each chain, packed from x_left on, that keeps every near head off every column riser."""
     taken = [x for _, x, _ in pins]
     clearance = RISER + RULES["Metal3.space"]
-    for step in range(200):
-        x0 = snap(x_left + 0.05 * step)
-        heads = [strip.near_x(x0, index) for index in range(len(strip.rows))]
-        if all(abs(h - t) >= clearance for h in heads for t in taken):
-            return x0
-    raise ValueError("no resistor row position clears the column risers")
+    xs = []
+    x = x_left
+    for index, chain in enumerate(strip.chains):
+        for step in range(400):
+            x0 = snap(x + 0.05 * step)
+            if all(abs(strip.near_x(x0, index) - t) >= clearance for t in taken):
+                break
+        else:
+            raise ValueError("no position of resistor %s clears the column risers" % chain.name)
+        xs.append(x0)
+        x = snap(x0 + chain.width + SPACING)
+    return xs
+
+
+def folded_strip(rows, width, near_side, span):
+    """Strip of the fewest chain levels that is no wider than span, or the narrowest tried."""
+    strips = [ResistorStrip(rows, width, near_side, levels) for levels in range(1, MOST_LEVELS + 1)]
+    return next((strip for strip in strips if strip.width <= span), min(strips, key=lambda strip: strip.width))
 
 
 def bias_lines(circuit, strip, names, y_start, direction, x0, x1):
@@ -58,6 +70,7 @@ def dtc_switch(description, name="dtc_switch", ports=PORTS, rename=None, around=
                           switch["coupling_ff"])
     cell = Circuit(name, list(ports))
     cell.add(column.build())
+    column_box = cell.bbox()
     if around is not None:
         around(cell, column)
     count = switch["devices"]
@@ -76,18 +89,19 @@ def dtc_switch(description, name="dtc_switch", ports=PORTS, rename=None, around=
     down = sorted(column.down, key=lambda pin: pin[1])
     top_rows.sort(key=lambda row: [pin[0] for pin in up].index(row[1]))
     bottom_rows.sort(key=lambda row: [pin[0] for pin in down].index(row[1]))
-    top_strip = ResistorStrip(top_rows, width, RESISTOR_BENDS, "bottom")
-    bottom_strip = ResistorStrip(bottom_rows, width, RESISTOR_BENDS, "top")
-    x_left = min(x for _, x, _ in up + down) - 1.0
+    span = column_box[2] - column_box[0]
+    top_strip = folded_strip(top_rows, width, "bottom", span)
+    bottom_strip = folded_strip(bottom_rows, width, "top", span)
+    x_left = column_box[0]
 
     # TOP CHANNEL AND ROW
     column_top = max(box[3] for box in (shape.box for shape in cell.shapes))
     channel_bottom = snap(column_top + CLEARANCE)
     channel_top = snap(channel_bottom + len(top_rows) * TRACK_PITCH)
-    top_x0 = place_row(top_strip, up, x_left)
+    top_xs = place_row(top_strip, up, x_left)
     row_bottom = snap(channel_top + CLEARANCE)
-    cell.add(top_strip.build(top_x0, row_bottom))
-    near = {row[1]: top_strip.near_x(top_x0, index) for index, row in enumerate(top_rows)}
+    cell.add(top_strip.build(top_xs, row_bottom))
+    near = {row[1]: top_strip.near_x(top_xs[index], index) for index, row in enumerate(top_rows)}
     pins = [(net, near[net], x) for net, x, _ in up]
     channel(cell, pins, channel_top, TRACK_PITCH, RISER)
     for net, x, y in top_strip.near_pins:
@@ -98,12 +112,12 @@ def dtc_switch(description, name="dtc_switch", ports=PORTS, rename=None, around=
     # BOTTOM CHANNEL AND ROW
     column_bottom = min(box[1] for box in (shape.box for shape in cell.shapes))
     channel_top_b = snap(column_bottom - CLEARANCE)
-    bottom_x0 = place_row(bottom_strip, down, x_left)
-    near = {row[1]: bottom_strip.near_x(bottom_x0, index) for index, row in enumerate(bottom_rows)}
+    bottom_xs = place_row(bottom_strip, down, x_left)
+    near = {row[1]: bottom_strip.near_x(bottom_xs[index], index) for index, row in enumerate(bottom_rows)}
     pins = [(net, x, near[net]) for net, x, _ in down]
     channel_bottom_b = channel(cell, pins, channel_top_b, TRACK_PITCH, RISER)
     row_top = snap(channel_bottom_b - CLEARANCE)
-    cell.add(bottom_strip.build(bottom_x0, row_top))
+    cell.add(bottom_strip.build(bottom_xs, row_top))
     for net, x, y in bottom_strip.near_pins:
         riser(cell, net, x, channel_bottom_b, y)
     for net, x, y in down:

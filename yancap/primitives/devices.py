@@ -5,7 +5,6 @@ from ..pdk import MIM_FF_PER_UM2, SHEET_OHMS, snap
 HV_SD_PITCH = 0.83          # finger pitch of nmosHV at L = 0.45 um
 HV_SD_EDGE = 0.30           # activ beyond the outer gates
 HV_STRIP_OFFSET = 0.07      # left edge of strip k is k * pitch + offset, width 0.16
-RES_HEAD = 0.43             # contact head beyond the body at each end
 RES_KAPPA = 1.85            # bend correction of the rppd and rhigh models
 RES_CONTACT_OHM_UM = {"rppd": 35.0, "rhigh": 80.0}   # rzspec / w per end, in ohm um
 # Width added by the kit's resistor subcircuit, and added once more by its r3_cmc model (xw)
@@ -45,8 +44,3 @@ def resistor_ohms(kind, width_um, length_um, bends, space_um=0.18):
     total = (bends + 1) * length_um + (2 / RES_KAPPA * weff + space_um) * bends
     return SHEET_OHMS[kind] * total / (weff + RES_WIDTH_GROWTH[kind]) + 2 * RES_CONTACT_OHM_UM[kind] / width_um
 
-
-def resistor_footprint(width_um, length_um, bends, space_um=0.18):
-    """Body width and height of a serpentine PCell, contacts heads included in the height."""
-    pitch = width_um + space_um
-    return snap(bends * pitch + width_um), snap(length_um + 2 * RES_HEAD)

@@ -1,0 +1,259 @@
+import pytest
+
+from conftest import CASES, ROOT, altered
+from yancap.analysis import comb
+from yancap.analysis.comb import Body, CombError, Sheets, Side
+
+CASE_FOLDER = CASES / "comb"
+FIXTURE = ROOT / "tests" / "fixtures" / "comb" / "dtc_cell_32.spice"
+SHEETS = Sheets(metal1=0.110, metal2=0.088, contact=17.0, via1=9.0, pwell=3000.0)
+DRAIN = Side(net="n0", strips=5, finger_width=19.23, metal1_width=0.23, metal2_width=0.29, riser=0.9, contacts=56,
+             vias=47, pitch=1.66, bar_width=2.0, lead=6.18)
+
+
+# NODAL SOLVER
+def test_series():
+    assert comb.resistance([("a", "b", 1.0), ("b", "c", 2.0)], "a", {"c"}) == pytest.approx(3.0, rel=1e-12)
+
+
+def test_parallel():
+    assert comb.resistance([("a", "b", 1.0), ("a", "b", 2.0)], "a", {"b"}) == pytest.approx(2.0 / 3.0, rel=1e-12)
+
+
+def test_ladder():
+    # three sections of 1 Ohm in series and 1 Ohm to ground: 1 + 1 || (1 + 1 || 2) = 13/8
+    resistors = [("in", "n1", 1.0), ("n1", "gnd", 1.0), ("n1", "n2", 1.0), ("n2", "gnd", 1.0),
+                 ("n2", "n3", 1.0), ("n3", "gnd", 1.0)]
+    assert comb.resistance(resistors, "in", {"gnd"}) == pytest.approx(13.0 / 8.0, rel=1e-12)
+
+
+def test_tied_sinks():
+    resistors = [("a", "b", 2.0), ("a", "c", 2.0), ("d", "e", 5.0)]
+    assert comb.resistance(resistors, "a", {"b", "c"}) == pytest.approx(1.0, rel=1e-12)
+
+
+def test_injected_currents():
+    # 1 A into each of a and b: 2 A cross the first ohm, 1 A the second
+    voltages = comb.node_voltages([("g", "a", 1.0), ("a", "b", 1.0)], {"a": 1.0, "b": 1.0}, {"g"})
+    assert voltages["a"] == pytest.approx(2.0, rel=1e-12)
+    assert voltages["b"] == pytest.approx(3.0, rel=1e-12)
+
+
+def test_source_without_path_fails():
+    with pytest.raises(CombError, match="no resistive path"):
+        comb.resistance([("a", "b", 1.0), ("c", "d", 1.0)], "a", {"d"})
+
+
+def test_source_among_sinks_fails():
+    with pytest.raises(CombError, match="no wire resistance"):
+        comb.resistance([("a", "b", 1.0)], "a", {"a", "b"})
+
+
+def test_zero_resistor_fails():
+    with pytest.raises(CombError, match="0 Ohm"):
+        comb.resistance([("a", "b", 0.0)], "a", {"b"})
+
+
+# HAND FIGURES
+def test_strip_figure():
+    # contacts 17/56 = 0.30357; Metal1 0.47826 and Metal2 0.30345 Ohm/um in parallel over 19.23 um, a third:
+    # 1.19004; hand-over, g = 47/(9 x 19.23) = 0.27157 S/um, k = 0.46074/um:
+    # 0.30345^2 x (19.23 coth(8.8601) - 1/0.46074) / (0.46074 x 19.23 x 0.78171) = 0.22681; vias 9/47 = 0.19149;
+    # riser 0.088 x 0.9/0.29 = 0.27310; sum 2.18501 Ohm
+    assert comb.strip_ohms(DRAIN, SHEETS) == pytest.approx(2.18501, rel=1e-4)
+
+
+def test_strip_figure_of_magic_picture():
+    # each Metal1 half 0.110 x 9.615/0.23 = 4.59848 Ohm fed by 28 contacts, 17/28 = 0.60714 Ohm:
+    # sqrt(4.59848 x 0.60714) coth(sqrt(4.59848/0.60714)) = 1.68456; two halves 0.84228; vias 0.19149;
+    # Metal2 from mid-finger 0.088 x (9.615 + 0.9)/0.29 = 3.19076; sum 4.22453 Ohm
+    assert comb.magic_strip_ohms(DRAIN, SHEETS) == pytest.approx(4.22453, rel=1e-4)
+
+
+def test_side_figure():
+    # bar to the nearest strip 0.088 x 6.18/2 = 0.27192; segment 0.088 x 1.66/2 = 0.07304 times
+    # (1 + 4 + 9 + 16)/25 = 1.2 gives 0.08765; five strips 2.18501/5 = 0.43700; sum 0.79657 Ohm
+    assert comb.side_ohms(DRAIN, SHEETS, comb.strip_ohms(DRAIN, SHEETS)) == pytest.approx(0.79657, rel=1e-4)
+
+
+def test_body_figure():
+    # 3000 Ohm/sq x 2.505 um / 21.28 um = 353.15 Ohm, 3000 x 9.975/21.28 = 1406.25 Ohm
+    body = Body(net="body1", distances=[2.505 + 0.83 * k for k in range(10)], width=21.28)
+    nearest, farthest = comb.body_ohms(body, SHEETS)
+    assert nearest == pytest.approx(353.15, rel=1e-4)
+    assert farthest == pytest.approx(1406.25, rel=1e-4)
+
+
+def strip_network(side, sheets, sections=400):
+    """The strip as a fine two-line network: Metal1 fed evenly, vias spread along it, Metal2 out to the bar."""
+    step = side.finger_width / sections
+    per_via = sheets.via1 * side.finger_width / side.vias       # Ohm um
+    resistors, currents = [], {}
+    for k in range(sections):
+        resistors.append(("m1_%d" % k, "m1_%d" % (k + 1), sheets.metal1 * step / side.metal1_width))
+        resistors.append(("m2_%d" % k, "m2_%d" % (k + 1), sheets.metal2 * step / side.metal2_width))
+    for k in range(sections + 1):
+        share = step / 2 if k in (0, sections) else step
+        resistors.append(("m1_%d" % k, "m2_%d" % k, per_via / share))
+        currents["m1_%d" % k] = share / side.finger_width
+    resistors.append(("m2_%d" % sections, "bar", sheets.metal2 * side.riser / side.metal2_width))
+    return resistors, currents
+
+
+def test_strip_figure_against_network():
+    resistors, currents = strip_network(DRAIN, SHEETS)
+    voltages = comb.node_voltages(resistors, currents, {"bar"})
+    network = sum(voltages[node] * amps for node, amps in currents.items()) + SHEETS.contact / DRAIN.contacts
+    assert comb.strip_ohms(DRAIN, SHEETS) == pytest.approx(network, rel=0.01)
+
+
+def test_strip_figure_of_magic_picture_against_network():
+    sections = 56
+    step = DRAIN.finger_width / sections
+    resistors = [("m1_%d" % k, "m1_%d" % (k + 1), SHEETS.metal1 * step / DRAIN.metal1_width) for k in range(sections)]
+    resistors += [("terminal", "m1_%d" % k, SHEETS.contact * (2.0 if k in (0, sections) else 1.0))
+                  for k in range(sections + 1)]
+    resistors.append(("m1_%d" % (sections // 2), "m2", SHEETS.via1 / DRAIN.vias))
+    resistors.append(("m2", "bar", SHEETS.metal2 * (DRAIN.finger_width / 2 + DRAIN.riser) / DRAIN.metal2_width))
+    network = comb.resistance(resistors, "terminal", {"bar"})
+    assert comb.magic_strip_ohms(DRAIN, SHEETS) == pytest.approx(network, rel=0.01)
+
+
+# COMPARISON
+@pytest.mark.parametrize("extracted, hand, inside", [
+    (1.5 * 0.99, 1.0, True), (1.5 * 1.01, 1.0, False),
+    (1.0, 1.5 * 0.99, True), (1.0, 1.5 * 1.01, False),
+    (1.49, 1.0, True), (1.51, 1.0, False), (1.0, 1.49, True), (1.0, 1.51, False)])
+def test_limit_both_ways(extracted, hand, inside):
+    assert comb.within(extracted, hand) is inside
+
+
+@pytest.mark.parametrize("extracted, hand", [(0.0, 1.0), (1.0, 0.0), (-1.0, 1.0), (float("nan"), 1.0)])
+def test_ratio_of_no_resistance_fails(extracted, hand):
+    with pytest.raises(CombError, match="not a positive resistance"):
+        comb.ratio(extracted, hand)
+
+
+@pytest.mark.parametrize("rows, beyond", [
+    ([("a", "n0", 1.6, 1.0, None), ("b", "n1", 1.0, 1.0, None)], ["a"]),
+    ([("a", "n0", 1.0, 1.0, None), ("b", "n1", 1.0, 1.6, 1.0)], ["b"])])
+def test_report_names_the_figure_beyond(rows, beyond):
+    lines, found = comb.report(rows, 1)
+    assert found == beyond
+    assert sum("BEYOND" in line for line in lines) == 1
+
+
+# EXTRACTED NETLIST
+def test_drain_comb_of_fixture():
+    # Magic's network for n0 in the run behind the fixture: 0.2385 + 0.0211 + 0.0123 Ohm of bar to the first strip,
+    # 0.073 Ohm between strips times 1.2, five strips of 4.241 Ohm in parallel 0.8482 Ohm; 1.2077 Ohm, a little
+    # high because Metal3 to Metal5 over the bar are left out
+    netlist = comb.read_extracted(FIXTURE)
+    assert comb.comb_extracted(netlist, "g1", "n0") == pytest.approx(1.2077, rel=0.03)
+
+
+def test_body_path_of_fixture():
+    # label 1.0523 Ohm || (178.991 + 128.635) Ohm, then 378.524 Ohm to the first finger and 117.011 Ohm a finger on
+    netlist = comb.read_extracted(FIXTURE)
+    tied, farthest = comb.body_extracted(netlist, "g1", "body1")
+    assert tied == pytest.approx(379.573, rel=1e-4)
+    assert farthest == pytest.approx(379.573 + 9 * 117.011, rel=1e-4)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CombError, match="cannot read"):
+        comb.read_extracted(tmp_path / "none.spice")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Rw0 B B__label26xt0 0.0272", "Rw0 B B__label26xt0 0.02x72", "no number"),
+    ("Rw0 B B__label26xt0 0.0272", "Rw0 B B__label26xt0", "not 'R a b value'"),
+    ("Rw0 B B__label26xt0 0.0272", "Rw0 B B__label26xt0 -0.0272", "not positive"),
+    ("Rw0 B B__label26xt0 0.0272", "Q0 B B__label26xt0 VSS npn", "unparsed line"),
+    (".ends dtc_cell_32", "", "no complete .subckt"),
+    (".subckt dtc_cell_32", ".subckt dtc_switch", "other than dtc_cell_32")])
+def test_garbled_netlist_fails(tmp_path, old, new, message):
+    path = altered(FIXTURE, tmp_path / "garbled.spice", old, new)
+    with pytest.raises(CombError, match=message):
+        comb.read_extracted(path)
+
+
+def test_empty_netlist_fails(tmp_path):
+    path = tmp_path / "empty.spice"
+    path.write_text("")
+    with pytest.raises(CombError, match="no complete .subckt"):
+        comb.read_extracted(path)
+
+
+@pytest.mark.parametrize("gate, net, message", [("g1", "n7", "no finger"), ("g9", "n0", "no sg13_hv_nmos")])
+def test_missing_net_fails(gate, net, message):
+    netlist = comb.read_extracted(FIXTURE)
+    with pytest.raises(CombError, match=message):
+        comb.comb_extracted(netlist, gate, net)
+
+
+def test_extraction_without_wire_resistance_fails():
+    netlist = comb.read_extracted(CASE_FOLDER / "c_only.spice")
+    with pytest.raises(CombError, match="no wire resistance"):
+        comb.comb_extracted(netlist, "g1", "n0")
+
+
+# KIT
+def test_kit_sheets_of_default_style():
+    sheets = comb.kit_sheets(CASE_FOLDER / "itf.txt", CASE_FOLDER / "extract.tech")
+    assert (sheets.metal1, sheets.metal2, sheets.contact, sheets.via1) == (0.110, 0.088, 17.0, 9.0)
+    assert sheets.pwell == pytest.approx(3000.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("itf, magic, message", [
+    ("itf_no_metal2_sheet.txt", "extract.tech", "no RPSQ for CONDUCTOR Metal2"),
+    ("itf.txt", "extract_no_pwell.tech", "no p-well resistance"),
+    ("none.txt", "extract.tech", "cannot read")])
+def test_kit_entry_missing_fails(itf, magic, message):
+    with pytest.raises(CombError, match=message):
+        comb.kit_sheets(CASE_FOLDER / itf, CASE_FOLDER / magic)
+
+
+def test_kit_agrees_with_process_spec():
+    # process spec: RSMET1 110 and RSMET2 88 mOhm/sq, RCM1NSD 17 and RVIA1 9 Ohm per cut (table 2.14);
+    # layout rules nmosi note 4: 3 kOhm/sq
+    sheets = comb.kit_sheets()
+    assert (sheets.metal1, sheets.metal2, sheets.contact, sheets.via1, sheets.pwell) == \
+        pytest.approx((0.110, 0.088, 17.0, 9.0, 3000.0), rel=1e-9)
+
+
+# DRAWN GEOMETRY
+def test_drawn_geometry_of_first_device(design):
+    # M1 sits at x 2.95 of well 1; its drain strips (odd, centres 3.93 to 10.57) rise to the top bar, whose label
+    # is at -1.05 - 2.40/2 = -2.25, and its source strips (even, 3.10 to 11.40) fall to the bottom bar, labelled
+    # at 16.97 - 2.25 = 14.72. Metal1 0.16 + 2 x 0.035, Metal2 0.16 + 2 x 0.065, riser 0.90 (BAR_GAP).
+    drain, source, body = comb.drawn(design, 1)
+    assert (drain.net, drain.strips, source.net, source.strips) == ("n0", 5, "n1", 6)
+    for side in (drain, source):
+        assert (side.contacts, side.vias) == (56, 47)
+        assert (side.metal1_width, side.metal2_width, side.riser) == pytest.approx((0.23, 0.29, 0.90), abs=1e-6)
+        assert (side.pitch, side.bar_width, side.finger_width) == pytest.approx((1.66, 2.0, 19.23), abs=1e-6)
+    assert drain.lead == pytest.approx(3.93 + 2.25, abs=1e-6)
+    assert source.lead == pytest.approx(14.72 - 11.40, abs=1e-6)
+    # tap edge 1.01; first channel centre 2.95 + 0.34 + 0.225 = 3.515; p-well 0.85 + 19.23 + 1.20 = 21.28 tall
+    assert body.net == "body1"
+    assert (min(body.distances), max(body.distances)) == pytest.approx((2.505, 2.505 + 9 * 0.83), abs=1e-6)
+    assert body.width == pytest.approx(21.28, abs=1e-6)
+
+
+def test_drawn_device_outside_column_fails(design):
+    with pytest.raises(CombError, match="not in the column"):
+        comb.drawn(design, 5)
+
+
+# COMMAND
+def test_main_flags_the_source_comb(capsys):
+    assert comb.main(["--netlist", str(FIXTURE), "--description", str(ROOT / "designs" / "dtc8.toml")]) == 1
+    output = capsys.readouterr()
+    assert "source comb" in output.out and "beyond 1.50" in output.out
+
+
+def test_main_without_netlist_fails(tmp_path, capsys):
+    assert comb.main(["--netlist", str(tmp_path / "none.spice"),
+                      "--description", str(ROOT / "designs" / "dtc8.toml")]) == 2
+    assert "cannot read" in capsys.readouterr().err

@@ -27,7 +27,7 @@ Every inner net that a bench probes carries a label in the top cell (`n0` to `n4
 
 | command | what it does | time on two cores |
 |---|---|---|
-| `make` | sets up a Python virtual environment in `.venv` (klayout, numpy, psutil, pytest from PyPI) and builds `build/netlist/*.spice`, `build/gds/*.gds`, the wells includes `build/pex/*.wells.spice` and the bias levels `build/netlist/bias.spice` | 29 s, set-up included |
+| `make` | sets up a Python virtual environment in `.venv` (klayout, numpy, psutil, pytest from PyPI) and builds `build/netlist/*.spice`, `build/gds/*.gds`, the bias levels `build/netlist/bias.spice`, the saved rc extraction `build/pex/extracted/*.spice` and the wells includes `build/pex/*.wells.spice` and `build/pex/*.rc_wells.spice` | 29 s, set-up included |
 | `make test` | the pytest suite alone, on a build of its own | 100 s |
 | `make check` | builds, runs pytest, runs the kit's KLayout LVS deck on `dtc_well`, prints `signoff/pending` and runs `signoff run signoff/dtc8.toml`, whose verdict is the last line | 6.7 min |
 | `make sim` | the schematic benches at tt: the switch column, the unit cell's cv and settle runs with both budgets, and the two-tone IM3 with its quasi-static cross-check | 29 s |
@@ -46,9 +46,16 @@ Sign-off is the command `signoff`, a tool that this project needs and does not c
 
 `signoff run` ends on one of three verdicts that matter here. `SIGNOFF PASS` exits 0 and is signed off. `SIGNOFF OPEN` also exits 0, because every failing item is on the pending list, and it is not signed off. `SIGNOFF FAIL` exits 1, for a failing item that is not on the list or a listed row under which nothing fails any more. CI passes when `make check` exits 0, which means pytest passed, the kit's LVS deck matched `dtc_well` and sign-off ended PASS or OPEN. No release is cut while the list holds a row.
 
-## Wells
+## Wells and extraction
 
-The sign-off tool extracts the layout with Magic, which gives each device in an isolated p-well its own body net but holds none of the well junctions. The build therefore writes one kit isolbox per drawn well, with its drawn size, into `build/pex/CELL.wells.spice`, connected to the labelled body and ring nets of the bench instance `xdut` by hierarchical names. The small cell `dtc_well` has a schematic that names the isolbox. The sign-off tool cannot check it (its two rows in `signoff/pending` start with `tool:`), so `make check` runs the kit's own KLayout LVS deck on it instead.
+The sign-off tool extracts the layout with Magic, which gives each device in an isolated p-well its own body net but holds none of the well junctions. The build therefore writes the junctions of every drawn well as kit isolbox devices, connected to the nets of the bench instance `xdut` by hierarchical names.
+
+- `build/pex/CELL.wells.spice` holds one isolbox per well, with its drawn size, on the labelled body and ring nets. The schematic benches (`make sim`, pytest and the schematic widths of the sizing bench) load it.
+- `build/pex/CELL.rc_wells.spice` is for the extracted cell. `dtc_switch` and `dtc_cell_32` are extracted with wire resistance (`parasitics = "rc"`), which splits every net into pieces, and each finger of a switch device gets a body piece of its own. This include spreads each p-well-to-NBL junction over those pieces, each finger taking an equal strip of its device's diffusion and the tap node the rest of the well, and keeps the NBL-to-substrate junction whole on the ring.
+
+Magic names the pieces of an rc net afresh on every run, so an include written from one extraction cannot name the pieces of another. `make` therefore saves one extraction of each cell with `signoff extract` into `build/pex/extracted/` and writes the spread include from it, and `signoff/dtc8.toml` signs both cells off on those saved netlists (`extracted`). The stress bench's post script fails when a name of the wells include is not a net of the cell that the run simulated, because ngspice would make a new floating node of a misspelt name without a warning.
+
+The small cell `dtc_well` has a schematic that names the isolbox. The sign-off tool cannot check it (its two rows in `signoff/pending` start with `tool:`), so `make check` runs the kit's own KLayout LVS deck on it instead.
 
 ## Packages
 

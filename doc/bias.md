@@ -9,17 +9,34 @@ The unit cell `dtc_cell_32` must stand an 8 V peak 2 GHz tone in the OFF state w
 | devices | 4 x sg13_hv_nmos, 192.3 um, 10 fingers, L 0.45 um |
 | C_U | 320 fF each |
 | C_C, M1 to M4 | 169.2, 103.8, 65.4, 38.5 fF |
-| bias resistors | rhigh 100 kOhm for every role (gate, source-drain, body, ring) |
+| bias resistors | rhigh 100 kOhm for every role (gate, source-drain, body, ring), each a chain of ten 10 kOhm segments |
 | G_OFF | VDDL, 1.2 V |
 | SD_OFF | 2.4 V |
 | ring feed | VDDH through its own 100 kOhm |
 
+The figures below are of the cell as built: extracted with wire resistance, its well junctions spread over the body pieces, every bias resistor a chain (Losses of the extracted unit cell).
+
 | figure (worst of five corners, extracted, 8 V peak) | value | row |
 |---|---|---|
-| peak abs Vds | 1.93 V (M1, ff_hot) | cell_vds, at most 2.6 V |
-| peak abs Vgd | 2.87 V (M1, ff_hot) | cell_vgd, at most 3.0 V |
-| largest forward bias of any junction | +0.01 V (tt) | cell_forward, at most 0.3 V |
-| largest reverse bias of a well junction | 6.60 V (ss_cold) | cell_reverse, at most 9.0 V |
+| peak abs Vds | 1.86 V (M1, ff_hot) | cell_vds, at most 2.6 V |
+| peak abs Vgd | 2.78 V (M1, ff_hot) | cell_vgd, at most 3.0 V |
+| largest forward bias of any junction | +0.15 V (S/D to body of M1, tt) | cell_forward, at most 0.3 V |
+| largest reverse bias of a well junction | 6.68 V (ss_cold) | cell_reverse, at most 9.0 V |
+| change between the last two windows | 0.05 mV (ss_cold) | cell_settled, at most 2 mV |
+
+| corner | C_on (fF) | C_off (fF) | ratio | Q ON | Q OFF |
+|---|---|---|---|---|---|
+| tt | 193.1 | 70.9 | 2.72 | 12.34 | 26.2 |
+| ss_cold | 208.8 | 73.4 | 2.85 | 12.88 | 30.8 |
+| ss_hot | 208.3 | 74.0 | 2.82 | 9.74 | 27.0 |
+| ff_cold | 176.6 | 67.0 | 2.64 | 15.55 | 24.2 |
+| ff_hot | 176.7 | 67.5 | 2.62 | 11.95 | 20.1 |
+
+These come from `bash benches/study.sh designs/dtc8.toml`, which builds the description into its own folder with `make`, extraction and spread wells included, and runs the `stress_cell` and `cell_cv` benches of `signoff/dtc8.toml` through `signoff sim` on the saved extraction. It took 9.7 minutes on four cores. Every CI run measures the stress rows again.
+
+At tt, R_on of the channels takes 59.4% of Re(Y) in the ON state, the source and drain comb as extracted 17.7%, the bias resistors 18.2% together (source-drain 6.7%, gate 5.3%, body 3.7%, ring 2.5%) and the body paths inside the devices 4.7%, from the budget that `make sim` holds to the extracted cell (Losses of the extracted unit cell, section Budget against the extraction). Q ON at ss_hot is 9.74, under the bank's limit of 12, and the extracted comb is about 1.5 times the hand figure of its metal (`tool:comb_extraction` in `signoff/pending`). With the hand comb the budget gives 12.47 at tt against 11.73.
+
+Before wire resistance entered the extraction, the same point gave the figures below (attempt a21, extraction without wire resistance, serpentine resistors, lumped wells). They are kept because the attempts of this study were judged on them.
 
 | corner | C_on (fF) | C_off (fF) | ratio | Q ON | Q OFF |
 |---|---|---|---|---|---|
@@ -29,7 +46,7 @@ The unit cell `dtc_cell_32` must stand an 8 V peak 2 GHz tone in the OFF state w
 | ff_cold | 178.8 | 69.0 | 2.59 | 23.2 | 33.6 |
 | ff_hot | 179.1 | 69.5 | 2.58 | 16.0 | 25.9 |
 
-These come from `bash benches/study.sh designs/study/a21_w192_cu320.toml`, which builds the description into its own folder and runs the `stress_cell` and `cell_cv` benches of `signoff/dtc8.toml` through `signoff sim` on the extracted cell. The same point is `designs/dtc8.toml`, so every CI run measures the stress rows again.
+Its stress figures were 1.93 V of Vds and 2.87 V of Vgd (M1, ff_hot), +0.01 V of forward bias (tt) and 6.60 V of reverse bias (ss_cold), from `bash benches/study.sh designs/study/a21_w192_cu320.toml` at commit 2b09e21.
 
 The study first settled on 250 um and C_U of 400 fF (a17). The width sweep of `doc/sizing.md` then put the crossing of IM3 ON and IM3 OFF at 140 um for that point, 2.2 sweep steps away. Every point tried at 147.9 um, within one step of that crossing, broke Q ON or cell_vgd (a18 to a20 and a22). At 192.3 um with C_U of 320 fF (a21) all four stress rows hold with Q of 13.0 and a ratio of 2.58, and the OFF IIP3 on the schematic is 1.3 dB better than at 250 um (54.98 dBm from `make sim` against 53.71 dBm at commit 66ef1e2, `doc/im3.md`). We took a21. Its own crossing lies at 115 um, 1.96 steps away, so the sizing row stays open with that figure. `doc/sizing.md` gives both sweeps with their commands.
 
@@ -75,8 +92,8 @@ Attempts a2 to a16 were drawn while the compiler sized rhigh with the width corr
 
 ## Limits of this study
 
-- The bank needs a ratio of 2.5 after its own wiring. The cell's worst ratio is 2.58 at ff_hot, so the bank keeps a small margin only if its routing adds little fixed capacitance.
-- Q of 13.0 at ss_hot is the cell's own, and the bank's limit is 12 at code 255. The LSB cells carry a larger share of the bias loss, so the bank's Q must be checked by its own bench.
-- The resistors are the kit's lumped models. The second review's case 1 shows that a resistor is an RC line at 2 GHz. rhigh at 100 kOhm is about 31 um long in the kit model (99.63 kOhm of body at 1360 Ohm/sq is 73.3 squares of 0.42 um) and has 3.0 fF of body capacitance, so the effect is far smaller than for the 393.6 um rppd of that case, but it is not simulated here. `doc/budgets.md` estimates its cost in Q.
-- The settling time constant of the chosen cell is 94 ns at tt and 136 ns at the wcs sheet of rhigh at -40 C, from `.venv/bin/python -m yancap.analysis.budget` without and with `--sheet-ohms 1962` (`doc/budgets.md`), so 5.5 time constants take 747 ns there, before the driver adds anything. The 250 um cell (a17), with more gate and unit capacitance to charge, had 122 and 176 ns at commit fc67a23. rhigh rises by 15% from 27 C to -40 C. Lower R_G and R_SD buy settling at a small cost in Q, and the choice is left to the driver and settle work, where the whole path is simulated.
+- The attempts were judged on an extraction without wire resistance, with lumped wells and one serpentine per resistor. The chosen point, run again as built, holds every stress row, but its Q ON falls to 9.74 at ss_hot (Chosen point above). No attempt has been run again on the new extraction.
+- The bank needs a ratio of 2.5 after its own wiring. The cell's worst ratio is 2.62 at ff_hot, so the bank keeps a small margin only if its routing adds little fixed capacitance.
+- Q ON of 9.74 at ss_hot is the cell's own, and the bank's limit is 12 at code 255. The LSB cells carry a larger share of the bias loss, so the bank's Q must be checked by its own bench.
+- The settling time constant of the chosen cell is 94 ns at tt and 135 ns at the wcs sheet of rhigh at -40 C, from `.venv/bin/python -m yancap.analysis.budget` without and with `--sheet-ohms 1962` (`doc/budgets.md`), so 5.5 time constants take 741 ns there, before the driver adds anything. The 250 um cell (a17), with more gate and unit capacitance to charge, had 122 and 176 ns at commit fc67a23. rhigh rises by 15% from 27 C to -40 C. Lower R_G and R_SD buy settling at a small cost in Q, and the choice is left to the driver and settle work, where the whole path is simulated.
 - SD_OFF of 2.4 V comes from ideal sources here. The second review's case 2 shows how far a simple reference drifts with temperature.

@@ -13,34 +13,36 @@ C_U of 320 fF, the bias levels, the resistors and the well scheme are those of t
 
 | width (um) | IM3 ON (dBm) | IM3 OFF (dBm) | ON - OFF (dB) | IIP3 ON (dBm) | IIP3 OFF (dBm) |
 |---|---|---|---|---|---|
-| 87.5 | -95.06 | -101.52 | +6.47 | 53.53 | 56.76 |
-| 113.8 | -100.28 | -100.43 | +0.15 | 56.14 | 56.21 |
-| 147.9 | -102.57 | -99.19 | -3.38 | 57.28 | 55.60 |
-| 192.3 | -102.40 | -97.96 | -4.44 | 57.20 | 54.98 |
-| 250 | -101.56 | -96.86 | -4.70 | 56.78 | 54.43 |
-| 325 | -100.75 | -96.02 | -4.73 | 56.38 | 54.01 |
-| 422.5 | -100.15 | -95.51 | -4.64 | 56.07 | 53.75 |
-| 549.2 | -99.86 | -95.41 | -4.45 | 55.93 | 53.70 |
-| 714 | -99.96 | -95.79 | -4.17 | 55.98 | 53.90 |
+| 87.5 | -95.19 | -101.40 | +6.21 | 53.60 | 56.70 |
+| 113.8 | -100.39 | -100.23 | -0.17 | 56.20 | 56.11 |
+| 147.9 | -102.54 | -98.95 | -3.59 | 57.27 | 55.48 |
+| 192.3 | -102.30 | -97.69 | -4.61 | 57.15 | 54.85 |
+| 250 | -101.40 | -96.60 | -4.81 | 56.70 | 54.30 |
+| 325 | -100.59 | -95.76 | -4.83 | 56.29 | 53.88 |
+| 422.5 | -99.95 | -95.27 | -4.68 | 55.98 | 53.63 |
+| 549.2 | -99.64 | -95.19 | -4.45 | 55.82 | 53.59 |
+| 714 | -99.75 | -95.57 | -4.18 | 55.88 | 53.78 |
 
 ![IM3 ON and OFF against switch width](sizing_im3.svg)
 
-The table, the plot `doc/sizing_im3.svg` and the figures below come from `make sizing`, which runs `.venv/bin/python -m yancap.analysis.sizing sweep --design designs/dtc8.toml --out build/sizing --plot doc/sizing_im3.svg`. The plot is written by that command and committed as it comes out. The 18 runs took 43 s on the 8 cores of this machine, eight at once with one ngspice thread each, and each run took 7.7 to 18.6 s. In every run IM3 stood more than 45 dB above the largest bin without a mixing product and moved by under 0.006 dB between the two windows.
+The table, the plot `doc/sizing_im3.svg` and the figures below come from `make sizing`, which runs `.venv/bin/python -m yancap.analysis.sizing sweep --design designs/dtc8.toml --out build/sizing --plot doc/sizing_im3.svg`. The plot is written by that command and committed as it comes out. The 18 runs took 110 s on the 8 cores of this machine, eight at once with one ngspice thread each, and each run took 33 to 38 s. In every run IM3 stood 43.9 dB or more above the largest bin without a mixing product and moved by under 0.009 dB between the two windows.
 
 | figure | value |
 |---|---|
-| crossing of IM3 ON and IM3 OFF | 115.0 um |
+| crossing of IM3 ON and IM3 OFF | 113.0 um |
 | chosen width (`designs/dtc8.toml`) | 192.3 um |
-| steps_from_crossing of the chosen width | 1.96 |
-| sweep width nearest the crossing | 113.8 um (0.04 steps from it) |
+| steps_from_crossing of the chosen width | 2.03 |
+| sweep width nearest the crossing | 113.8 um (0.03 steps from it) |
 
-The crossing is found by linear interpolation of ON - OFF in log width between 113.8 and 147.9 um, and it is the only one in the sweep.
+The crossing is found by linear interpolation of ON - OFF in log width between 87.5 and 113.8 um, and it is the only one in the sweep. Before every bias resistor became a chain of ten segments, the same sweep put it at 115.0 um, between 113.8 and 147.9 um, and the chosen width 1.96 steps away (commit 03d8a4b, the width table of section Well junctions and the crossing). The chains load each node more at 2 GHz, and the OFF IM3 rose by 0.1 to 0.3 dB.
 
-- The OFF state's IM3 rises with the width, by 6.1 dB from 87.5 to 549.2 um, and falls by 0.4 dB from there to 714 um.
-- The ON state's IM3 falls by 7.5 dB from 87.5 to 147.9 um as R_on falls, and then rises again by 2.7 dB up to 549.2 um, because above about 150 um the NBL-to-substrate junctions of the wells set it (section Well junctions and the crossing). IM3 ON stays 3.4 to 4.7 dB under IM3 OFF from 147.9 um up, and no second crossing lies inside the sweep.
-- Every IIP3 of the cell alone is between 53.5 and 57.3 dBm at this power.
+- The OFF state's IM3 rises with the width, by 6.2 dB from 87.5 to 549.2 um, and falls by 0.4 dB from there to 714 um.
+- The ON state's IM3 falls by 7.4 dB from 87.5 to 147.9 um as R_on falls, and then rises again by 2.9 dB up to 549.2 um, because above about 150 um the NBL-to-substrate junctions of the wells set it (section Well junctions and the crossing). IM3 ON stays 3.6 to 4.8 dB under IM3 OFF from 147.9 um up, and no second crossing lies inside the sweep.
+- Every IIP3 of the cell alone is between 53.6 and 57.3 dBm at this power.
 
 ## Well junctions and the crossing
+
+This study was run on the cell at commit 03d8a4b, before every bias resistor became a chain of ten segments, and it has not been run again since. The chains moved the sweep's crossing from 115.0 to 113.0 um.
 
 Each switch device sits in its own isolated p-well, and the wells include adds one kit `isolbox` per well. Its p-well-to-NBL junction lies between body and ring, and its NBL-to-substrate junction between ring and VSS. At the two-tone bias both junctions are reverse biased by VDDH, because the bodies sit at 0 V through R_B and the rings at 3.3 V through R_NW. We ran the two-tone bench with each junction kept, made linear or removed, to find which one sets IM3.
 
@@ -120,7 +122,7 @@ The 192.3 um study took 75 s of wall time, two runs at once with one ngspice thr
 
 ## Sizing row
 
-The chosen width of 192.3 um is 1.96 sweep steps from the crossing at 115.0 um, so the specification's `sizing_crossing` row (at most 1 step) is not met. 1.96 steps is the best figure we have for a point that meets the cell's stress rows, and the row stays on the pending list of the sign-off configuration (`signoff/pending`). No row of the specification is eased. A width within one step of this crossing would be at most 149.6 um, and every point tried in that range broke Q ON or cell_vgd (see below). The crossing is set by the NBL-to-substrate junctions of the wells, so a change of the well scheme, not of the width, is what can bring the row within reach.
+The chosen width of 192.3 um is 2.03 sweep steps from the crossing at 113.0 um, so the specification's `sizing_crossing` row (at most 1 step) is not met. The best figure reached is 1.96 steps, for the same point before the resistors became chains, and it is the best we have for a point that meets the cell's stress rows, and the row stays on the pending list of the sign-off configuration (`signoff/pending`). No row of the specification is eased. A width within one step of this crossing would be at most 146.9 um, and every point tried in that range broke Q ON or cell_vgd (see below). The crossing is set by the NBL-to-substrate junctions of the wells, so a change of the well scheme, not of the width, is what can bring the row within reach.
 
 ## First sweep, at 250 um
 
@@ -145,7 +147,7 @@ The design point before this one was 250 um with C_U of 400 fF and C_C of 220, 1
 | steps_from_crossing of the chosen width | 2.20 |
 | sweep width nearest the crossing | 147.9 um (0.20 steps from it) |
 
-These come from `.venv/bin/python -m yancap.analysis.sizing sweep --design designs/study/a17_chosen.toml --out build/sizing_a17`, which gives the table above to 0.01 dB. The two sweeps differ in C_U (400 against 320 fF), and their C_C per um of width agree within 0.1%. With the smaller C_U every IM3 of the sweep is lower, ON by 1.1 to 6.9 dB and OFF by 0.7 to 2.6 dB at the same width. The ON state gains most at the narrow widths, and the crossing moves from 140.4 to 115.0 um.
+These come from `.venv/bin/python -m yancap.analysis.sizing sweep --design designs/study/a17_chosen.toml --out build/sizing_a17`, which gives the table above to 0.01 dB. The two sweeps differ in C_U (400 against 320 fF), and their C_C per um of width agree within 0.1%. With the smaller C_U every IM3 of the sweep is lower, ON by 1.1 to 6.9 dB and OFF by 0.7 to 2.6 dB at the same width. The ON state gains most at the narrow widths, and the crossing moves from 140.4 to 115.0 um (both sweeps before the chains).
 
 ## Attempts near the crossing
 
@@ -170,18 +172,20 @@ The `sizing` bench of `signoff/dtc8.toml` is a command bench, `.venv/bin/python 
 - When the chosen width is off the sweep grid, the two sides reach unequal distances, and the bench takes one more ring while a side with points left could still hold a nearer crossing.
 - When the whole sweep holds no crossing, the bench prints why and exits with status 1, with no figure. Any failed build or simulation, a missing or non-finite figure, or a header line that the bench does not know fails it the same way.
 
-For 192.3 um the first ring (147.9, 192.3 and 250 um) holds no crossing, so the bench runs 113.8 and 325 um next.
+For 192.3 um the first ring (147.9, 192.3 and 250 um) holds no crossing, and neither does the second (113.8 and 325 um), because with the chains IM3 ON has fallen just under IM3 OFF at 113.8 um. The third ring adds 87.5 and 422.5 um.
 
 | width (um) | IM3 ON (dBm) | IM3 OFF (dBm) |
 |---|---|---|
-| 113.8 | -100.28 | -100.43 |
-| 147.9 | -102.57 | -99.19 |
-| 192.3 | -102.40 | -97.96 |
-| 250 | -101.56 | -96.86 |
-| 325 | -100.75 | -96.02 |
-| 192.3, extracted | -104.72 | -100.69 |
+| 87.5 | -95.19 | -101.40 |
+| 113.8 | -100.39 | -100.23 |
+| 147.9 | -102.54 | -98.95 |
+| 192.3 | -102.30 | -97.69 |
+| 250 | -101.40 | -96.60 |
+| 325 | -100.59 | -95.76 |
+| 422.5 | -99.95 | -95.27 |
+| 192.3, extracted | -104.77 | -100.49 |
 
-It finds the crossing at 115.05 um and prints `steps_from_crossing = 1.9580`, so the row reads missed with the figure of the full sweep. These come from `taskset -c 0,1 signoff sim signoff/dtc8.toml sizing --corner tt -j 2`, which took 77 s on two cores for five builds, ten schematic runs and two extracted runs. The five schematic points equal the sweep table to 0.01 dB.
+It finds the crossing at 113.03 um and prints `steps_from_crossing = 2.0256`, so the row reads missed with the figure of the full sweep. These come from the whole sign-off run `signoff run signoff/dtc8.toml` of this tree on two cores, whose spec check took 1124 s with the five stress runs. The schematic points equal the sweep table to 0.01 dB. Before the chains the bench ran two rings and printed 1.9580 (crossing 115.05 um) in 77 s on two cores.
 
 ## Commands
 

@@ -1,0 +1,160 @@
+# Losses of the extracted unit cell
+
+The Q of `dtc_cell_32` in the ON state is judged on its extraction with wire resistance (`parasitics = "rc"` in `signoff/dtc8.toml`), so that the source and drain comb, the MIM plates, the routing and the lateral p-well all enter the figure. Three changes make that extraction honest about the loss, and this note records what each did and how the extracted resistance was checked against the drawn metal.
+
+- Every bias resistor (R_G, R_SD, R_B, R_NW) is drawn as a chain of ten 10 kOhm rhigh segments, each its own device (Switch column, section Bias resistor chains), so the extraction holds the RC line that a single device hides.
+- Each p-well-to-NBL junction is spread over the body pieces under the fingers, in proportion to the p-well area above each, instead of hanging whole on the body tap (README, section Wells and extraction).
+- The extraction is saved by `make`, and the benches run on that saved netlist, because Magic names the pieces of an rc net afresh on every run.
+
+## What each change did
+
+All figures are at tt, from `cell_cv` and `stress_cell` of `signoff/dtc8.toml` through `signoff sim --corner tt` on the extracted cell.
+
+| extraction and wells | C_on (fF) | Q ON | C_off (fF) | Q OFF | ratio | forward (V) |
+|---|---|---|---|---|---|---|
+| no wire resistance, one 100 kOhm serpentine per resistor, lumped wells | 195.7 | 17.4 | 73.0 | 38.7 | 2.68 | +0.01 |
+| rc, serpentines, lumped wells | 193.4 | 10.74 | 71.65 | 14.93 | 2.70 | +0.34 |
+| rc, serpentines, spread wells | 194.4 | 12.63 | 72.30 | 30.21 | 2.69 | +0.19 |
+| rc, chains, spread wells (the cell as built) | 193.1 | 12.34 | 70.88 | 26.19 | 2.72 | +0.15 |
+
+- The first row is the cell before these changes (Bias and well study of the unit cell, attempt a21).
+- The second and third rows are builds of the cell with serpentine resistors, at commit 03d8a4b, extracted with `parasitics = "rc"`, once with the lumped wells include and once with the spread one. The spread row was also run with every share of each well on the tap, and it then gave the lumped row's figures exactly.
+- The last row is `bash benches/study.sh designs/dtc8.toml`, the five-corner run of Bias and well study of the unit cell.
+
+Wire resistance alone took Q ON from 17.4 to 10.7 and put the S/D-to-body junction of M1 0.34 V into forward bias, over the own limit of 0.3 V. Most of that was the lumped well junction, whose current had to cross up to 1.4 kOhm of p-well to reach the tap. Spread under the fingers, it gave back Q ON of 12.6 and halved the OFF loss, and the forward bias fell to 0.19 V. The chains then took Q ON from 12.6 to 12.3 and Q OFF from 30 to 26, because each resistor now loads its node like 70 kOhm at 2 GHz where one device loaded it like 99.4 kOhm (second review, case 1). The ratio hardly moved.
+
+The stress bench reads each junction between labelled nodes (`body1`, `n0`), which in the rc netlist sit at the body tap and at the bar, not at the device terminals. A one-off run that measured every finger's body piece against its own source and drain pieces gave a worst forward bias of 0.087 V where the bench gives 0.19 V (spread wells, serpentines), so the bench figure is the pessimistic one. That run is not part of the project.
+
+## Budget against the extraction
+
+`python -m yancap.analysis.budget --extracted build/pex/extracted/dtc_cell_32.spice`, run by `make sim` on the extracted cell at tt, models each bias resistor as its chain of kit segments and adds the comb resistance of the same extraction in series with the channels. It gives Q ON of 11.73 against 12.34 simulated (-5.0%, within the budget's 10%) and a gate time constant of 94.3 ns against 94.5 ns. The chain model loads its node like 69.91 kOhm at 2 GHz, and ngspice gives 69.91 kOhm for the same ten kit segments (`case1_cell_chain_rp_kohm` of `bash benches/studies/run.sh`, held to the model by `tests/test_studies.py`).
+
+The share of Re(Y) that each loss takes, from the same run:
+
+| loss | share of Re(Y) at tt |
+|---|---|
+| R_on of the channels | 59.4% |
+| source and drain comb, as extracted | 17.7% |
+| source-drain resistors | 6.7% |
+| gate resistors | 5.3% |
+| body paths inside the devices | 4.7% |
+| body resistors | 3.7% |
+| ring resistors | 2.5% |
+| gate paths inside the devices | 0.0% |
+
+The bias resistors take 18.2% together. The budget reads 5% low, so it holds more loss than the extraction, even though it leaves out the MIM plates, the C_U feeds and the routing outside the comb. Its body paths are those of one 10-finger device of the kit model, while the extraction holds 40 one-finger devices, whose body resistance in parallel is a tenth of it. With the body paths removed the budget gives 12.31 (Unit cell budgets), so that split can account for most of the gap, which a one-finger run has not confirmed.
+
+With the hand figure of the comb in place of the extracted one (5.67 against 8.56 Ohm over the stack, next section) the same budget gives Q ON of 12.47 at tt. The extracted comb is the tool's, and the hand figure stands in for silicon.
+
+
+## Source and drain comb
+Each sg13_hv_nmos of dtc_cell_32 has ten fingers of 19.23 um. Its eleven source and drain strips are Metal1
+(0.23 um) over the 56 contacts of each strip, a column of 47 Via1 cuts, and Metal2 (0.29 um) that runs on
+0.90 um past the finger to a 2 um Metal2 bar. Drain strips rise to the top bar and source strips fall to the bottom
+bar, so one side of M1 has 5 strips (n0) and the other 6 (n1). The body is one p+ tap at the left of the isolated
+p-well, 21.28 um tall.
+
+We compare the rc extraction of signoff with hand figures from the drawn geometry and the kit's sheet and cut
+resistances. `yancap/analysis/comb.py` does both and prints the ratio.
+
+### Definitions
+
+- Extracted comb: nodal analysis of the extracted resistor network of the net, from the labelled piece (n0, n1)
+  to the source or drain pieces of the device's ten fingers tied together.
+- Hand comb: the power-equivalent series resistance when the device current enters every finger evenly along its
+  width. This is the value a lumped resistor must have to dissipate what the comb dissipates, and the extracted
+  figure is the same quantity for the network Magic drew.
+- Extracted body: body label to the bulk pieces tied (the nearest finger, since the pieces form a chain), and to
+  the farthest finger's piece alone. Hand body: p-well sheet from the tap's inner edge to each channel centre.
+
+### Kit values
+
+| quantity | value | file |
+| --- | --- | --- |
+| Metal1 | 0.110 Ohm/sq | libs.tech/parasitics/itf/sg13g2_typ.itf, RPSQ; process spec RSMET1 |
+| Metal2 | 0.088 Ohm/sq | same, RPSQ; process spec RSMET2 |
+| contact to Activ | 17 Ohm per cut | same, ContIntActiv RPV; process spec RCM1NSD (table 2.14) |
+| Via1 | 9 Ohm per cut | same, RPV; process spec RVIA1 |
+| p-well | 3000 Ohm/sq | libs.tech/magic/ihp-sg13g2-extract.tech, 3000000 mOhm/sq; layout rules nmosi note 4 |
+
+The module reads these from the two kit files at run time.
+
+### Hand calculation, one strip
+
+Per um, Metal1 is 0.110/0.23 = 0.4783 Ohm and Metal2 0.088/0.29 = 0.3034 Ohm. The vias give
+g = 47/(9 x 19.23) = 0.2716 S per um, so Metal1 hands its current to Metal2 within 1/k = 2.17 um, with
+k = sqrt((0.4783 + 0.3034) g).
+
+| part | Ohm |
+| --- | --- |
+| 56 contacts, equal shares, 17/56 | 0.3036 |
+| Metal1 parallel Metal2 over 19.23 um, a third | 1.1900 |
+| hand-over where Metal1 ends, r2^2 (L coth kL - 1/k)/(k L (r1 + r2)) | 0.2268 |
+| vias, 9/47 | 0.1915 |
+| Metal2 riser, 0.9 um | 0.2731 |
+| strip | 2.1850 |
+
+A fine two-line network of the strip solved by the module's nodal solver gives 2.18499 Ohm (test
+`test_strip_figure_against_network`).
+
+The side adds the bar: 0.088 x 6.18/2 = 0.2719 Ohm to the nearest n0 strip, 0.0730 Ohm between strips times
+(1 + 4 + 9 + 16)/25 for equal shares, and the strips in parallel. For n0 of M1 this is
+0.2719 + 0.0876 + 2.1850/5 = 0.797 Ohm.
+
+### Results
+
+From `python -m yancap.analysis.comb --device N` on the extraction below:
+
+| device | figure | net | extracted (Ohm) | hand (Ohm) | ratio | Magic's picture (Ohm) | ratio |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| M1 | drain comb | n0 | 1.192 | 0.797 | 1.496 | 1.204 | 0.990 |
+| M1 | source comb | n1 | 0.947 | 0.622 | 1.523 | 0.962 | 0.985 |
+| M2 | drain comb | n1 | 1.037 | 0.711 | 1.458 | 1.051 | 0.986 |
+| M2 | source comb | n2 | 1.103 | 0.707 | 1.559 | 1.115 | 0.989 |
+| M1 | body, nearest finger | body1 | 379.6 | 353.1 | 1.075 | | |
+| M1 | body, farthest finger | body1 | 1433 | 1406 | 1.019 | | |
+
+M3 prints the same figures as M1, and M4 the same as M2. The four body paths are alike. Over the stack, the
+extracted combs add up to 8.56 Ohm and the hand combs to 5.67 Ohm.
+
+The comb ratio lies near 1.5 only because the bar, which Magic gets right, dilutes it. Per strip the difference is a
+factor of 1.94. In the raw network that Magic wrote before signoff reduced it, every strip of n0 and n1 is one
+4.2415 Ohm resistor from the finger's terminal to the bar (4.2359 and 4.2404 Ohm for the two end strips), against
+2.185 Ohm by hand.
+
+### Why the extraction is high
+
+Magic's extresist turns a contact or via tile into one node per plane at the tile's centre, with one resistor of
+cut resistance over cut count (ResDoContacts in resis/ResMakeRes.c). The kit's CIF input merges Via1 cuts up to
+0.22 um apart (grow 0.11 um), so the 47 vias of a strip become one tile, while it merges Cont cuts only up to
+0.17 um apart, so the 56 contacts at 0.18 to 0.185 um stay separate. In Magic's network, therefore:
+
+- each contact feeds Metal1 at its own place,
+- Metal1 joins Metal2 only at mid-finger, through 9/47 Ohm,
+- Metal2 alone carries the current from mid-finger to the bar, 10.5 um (3.19 Ohm), on either side of the device.
+
+The hand figure of this picture (each Metal1 half fed through its 28 contacts and open at the far end, with
+sqrt(R C) coth, then the via and the Metal2 run) is 4.2245 Ohm per strip, 0.4% under Magic's 4.2415 Ohm. It matches
+the extracted combs to within 1.5% (the last column above). The strip resistance is also the same whether the
+terminal lies 1 um (n0) or 20 um (n1) from its bar, as this picture predicts.
+
+We checked the via behaviour on a bare strip, with the same Magic script that signoff runs. A 1 um sg13_hv_nmos
+drives 3 um of Metal1 into a 19.23 um Metal1 strip with the 47-cut Via1 array and Metal2 to a bar. Magic gives
+14.7779 Ohm. With Metal1 stopped after a single via at the bottom, it gives 21.9405 Ohm. The centre-node picture
+predicts the difference as 6.0333 + 0.1915 + 3.1908 - (1.5304 + 9 + 6.0477) = -7.1625 Ohm, and Magic's is
+-7.1626 Ohm. Metal1 and Metal2 running in parallel along the strip, through vias spread along it, would give -10.4 Ohm (two-line network of the same strip, solved with `comb.resistance`).
+
+The difference is therefore one of the extraction, not of the layout, and it stands in `signoff/pending` as `tool:comb_extraction`. The hand comb figures above stand in for the extracted ones.
+
+The body path agrees with the hand figure. Magic uses the full p-well height (21.28 um) across the current and
+117.011 Ohm per 0.83 um finger pitch, which is exactly 3000 x 0.83/21.28. It measures from the tap's centre, not its
+inner edge, which accounts for the 7.5% on the nearest finger.
+
+### Commands
+
+| figures | command |
+|---|---|
+| comb and body figures of device N | `.venv/bin/python -m yancap.analysis.comb --netlist build/pex/extracted/dtc_cell_32.spice --device N`, after `make` |
+| the tests of the solver, the hand formulas and the limit | `.venv/bin/python -m pytest -q tests/test_comb.py` |
+
+The table above was made on an extraction of the cell with serpentine resistors, which is kept as `tests/fixtures/comb/dtc_cell_32.spice`, and the extraction of the cell as built gives the same figures to four digits, because the chains do not touch the comb. The comb command exits with status 1 while a figure lies beyond the limit, as the source combs do. The 4.2415 Ohm strips were read in the raw network that Magic writes into the extraction's log folder (`cells/dtc_cell_32/rc/flat.spice`), whose piece names differ from run to run. The bare-strip check used a script and layouts under `build/` that are not part of the project, and Magic was run on them as `magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc extract.tcl` with signoff's own extraction script.
