@@ -27,14 +27,14 @@ Every inner net that a bench probes carries a label in the top cell (`n0` to `n4
 
 | command | what it does | time on two cores |
 |---|---|---|
-| `make` | sets up a Python virtual environment in `.venv` (klayout, numpy, psutil, pytest from PyPI) and builds `build/netlist/*.spice`, `build/gds/*.gds`, the bias levels `build/netlist/bias.spice`, the saved rc extraction `build/pex/extracted/*.spice` and the wells includes `build/pex/*.wells.spice` and `build/pex/*.rc_wells.spice` | 29 s, set-up included |
-| `make test` | the pytest suite alone, on a build of its own | 100 s |
-| `make check` | builds, runs pytest, runs the kit's KLayout LVS deck on `dtc_well`, prints `signoff/pending` and runs `signoff run signoff/dtc8.toml`, whose verdict is the last line | 6.7 min |
-| `make sim` | the schematic benches at tt: the switch column, the unit cell's cv and settle runs with both budgets, and the two-tone IM3 with its quasi-static cross-check | 29 s |
-| `make sizing` | the width sweep, every width built into `build/sizing` | not timed |
-| `make study` | every description of `designs/study` through the stress and cv benches of the sign-off configuration | about 3 min a description, not timed in full |
+| `make` | sets up a Python virtual environment in `.venv` (klayout, numpy, psutil, pytest from PyPI) and builds `build/netlist/*.spice`, `build/gds/*.gds`, the bias levels `build/netlist/bias.spice`, the saved rc extraction `build/pex/extracted/*.spice` and the wells includes `build/pex/*.wells.spice` and `build/pex/*.rc_wells.spice` | 36 s, set-up included |
+| `make test` | the pytest suite alone, on a build of its own | 4 min |
+| `make check` | builds, runs pytest, runs the kit's KLayout LVS deck on `dtc_well`, prints `signoff/pending` and runs `signoff run signoff/dtc8.toml`, whose verdict is the last line | 23.5 min |
+| `make sim` | the schematic benches at tt: the switch column, the unit cell's cv and settle runs with both budgets, and the two-tone IM3 with its quasi-static cross-check, and the cv and settle runs of the saved rc extraction with its budget | 2 min |
+| `make sizing` | the width sweep, every width built into `build/sizing` | not timed on two cores, 110 s on eight |
+| `make study` | every description of `designs/study` through the stress and cv benches of the sign-off configuration | not timed in full |
 
-The times come from clean clones held to two cores of this machine by `taskset`, with `make` and `make sim` run one after the other in one clone and `.ci/run` in another at the same time. The study time is that of one description run by `benches/study.sh` with two cores. pytest took 100 s inside `make check`, and its sign-off run 122 s of DRC and 264 s of benches at five corners.
+The times come from clean clones held to two cores of this machine by `taskset`: `.ci/run` alone in one (1411 s), then `make` and `make sim` one after the other in another. pytest took 244 s inside `make check`, and its sign-off run 308 s of DRC and 1124 s of benches, most of it the stress bench on the rc extraction at five corners. `bash benches/study.sh designs/dtc8.toml 4` takes 9.7 minutes on four cores.
 
 Another description is built with `make DESIGN=path/to/name.toml`, which writes into `build/design/name` and leaves the default build alone (`OUT=folder` chooses another folder). `make sim`, `make check-well-lvs` and `make signoff` take the same variables. The benches of `make sim` hold the OFF levels of the default description in their own parameters, so the `make sim` figures of another description are at those levels.
 
