@@ -70,6 +70,15 @@ def test_cv_stack_node_off_its_line_fails(built, tmp_path):
         cell_sim.run("cv", tmp_path / "run", netlist, wells)
 
 
+def test_cv_floating_gate_fails(built, tmp_path):
+    # The 1 TOhm shunt of benches/.spiceinit keeps ngspice from warning of a singular matrix at a
+    # floating node, so a gate cut off from G must be caught by the levels check instead.
+    netlist, wells = inputs(built)
+    netlist = altered(netlist, tmp_path / "cell.spice", "XRG1_10 RG1_9_10 G VSS", "XRG1_10 RG1_9_10 GX VSS")
+    with pytest.raises(SimulationError, match="levels check failed: ON, g1 at 0 V"):
+        cell_sim.run("cv", tmp_path / "run", netlist, wells)
+
+
 def test_cv_stack_node_held_at_ground_fails_off(built, tmp_path):
     # n2 fed from VSS instead of SD passes in the ON state, where SD is 0 V too.
     netlist, wells = inputs(built)
