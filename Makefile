@@ -44,6 +44,12 @@ sim: build
 	    --wells $(OUT)/pex/dtc_cell_32.wells.spice --run $(OUT)/sim/cell_settle
 	$(PYTHON) -m yancap.analysis.budget --device $(OUT)/sim/switch_device/report.txt \
 	    --cv $(OUT)/sim/cell_cv/report.txt --settle $(OUT)/sim/cell_settle/report.txt
+	$(PYTHON) -m yancap.analysis.twotone --state ON --netlist $(OUT)/netlist/dtc_cell_32.spice \
+	    --wells $(OUT)/pex/dtc_cell_32.wells.spice --run $(OUT)/sim/twotone_on
+	$(PYTHON) -m yancap.analysis.twotone --state OFF --netlist $(OUT)/netlist/dtc_cell_32.spice \
+	    --wells $(OUT)/pex/dtc_cell_32.wells.spice --run $(OUT)/sim/twotone_off
+	$(PYTHON) -m yancap.analysis.cv_poly --run $(OUT)/sim/cv_poly --twotone-off $(OUT)/sim/twotone_off/report.txt \
+	    --twotone-on $(OUT)/sim/twotone_on/report.txt
 	$(PYTHON) -m yancap.analysis.cell_sim cv --netlist $(OUT)/pex/extracted/dtc_cell_32.spice \
 	    --wells $(OUT)/pex/dtc_cell_32.rc_wells.spice --run $(OUT)/sim/cell_cv_rc
 	$(PYTHON) -m yancap.analysis.cell_sim settle --netlist $(OUT)/pex/extracted/dtc_cell_32.spice \
@@ -51,12 +57,6 @@ sim: build
 	$(PYTHON) -m yancap.analysis.budget --device $(OUT)/sim/switch_device/report.txt \
 	    --cv $(OUT)/sim/cell_cv_rc/report.txt --settle $(OUT)/sim/cell_settle_rc/report.txt \
 	    --extracted $(OUT)/pex/extracted/dtc_cell_32.spice
-	$(PYTHON) -m yancap.analysis.twotone --state ON --netlist $(OUT)/netlist/dtc_cell_32.spice \
-	    --wells $(OUT)/pex/dtc_cell_32.wells.spice --run $(OUT)/sim/twotone_on
-	$(PYTHON) -m yancap.analysis.twotone --state OFF --netlist $(OUT)/netlist/dtc_cell_32.spice \
-	    --wells $(OUT)/pex/dtc_cell_32.wells.spice --run $(OUT)/sim/twotone_off
-	$(PYTHON) -m yancap.analysis.cv_poly --run $(OUT)/sim/cv_poly --twotone-off $(OUT)/sim/twotone_off/report.txt \
-	    --twotone-on $(OUT)/sim/twotone_on/report.txt
 
 # SWITCH WIDTH SWEEP OF THE UNIT CELL, every width built into $(OUT)/sizing
 sizing: setup

@@ -18,8 +18,14 @@ xdut A B G SD 0 VDDH dtc_cell_32
 * START OF THE OPERATING POINT
 * Without these the OFF point of the extracted cell at ss_cold, ss_hot and ff_hot converges to a false
 * solution with the wells in breakdown, which the wells check then fails. They set only where Newton starts.
+* The stack nodes and gates start at their levels too: without them the ON point of attempt b0 at tt
+* (doc/bias.md) found a body at -3.2 V and a ring at 6.5 V.
 .nodeset v(xdut.body1)=0 v(xdut.body2)=0 v(xdut.body3)=0 v(xdut.body4)=0
 .nodeset v(xdut.ring1)={vdd} v(xdut.ring2)={vdd} v(xdut.ring3)={vdd} v(xdut.ring4)={vdd}
+.nodeset v(xdut.n0)={(1 - on)*sd_off} v(xdut.n1)={(1 - on)*sd_off} v(xdut.n2)={(1 - on)*sd_off}
+.nodeset v(xdut.n3)={(1 - on)*sd_off} v(xdut.n4)={(1 - on)*sd_off}
+.nodeset v(xdut.g1)={vddl + on*(vdd - vddl)} v(xdut.g2)={vddl + on*(vdd - vddl)}
+.nodeset v(xdut.g3)={vddl + on*(vdd - vddl)} v(xdut.g4)={vddl + on*(vdd - vddl)}
 
 * SOURCES
 * A and B sit at DC 0 as in a bank, so the stack nodes take the SD level through their resistors.

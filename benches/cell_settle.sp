@@ -5,7 +5,7 @@ dtc_cell_32 settling of G and SD from the OFF to the ON levels
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .lib cornerDIO.lib dio_tt
-.temp 27
+* No .temp here: ngspice runs at its default of 27 C, and signoff at the corner's own temperature.
 
 * LEVELS
 .param vdd=3.3 vddl=1.2 sd_off=2.4
@@ -122,6 +122,27 @@ let settle_m1_ns = (crosslsb_m1 - step_middle) * 1e9
 let settle_m2_ns = (crosslsb_m2 - step_middle) * 1e9
 let settle_m3_ns = (crosslsb_m3 - step_middle) * 1e9
 let settle_m4_ns = (crosslsb_m4 - step_middle) * 1e9
+* SLOWEST DEVICE
+let tau_max_ns = tau_m1_ns
+let settle_max_ns = settle_m1_ns
+if tau_m2_ns > tau_max_ns
+  let tau_max_ns = tau_m2_ns
+end
+if settle_m2_ns > settle_max_ns
+  let settle_max_ns = settle_m2_ns
+end
+if tau_m3_ns > tau_max_ns
+  let tau_max_ns = tau_m3_ns
+end
+if settle_m3_ns > settle_max_ns
+  let settle_max_ns = settle_m3_ns
+end
+if tau_m4_ns > tau_max_ns
+  let tau_max_ns = tau_m4_ns
+end
+if settle_m4_ns > settle_max_ns
+  let settle_max_ns = settle_m4_ns
+end
 print tau_m1_ns
 print tau_m2_ns
 print tau_m3_ns
@@ -130,6 +151,8 @@ print settle_m1_ns
 print settle_m2_ns
 print settle_m3_ns
 print settle_m4_ns
+print tau_max_ns
+print settle_max_ns
 .endc
 
 .end

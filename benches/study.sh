@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Runs the unit-cell stress and cv benches on one study description at every corner, in a build of its own.
+# Runs the unit-cell stress, cv and settle benches on one study description at every corner, in a build of its own.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -19,8 +19,9 @@ make build DESIGN="$design" OUT="$out" > "$out/build.txt"
 sd_off=$(.venv/bin/python -c "import sys, tomllib; print(tomllib.load(open(sys.argv[1], 'rb'))['bias']['sd_off'])" "$design")
 # signoff exits non-zero when a row is missed, which is a result here, so its figures are checked instead.
 signoff sim -D build="$out" --out "$out/signoff" -j "$cores" --at sd_off="$sd_off" signoff/dtc8.toml \
-    stress_cell cell_cv > "$out/signoff.txt" 2>&1 || true
-grep -h "^stress_cell \|^cell_cv \|^row " "$out/signoff.txt" > "$out/figures.txt" || true
+    stress_cell cell_cv cell_settle > "$out/signoff.txt" 2>&1 || true
+grep -h "^stress_cell \|^cell_cv \|^cell_settle \|^row " "$out/signoff.txt" > "$out/figures.txt" || true
 cat "$out/figures.txt"
 [ "$(grep -c "^stress_cell " "$out/figures.txt")" -eq 5 ] || { echo "stress_cell did not give five corners" >&2; exit 1; }
 [ "$(grep -c "^cell_cv " "$out/figures.txt")" -eq 5 ] || { echo "cell_cv did not give five corners" >&2; exit 1; }
+[ "$(grep -c "^cell_settle " "$out/figures.txt")" -eq 5 ] || { echo "cell_settle did not give five corners" >&2; exit 1; }

@@ -11,6 +11,12 @@ dtc_switch ON resistance and 2 GHz capacitance at tt
 * The cell and its wells include come from the runner or from signoff, not from this deck.
 xdut T B G SD 0 VDDH dtc_switch
 
+* START OF THE OPERATING POINT
+* Without these the OFF point of the tighter wells converges to a false solution with a ring at 9.8 V,
+* which the wells check then fails. They set only where Newton starts.
+.nodeset v(xdut.body1)=0 v(xdut.body2)=0 v(xdut.body3)=0 v(xdut.body4)=0
+.nodeset v(xdut.ring1)=3.3 v(xdut.ring2)=3.3 v(xdut.ring3)=3.3 v(xdut.ring4)=3.3
+
 * SOURCES
 * T and B are held at the SD level, which is where the bias resistors put them inside a cell.
 * A DC ground on B would give M4 a gate-source voltage of G_OFF and turn the OFF stack on.

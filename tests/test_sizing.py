@@ -126,12 +126,25 @@ def test_variant_keeps_every_other_line_as_written():
     assert [a.split("=")[0].strip() for a, _ in changed] == ["width_um", "coupling_ff"]
 
 
+def test_variant_holds_coupling_at_the_least_mim():
+    # hand calculation: the least cap_cmim is 8.0 um (10 fingers of 0.83 um and 0.3 um, less 0.6 um) by 1.14 um,
+    # 1.5 fF/um2 x 9.12 um2 + 0.08 fF/um x 9.14 um = 14.4112 fF, above 18 fF x 113.8 / 192.3 = 10.65 fF
+    switch = {"width_um": 192.3, "fingers": 10, "length_um": 0.45, "coupling_ff": [101.6, 57.0, 33.0, 18.0]}
+    assert sizing.scaled_coupling(switch, 113.8) == [60.125, 33.732, 19.529, 14.412]
+    assert sizing.scaled_coupling(switch, 250.0)[3] == pytest.approx(23.401, abs=1e-9)
+
+
 @pytest.mark.parametrize("width", [87.5, 325.0, 714.0])
 def test_variant_scales_coupling_with_the_width(width):
     chosen = chosen_switch()
     variant = tomllib.loads(sizing.variant_text(DESIGN.read_text(), width))["switch"]
+    least, _ = description.coupling_range(dict(chosen, width_um=width))
     for old, new in zip(chosen["coupling_ff"], variant["coupling_ff"]):
-        assert new / width == pytest.approx(old / chosen["width_um"], rel=1e-4)
+        scaled = old * width / chosen["width_um"]
+        if scaled >= least:
+            assert new / width == pytest.approx(old / chosen["width_um"], rel=1e-4)
+        else:
+            assert new == pytest.approx(least, abs=1.1e-3)
     # hand calculation on the 250 um case: 220 fF at 250 um is 0.88 fF/um, so 286 fF at 325 um
     if width == 325.0:
         variant = tomllib.loads(sizing.variant_text(DESIGN_250UM.read_text(), width))["switch"]
@@ -145,19 +158,19 @@ def test_every_sweep_width_gives_a_variant_that_loads(tmp_path):
 
 
 def test_width_whose_coupling_does_not_fit_is_refused():
-    # The smallest C_C scales to the smallest MIM over the device at the edge width. A grid width
-    # more than one step above the edge loads, and one more than a step below it is refused.
+    # With C_C1 at the longest MIM over the chosen device, the longest MIM grows by (w / 10 + 0.3) / 19.53 with
+    # the width while C_C1 grows by w / 192.3, so a width ten grid steps wider is refused (237.79 against
+    # 237.77 fF at 193.3 um) and one ten steps narrower loads (235.33 against 235.35 fF at 191.3 um).
     switch = chosen_switch()
-    least, _ = description.coupling_range(switch)
-    smallest = min(switch["coupling_ff"])
-    edge = switch["width_um"] * least / smallest
+    _, most = description.coupling_range(switch)
+    text = re.sub(r"(?m)^coupling_ff = \[[0-9.]+", "coupling_ff = [%.3f" % (math.floor(most * 1000 - 1) / 1000),
+                  DESIGN.read_text())
     step = switch["fingers"] * description.FINGER_GRID_UM
-    inside = round((math.ceil(edge / step) + 1) * step, 6)
-    past = round((math.floor(edge / step) - 1) * step, 6)
-    assert tomllib.loads(sizing.variant_text(DESIGN.read_text(), inside))["switch"]["width_um"] == inside
-    field = "coupling_ff\\[%d\\]" % switch["coupling_ff"].index(smallest)
-    with pytest.raises(SizingError, match="cannot be drawn.*" + field):
-        sizing.variant_text(DESIGN.read_text(), past)
+    narrower = round(switch["width_um"] - 10 * step, 6)
+    wider = round(switch["width_um"] + 10 * step, 6)
+    assert tomllib.loads(sizing.variant_text(text, narrower))["switch"]["width_um"] == narrower
+    with pytest.raises(SizingError, match="cannot be drawn.*coupling_ff\\[0\\]"):
+        sizing.variant_text(text, wider)
 
 
 def test_width_off_the_finger_grid_is_refused():

@@ -4,9 +4,12 @@ import tomllib
 
 from . import pdk
 from .pdk import RULES, SHEET_OHMS
+from .primitives.devices import HV_SD_GAP as HV_SD_GAP_UM
 from .primitives.devices import hv_activ_width, mim_capacitance, resistor_ohms
 from .primitives.switch_column import MIM_INSET as MIM_INSET_UM
 from .primitives.switch_column import MIM_OVERHANG as MIM_OVERHANG_UM
+from .primitives.switch_column import STRAP_GAP as STRAP_GAP_UM
+from .primitives.switch_column import widest_edge_strap
 
 # LIMITS
 KIT = pdk.KIT
@@ -18,6 +21,12 @@ MIN_RESISTOR_WIDTH_UM = RULES["res.min_width"]
 MIN_SEGMENT_UM = RULES["res.min_length"]
 RESISTOR_KINDS = tuple(SHEET_OHMS)
 ROLES = ("gate", "body", "source_drain", "ring")
+LEAST_STRAP_SHARE = 0.25   # a strap over less of the strip holds too few Via1 to matter
+LEAST_STRAP_UM = RULES["Via1.size"] + 2 * RULES["Via1.enclosure"]
+LEAST_STRAP_RUN_UM = STRAP_GAP_UM / 2 + RULES["Via1.size"] + 2 * 0.06   # a partial strap over the finger holds a Via1
+GRID_UM = RULES["grid"]
+STRAP_GRID_UM = 2 * GRID_UM
+TAP_COUNTS = (1, 2)
 BENCH_DEVICES = 4        # the benches probe n0 to n4, wells 1 to 4 and four devices
 TOLERANCE = 1e-9         # absorbs float error at a limit, far below the 5 nm layout grid
 
@@ -29,7 +38,8 @@ NUMBERS = "numbers"
 RESISTOR = {"kind": TEXT, "kohm": NUMBER}
 SCHEMA = {
     "design": {"name": TEXT, "kit": TEXT},
-    "switch": {"devices": WHOLE, "width_um": NUMBER, "fingers": WHOLE, "length_um": NUMBER, "coupling_ff": NUMBERS},
+    "switch": {"devices": WHOLE, "width_um": NUMBER, "fingers": WHOLE, "length_um": NUMBER, "coupling_ff": NUMBERS,
+               "strap_share": NUMBER, "strap_um": NUMBER, "body_taps": WHOLE},
     "resistors": {"width_um": NUMBER, **{role: RESISTOR for role in ROLES}},
     "bias": {"vddh": NUMBER, "vddl": NUMBER, "g_on": NUMBER, "g_off": NUMBER, "sd_on": NUMBER, "sd_off": NUMBER},
     "cell": {"weight": WHOLE, "unit_cap_ff": NUMBER},
@@ -133,6 +143,9 @@ def check_switch(switch):
     if length < MIN_LENGTH_UM - TOLERANCE:
         refuse("switch.length_um", "%g um is below the %g um minimum length of sg13_hv_nmos" % (length, MIN_LENGTH_UM),
                "Set it to %g or more" % MIN_LENGTH_UM)
+    if abs(length / GRID_UM - round(length / GRID_UM)) > 1e-6:
+        refuse("switch.length_um", "%g um is off the %g um layout grid" % (length, GRID_UM),
+               "Use a multiple of %g um, for example %g" % (GRID_UM, round(round(length / GRID_UM) * GRID_UM, 6)))
 
     # FINGER WIDTH
     width, fingers = switch["width_um"], switch["fingers"]
@@ -151,6 +164,12 @@ def check_switch(switch):
                % (width, fingers, finger, FINGER_GRID_UM),
                "Make switch.width_um / switch.fingers a multiple of %g um, for example width %g or %g"
                % (FINGER_GRID_UM, round(below, 6), round(above, 6)))
+
+    # STRAPS AND TAPS
+    check_straps(switch)
+    if switch["body_taps"] not in TAP_COUNTS:
+        refuse("switch.body_taps", "%d body taps" % switch["body_taps"],
+               "Use 1 (a tap left of each device) or 2 (a tap on each side)")
 
     # COUPLING CAPACITORS
     coupling = switch["coupling_ff"]
@@ -173,6 +192,55 @@ def check_switch(switch):
         if value > most + TOLERANCE:
             refuse(field, "%g fF for %s is above %.4g fF, the largest cap_cmim that fits over the device"
                    % (value, device, most), "Use %.4g fF or less, or widen the device" % legal_figure(most, False))
+
+
+def strap_range(switch, share=None):
+    """Narrowest and widest Metal2 strap: where both nets' straps lie side by side along a finger, their
+    pitch is the finger pitch, and where only one net's do, twice that. The first strips also keep the
+    space to the gate pad and the body riser. Widths go by 0.01 um, so that a centred strap's edges
+    stay on the layout grid."""
+    share = switch["strap_share"] if share is None else share
+    pitch = switch["length_um"] + HV_SD_GAP_UM
+    beside = pitch if share > 0.5 + TOLERANCE else 2 * pitch
+    most = min(beside - RULES["Metal2.space"], widest_edge_strap(switch["length_um"]))
+    return LEAST_STRAP_UM, math.floor(most / STRAP_GRID_UM + 1e-6) * STRAP_GRID_UM
+
+
+def check_straps(switch):
+    share = switch["strap_share"]
+    width = switch["strap_um"]
+    if not LEAST_STRAP_SHARE - TOLERANCE <= share <= 1 + TOLERANCE:
+        refuse("switch.strap_share", "%g of the strip's length is outside %g to 1" % (share, LEAST_STRAP_SHARE),
+               "Give a share from %g (a quarter of the strip) to 1 (the whole strip)" % LEAST_STRAP_SHARE)
+    finger = switch["width_um"] / switch["fingers"]
+    least_share = legal_figure(LEAST_STRAP_RUN_UM / finger, True)
+
+    def holds(other):
+        """True where the strap fits at another share, and a partial strap there still holds a Via1."""
+        fits = width <= strap_range(switch, other)[1] + TOLERANCE
+        return fits and (other >= 1 - TOLERANCE or other * finger >= LEAST_STRAP_RUN_UM - TOLERANCE)
+
+    if share < 1 - TOLERANCE and share * finger < LEAST_STRAP_RUN_UM - TOLERANCE:
+        options = [text for other, text in ((least_share, "a share of %.4g or more" % least_share), (1.0, "1"))
+                   if other <= 1 + TOLERANCE and holds(other)]
+        if not options:
+            options = ["a share of %.4g or more with a strap of %.4g um or less"
+                       % (least_share, strap_range(switch, least_share)[1])]
+        refuse("switch.strap_share", "a share of %g covers %.4g um of each %g um finger, too little for a Via1 under "
+               "the strap" % (share, share * finger, finger), "Give %s" % ", or ".join(options))
+    least, most = strap_range(switch)
+    if width < least - TOLERANCE:
+        refuse("switch.strap_um", "%g um is below %g um, a Via1 with its Metal2 enclosure" % (width, least),
+               "Use %g um or more" % least)
+    if abs(width / STRAP_GRID_UM - round(width / STRAP_GRID_UM)) > 1e-6:
+        refuse("switch.strap_um", "%.6g um is off the %g um grid of strap widths" % (width, STRAP_GRID_UM),
+               "Use a multiple of %g um, for example %g" % (STRAP_GRID_UM,
+                                                            round(round(width / STRAP_GRID_UM) * STRAP_GRID_UM, 6)))
+    if width > most + TOLERANCE:
+        half = share > 0.5 + TOLERANCE and holds(0.5)
+        refuse("switch.strap_um", "%g um leaves less than the %g um Metal2 space to the next strap, the gate pad or "
+               "the body riser at a share of %g" % (width, RULES["Metal2.space"], share),
+               "Use %.4g um or less%s" % (most, ", or a share of 0.5 or less" if half else ""))
 
 
 def coupling_range(switch):

@@ -8,13 +8,12 @@ from pathlib import Path
 import numpy as np
 
 from .. import pdk
-from ..description import DescriptionError, load
+from ..description import LEAST_STRAP_SHARE, TOLERANCE, DescriptionError, load
 from ..primitives.switch_column import SwitchColumn, node_names
 
 CELL = "dtc_cell_32"
 LIMIT = 1.5              # extracted over hand, either way, beyond which the figure needs an explanation
 MATCH_UM = 1e-9          # shapes that meet within this are taken to meet
-BAR_UM = 1.0             # Metal2 narrower than this over a strip is the strip, wider is a bar
 
 # KIT FILES
 # Metal1 RPSQ=0.110, Metal2 RPSQ=0.088 (Ohm/sq), Via1 RPV=9 and ContIntActiv RPV=17.0 (Ohm per cut) are read
@@ -250,6 +249,7 @@ class Side:
     finger_width: float  # um, strip length over the finger
     metal1_width: float
     metal2_width: float
+    strap: float         # um, Metal2 over the finger from its bar end, finger_width for a full strap
     riser: float         # Metal2 from the finger end to the bar
     contacts: int        # per strip
     vias: int            # per strip
@@ -261,7 +261,7 @@ class Side:
 @dataclass
 class Body:
     net: str
-    distances: list      # um, tap edge to the channel centre of each finger
+    paths: list          # per finger, um from each tap edge to its channel centre
     width: float         # p-well extent across the current
 
 
@@ -283,7 +283,12 @@ def drawn(description, device=1):
     count = switch["devices"]
     if not 1 <= device <= count:
         raise CombError("device %d is not in the column of %d" % (device, count))
-    column = SwitchColumn(count, switch["width_um"], switch["fingers"], switch["length_um"], switch["coupling_ff"])
+    share = switch["strap_share"]
+    if not LEAST_STRAP_SHARE - TOLERANCE <= share <= 1.0 + TOLERANCE:
+        raise CombError("a strap over %g of the strip is outside %g to 1, which the hand figure covers"
+                        % (share, LEAST_STRAP_SHARE))
+    column = SwitchColumn(count, switch["width_um"], switch["fingers"], switch["length_um"], switch["coupling_ff"],
+                          switch["strap_share"], switch["strap_um"], switch["body_taps"])
     circuit = column.build()
     transistor = next(one for one in circuit.devices if one.name == "M%d" % device)
     drain, _, source, body = transistor.nets
@@ -298,16 +303,26 @@ def drawn(description, device=1):
                 if shape.box[0] <= ax + sx0 + MATCH_UM and shape.box[2] >= ax + sx1 - MATCH_UM]
         metal1 = [shape.box for shape in over if shape.layer == "Metal1" and abs(shape.box[1] - ay) < MATCH_UM
                   and abs(shape.box[3] - ay - finger) < MATCH_UM]
-        metal2 = [shape for shape in over if shape.layer == "Metal2" and shape.box[2] - shape.box[0] < BAR_UM]
+        # bars and the gate pad lie clear of the finger, so only the strap overlaps it
+        metal2 = [shape for shape in over if shape.layer == "Metal2"
+                  and shape.box[1] < ay + finger - MATCH_UM and shape.box[3] > ay + MATCH_UM]
         if len(metal1) != 1 or len(metal2) != 1 or metal2[0].net not in strips:
             raise CombError("strip at x %.3f of M%d is not one Metal1 and one Metal2 shape of its nets"
                             % (ax + sx0, device))
-        vias = sum(1 for shape in circuit.shapes if shape.layer == "Via1" and inside(shape.box, metal1[0]))
-        contacts = sum(1 for box in pcell["Cont"] if box[0] >= sx0 - MATCH_UM and box[2] <= sx1 + MATCH_UM)
         box = metal2[0].box
+        below, above = ay - box[1], box[3] - ay - finger
+        if (below > MATCH_UM) == (above > MATCH_UM):
+            raise CombError("the Metal2 of the strip at x %.3f of M%d runs past %s end of the finger"
+                            % (ax + sx0, device, "neither" if below <= MATCH_UM else "each"))
+        vias = [shape.box for shape in circuit.shapes if shape.layer == "Via1" and inside(shape.box, metal1[0])]
+        if not vias or not all(inside(via, box) for via in vias):
+            raise CombError("the strip at x %.3f of M%d has %d Via1, not all under its Metal2"
+                            % (ax + sx0, device, len(vias)))
+        contacts = sum(1 for one in pcell["Cont"] if one[0] >= sx0 - MATCH_UM and one[2] <= sx1 + MATCH_UM)
         strips[metal2[0].net].append({"x": ax + (sx0 + sx1) / 2, "metal1": metal1[0][2] - metal1[0][0],
-                                      "metal2": box[2] - box[0], "riser": box[3] - box[1] - finger,
-                                      "vias": vias, "contacts": contacts})
+                                      "metal2": box[2] - box[0], "riser": max(below, above),
+                                      "strap": min(box[3], ay + finger) - max(box[1], ay),
+                                      "vias": len(vias), "contacts": contacts})
 
     # SIDES
     sides = []
@@ -326,6 +341,7 @@ def drawn(description, device=1):
         sides.append(Side(net=cell_names[net], strips=len(group), finger_width=finger,
                           metal1_width=alike([strip["metal1"] for strip in group], "Metal1 width"),
                           metal2_width=alike([strip["metal2"] for strip in group], "Metal2 width"),
+                          strap=alike([strip["strap"] for strip in group], "strap length"),
                           riser=alike([strip["riser"] for strip in group], "riser"),
                           contacts=alike([strip["contacts"] for strip in group], "contacts"),
                           vias=alike([strip["vias"] for strip in group], "vias"),
@@ -334,46 +350,71 @@ def drawn(description, device=1):
 
     # BODY PATH
     well = next(one for one in circuit.devices if one.name == "W%d" % device)
-    taps = [shape.box for shape in circuit.shapes if shape.layer == "Activ" and well.x <= shape.box[0] < ax]
-    if not taps:
-        raise CombError("no body tap found beside M%d" % device)
-    tap_edge = max(box[2] for box in taps)
-    distances = sorted(ax + (box[0] + box[2]) / 2 - tap_edge for box in pcell["GatPoly"])
-    return sides[0], sides[1], Body(net=body, distances=distances, width=column.inner_height)
+    activ = [shape.box for shape in circuit.shapes if shape.layer == "Activ"]
+    right_edge = ax + column.activ[2] - column.activ[0]
+    left = [box for box in activ if well.x <= box[0] and box[2] <= ax]
+    right = [box for box in activ if right_edge <= box[0] and box[2] <= well.x + column.inner_width]
+    if len(left) != 1 or len(left) + len(right) != switch["body_taps"]:
+        raise CombError("M%d has %d body taps left and %d right of it, the description asks for %d"
+                        % (device, len(left), len(right), switch["body_taps"]))
+    centres = sorted(ax + (box[0] + box[2]) / 2 for box in pcell["GatPoly"])
+    paths = [tuple([x - left[0][2]] + [box[0] - x for box in right]) for x in centres]
+    return sides[0], sides[1], Body(net=body, paths=paths, width=column.inner_height)
 
 
 # HAND FIGURES
+def coupled_lines(side, sheets):
+    """(Metal1, Metal2 Ohm/um, Via1 S/um, decay 1/um) of the strap part of a strip, vias spread along it."""
+    metal1, metal2 = sheets.metal1 / side.metal1_width, sheets.metal2 / side.metal2_width
+    g = side.vias / (sheets.via1 * side.strap)
+    return metal1, metal2, g, math.sqrt((metal1 + metal2) * g)
+
+
 def strip_ohms(side, sheets):
     """Power-equivalent resistance of one strip when its fingers' current enters uniformly along the width.
 
-    Every contact carries an equal share. Over the finger, Metal1 takes the current and the via array hands it to
-    Metal2, so the two metals form coupled lines (via conductance per um g, decay k). A third of their parallel
-    resistance, the hand-over near the finger end where Metal1 stops, and the vias make up the finger part,
-    and Metal2 alone rises to the bar.
+    Every contact carries an equal share. Over the strap part (length a from the bar end) Metal1 takes the
+    current and the via array hands it to Metal2, so the two metals form coupled lines (via conductance per um g,
+    decay k). Uniform injection there alone gives a third of their parallel resistance, the hand-over near the
+    finger end where Metal1 stops, and the vias. Over the rest (length b) Metal1 alone carries the current to the
+    strap end, where it enters the coupled lines as one current, so the figure also takes the strap end's mean
+    transfer and input resistance, weighed by the shares a/L and b/L. Metal2 alone rises to the bar.
     """
-    length = side.finger_width
-    metal1, metal2 = sheets.metal1 / side.metal1_width, sheets.metal2 / side.metal2_width      # Ohm/um
-    g = side.vias / (sheets.via1 * length)
-    k = math.sqrt((metal1 + metal2) * g)
-    parallel = metal1 * metal2 / (metal1 + metal2) * length / 3.0
-    handover = metal2 ** 2 * (length / math.tanh(k * length) - 1.0 / k) / (k * length * (metal1 + metal2))
-    return (sheets.contact / side.contacts + parallel + handover + sheets.via1 / side.vias
-            + metal2 * side.riser)
+    length, a = side.finger_width, side.strap
+    b = length - a
+    metal1, metal2, g, k = coupled_lines(side, sheets)
+    both = metal1 + metal2
+    own = (metal1 * metal2 / both * a / 3.0
+           + metal2 ** 2 * (a / math.tanh(k * a) - 1.0 / k) / (k * a * both)
+           + 1.0 / (g * a))
+    transfer = (metal1 * metal2 / both * a / 2.0 + metal1 / (g * both * a)
+                + metal2 * (metal1 + metal2 * math.cosh(k * a)) / (both * k * math.sinh(k * a)))
+    entry = (metal1 * metal2 / both * a
+             + ((metal1 ** 2 + metal2 ** 2) * math.cosh(k * a) + 2 * metal1 * metal2) / (both * k * math.sinh(k * a)))
+    near, far = a / length, b / length
+    return (sheets.contact / side.contacts + near ** 2 * own + 2 * near * far * transfer
+            + far ** 2 * (entry + metal1 * b / 3.0) + metal2 * side.riser)
+
+
+def contact_line(sheets, side, length):
+    """Metal1 of the given length fed through its share of the contacts and open at the far end (R0 coth)."""
+    line = sheets.metal1 * length / side.metal1_width
+    contacts = sheets.contact / (side.contacts * length / side.finger_width)
+    return math.sqrt(line * contacts) / math.tanh(math.sqrt(line / contacts))
 
 
 def magic_strip_ohms(side, sheets):
     """One strip as Magic's extresist builds it, for comparison with the extraction.
 
     Each Cont cut stays its own contact from the terminal into Metal1, but the merged Via1 array becomes a single
-    node at its centre. Each half of the Metal1 strip is a line fed through its contacts and open at the far end
-    (R0 coth), the two halves meet at the via node, and Metal2 alone runs from mid-finger to the bar.
+    node at its centre, half the strap part from the finger end. The Metal1 on either side of that node is a line
+    fed through its contacts and open at the far end, the two meet at the via node, and Metal2 alone runs from
+    the via node to the bar.
     """
-    half = side.finger_width / 2.0
-    line = sheets.metal1 * half / side.metal1_width
-    contacts = sheets.contact / (side.contacts / 2.0)
-    each_half = math.sqrt(line * contacts) / math.tanh(math.sqrt(line / contacts))
-    return (each_half / 2.0 + sheets.via1 / side.vias
-            + sheets.metal2 * (half + side.riser) / side.metal2_width)
+    centre = side.strap / 2.0
+    near, far = contact_line(sheets, side, centre), contact_line(sheets, side, side.finger_width - centre)
+    return (near * far / (near + far) + sheets.via1 / side.vias
+            + sheets.metal2 * (centre + side.riser) / side.metal2_width)
 
 
 def side_ohms(side, sheets, strip):
@@ -385,8 +426,21 @@ def side_ohms(side, sheets, strip):
 
 
 def body_ohms(body, sheets):
-    """(tap to the nearest finger, tap to the farthest finger) through the p-well sheet."""
-    return (sheets.pwell * min(body.distances) / body.width, sheets.pwell * max(body.distances) / body.width)
+    """(taps to the fingers tied, taps to the farthest finger alone) through the p-well sheet.
+
+    With the fingers tied, each tap feeds the finger nearest to it and the taps work in parallel. A finger alone
+    is fed from every tap in parallel, so with a tap on each side the farthest finger is the middle one.
+    """
+    taps = {len(path) for path in body.paths}
+    if len(taps) != 1 or 0 in taps:
+        raise CombError("the fingers of %s see %s taps" % (body.net, " or ".join(map(str, sorted(taps))) or "no"))
+    if not all(distance > 0 for path in body.paths for distance in path):
+        raise CombError("a finger of %s lies on or beyond its tap" % body.net)
+    per_um = sheets.pwell / body.width
+    nearest = [min(path[tap] for path in body.paths) for tap in range(taps.pop())]
+    tied = per_um / sum(1.0 / distance for distance in nearest)
+    farthest = per_um * max(1.0 / sum(1.0 / distance for distance in path) for path in body.paths)
+    return tied, farthest
 
 
 # COMPARISON
@@ -438,13 +492,16 @@ def geometry_lines(sides, body, sheets):
     lines = ["kit: Metal1 %g, Metal2 %g Ohm/sq, contact %g, Via1 %g Ohm per cut, p-well %g Ohm/sq"
              % (sheets.metal1, sheets.metal2, sheets.contact, sheets.via1, sheets.pwell)]
     for side in sides:
-        lines.append("%s: %d strips of %g um, Metal1 %g um, Metal2 %g um wide, riser %g um, %d contacts, %d vias, "
-                     "pitch %g um, bar %g um wide, lead %g um; strip %.4g Ohm distributed, %.4g Ohm as Magic builds it"
-                     % (side.net, side.strips, side.finger_width, side.metal1_width, side.metal2_width, side.riser,
-                        side.contacts, side.vias, side.pitch, side.bar_width, side.lead, strip_ohms(side, sheets),
-                        magic_strip_ohms(side, sheets)))
-    lines.append("%s: tap edge to fingers %g to %g um, p-well %g um across"
-                 % (body.net, min(body.distances), max(body.distances), body.width))
+        lines.append("%s: %d strips of %g um, Metal1 %g um, Metal2 %g um wide over %g um of it, riser %g um, "
+                     "%d contacts, %d vias, pitch %g um, bar %g um wide, lead %g um; strip %.4g Ohm distributed, "
+                     "%.4g Ohm as Magic builds it"
+                     % (side.net, side.strips, side.finger_width, side.metal1_width, side.metal2_width, side.strap,
+                        side.riser, side.contacts, side.vias, side.pitch, side.bar_width, side.lead,
+                        strip_ohms(side, sheets), magic_strip_ohms(side, sheets)))
+    nearest = [min(path) for path in body.paths]
+    taps = len(body.paths[0])
+    lines.append("%s: %d tap%s, fingers %g to %g um from the nearest tap, p-well %g um across"
+                 % (body.net, taps, "s" if taps > 1 else "", min(nearest), max(nearest), body.width))
     return lines
 
 

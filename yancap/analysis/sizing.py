@@ -73,19 +73,24 @@ def steps_from_crossing(chosen_um, widths, im3_on, im3_off, step=STEP):
 # VARIANTS
 # A variant keeps the chosen C_C per um of width, so that the OFF division of the stack stays as chosen.
 COUPLING_DIGITS = 3             # fF, far below what the MIM grid can draw
-VARIANT_NOTE = "# Written by python -m yancap.analysis.sizing from %s: switch width %g um, C_C scaled with it.\n"
+VARIANT_NOTE = ("# Written by python -m yancap.analysis.sizing from %s: switch width %g um, C_C scaled with it "
+                "and none below the least cap_cmim.\n")
 WIDTH_LINE = re.compile(r"^(\s*width_um\s*=\s*)([^#\s]+)(.*)$")
 COUPLING_LINE = re.compile(r"^(\s*coupling_ff\s*=\s*)(\[[^#\]]*\])(.*)$")
 TABLE_LINE = re.compile(r"^\s*\[([^\]]+)\]\s*(#.*)?$")
 
 
 def scaled_coupling(switch, width_um):
+    """C_C in proportion to the width, none below the least cap_cmim that the column draws at that width."""
     scale = width_um / switch["width_um"]
-    return [round(value * scale, COUPLING_DIGITS) for value in switch["coupling_ff"]]
+    least, _ = description.coupling_range(dict(switch, width_um=width_um))
+    floor = math.ceil(least * 10 ** COUPLING_DIGITS) / 10 ** COUPLING_DIGITS
+    return [max(round(value * scale, COUPLING_DIGITS), floor) for value in switch["coupling_ff"]]
 
 
 def variant_text(text, width_um, source="designs/dtc8.toml"):
-    """The description text with the switch width set to width_um and C_C scaled in proportion.
+    """The description text with the switch width set to width_um and C_C scaled in proportion, each C_C
+    held at the least cap_cmim over the device where the scaled value falls below it.
 
     Every other line stays as written. The variant is refused when its C_C does not fit over the
     device or its width is off the finger grid.

@@ -67,7 +67,7 @@ def dtc_switch(description, name="dtc_switch", ports=PORTS, rename=None, around=
     resistors = description["resistors"]
     width = resistors["width_um"]
     column = SwitchColumn(switch["devices"], switch["width_um"], switch["fingers"], switch["length_um"],
-                          switch["coupling_ff"])
+                          switch["coupling_ff"], switch["strap_share"], switch["strap_um"], switch["body_taps"])
     cell = Circuit(name, list(ports))
     cell.add(column.build())
     column_box = cell.bbox()

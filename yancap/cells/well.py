@@ -9,7 +9,8 @@ MARGIN = 2.5
 def dtc_well(description, name="dtc_well"):
     """One switch device in its isolated p-well, with the isolbox in its schematic."""
     switch = description["switch"]
-    column = SwitchColumn(1, 10.0, 2, switch["length_um"], [None])
+    column = SwitchColumn(1, 10.0, 2, switch["length_um"], [None], switch["strap_share"], switch["strap_um"],
+                          switch["body_taps"])
     cell = Circuit(name, list(PORTS))
     cell.add(column.build())
     for device in cell.devices:

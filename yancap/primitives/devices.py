@@ -3,6 +3,7 @@ from ..pdk import MIM_FF_PER_UM2, SHEET_OHMS, snap
 # KIT PCELL GEOMETRY
 # Figures of the SG13_dev PCells, checked against the drawn PCell in the layout writer.
 HV_SD_PITCH = 0.83          # finger pitch of nmosHV at L = 0.45 um
+HV_SD_GAP = 0.38            # finger pitch less the gate length
 HV_SD_EDGE = 0.30           # activ beyond the outer gates
 HV_STRIP_OFFSET = 0.07      # left edge of strip k is k * pitch + offset, width 0.16
 RES_KAPPA = 1.85            # bend correction of the rppd and rhigh models
@@ -12,11 +13,11 @@ RES_WIDTH_GROWTH = {"rppd": 0.006, "rhigh": -0.04}
 
 
 def hv_activ_width(fingers, length=0.45):
-    return snap(fingers * (length + 0.38) + HV_SD_EDGE)
+    return snap(fingers * (length + HV_SD_GAP) + HV_SD_EDGE)
 
 
 def hv_strip_x(index, length=0.45):
-    return snap(index * (length + 0.38) + HV_STRIP_OFFSET)
+    return snap(index * (length + HV_SD_GAP) + HV_STRIP_OFFSET)
 
 
 def mim_size(capacitance_ff, width_um):

@@ -1,25 +1,39 @@
 from .. import pdk
-from ..pdk import snap
+from ..pdk import RULES, snap
 from ..tiler import cut_array, via_stack
 from . import Circuit, Device
-from .devices import mim_size
+from .devices import HV_SD_GAP, HV_STRIP_OFFSET, mim_size
 
 # PLACEMENT INSIDE ONE ISOLATED WELL (um, from the inner corner of the isolbox)
 TAP_X = (0.65, 1.01)
 GATE_PAD_X = (1.40, 1.90)
-DEVICE_X = 2.95
+GATE_PAD_Y = 0.20        # Metal2 of the gate pad, above the diffusion
+DEVICE_X = 1.60          # the gate pad's Metal2 clears the first top strap, the tap the kit's ThickGateOx
 DEVICE_Y = 0.85
 RING_RISER_X = -0.54
 BODY_RISER_X = 0.83
 GATE_RISER_X = 1.65
-RIGHT_MARGIN = 0.92
-TOP_MARGIN = 1.20
+RIGHT_MARGIN = 0.65      # NWell to N+ Activ inside ThickGateOx is 0.62 (NW.d1)
+TOP_MARGIN = 0.95
+TGO_TOP = 0.65           # ThickGateOx above the diffusion, over the gate bar
 WELL_GAP = 2.40          # NWell to NWell of two rings, sets NBL.c
 BAR_GAP = 0.90           # diffusion edge to the source or drain bar
 BAR_WIDTH = 2.00
 RISER = 0.40
 MIM_INSET = 0.30         # diffusion edge to MIM edge on each side
 MIM_OVERHANG = 0.30      # longest MIM is the finger width plus this
+STRAP_GAP = 0.30         # between the ends of the two nets' straps where they meet along a finger
+TAP_GAP = 0.56           # diffusion to a tap beside it: the kit's ThickGateOx 0.27 beyond it, the tap 0.29 beyond that
+TAP_WIDTH = 0.36
+
+
+def widest_edge_strap(length):
+    """Widest strap that keeps the Metal2 space to the gate pad (first top strip) and the body riser (first
+    bottom strip)."""
+    pitch = length + HV_SD_GAP
+    to_pad = DEVICE_X + pitch + HV_STRIP_OFFSET + 0.08 - GATE_PAD_X[1]
+    to_riser = DEVICE_X + HV_STRIP_OFFSET + 0.08 - (BODY_RISER_X + RISER / 2)
+    return snap(2 * (min(to_pad, to_riser) - RULES["Metal2.space"]))
 
 
 def node_names(devices):
@@ -33,8 +47,11 @@ class SwitchColumn:
     every net that leaves the column upward (gates, T, inner nodes on top bars, B) and downward.
     """
 
-    def __init__(self, count, width, fingers, length, coupling_ff):
+    def __init__(self, count, width, fingers, length, coupling_ff, strap_share=1.0, strap_um=0.29, body_taps=1):
         self.count = count
+        self.strap_share = strap_share    # share of each strip's length, from its own bar, under a Metal2 strap
+        self.strap_um = strap_um          # width of that strap
+        self.body_taps = body_taps        # 1: a tap left of the device, 2: one on each side
         self.width = width
         self.fingers = fingers
         self.length = length
@@ -44,7 +61,8 @@ class SwitchColumn:
         self.activ = device["Activ"][0]
         self.strips = device["Metal1"]
         activ_width = self.activ[2] - self.activ[0]
-        self.inner_width = snap(DEVICE_X + activ_width + RIGHT_MARGIN)
+        right = TAP_GAP + TAP_WIDTH + TAP_X[0] if body_taps == 2 else RIGHT_MARGIN
+        self.inner_width = snap(DEVICE_X + activ_width + right)
         self.inner_height = snap(DEVICE_Y + self.finger_width + TOP_MARGIN)
         self.pitch = snap(self.inner_width + 2 * 1.05 + WELL_GAP)
         self.up = []      # (net, x) risers leaving the top
@@ -87,9 +105,21 @@ class SwitchColumn:
             circuit.rect("Metal1", tx0 + 0.03, DEVICE_Y + 0.02, tx1 - 0.03, DEVICE_Y + fw - 0.02, body)
             circuit.label(body, "Metal1", snap((tx0 + tx1) / 2), snap(DEVICE_Y + fw / 2))
             circuit.label(ring, "Metal1", ox - 0.54, snap(DEVICE_Y + fw / 2))
+            if self.body_taps == 2:
+                rx0 = snap(ax + activ_width + TAP_GAP)
+                rx1 = snap(rx0 + TAP_WIDTH)
+                circuit.rect("Activ", rx0, DEVICE_Y, rx1, DEVICE_Y + fw)
+                circuit.rect("pSD", rx0 - 0.03, DEVICE_Y - 0.03, rx1 + 0.03, DEVICE_Y + fw + 0.03)
+                cut_array(circuit, "Cont", rx0, DEVICE_Y, rx1, DEVICE_Y + fw, 0.16, 0.18, 0.07)
+                circuit.rect("Metal1", rx0 + 0.03, DEVICE_Y + 0.02, rx1 - 0.03, DEVICE_Y + fw - 0.02, body)
+                # Metal1 below the diffusion joins the two taps
+                ly0, ly1 = snap(DEVICE_Y - 0.75), snap(DEVICE_Y - 0.45)
+                circuit.rect("Metal1", tx0 + 0.03, ly0, tx1 - 0.03, DEVICE_Y + 0.1, body)
+                circuit.rect("Metal1", tx0 + 0.03, ly0, rx1 - 0.03, ly1, body)
+                circuit.rect("Metal1", rx0 + 0.03, ly0, rx1 - 0.03, DEVICE_Y + 0.1, body)
 
             # THICK OXIDE OVER THE GATE BAR
-            circuit.rect("ThickGateOx", ox + TAP_X[1] + 0.29, DEVICE_Y - 0.52, ax + activ_width + 0.27, DEVICE_Y + fw + 0.90)
+            circuit.rect("ThickGateOx", ox + TAP_X[1] + 0.29, DEVICE_Y - 0.52, ax + activ_width + 0.27, DEVICE_Y + fw + TGO_TOP)
 
             # GATE BAR
             first_gate = ax + 0.34
@@ -100,7 +130,7 @@ class SwitchColumn:
             circuit.rect("Metal1", ox + GATE_PAD_X[0], DEVICE_Y + fw + 0.25, last_gate, DEVICE_Y + fw + 0.51, gate)
             circuit.label(gate, "Metal1", snap((first_gate + last_gate) / 2), snap(DEVICE_Y + fw + 0.38))
             gx0, gx1 = ox + GATE_PAD_X[0], ox + GATE_PAD_X[1]
-            circuit.rect("Metal2", gx0, DEVICE_Y + fw + 0.20, gx1, DEVICE_Y + fw + 0.56, gate)
+            circuit.rect("Metal2", gx0, DEVICE_Y + fw + GATE_PAD_Y, gx1, DEVICE_Y + fw + 0.56, gate)
             cut_array(circuit, "Via1", gx0, DEVICE_Y + fw + 0.25, gx1, DEVICE_Y + fw + 0.51, 0.19, 0.22, 0.03)
             cut_array(circuit, "Via2", gx0, DEVICE_Y + fw + 0.20, gx1, DEVICE_Y + fw + 0.56, 0.19, 0.22, 0.05)
             circuit.rect("Metal3", ox + GATE_RISER_X - RISER / 2, DEVICE_Y + fw + 0.20, ox + GATE_RISER_X + RISER / 2,
@@ -119,11 +149,21 @@ class SwitchColumn:
             for index, (sx0, _, sx1, _) in enumerate(self.strips):
                 sx0, sx1 = ax + sx0, ax + sx1
                 circuit.rect("Metal1", sx0 - 0.035, DEVICE_Y, sx1 + 0.035, DEVICE_Y + fw)
-                cut_array(circuit, "Via1", sx0 - 0.035, DEVICE_Y, sx1 + 0.035, DEVICE_Y + fw, 0.19, 0.22, 0.02, 0.06)
                 to_top = index % 2 == 1
                 net = top_net if to_top else bottom_net
                 y0, y1 = (DEVICE_Y, top_bar[0]) if to_top else (bottom_bar[1], DEVICE_Y + fw)
-                circuit.rect("Metal2", sx0 - 0.065, y0, sx1 + 0.065, y1, net)
+                # A strap over part of the strip leaves the other net's straps beside the rest of it.
+                if self.strap_share < 1:
+                    if to_top:
+                        y0 = snap(DEVICE_Y + fw * (1 - self.strap_share) + STRAP_GAP / 2)
+                    else:
+                        y1 = snap(DEVICE_Y + fw * self.strap_share - STRAP_GAP / 2)
+                if not to_top:
+                    y1 = min(y1, snap(DEVICE_Y + fw + GATE_PAD_Y - RULES["Metal2.space"]))   # below the gate pad
+                mid = (sx0 + sx1) / 2
+                circuit.rect("Metal2", snap(mid - self.strap_um / 2), y0, snap(mid + self.strap_um / 2), y1, net)
+                cut_array(circuit, "Via1", sx0 - 0.035, max(y0, DEVICE_Y), sx1 + 0.035, min(y1, DEVICE_Y + fw),
+                          0.19, 0.22, 0.02, 0.06)
             for net, (y0, y1) in ((top_net, top_bar), (bottom_net, bottom_bar)):
                 circuit.rect("Metal2", ax - 0.10, y0, ax + activ_width + 0.10, y1, net)
 
@@ -142,7 +182,8 @@ class SwitchColumn:
             circuit.rect("Metal5", mx0 - 0.6, bottom_bar[0], mx0 + mim_width + 0.6, my0, bottom_net)
             via_stack(circuit, ax, bottom_bar[0] + 0.1, ax + activ_width, bottom_bar[1] - 0.1, "Metal2", "Metal5",
                       bottom_net)
-            via_stack(circuit, ax, top_bar[0], ax + activ_width, top_bar[1], "Metal2", "Metal5", top_net)
+            stack_x = self._stack_start(ax, k - 1, True)   # clear of the gate riser
+            via_stack(circuit, stack_x, top_bar[0], ax + activ_width, top_bar[1], "Metal2", "Metal5", top_net)
             circuit.rect("TopMetal1", mx0 + 0.22, my0 + mim_length / 2, mx0 + mim_width - 0.22, top_bar[1], top_net)
             cut_array(circuit, "TopVia1", mx0 + 0.22, top_bar[0], mx0 + mim_width - 0.22, top_bar[1], 0.42, 0.42, 0.42)
 
@@ -170,6 +211,16 @@ class SwitchColumn:
         circuit.label("B", "Metal2", last_x, snap((last_bar[0] + last_bar[1]) / 2), port=True)
         self.terminals = {"T": (snap(first_x - 0.5), top_bar), "B": (snap(last_x + 0.5), last_bar)}
         return circuit
+
+    def _stack_start(self, ax, k, top):
+        """Left end of the via stack over the top or bottom bar of the device that starts at ax in well k."""
+        return snap(max(ax, k * self.pitch + GATE_RISER_X + RISER / 2 + 0.25)) if top else ax
+
+    def _strap_bar(self, circuit, net, x0, x1, bar, top):
+        """Metal4 and Metal5 over a Metal2 bar between two via stacks, clear of the Metal3 risers below."""
+        y0, y1 = (bar[0], bar[1]) if top else (bar[0] + 0.1, bar[1] - 0.1)
+        for layer in ("Metal4", "Metal5"):
+            circuit.rect(layer, snap(x0), snap(y0), snap(x1), snap(y1), net)
 
     def _node_riser(self, circuit, net, x, bar, up):
         circuit.rect("Metal3", x - RISER / 2, bar[0], x + RISER / 2, bar[1], net)

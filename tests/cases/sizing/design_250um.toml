@@ -8,6 +8,9 @@ width_um = 250.0          # per device, all fingers
 fingers = 10
 length_um = 0.45
 coupling_ff = [220.0, 135.0, 85.0, 50.0]   # M1 (terminal T) to M4, graded
+strap_share = 1.0         # Metal2 over each whole strip, as drawn before the straps were a choice
+strap_um = 0.29
+body_taps = 1
 
 [cell]
 weight = 32               # weight of the cell that is built, in LSB

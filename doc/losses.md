@@ -27,7 +27,7 @@ The stress bench reads each junction between labelled nodes (`body1`, `n0`), whi
 
 ## Budget against the extraction
 
-`python -m yancap.analysis.budget --extracted build/pex/extracted/dtc_cell_32.spice`, run by `make sim` on the extracted cell at tt, models each bias resistor as its chain of kit segments and adds the comb resistance of the same extraction in series with the channels. It gives Q ON of 11.73 against 12.34 simulated (-5.0%, within the budget's 10%) and a gate time constant of 94.3 ns against 94.5 ns. The chain model loads its node like 69.91 kOhm at 2 GHz, and ngspice gives 69.91 kOhm for the same ten kit segments (`case1_cell_chain_rp_kohm` of `bash benches/studies/run.sh`, held to the model by `tests/test_studies.py`).
+This section holds the cell with whole straps and C_U of 320 fF (attempt a21), before the straps were halved; the budget at the new point is in Half straps, below. `python -m yancap.analysis.budget --extracted build/pex/extracted/dtc_cell_32.spice`, run by `make sim` on the extracted cell at tt, models each bias resistor as its chain of kit segments and adds the comb resistance of the same extraction in series with the channels. It gives Q ON of 11.73 against 12.34 simulated (-5.0%, within the budget's 10%) and a gate time constant of 94.3 ns against 94.5 ns. The chain model loads its node like 69.91 kOhm at 2 GHz, and ngspice gives 69.91 kOhm for the same ten kit segments (`case1_cell_chain_rp_kohm` of `bash benches/studies/run.sh`, held to the model by `tests/test_studies.py`).
 
 The share of Re(Y) that each loss takes, from the same run:
 
@@ -44,11 +44,12 @@ The share of Re(Y) that each loss takes, from the same run:
 
 The bias resistors take 18.2% together. The budget reads 5% low, so it holds more loss than the extraction, even though it leaves out the MIM plates, the C_U feeds and the routing outside the comb. Its body paths are those of one 10-finger device of the kit model, while the extraction holds 40 one-finger devices, whose body resistance in parallel is a tenth of it. With the body paths removed the budget gives 12.31 (Unit cell budgets), so that split can account for most of the gap, which a one-finger run has not confirmed.
 
-With the hand figure of the comb in place of the extracted one (5.67 against 8.56 Ohm over the stack, next section) the same budget gives Q ON of 12.47 at tt. The extracted comb is the tool's, and the hand figure stands in for silicon.
+With the hand figure of the comb in place of the extracted one (5.67 against 8.56 Ohm over the stack, next section) the same budget gave Q ON of 12.47 at tt. The extracted comb was the tool's, and the hand figure stood in for silicon.
 
 
 ## Source and drain comb
-Each sg13_hv_nmos of dtc_cell_32 has ten fingers of 19.23 um. Its eleven source and drain strips are Metal1
+This section describes the comb as it was drawn until the straps were halved (next section). Each sg13_hv_nmos of
+dtc_cell_32 had ten fingers of 19.23 um. Its eleven source and drain strips are Metal1
 (0.23 um) over the 56 contacts of each strip, a column of 47 Via1 cuts, and Metal2 (0.29 um) that runs on
 0.90 um past the finger to a 2 um Metal2 bar. Drain strips rise to the top bar and source strips fall to the bottom
 bar, so one side of M1 has 5 strips (n0) and the other 6 (n1). The body is one p+ tap at the left of the isolated
@@ -144,7 +145,7 @@ drives 3 um of Metal1 into a 19.23 um Metal1 strip with the 47-cut Via1 array an
 predicts the difference as 6.0333 + 0.1915 + 3.1908 - (1.5304 + 9 + 6.0477) = -7.1625 Ohm, and Magic's is
 -7.1626 Ohm. Metal1 and Metal2 running in parallel along the strip, through vias spread along it, would give -10.4 Ohm (two-line network of the same strip, solved with `comb.resistance`).
 
-The difference is therefore one of the extraction, not of the layout, and it stands in `signoff/pending` as `tool:comb_extraction`. The hand comb figures above stand in for the extracted ones.
+The difference is therefore one of the extraction, not of the layout. It stood in `signoff/pending` as `tool:comb_extraction` while the cell drew whole straps, and the row went with them (Half straps, below).
 
 The body path agrees with the hand figure. Magic uses the full p-well height (21.28 um) across the current and
 117.011 Ohm per 0.83 um finger pitch, which is exactly 3000 x 0.83/21.28. It measures from the tap's centre, not its
@@ -158,3 +159,24 @@ inner edge, which accounts for the 7.5% on the nearest finger.
 | the tests of the solver, the hand formulas and the limit | `.venv/bin/python -m pytest -q tests/test_comb.py` |
 
 The table above was made on an extraction of the cell with serpentine resistors, which is kept as `tests/fixtures/comb/dtc_cell_32.spice`, and the extraction of the cell as built gives the same figures to four digits, because the chains do not touch the comb. The comb command exits with status 1 while a figure lies beyond the limit, as the source combs do. The 4.2415 Ohm strips were read in the raw network that Magic writes into the extraction's log folder (`cells/dtc_cell_32/rc/flat.spice`), whose piece names differ from run to run. The bare-strip check used a script and layouts under `build/` that are not part of the project, and Magic was run on them as `magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc extract.tcl` with signoff's own extraction script.
+
+## Half straps
+
+The cell now draws each strip's Metal2 strap over only the half of the finger next to its own bar (`strap_share = 0.5` in the description), 0.7 um wide (`strap_um`), with Via1 only under it. Metal1 alone carries the far half's current to the strap. Drain straps cover the top half and source straps the bottom half, so the two nets' Metal2 never runs side by side along a finger, which takes most of the Metal2-to-Metal2 capacitance out of C_off, and the strap can be wider than the finger pitch allows for two nets. The strips that meet the bottom bar stop 0.24 um under the gate pad.
+
+`yancap/analysis/comb.py` models the partial strap: the strapped part as before (a third of the coupled lines, the hand-over and the vias), with the far part's current entering it at its end, and Metal1 alone over the far part (`strip_ohms`). Its closed form agrees with a ladder of 400 + 400 sections solved by the module's nodal solver to about 1e-5 (`tests/test_comb.py`). For one strip of dtc8 (9.465 um strapped of 19.23 um, 23 Via1) it gives 1.936 Ohm distributed and 1.991 Ohm as Magic builds it, where the whole strap gave 2.185 and 4.224 Ohm. With the via array over the near half only, Magic's single via node sits a quarter of the finger from the bar, close to where the current really crosses, so the two pictures nearly agree.
+
+From `python -m yancap.analysis.comb --netlist build/pex/extracted/dtc_cell_32.spice --device N` after `make` on `designs/dtc8.toml` at the commit that halved the straps:
+
+| device | figure | net | extracted (Ohm) | hand (Ohm) | ratio | Magic's picture (Ohm) | ratio |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| M1 | drain comb | n0 | 0.6881 | 0.6874 | 1.001 | 0.6983 | 0.985 |
+| M1 | source comb | n1 | 0.5578 | 0.5685 | 0.981 | 0.5776 | 0.966 |
+| M2 | drain comb | n1 | 0.5997 | 0.6103 | 0.983 | 0.6194 | 0.968 |
+| M2 | source comb | n2 | 0.6435 | 0.6456 | 0.997 | 0.6565 | 0.980 |
+| M1 | body, nearest finger | body1 | 191.5 | 164.8 | 1.162 | | |
+| M1 | body, farthest finger | body1 | 1257 | 1230 | 1.022 | | |
+
+M3 prints the figures of M1 and M4 those of M2. Over the stack the extracted combs add up to 4.978 Ohm and the hand combs to 5.024 Ohm (`comb_extracted_ohm` and `comb_hand_ohm` of the budget in `make sim`), against 8.56 and 5.67 Ohm with whole straps. The body path is shorter because the tighter well put the tap 1.35 um nearer the device (Bias and well study of the unit cell, Margin for the bank). The command exits 0 on every device.
+
+The budget against the extraction no longer agrees at the new point: it gives Q ON of 14.70 at tt against 16.38 from the extraction, 10.2% low and past its 10%, so the last step of `make sim` exits 1. The extraction with every wire resistor set to 1 mOhm gives Q ON of 20.0 at tt against 16.24 for the schematic (one `signoff sim ... cell_cv --corner tt` on a copy of the saved extraction so edited), so outside its wiring the extracted cell holds less loss than the schematic with its ten-finger devices and lumped wells. We checked that the channels are not the cause: one ten-finger sg13_hv_nmos and ten one-finger devices with the extraction's areas give 7.18 and 7.19 Ohm at 2 GHz at tt (a one-off ngspice run, not part of the project). The budget does not model the rest yet, and the test stands as a listed miss (`miss:budget_extracted` in `signoff/pending`).
