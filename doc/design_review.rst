@@ -210,11 +210,11 @@ The unit cell, once built and signed off, was reviewed again, and three cases we
    * - The sign-off extraction holds no wire resistance (``parasitics = "c"``), so Q ON of the extracted cell (13.0 at ss_hot) leaves out the comb, the MIM plates and the routing. With ``"rc"`` the review measured 10.7 at tt, 8.8 at ss_hot and 10.4 at ff_hot.
      - high
      - Every RF cell is extracted with ``parasitics = "rc"``, the well junctions are spread over the body pieces, and the comb and the body taps are drawn for low resistance.
-     - Step 4, built. Both RF cells are extracted with ``parasitics = "rc"`` in every sign-off run, and each p-well junction is spread over the body pieces under the fingers. The comb of the extraction reads about 1.5 times the hand figure of its metal, because Magic joins each strip's Via1 array at one node, so the hand figure stands in and ``tool:comb_extraction`` stands in ``signoff/pending``. Q ON of the cell as built is 12.34 at tt and 9.74 at ss_hot (``doc/losses.md``, ``doc/bias.md``). The comb and the body taps have not been redrawn for lower resistance (step 5).
+     - Step 4, built. Both RF cells are extracted with ``parasitics = "rc"`` in every sign-off run, and each p-well junction is spread over the body pieces under the fingers. Step 5 redrew the comb: Metal2 straps over the half of each finger next to its bar, and Metal4 and Metal5 over the bars between wells. The extracted comb now agrees with the hand figure of its metal within 2% (4.98 against 5.02 Ohm over the stack), where whole straps read 8.56 against 5.67 Ohm, and ``tool:comb_extraction`` has left ``signoff/pending``. A second body tap was drawn and measured, and not taken. Q ON of the chosen cell is 16.80 at tt and 13.18 at ss_hot (``doc/losses.md``, ``doc/bias.md``).
    * - The cell's worst ratio of 2.58 (ff_hot) leaves a bank of seven such cells with binary cells of ratio 2.2 at 2.49 with 2% of routing, under the limit of 2.5.
      - high
      - A cell ratio of 2.75 and Q ON of 13.5 at every corner are the targets of the next cell, with the Q-ratio frontier as its record.
-     - Step 5 and the bank budget of step 7. Not built yet.
+     - Step 5, built as far as the study goes. ``doc/bias.md`` (Margin for the bank) records the levers as five-corner attempts on the extraction, the frontier of Q ON against ratio at five C_U, and the chosen point, C_U of 262 fF, with a worst ratio of 2.665 (ff_hot) and a worst Q ON of 13.18 (ss_hot), margins of -3.1% and -2.4%. Neither target is met at once; the comb is what the figure of merit lacks. The settling target stands as the row ``cell_settle_tau``. The bank budget of step 7 is not built yet.
    * - The sizing row is set by the NBL junction above about 115 um, so the crossing lies where Q ON at ss_hot is near 10. The sign-off bench printed an unmeasured 2 when its bracket held no crossing, and the netlister shorted M5 of a 5-device stack.
      - medium
      - The junction analysis goes into ``doc/sizing.md`` with its runs. The sign-off bench widens its bracket one sweep point at a time until it holds the crossing, and fails when the whole sweep holds none. The compiler follows the device count, and the description takes four devices only, because every bench probes four.

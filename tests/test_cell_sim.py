@@ -75,8 +75,12 @@ def test_cv_floating_gate_fails(built, tmp_path):
     # floating node, so a gate cut off from G must be caught by the levels check instead.
     netlist, wells = inputs(built)
     netlist = altered(netlist, tmp_path / "cell.spice", "XRG1_10 RG1_9_10 G VSS", "XRG1_10 RG1_9_10 GX VSS")
-    with pytest.raises(SimulationError, match="levels check failed: ON, g1 at 0 V"):
+    # The gate's nodeset at the G level only starts Newton there: the cut-off gate settles near 0 V.
+    with pytest.raises(SimulationError, match=r"levels check failed: ON, g1 at -?[0-9.]+(E-[0-9]+)? V, expected 3.3 V") \
+            as caught:
         cell_sim.run("cv", tmp_path / "run", netlist, wells)
+    level = float(str(caught.value).split("g1 at ")[1].split(" V")[0])
+    assert abs(level) < 0.1
 
 
 def test_cv_stack_node_held_at_ground_fails_off(built, tmp_path):

@@ -104,15 +104,13 @@ def read_figures(path, name=None):
             if line.startswith("row "):
                 raise FrontierError("%s: unparsed row line '%s'" % (where, line[:60]))
             raise FrontierError("%s: unparsed line '%s'" % (where, line[:60]))
-    missing = [corner for corner in CORNERS if corner not in cv]
-    if missing:
-        raise FrontierError("%s: cell_cv has no corner %s" % (path, ", ".join(missing)))
-    extra = [corner for corner in cv if corner not in CORNERS]
-    if extra:
-        raise FrontierError("%s: cell_cv has corner %s, outside the five" % (path, ", ".join(extra)))
-    missing = [corner for corner in CORNERS if corner not in settle]
-    if missing:
-        raise FrontierError("%s: cell_settle has no corner %s" % (path, ", ".join(missing)))
+    for bench, table in (("cell_cv", cv), ("cell_settle", settle)):
+        missing = [corner for corner in CORNERS if corner not in table]
+        if missing:
+            raise FrontierError("%s: %s has no corner %s" % (path, bench, ", ".join(missing)))
+        extra = [corner for corner in table if corner not in CORNERS]
+        if extra:
+            raise FrontierError("%s: %s has corner %s, outside the five" % (path, bench, ", ".join(extra)))
     missing = [row for row in STRESS_ROWS if row not in rows]
     if missing:
         raise FrontierError("%s: no stress row %s" % (path, ", ".join(missing)))

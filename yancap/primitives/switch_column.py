@@ -197,6 +197,8 @@ class SwitchColumn:
             node = nodes[k]
             bar = bottom_bar if k % 2 == 1 else top_bar
             circuit.rect("Metal2", left_ax + activ_width, bar[0], right_ax, bar[1], node)
+            self._strap_bar(circuit, node, left_ax + activ_width, self._stack_start(right_ax, k, bar is top_bar),
+                            bar, bar is top_bar)
             circuit.label(node, "Metal2", gap_x, snap((bar[0] + bar[1]) / 2))
             self._node_riser(circuit, node, gap_x, bar, up=(bar is top_bar))
         first_x = snap(-1.05 - WELL_GAP / 2)
@@ -205,6 +207,10 @@ class SwitchColumn:
         circuit.rect("Metal2", first_x - 0.5, top_bar[0], DEVICE_X, top_bar[1], "T")
         last_bar = top_bar if self.count % 2 == 0 else bottom_bar   # an unflipped last device ends on its bottom bar
         circuit.rect("Metal2", last_ax + activ_width, last_bar[0], last_x + 0.5, last_bar[1], "B")
+        if self.coupling_ff[0] is not None:
+            self._strap_bar(circuit, "T", first_x - 0.5, self._stack_start(DEVICE_X, 0, True), top_bar, True)
+        if self.coupling_ff[-1] is not None:
+            self._strap_bar(circuit, "B", last_ax + activ_width, last_x + 0.5, last_bar, last_bar is top_bar)
         self._node_riser(circuit, "T", first_x, top_bar, up=True)
         self._node_riser(circuit, "B", last_x, last_bar, up=last_bar is top_bar)
         circuit.label("T", "Metal2", first_x, snap((top_bar[0] + top_bar[1]) / 2), port=True)

@@ -2,7 +2,7 @@
 
 Yancap builds digitally tuned capacitor (DTC) banks for the balance network of an electrical-balance duplexer near 2 GHz, on IHP SG13G2. One design description in TOML (`designs/dtc8.toml`) is read by the `yancap` Python package, which writes the SPICE netlist and the GDS of every cell from the same primitive objects. The netlister and the layout writer never read each other's output, so LVS compares two independent renderings of one design.
 
-The switch column `dtc_switch` holds four sg13_hv_nmos in series between T and B, each in its own isolated p-well (the kit's isolbox), a cap_cmim coupling capacitor drawn over each device, and rhigh bias resistors from the gates to G, the bodies to VSS, the five stack nodes to SD and the well rings to VDDH. A guard ring of substrate contacts encloses it. The unit cell `dtc_cell_32` puts a matched pair of unit capacitors around the same column, from A to n0 and from n4 to B.
+The switch column `dtc_switch` holds four sg13_hv_nmos in series between T and B, each in its own isolated p-well (the kit's isolbox), with its source and drain strips under Metal2 straps over the half of each finger next to their bar, a cap_cmim coupling capacitor drawn over each device, and rhigh bias resistors from the gates to G, the bodies to VSS, the five stack nodes to SD and the well rings to VDDH. A guard ring of substrate contacts encloses it. The unit cell `dtc_cell_32` puts a matched pair of unit capacitors around the same column, from A to n0 and from n4 to B.
 
 | port | function |
 |---|---|
@@ -17,7 +17,8 @@ Every inner net that a bench probes carries a label in the top cell (`n0` to `n4
 | note | subject |
 |---|---|
 | doc/switch.md | the switch column and its first figures |
-| doc/bias.md | the bias and well study and the chosen point of the unit cell |
+| doc/bias.md | the bias and well study, the levers of the bank's margin, the Q-ratio frontier and the chosen point of the unit cell |
+| doc/losses.md | the losses of the extracted unit cell, and its comb and body paths against hand figures |
 | doc/budgets.md | the Q and settling budgets of the unit cell |
 | doc/im3.md | two-tone IM3 and its quasi-static cross-check |
 | doc/sizing.md | the width sweep |
@@ -32,7 +33,7 @@ Every inner net that a bench probes carries a label in the top cell (`n0` to `n4
 | `make check` | builds, runs pytest, runs the kit's KLayout LVS deck on `dtc_well`, prints `signoff/pending` and runs `signoff run signoff/dtc8.toml`, whose verdict is the last line | 23.5 min |
 | `make sim` | the schematic benches at tt: the switch column, the unit cell's cv and settle runs with both budgets, and the two-tone IM3 with its quasi-static cross-check, and the cv and settle runs of the saved rc extraction with its budget | 2 min |
 | `make sizing` | the width sweep, every width built into `build/sizing` | not timed on two cores, 110 s on eight |
-| `make study` | every description of `designs/study` through the stress and cv benches of the sign-off configuration | not timed in full |
+| `make study` | every description of `designs/study` through the stress, cv and settle benches of the sign-off configuration | not timed in full |
 
 The times come from clean clones held to two cores of this machine by `taskset`: `.ci/run` alone in one (1411 s), then `make` and `make sim` one after the other in another. pytest took 244 s inside `make check`, and its sign-off run 308 s of DRC and 1124 s of benches, most of it the stress bench on the rc extraction at five corners. `bash benches/study.sh designs/dtc8.toml 4` takes 9.7 minutes on four cores.
 

@@ -1,58 +1,123 @@
 # Bias and well study of the unit cell
 
-The unit cell `dtc_cell_32` must stand an 8 V peak 2 GHz tone in the OFF state with every switch device inside the specification's stress limits, while keeping as much capacitance ratio as it can. Each device sits in its own isolated p-well, so the wells and the parasitics of the bias network, not only the devices, decide how the swing divides along the stack. We chose the operating point below from the attempts in the table, each run on the extracted cell with its wells at all five corners.
+The unit cell `dtc_cell_32` must stand an 8 V peak 2 GHz tone in the OFF state with every switch device inside the specification's stress limits, while keeping as much capacitance ratio and Q as it can. Each device sits in its own isolated p-well, so the wells and the parasitics of the bias network, not only the devices, decide how the swing divides along the stack. We chose the operating point below from the attempts of section Margin for the bank, each run on the extracted cell (wire resistance, resistor chains, spread wells) at all five corners.
 
 ## Chosen point
 
 | setting | value |
 |---|---|
 | devices | 4 x sg13_hv_nmos, 192.3 um, 10 fingers, L 0.45 um |
-| C_U | 320 fF each |
-| C_C, M1 to M4 | 169.2, 103.8, 65.4, 38.5 fF |
+| C_U | 262 fF each |
+| C_C, M1 to M4 | 107.0, 60.0, 34.8, 19.0 fF |
+| source and drain straps | Metal2, 0.7 um wide, over the half of each finger next to its own bar |
+| bars between wells | Metal2, with Metal4 and Metal5 over it between the via stacks of the two devices |
+| well | device 1.6 um from the inner edge of the isolbox on the tap side, 0.65 um on the other sides' diffusion edge, 0.95 um above the fingers |
+| body taps | one, left of each device |
 | bias resistors | rhigh 100 kOhm for every role (gate, source-drain, body, ring), each a chain of ten 10 kOhm segments |
 | G_OFF | VDDL, 1.2 V |
 | SD_OFF | 2.4 V |
 | ring feed | VDDH through its own 100 kOhm |
 
-The figures below are of the cell as built: extracted with wire resistance, its well junctions spread over the body pieces, every bias resistor a chain (Losses of the extracted unit cell).
-
 | figure (worst of five corners, extracted, 8 V peak) | value | row |
 |---|---|---|
-| peak abs Vds | 1.86 V (M1, ff_hot) | cell_vds, at most 2.6 V |
-| peak abs Vgd | 2.78 V (M1, ff_hot) | cell_vgd, at most 3.0 V |
-| largest forward bias of any junction | +0.15 V (S/D to body of M1, tt) | cell_forward, at most 0.3 V |
-| largest reverse bias of a well junction | 6.68 V (ss_cold) | cell_reverse, at most 9.0 V |
-| change between the last two windows | 0.05 mV (ss_cold) | cell_settled, at most 2 mV |
+| peak abs Vds | 2.18 V (M1, ff_hot) | cell_vds, at most 2.6 V |
+| peak abs Vgd | 2.91 V (M1, ff_hot) | cell_vgd, at most 3.0 V |
+| largest forward bias of any junction | +0.06 V (tt) | cell_forward, at most 0.3 V |
+| largest reverse bias of a well junction | 6.64 V (ss_cold) | cell_reverse, at most 9.0 V |
+| change between the last two windows | 0.03 mV (ss_cold) | cell_settled, at most 2 mV |
+| settling time constant of the slowest Vgs | 131.7 ns (ss_cold) | cell_settle_tau, at most 140 ns |
 
-| corner | C_on (fF) | C_off (fF) | ratio | Q ON | Q OFF |
-|---|---|---|---|---|---|
-| tt | 193.1 | 70.9 | 2.72 | 12.34 | 26.2 |
-| ss_cold | 208.8 | 73.4 | 2.85 | 12.88 | 30.8 |
-| ss_hot | 208.3 | 74.0 | 2.82 | 9.74 | 27.0 |
-| ff_cold | 176.6 | 67.0 | 2.64 | 15.55 | 24.2 |
-| ff_hot | 176.7 | 67.5 | 2.62 | 11.95 | 20.1 |
+| corner | C_on (fF) | C_off (fF) | ratio | Q ON | Q OFF | tau (ns) |
+|---|---|---|---|---|---|---|
+| tt | 162.1 | 58.3 | 2.78 | 16.80 | 26.4 | 93.0 |
+| ss_cold | 175.1 | 60.1 | 2.91 | 18.14 | 31.7 | 131.7 |
+| ss_hot | 175.1 | 60.6 | 2.89 | 13.18 | 27.3 | 98.9 |
+| ff_cold | 148.2 | 55.3 | 2.68 | 21.07 | 24.1 | 84.1 |
+| ff_hot | 148.5 | 55.7 | 2.67 | 15.61 | 19.7 | 63.1 |
 
-These come from `bash benches/study.sh designs/dtc8.toml`, which builds the description into its own folder with `make`, extraction and spread wells included, and runs the `stress_cell` and `cell_cv` benches of `signoff/dtc8.toml` through `signoff sim` on the saved extraction. It took 9.7 minutes on four cores. Every CI run measures the stress rows again.
+These are attempt d2 of Margin for the bank, from `bash benches/study.sh designs/study/d2_cu262.toml 4`, which builds the description into its own folder with `make`, extraction and spread wells included, and runs the `stress_cell`, `cell_cv` and `cell_settle` benches of `signoff/dtc8.toml` through `signoff sim` on the saved extraction. `designs/dtc8.toml` holds the same description. Every CI run measures the stress rows and the settling row again.
 
-At tt, R_on of the channels takes 59.4% of Re(Y) in the ON state, the source and drain comb as extracted 17.7%, the bias resistors 18.2% together (source-drain 6.7%, gate 5.3%, body 3.7%, ring 2.5%) and the body paths inside the devices 4.7%, from the budget that `make sim` holds to the extracted cell (Losses of the extracted unit cell, section Budget against the extraction). Q ON at ss_hot is 9.74, under the bank's limit of 12, and the extracted comb is about 1.5 times the hand figure of its metal (`tool:comb_extraction` in `signoff/pending`). With the hand comb the budget gives 12.47 at tt against 11.73.
+## Margin for the bank
 
-Before wire resistance entered the extraction, the same point gave the figures below (attempt a21, extraction without wire resistance, serpentine resistors, lumped wells). They are kept because the attempts of this study were judged on them.
+The bank holds seven 32-LSB cells and five binary cells between A and B, and it must keep a ratio of 2.5 and Q of 12 at code 255 after its own routing, at every corner. Worked from the cell's figures, the bank needs its 32-LSB cell at a ratio near 2.75 at ff_hot and Q ON near 13.5 at ss_hot, and its settling time constant at 140 ns or less at the wcs resistor corner at -40 C (ss_cold). Together that is a figure of merit Q ON (r - 1) near 24 at the worst corners. We read both margins against these targets: ratio margin = worst ratio / 2.75 - 1, and Q margin = worst Q ON / 13.5 - 1.
 
-| corner | C_on (fF) | C_off (fF) | ratio | Q ON | Q OFF |
-|---|---|---|---|---|---|
-| tt | 195.7 | 73.0 | 2.68 | 17.4 | 38.7 |
-| ss_cold | 211.6 | 75.7 | 2.80 | 19.4 | 53.4 |
-| ss_hot | 211.4 | 76.2 | 2.77 | 13.0 | 41.5 |
-| ff_cold | 178.8 | 69.0 | 2.59 | 23.2 | 33.6 |
-| ff_hot | 179.1 | 69.5 | 2.58 | 16.0 | 25.9 |
+The cell as built before this study (a21 with whole straps, C_U of 320 fF) gave a worst ratio of 2.618 (ff_hot) and a worst Q ON of 9.74 (ss_hot), margins of -4.8% and -27.9%, a figure of merit of 15.8 (`bash benches/study.sh designs/dtc8.toml 4` at commit 43f99fb).
 
-Its stress figures were 1.93 V of Vds and 2.87 V of Vgd (M1, ff_hot), +0.01 V of forward bias (tt) and 6.60 V of reverse bias (ss_cold), from `bash benches/study.sh designs/study/a21_w192_cu320.toml` at commit 2b09e21.
+### Levers, one at a time
 
-The study first settled on 250 um and C_U of 400 fF (a17). The width sweep of `doc/sizing.md` then put the crossing of IM3 ON and IM3 OFF at 140 um for that point, 2.2 sweep steps away. Every point tried at 147.9 um, within one step of that crossing, broke Q ON or cell_vgd (a18 to a20 and a22). At 192.3 um with C_U of 320 fF (a21) all four stress rows hold with Q of 13.0 and a ratio of 2.58, and the OFF IIP3 on the schematic is 1.3 dB better than at 250 um (54.98 dBm from `make sim` against 53.71 dBm at commit 66ef1e2, `doc/im3.md`). We took a21. Its own crossing lies at 115 um, 1.96 steps away, so the sizing row stays open with that figure. `doc/sizing.md` gives both sweeps with their commands.
+Each attempt is a whole description in `designs/study/`, run with `bash benches/study.sh designs/study/NAME.toml`. Every figure is the worst over the five corners, with its corner. The ratio and Q ON columns are `cell_cv`, tau is `cell_settle`, and the other columns are the stress rows. Straps give the share of each finger under the Metal2 strap and the strap's width in um. Resistances are gate/source-drain/body/ring in kOhm, rhigh chains.
 
-## Attempts
+| attempt | width (um) | C_U (fF) | C_C (fF) | straps | taps | resistors | abs Vds (V) | abs Vgd (V) | forward (V) | reverse (V) | ratio | Q ON | tau (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| b0_tight_well | 192.3 | 320 | 169.2/103.8/65.4/38.5 | whole, 0.29 | 1 | 100/100/100/100 | 1.81 (ff_hot) | 2.74 (ff_hot) | -0.01 (ff_hot) | 6.75 (ss_cold) | 2.649 (ff_hot) | 9.80 (ss_hot) | 133.9 (ss_cold) |
+| b1_half_straps | 192.3 | 320 | 169.2/103.8/65.4/38.5 | 0.5, 0.7 | 1 | 100/100/100/100 | 1.85 (ff_hot) | 2.76 (ff_hot) | +0.01 (ff_hot) | 6.78 (ss_cold) | 2.728 (ff_hot) | 10.44 (ss_hot) | 133.8 (ss_cold) |
+| b2_low_cc | 192.3 | 320 | 135.4/76/44/24 | 0.5, 0.7 | 1 | 100/100/100/100 | 2.05 (ff_hot) | 2.87 (ff_hot) | +0.08 (tt) | 6.79 (ss_cold) | 2.891 (ff_hot) | 10.44 (ss_hot) | 133.8 (ss_cold) |
+| b3_two_taps | 192.3 | 320 | 135.4/76/44/24 | 0.5, 0.7 | 2 | 100/100/100/100 | 2.11 (ff_hot) | 2.91 (ff_hot) | +0.04 (tt) | 6.77 (ss_cold) | 2.867 (ff_hot) | 10.51 (ss_hot) | 134.1 (ss_cold) |
+| b4_rb_rnw_200k | 192.3 | 320 | 135.4/76/44/24 | 0.5, 0.7 | 1 | 100/100/200/200 | 2.06 (ff_hot) | 2.88 (ff_hot) | +0.09 (tt) | 6.78 (ss_cold) | 2.886 (ff_hot) | 10.48 (ss_hot) | 135.6 (ss_cold) |
+| b5_20_fingers | 192.2 | 320 | 169.2/103.8/65.4/38.5 | 0.5, 0.7 | 1 | 100/100/100/100 | 1.88 (ff_hot) | 2.76 (ff_hot) | +0.15 (ff_hot) | 6.76 (ss_cold) | 2.682 (ff_hot) | 10.60 (ss_hot) | 134.6 (ss_cold) |
+| d0_cu320 | 192.3 | 320 | 135.4/76/44/24 | 0.5, 0.7 | 1 | 100/100/100/100 | 2.06 (ff_hot) | 2.87 (ff_hot) | +0.07 (tt) | 6.78 (ss_cold) | 2.873 (ff_hot) | 11.05 (ss_hot) | 133.9 (ss_cold) |
 
-Each attempt is a whole description in `designs/study/`, run with `bash benches/study.sh designs/study/NAME.toml`. Every figure is the worst over the five corners, with its corner. Rows a0 to a17 were written at commit fc67a23 and a18 to a22 at commit 2b09e21. a21 has since been run again on the current tree and gives its row unchanged. Resistances are gate/source-drain/body/ring in kOhm.
+Rows b0 to b5 were run at commit 2f0fc81, before the bars between wells carried Metal4 and Metal5, so `benches/study.sh` no longer gives them as they stand. The settling figures of b1 and b2 come from `signoff sim -D build=build/study/NAME --at sd_off=2.4 signoff/dtc8.toml cell_settle` on the same builds, because `benches/study.sh` ran no settle bench when they were made. b0 first failed `cell_cv` at tt, whose ON point found a body at -3.2 V and a ring at 6.5 V; with the stack nodes and gates given nodesets in `benches/cell_cv.sp` it converged, and the row above is that run. d0 is b2 with the strapped bars, run on the final tree.
+
+- The tighter well (b0 against the cell as built) takes the device 1.35 um nearer the tap and the isolbox 1.6 um narrower and 0.25 um lower, where the kit's rules allow (NWell to N+ diffusion inside ThickGateOx is 0.62 um, NW.d1). The ratio rose by 1.2%, from 2.618 to 2.649.
+- Half straps (b1) take most of the Metal2-to-Metal2 capacitance out of C_off, because the two nets' straps no longer run side by side along a finger, and a 0.7 um strap carries the near half's current with less loss. The ratio rose by 3.0% and Q ON by 6.5%. Losses of the extracted unit cell (section Half straps) gives the comb figures, which the extraction and the hand calculation now share within 2%.
+- With less comb capacitance across each device, C_C can come down until cell_vgd reaches about 2.9 V at ff_hot (b2): the ratio rose by 6.0% at the same Q. We stopped at 2.9 V, 0.1 V under the limit, to leave room for the routing of the bank.
+- A second body tap right of each device (b3) cost 0.8% of ratio for 0.7% of Q. The p-well path is no longer a large loss once the wells are spread under the fingers (1% of Q ON at the chosen point, below), and the tap widens the well. Not taken.
+- Body and ring resistors of 200 kOhm (b4) halve the ON loss of those resistors and gained 0.4% of Q ON for 0.2% of ratio. A chain of body or ring resistors with one feed would cut that loss by four at most, so it is worth under 1% of Q ON, and for the gate and source-drain resistors a chain with one feed must keep the feed near R/N to hold the settling time constant, which leaves their ON loss where it is. Chains along the stack were therefore not drawn, and their OFF loss and stress were not measured.
+- Twenty fingers of 9.61 um (b5 against b1) cut each strip's resistance, but the longer bars and the MIM drawn across the wider diffusion cost 1.7% of ratio for 1.5% of Q ON. Not taken.
+- Metal4 and Metal5 over the Metal2 bars between wells and over the T and B leads (d0 against b2) took Q ON up by 5.8% for 0.6% of ratio. The current of the whole stack crosses each of these bars, which were Metal2 alone.
+
+### Where the loss sits
+
+At the chosen point, with every wire resistor of the named nets set to 1 mOhm in a copy of the saved extraction and run by `signoff sim -D build=build/study/d2_cu262 -D extracted=COPY/{cell}.spice --corner ss_hot,ff_hot signoff/dtc8.toml cell_cv`:
+
+| wire resistance removed | Q ON at ss_hot | Q ON at ff_hot |
+|---|---|---|
+| none | 13.18 | 15.61 |
+| A and B (the C_U feeds) | 13.19 | 15.63 |
+| body nets (p-well and taps) | 13.31 | 15.81 |
+| n0 to n4, A and B (comb, bars and feeds) | 14.74 | 17.36 |
+| every net | 14.90 | 17.58 |
+
+So the comb and its bars still cost 11% of Q ON at ss_hot, and every other wire 1%. With no wire resistance at all the figure of merit at the chosen point would be 14.90 x 1.665 = 24.8, just above the 24 that the targets ask. The channels' R_on and the bias resistors set the rest. The edited netlists are not kept, and these runs are not part of the project.
+
+### Frontier of Q ON against ratio
+
+With every lever taken (the tighter well, half straps, strapped bars, one tap, C_C lowered to cell_vgd near 2.9 V at ff_hot), C_U moves the cell along the frontier. Each C_U has its own C_C, b2's scaled by 0.85 at 280 fF, 0.79 at 262 fF, 0.72 at 240 fF and 0.65 at 220 fF, because a smaller C_U leaves less of the swing on the stack. The figure of merit multiplies the worst Q ON by the worst ratio less one, which lie at different corners (ss_hot and ff_hot). The table comes from `.venv/bin/python -m yancap.analysis.frontier build/study/d*/figures.txt --plot doc/bias_frontier.svg` after the five studies, and the plot is written by that command and committed as it comes out.
+
+| point | worst ratio | worst Q ON | Q ON (r - 1) | ratio margin | Q margin | cell_vgd (V) | cell_vds (V) | stress rows | settling tau (ns) | bank C(0) to C(255) at tt (pF) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| d0_cu320 | 2.873 (ff_hot) | 11.05 (ss_hot) | 20.7 | +4.5% | -18.2% | 2.87 (ff_hot) | 2.06 (ff_hot) | held | 133.9 (ss_cold) | 0.51 to 1.53 |
+| d1_cu280 | 2.735 (ff_hot) | 12.45 (ss_hot) | 21.6 | -0.6% | -7.8% | 2.90 (ff_hot) | 2.15 (ff_hot) | held | 132.4 (ss_cold) | 0.48 to 1.37 |
+| d2_cu262 | 2.665 (ff_hot) | 13.18 (ss_hot) | 21.9 | -3.1% | -2.4% | 2.91 (ff_hot) | 2.18 (ff_hot) | held | 131.7 (ss_cold) | 0.46 to 1.29 |
+| d3_cu240 | 2.575 (ff_hot) | 14.19 (ss_hot) | 22.4 | -6.3% | +5.1% | 2.91 (ff_hot) | 2.21 (ff_hot) | held | 130.8 (ss_cold) | 0.45 to 1.20 |
+| d4_cu220 | 2.494 (ff_hot) | 15.26 (ss_hot) | 22.8 | -9.3% | +13.0% | 2.92 (ff_hot) | 2.25 (ff_hot) | held | 130.1 (ss_cold) | 0.43 to 1.11 |
+
+![worst Q ON against worst ratio](bias_frontier.svg)
+
+The same frontier before the bars were strapped (b2, c1_cu280 and c2_cu250, at commit 2f0fc81):
+
+| point | worst ratio | worst Q ON | Q ON (r - 1) | ratio margin | Q margin | cell_vgd (V) | cell_vds (V) | stress rows | settling tau (ns) | bank C(0) to C(255) at tt (pF) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| b2_low_cc | 2.891 (ff_hot) | 10.44 (ss_hot) | 19.7 | +5.1% | -22.7% | 2.87 (ff_hot) | 2.05 (ff_hot) | held | 133.8 (ss_cold) | 0.51 to 1.53 |
+| c1_cu280 | 2.752 (ff_hot) | 11.78 (ss_hot) | 20.6 | +0.1% | -12.8% | 2.90 (ff_hot) | 2.14 (ff_hot) | held | 132.3 (ss_cold) | 0.47 to 1.36 |
+| c2_cu250 | 2.634 (ff_hot) | 12.99 (ss_hot) | 21.2 | -4.2% | -3.7% | 2.91 (ff_hot) | 2.19 (ff_hot) | held | 131.1 (ss_cold) | 0.45 to 1.24 |
+
+### The choice
+
+The bank takes the larger of its two smaller margins at C_U of 262 fF (d2): the ratio margin is -3.1% and the Q margin -2.4%. At 240 fF the Q margin turns positive (+5.1%) and the ratio margin falls to -6.3%, and at 280 fF the ratio margin is -0.6% and the Q margin -7.8%. Neither target is met at the chosen point. A ratio of 2.75 or more at every corner is met at C_U of 320 fF (d0, 2.873), and missed by 0.6% at 280 fF. Q ON of 13.5 or more at every corner is met at 240 fF or less (d3, 14.19). Both at once would need a figure of merit near 24, and the frontier reaches 21.9 at the chosen point and 22.8 at 220 fF.
+
+What limits both is the figure of merit, and the largest part of what it lacks is the comb: its strips and bars cost 11% of Q ON at ss_hot (Where the loss sits), while C_C cannot come lower without taking cell_vgd past 2.9 V. Three attempts on the comb are recorded (b1 the half straps, b5 more fingers, d0 the strapped bars), and the best figure of merit at a margin-balanced point is that of d2, 21.9. The ratio margin is the smaller of the two at the chosen point, so the ratio limits the bank first.
+
+The settling target is met at every point, 130 to 136 ns at ss_cold, and it stands in `signoff/dtc8.toml` as the row `cell_settle_tau` (at most 140 ns). The ratio and Q targets are not met at the chosen point, so they stand here with their best figures and not as rows.
+
+The bank's C(0) and C(255) follow from cells of every weight scaling with their weight, 255/32 of the cell at tt (the last column of the frontier table): 0.46 to 1.29 pF at the chosen point, against about 3.5 pF that the balance network's 1.8 nH inductors resonate with at 2 GHz. A larger LSB moves the bank toward that figure at the cost of Q ON, as the frontier shows (0.51 to 1.53 pF at 320 fF).
+
+## Attempts before the margin study
+
+These attempts were judged on an extraction without wire resistance, with lumped wells and one serpentine per resistor. Every figure is the worst over the five corners, with its corner. Rows a0 to a17 were written at commit fc67a23 and a18 to a22 at commit 2b09e21. Their descriptions now carry `strap_share = 1.0`, `strap_um = 0.29` and `body_taps = 1`, the drawing of their time, but the well has since been tightened (b0 is a21 in the tighter well), so `benches/study.sh` no longer gives these rows as they stand. Resistances are gate/source-drain/body/ring in kOhm.
+
+The study first settled on 250 um and C_U of 400 fF (a17). The width sweep of `doc/sizing.md` then put the crossing of IM3 ON and IM3 OFF at 140 um for that point, 2.2 sweep steps away. Every point tried at 147.9 um, within one step of that crossing, broke Q ON or cell_vgd (a18 to a20 and a22). At 192.3 um with C_U of 320 fF (a21) all four stress rows held with Q of 13.0 and a ratio of 2.58 on that extraction, and we took a21 until the margin study replaced it.
 
 | attempt | width (um) | C_U (fF) | C_C (fF) | resistors | SD_OFF (V) | abs Vds (V) | abs Vgd (V) | forward (V) | reverse (V) | ratio | Q ON |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -92,8 +157,10 @@ Attempts a2 to a16 were drawn while the compiler sized rhigh with the width corr
 
 ## Limits of this study
 
-- The attempts were judged on an extraction without wire resistance, with lumped wells and one serpentine per resistor. The chosen point, run again as built, holds every stress row, but its Q ON falls to 9.74 at ss_hot (Chosen point above). No attempt has been run again on the new extraction.
-- The bank needs a ratio of 2.5 after its own wiring. The cell's worst ratio is 2.62 at ff_hot, so the bank keeps a small margin only if its routing adds little fixed capacitance.
-- Q ON of 9.74 at ss_hot is the cell's own, and the bank's limit is 12 at code 255. The LSB cells carry a larger share of the bias loss, so the bank's Q must be checked by its own bench.
-- The settling time constant of the chosen cell is 94 ns at tt and 135 ns at the wcs sheet of rhigh at -40 C, from `.venv/bin/python -m yancap.analysis.budget` without and with `--sheet-ohms 1962` (`doc/budgets.md`), so 5.5 time constants take 741 ns there, before the driver adds anything. The 250 um cell (a17), with more gate and unit capacitance to charge, had 122 and 176 ns at commit fc67a23. rhigh rises by 15% from 27 C to -40 C. Lower R_G and R_SD buy settling at a small cost in Q, and the choice is left to the driver and settle work, where the whole path is simulated.
+- Attempts a0 to a22 were judged on an extraction without wire resistance. The attempts of Margin for the bank and the chosen point were run on the extraction with wire resistance, resistor chains and spread wells.
+- The bank needs a ratio of 2.5 after its own wiring. The cell's worst ratio is 2.665 at ff_hot, so the bank keeps a margin only if its routing adds little fixed capacitance, and its own bench must show it.
+- Q ON of 13.18 at ss_hot is the cell's own, and the bank's limit is 12 at code 255. The LSB cells carry a larger share of the bias loss, so the bank's Q must be checked by its own bench.
+- cell_vgd stands at 2.91 V at ff_hot, 0.09 V under its limit, because C_C was lowered to that level for ratio. The bank's routing at M1's node can take that room.
+- The settling time constant of the chosen cell is 131.7 ns at ss_cold in the extracted cell (`cell_settle`), so 5.5 time constants take 724 ns there, before the driver adds anything.
+- Resistor chains along the stack were not drawn (Levers, one at a time), so their OFF loss, settling and stress are estimates, not runs.
 - SD_OFF of 2.4 V comes from ideal sources here. The second review's case 2 shows how far a simple reference drifts with temperature.

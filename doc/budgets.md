@@ -2,7 +2,7 @@
 
 The Q of the bank and its settling time are both set by the bias network of the unit cell, and they pull the resistor values in opposite directions. We keep a budget for each in `yancap/analysis/budget.py`, built from the compiler's own objects for the cell, the kit's models of rppd, rhigh and isolbox, and the figures of one switch device from `benches/switch_device.sp`. Both budgets are held to simulations of `dtc_cell_32` at tt on its schematic with the wells include, and the Q budget also to the saved rc extraction of the cell, by `tests/test_budget.py`.
 
-The cell is the current design of `designs/dtc8.toml`. It has two C_U of 320 fF and four sg13_hv_nmos of 192.3 um in 10 fingers, with coupling capacitors of 169.2, 103.8, 65.4 and 38.5 fF from M1 to M4. The 17 bias resistors are rhigh of 100 kOhm, 0.5 um wide, each drawn as a chain of ten straight segments of 2.99 um (b = 0), every segment a device of its own (Switch column, section Bias resistor chains).
+The cell is the design of `designs/dtc8.toml` before the margin study (Bias and well study of the unit cell, Margin for the bank), and the figures below are of it. It has two C_U of 320 fF and four sg13_hv_nmos of 192.3 um in 10 fingers, with coupling capacitors of 169.2, 103.8, 65.4 and 38.5 fF from M1 to M4. The 17 bias resistors are rhigh of 100 kOhm, 0.5 um wide, each drawn as a chain of ten straight segments of 2.99 um (b = 0), every segment a device of its own (Switch column, section Bias resistor chains).
 
 The kit's resistor models add their width correction twice, once in the subcircuit and once more as xw in r3_cmc. That is +0.006 um for rppd and -0.04 um for rhigh, so a 0.5 um rhigh is 0.42 um wide in r3_cmc. The compiler sizes the segments for this, and each one is 10.002 kOhm in the kit model, 9.682 kOhm of body and 160 Ohm of contact at each end. A chain is 100.02 kOhm.
 

@@ -166,7 +166,7 @@ The cell now draws each strip's Metal2 strap over only the half of the finger ne
 
 `yancap/analysis/comb.py` models the partial strap: the strapped part as before (a third of the coupled lines, the hand-over and the vias), with the far part's current entering it at its end, and Metal1 alone over the far part (`strip_ohms`). Its closed form agrees with a ladder of 400 + 400 sections solved by the module's nodal solver to about 1e-5 (`tests/test_comb.py`). For one strip of dtc8 (9.465 um strapped of 19.23 um, 23 Via1) it gives 1.936 Ohm distributed and 1.991 Ohm as Magic builds it, where the whole strap gave 2.185 and 4.224 Ohm. With the via array over the near half only, Magic's single via node sits a quarter of the finger from the bar, close to where the current really crosses, so the two pictures nearly agree.
 
-From `python -m yancap.analysis.comb --netlist build/pex/extracted/dtc_cell_32.spice --device N` after `make` on `designs/dtc8.toml` at the commit that halved the straps:
+From `python -m yancap.analysis.comb --netlist build/pex/extracted/dtc_cell_32.spice --device N` after `make` on `designs/dtc8.toml` at the commit that halved the straps (2f0fc81):
 
 | device | figure | net | extracted (Ohm) | hand (Ohm) | ratio | Magic's picture (Ohm) | ratio |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -177,6 +177,8 @@ From `python -m yancap.analysis.comb --netlist build/pex/extracted/dtc_cell_32.s
 | M1 | body, nearest finger | body1 | 191.5 | 164.8 | 1.162 | | |
 | M1 | body, farthest finger | body1 | 1257 | 1230 | 1.022 | | |
 
-M3 prints the figures of M1 and M4 those of M2. Over the stack the extracted combs add up to 4.978 Ohm and the hand combs to 5.024 Ohm (`comb_extracted_ohm` and `comb_hand_ohm` of the budget in `make sim`), against 8.56 and 5.67 Ohm with whole straps. The body path is shorter because the tighter well put the tap 1.35 um nearer the device (Bias and well study of the unit cell, Margin for the bank). The command exits 0 on every device.
+M3 prints the figures of M1 and M4 those of M2. Over the stack the extracted combs add up to 4.978 Ohm and the hand combs to 5.024 Ohm (`comb_extracted_ohm` and `comb_hand_ohm` of the budget in `make sim`), against 8.56 and 5.67 Ohm with whole straps. These figures are of the commit that halved the straps (2f0fc81), before the bars between wells were strapped. The body path is shorter because the tighter well put the tap 1.35 um nearer the device (Bias and well study of the unit cell, Margin for the bank). The command exits 0 on every device.
 
-The budget against the extraction no longer agrees at the new point: it gives Q ON of 14.70 at tt against 16.38 from the extraction, 10.2% low and past its 10%, so the last step of `make sim` exits 1. The extraction with every wire resistor set to 1 mOhm gives Q ON of 20.0 at tt against 16.24 for the schematic (one `signoff sim ... cell_cv --corner tt` on a copy of the saved extraction so edited), so outside its wiring the extracted cell holds less loss than the schematic with its ten-finger devices and lumped wells. We checked that the channels are not the cause: one ten-finger sg13_hv_nmos and ten one-finger devices with the extraction's areas give 7.18 and 7.19 Ohm at 2 GHz at tt (a one-off ngspice run, not part of the project). The budget does not model the rest yet, and the test stands as a listed miss (`miss:budget_extracted` in `signoff/pending`).
+Metal4 and Metal5 over the bars between wells (Bias and well study of the unit cell, Margin for the bank) take the extracted combs to 4.624 Ohm over the stack, because the current between two devices no longer crosses the gap on Metal2 alone. The hand figure leaves the bars' upper metals out and stays at 5.024 Ohm, 0.92 of which the extraction now reads, still within the limit.
+
+The budget against the extraction no longer agrees at the chosen point: it gives Q ON of 14.41 at tt against 16.80 from the extraction, 14.2% low and past its 10%, so the last step of `make sim` exits 1. At the same point the schematic budget gives 15.93 against 15.85 simulated. The extraction with every wire resistor set to 1 mOhm gives Q ON of 19.42 at tt against 15.85 for the schematic (`signoff sim ... cell_cv --corner tt` on a copy of the saved extraction so edited), so outside its wiring the extracted cell holds less loss than the schematic with its ten-finger devices and lumped wells. We checked that the channels are not the cause: one ten-finger sg13_hv_nmos and ten one-finger devices with the extraction's areas give 7.18 and 7.19 Ohm at 2 GHz at tt (a one-off ngspice run, not part of the project). The budget does not model the rest yet, and the test stands as a listed miss (`miss:budget_extracted` in `signoff/pending`).

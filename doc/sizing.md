@@ -7,42 +7,42 @@ The switch width of `dtc_cell_32` is set where the two-tone IM3 of the ON cell e
 The sweep holds nine widths per device, 250 um x 1.3^k for k = -4 to 4, rounded to 0.1 um. Each width is a variant of `designs/dtc8.toml` in which only two fields change:
 
 - `switch.width_um` takes the sweep width, still in 10 fingers.
-- `switch.coupling_ff` is scaled by the same factor (0.88, 0.54, 0.34 and 0.2 fF per um of width from M1 to M4), so the OFF division set by C_C against the device stays as chosen. Every scaled C_C fits over its device, from 17.5 fF (M4 at 87.5 um) to 628.2 fF (M1 at 714 um).
+- `switch.coupling_ff` is scaled by the same factor (0.556, 0.312, 0.181 and 0.099 fF per um of width from M1 to M4), so the OFF division set by C_C against the device stays as chosen. Where a scaled C_C falls below the least cap_cmim that the column draws over the device (14.41 fF, an 8.0 um by 1.14 um MIM), the variant holds it there: C_C4 below 146 um and C_C3 below 80 um.
 
-C_U of 320 fF, the bias levels, the resistors and the well scheme are those of the chosen point (Bias and well study of the unit cell, section Chosen point). The variant writer refuses a width whose C_C would not fit or whose fingers are off the grid. Each variant is built into its own folder under `build/sizing/`, and the two-tone bench `benches/twotone.sp` runs it ON and OFF on the schematic with its wells include, at tt, with 4 dBm available from the 50 Ohm source in each tone (1.95 and 2.05 GHz). IM3 is the power of the larger third-order product delivered back into the source, and IIP3 is extrapolated from that one point as in the two-tone bench.
+C_U of 262 fF, the straps, the well, the bias levels, the resistors and the well scheme are those of the chosen point (Bias and well study of the unit cell, section Chosen point). The variant writer refuses a width whose C_C would not fit or whose fingers are off the grid. Each variant is built into its own folder under `build/sizing/`, and the two-tone bench `benches/twotone.sp` runs it ON and OFF on the schematic with its wells include, at tt, with 4 dBm available from the 50 Ohm source in each tone (1.95 and 2.05 GHz). IM3 is the power of the larger third-order product delivered back into the source, and IIP3 is extrapolated from that one point as in the two-tone bench.
 
 | width (um) | IM3 ON (dBm) | IM3 OFF (dBm) | ON - OFF (dB) | IIP3 ON (dBm) | IIP3 OFF (dBm) |
 |---|---|---|---|---|---|
-| 87.5 | -95.19 | -101.40 | +6.21 | 53.60 | 56.70 |
-| 113.8 | -100.39 | -100.23 | -0.17 | 56.20 | 56.11 |
-| 147.9 | -102.54 | -98.95 | -3.59 | 57.27 | 55.48 |
-| 192.3 | -102.30 | -97.69 | -4.61 | 57.15 | 54.85 |
-| 250 | -101.40 | -96.60 | -4.81 | 56.70 | 54.30 |
-| 325 | -100.59 | -95.76 | -4.83 | 56.29 | 53.88 |
-| 422.5 | -99.95 | -95.27 | -4.68 | 55.98 | 53.63 |
-| 549.2 | -99.64 | -95.19 | -4.45 | 55.82 | 53.59 |
-| 714 | -99.75 | -95.57 | -4.18 | 55.88 | 53.78 |
+| 87.5 | -100.97 | -102.99 | +2.02 | 56.48 | 57.50 |
+| 113.8 | -104.49 | -101.84 | -2.66 | 58.25 | 56.92 |
+| 147.9 | -104.96 | -100.55 | -4.41 | 58.48 | 56.27 |
+| 192.3 | -104.16 | -99.30 | -4.86 | 58.08 | 55.65 |
+| 250 | -103.34 | -98.21 | -5.13 | 57.67 | 55.11 |
+| 325 | -102.55 | -97.40 | -5.15 | 57.27 | 54.70 |
+| 422.5 | -102.05 | -96.93 | -5.12 | 57.03 | 54.46 |
+| 549.2 | -101.96 | -96.90 | -5.06 | 56.98 | 54.45 |
+| 714 | -102.29 | -97.35 | -4.94 | 57.14 | 54.67 |
 
 ![IM3 ON and OFF against switch width](sizing_im3.svg)
 
-The table, the plot `doc/sizing_im3.svg` and the figures below come from `make sizing`, which runs `.venv/bin/python -m yancap.analysis.sizing sweep --design designs/dtc8.toml --out build/sizing --plot doc/sizing_im3.svg`. The plot is written by that command and committed as it comes out. The 18 runs took 110 s on the 8 cores of this machine, eight at once with one ngspice thread each, and each run took 33 to 38 s. In every run IM3 stood 43.9 dB or more above the largest bin without a mixing product and moved by under 0.009 dB between the two windows.
+The table, the plot `doc/sizing_im3.svg` and the figures below come from `make sizing`, which runs `.venv/bin/python -m yancap.analysis.sizing sweep --design designs/dtc8.toml --out build/sizing --plot doc/sizing_im3.svg`. The plot is written by that command and committed as it comes out. The 18 runs took 120.5 s on this machine, eight at once with one ngspice thread each, while five of its eight cores also ran two stress studies.
 
 | figure | value |
 |---|---|
-| crossing of IM3 ON and IM3 OFF | 113.0 um |
+| crossing of IM3 ON and IM3 OFF | 98.0 um |
 | chosen width (`designs/dtc8.toml`) | 192.3 um |
-| steps_from_crossing of the chosen width | 2.03 |
-| sweep width nearest the crossing | 113.8 um (0.03 steps from it) |
+| steps_from_crossing of the chosen width | 2.57 |
+| sweep width nearest the crossing | 87.5 um |
 
-The crossing is found by linear interpolation of ON - OFF in log width between 87.5 and 113.8 um, and it is the only one in the sweep. Before every bias resistor became a chain of ten segments, the same sweep put it at 115.0 um, between 113.8 and 147.9 um, and the chosen width 1.96 steps away (commit 03d8a4b, the width table of section Well junctions and the crossing). The chains load each node more at 2 GHz, and the OFF IM3 rose by 0.1 to 0.3 dB.
+The crossing is found by linear interpolation of ON - OFF in log width between 87.5 and 113.8 um, and it is the only one in the sweep. The chosen point of the margin study (C_U of 262 fF and C_C lowered, Bias and well study of the unit cell) moved it from 113.0 um to 98.0 um, and the chosen width from 2.03 to 2.57 steps away. A smaller C_U puts less current through R_on in the ON state, which lowers IM3 ON by 1.9 dB at 192.3 um and by 4.1 dB at 113.8 um, while IM3 OFF falls by only 1.6 dB at both widths, so the crossing moves to narrower devices. The best figure of the sizing row stays 1.96 steps (crossing at 115.0 um, commit 03d8a4b), and the row stays in `signoff/pending`.
 
-- The OFF state's IM3 rises with the width, by 6.2 dB from 87.5 to 549.2 um, and falls by 0.4 dB from there to 714 um.
-- The ON state's IM3 falls by 7.4 dB from 87.5 to 147.9 um as R_on falls, and then rises again by 2.9 dB up to 549.2 um, because above about 150 um the NBL-to-substrate junctions of the wells set it (section Well junctions and the crossing). IM3 ON stays 3.6 to 4.8 dB under IM3 OFF from 147.9 um up, and no second crossing lies inside the sweep.
-- Every IIP3 of the cell alone is between 53.6 and 57.3 dBm at this power.
+- The OFF state's IM3 rises with the width, by 6.1 dB from 87.5 to 549.2 um, and falls by 0.5 dB from there to 714 um.
+- The ON state's IM3 falls by 4.0 dB from 87.5 to 147.9 um as R_on falls, and then rises again by 3.0 dB up to 549.2 um, because above about 150 um the NBL-to-substrate junctions of the wells set it (section Well junctions and the crossing). IM3 ON stays 4.4 to 5.2 dB under IM3 OFF from 147.9 um up, and no second crossing lies inside the sweep.
+- Every IIP3 of the cell alone is between 54.4 and 58.5 dBm at this power.
 
 ## Well junctions and the crossing
 
-This study was run on the cell at commit 03d8a4b, before every bias resistor became a chain of ten segments, and it has not been run again since. The chains moved the sweep's crossing from 115.0 to 113.0 um.
+This study was run on the cell at commit 03d8a4b, before every bias resistor became a chain of ten segments and before the margin study, and it has not been run again since. The chains moved the sweep's crossing from 115.0 to 113.0 um, and the margin study's point to 98.0 um.
 
 Each switch device sits in its own isolated p-well, and the wells include adds one kit `isolbox` per well. Its p-well-to-NBL junction lies between body and ring, and its NBL-to-substrate junction between ring and VSS. At the two-tone bias both junctions are reverse biased by VDDH, because the bodies sit at 0 V through R_B and the rings at 3.3 V through R_NW. We ran the two-tone bench with each junction kept, made linear or removed, to find which one sets IM3.
 

@@ -1,6 +1,6 @@
 # Switch column
 
-`dtc_switch` is the stack of the unit cell between nodes `t` and `b`, without the two unit capacitors. Four sg13_hv_nmos (192.3 um, ng = 10, L = 0.45 um) are placed side by side, each in its own isolated p-well (kit isolbox) with a P+ body tap on its left. Every second device is mirrored in its wiring, so the source bar of one device and the drain bar of the next lie on the same side and are joined by one Metal2 bar. A cap_cmim is drawn over each device, its Metal5 plate tied to the bottom bar and its TopMetal1 plate to the top bar. The coupling capacitors are graded, largest at M1 (169.2, 103.8, 65.4 and 38.5 fF).
+`dtc_switch` is the stack of the unit cell between nodes `t` and `b`, without the two unit capacitors. Four sg13_hv_nmos (192.3 um, ng = 10, L = 0.45 um) are placed side by side, each in its own isolated p-well (kit isolbox) with a P+ body tap on its left. Every second device is mirrored in its wiring, so the source bar of one device and the drain bar of the next lie on the same side and are joined by one Metal2 bar, with Metal4 and Metal5 over it between the via stacks of the two devices' bars. Each source and drain strip carries a Metal2 strap over the half of the finger next to its own bar (Losses of the extracted unit cell, section Half straps). A cap_cmim is drawn over each device, its Metal5 plate tied to the bottom bar and its TopMetal1 plate to the top bar. The coupling capacitors are graded, largest at M1; the description sets them (107.0, 60.0, 34.8 and 19.0 fF in `designs/dtc8.toml`, Bias and well study of the unit cell). Figures below that name 169.2 fF for M1 were made with the earlier grading.
 
 The bias resistors are 100 kOhm of rhigh, 0.5 um wide, each drawn as a chain of straight segments (see Bias resistor chains below). The gate resistors and the resistors of T, n2 and B form a row above the column, with the G and SD lines above it. The body, ring and n1, n3 resistors form a row below, with the SD, VDDH and VSS lines below it. The SD lines of both rows are joined by a Metal3 strap on the right. A channel between the column and each row takes every riser to its resistor on a Metal2 track of its own. A ring of substrate contacts on VSS encloses the cell.
 
