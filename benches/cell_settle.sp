@@ -123,26 +123,15 @@ let settle_m2_ns = (crosslsb_m2 - step_middle) * 1e9
 let settle_m3_ns = (crosslsb_m3 - step_middle) * 1e9
 let settle_m4_ns = (crosslsb_m4 - step_middle) * 1e9
 * SLOWEST DEVICE
+* max(a, b) = (a + b + |a - b|) / 2, which fails on a missing figure where an if would pass over it
 let tau_max_ns = tau_m1_ns
 let settle_max_ns = settle_m1_ns
-if tau_m2_ns > tau_max_ns
-  let tau_max_ns = tau_m2_ns
-end
-if settle_m2_ns > settle_max_ns
-  let settle_max_ns = settle_m2_ns
-end
-if tau_m3_ns > tau_max_ns
-  let tau_max_ns = tau_m3_ns
-end
-if settle_m3_ns > settle_max_ns
-  let settle_max_ns = settle_m3_ns
-end
-if tau_m4_ns > tau_max_ns
-  let tau_max_ns = tau_m4_ns
-end
-if settle_m4_ns > settle_max_ns
-  let settle_max_ns = settle_m4_ns
-end
+let tau_max_ns = (tau_max_ns + tau_m2_ns + abs(tau_max_ns - tau_m2_ns)) / 2
+let settle_max_ns = (settle_max_ns + settle_m2_ns + abs(settle_max_ns - settle_m2_ns)) / 2
+let tau_max_ns = (tau_max_ns + tau_m3_ns + abs(tau_max_ns - tau_m3_ns)) / 2
+let settle_max_ns = (settle_max_ns + settle_m3_ns + abs(settle_max_ns - settle_m3_ns)) / 2
+let tau_max_ns = (tau_max_ns + tau_m4_ns + abs(tau_max_ns - tau_m4_ns)) / 2
+let settle_max_ns = (settle_max_ns + settle_m4_ns + abs(settle_max_ns - settle_m4_ns)) / 2
 print tau_m1_ns
 print tau_m2_ns
 print tau_m3_ns

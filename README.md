@@ -30,12 +30,12 @@ Every inner net that a bench probes carries a label in the top cell (`n0` to `n4
 |---|---|---|
 | `make` | sets up a Python virtual environment in `.venv` (klayout, numpy, psutil, pytest from PyPI) and builds `build/netlist/*.spice`, `build/gds/*.gds`, the bias levels `build/netlist/bias.spice`, the saved rc extraction `build/pex/extracted/*.spice` and the wells includes `build/pex/*.wells.spice` and `build/pex/*.rc_wells.spice` | 36 s, set-up included |
 | `make test` | the pytest suite alone, on a build of its own | 4 min |
-| `make check` | builds, runs pytest, runs the kit's KLayout LVS deck on `dtc_well`, prints `signoff/pending` and runs `signoff run signoff/dtc8.toml`, whose verdict is the last line | 23.5 min |
+| `make check` | builds, runs pytest, runs the kit's KLayout LVS deck on `dtc_well`, prints `signoff/pending` and runs `signoff run signoff/dtc8.toml`, whose verdict is the last line | 20 min |
 | `make sim` | the schematic benches at tt: the switch column, the unit cell's cv and settle runs with both budgets, and the two-tone IM3 with its quasi-static cross-check, and the cv and settle runs of the saved rc extraction with its budget | 2 min |
 | `make sizing` | the width sweep, every width built into `build/sizing` | not timed on two cores, 110 s on eight |
 | `make study` | every description of `designs/study` through the stress, cv and settle benches of the sign-off configuration | not timed in full |
 
-The times come from clean clones held to two cores of this machine by `taskset`: `.ci/run` alone in one (1411 s), then `make` and `make sim` one after the other in another. pytest took 244 s inside `make check`, and its sign-off run 308 s of DRC and 1124 s of benches, most of it the stress bench on the rc extraction at five corners. `bash benches/study.sh designs/dtc8.toml 4` takes 9.7 minutes on four cores.
+The times come from clean clones held to two cores of this machine by `taskset`. `.ci/run` alone took 1210 s at commit 189ffb8: pytest 217 s inside `make check`, and its sign-off run 364 s of DRC and 962 s of benches, most of it the stress bench on the rc extraction at five corners. The times of `make` and `make sim` come from an earlier clean clone (commit f6c2055), where they ran one after the other. `bash benches/study.sh designs/study/d2_cu262.toml 4` took 11.8 minutes on four cores while other studies shared the machine.
 
 Another description is built with `make DESIGN=path/to/name.toml`, which writes into `build/design/name` and leaves the default build alone (`OUT=folder` chooses another folder). `make sim`, `make check-well-lvs` and `make signoff` take the same variables. The benches of `make sim` hold the OFF levels of the default description in their own parameters, so the `make sim` figures of another description are at those levels.
 
