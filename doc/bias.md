@@ -57,14 +57,14 @@ Each attempt is a whole description in `designs/study/`, run with `bash benches/
 | b5_20_fingers | 192.2 | 320 | 169.2/103.8/65.4/38.5 | 0.5, 0.7 | 1 | 100/100/100/100 | 1.88 (ff_hot) | 2.76 (ff_hot) | +0.15 (ff_hot) | 6.76 (ss_cold) | 2.682 (ff_hot) | 10.60 (ss_hot) | 134.6 (ss_cold) |
 | d0_cu320 | 192.3 | 320 | 135.4/76/44/24 | 0.5, 0.7 | 1 | 100/100/100/100 | 2.06 (ff_hot) | 2.87 (ff_hot) | +0.07 (tt) | 6.78 (ss_cold) | 2.873 (ff_hot) | 11.05 (ss_hot) | 133.9 (ss_cold) |
 
-Rows b0 to b5 were run at commit 2f0fc81, before the bars between wells carried Metal4 and Metal5, so `benches/study.sh` no longer gives them as they stand. The settling figures of b1 and b2 come from `signoff sim -D build=build/study/NAME --at sd_off=2.4 signoff/dtc8.toml cell_settle` on the same builds, because `benches/study.sh` ran no settle bench when they were made. b0 first failed `cell_cv` at tt, whose ON point found a body at -3.2 V and a ring at 6.5 V; with the stack nodes and gates given nodesets in `benches/cell_cv.sp` it converged, and the row above is that run. d0 is b2 with the strapped bars, run on the final tree.
+Rows b0 to b5 were run at commit 2f0fc81, before the bars between wells carried Metal4 and Metal5, so `benches/study.sh` no longer gives them as they stand. The settling figures of b1, b2 and c2 come from `signoff sim -D build=build/study/NAME --at sd_off=2.4 signoff/dtc8.toml cell_settle` on the same builds, because `benches/study.sh` ran no settle bench when they were made. b0 first failed `cell_cv` at tt, whose ON point found a body at -3.2 V and a ring at 6.5 V; with the stack nodes and gates given nodesets in `benches/cell_cv.sp` it converged, and the row above is that run. d0 is b2 with the strapped bars, run on the final tree.
 
 - The tighter well (b0 against the cell as built) takes the device 1.35 um nearer the tap and the isolbox 1.6 um narrower and 0.25 um lower, where the kit's rules allow (NWell to N+ diffusion inside ThickGateOx is 0.62 um, NW.d1). The ratio rose by 1.2%, from 2.618 to 2.649.
 - Half straps (b1) take most of the Metal2-to-Metal2 capacitance out of C_off, because the two nets' straps no longer run side by side along a finger, and a 0.7 um strap carries the near half's current with less loss. The ratio rose by 3.0% and Q ON by 6.5%. Losses of the extracted unit cell (section Half straps) gives the comb figures, which the extraction and the hand calculation now share within 2%.
 - With less comb capacitance across each device, C_C can come down until cell_vgd reaches about 2.9 V at ff_hot (b2): the ratio rose by 6.0% at the same Q. We stopped at 2.9 V, 0.1 V under the limit, to leave room for the routing of the bank.
 - A second body tap right of each device (b3) cost 0.8% of ratio for 0.7% of Q. The p-well path is no longer a large loss once the wells are spread under the fingers (1% of Q ON at the chosen point, below), and the tap widens the well. Not taken.
 - Body and ring resistors of 200 kOhm (b4) halve the ON loss of those resistors and gained 0.4% of Q ON for 0.2% of ratio. A chain of body or ring resistors with one feed would cut that loss by four at most, so it is worth under 1% of Q ON, and for the gate and source-drain resistors a chain with one feed must keep the feed near R/N to hold the settling time constant, which leaves their ON loss where it is. Chains along the stack were therefore not drawn, and their OFF loss and stress were not measured.
-- Twenty fingers of 9.61 um (b5 against b1) cut each strip's resistance, but the longer bars and the MIM drawn across the wider diffusion cost 1.7% of ratio for 1.5% of Q ON. Not taken.
+- Twenty fingers of 9.61 um (b5 against b1) cut each strip's resistance, but cost 1.7% of ratio for 1.5% of Q ON. The wider diffusion lengthens the bars and the MIM, which we take to be the added C_off; that split was not measured. Not taken.
 - Metal4 and Metal5 over the Metal2 bars between wells and over the T and B leads (d0 against b2) took Q ON up by 5.8% for 0.6% of ratio. The current of the whole stack crosses each of these bars, which were Metal2 alone.
 
 ### Where the loss sits
