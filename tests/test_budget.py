@@ -155,18 +155,22 @@ def test_tau_budget_matches_cell_settle(cells, runs):
 
 # The budget takes the comb of the same extraction, so that both hold the same metal. The settle run of
 # the extracted cell takes about 3 minutes, so make sim holds tau to it and pytest does not.
-@pytest.mark.xfail(strict=True, reason=(
-    "miss: at the chosen point (C_U of 262 fF) the budget on the schematic device figures with the extracted comb "
-    "gives Q ON of 14.41 at tt against 16.80 from the extraction, 14.2% low, past the 10% tolerance. The extracted "
-    "cell with every wire resistor at 1 mOhm gives 19.42 against 15.85 for the schematic, so the extraction holds "
-    "less loss than the schematic outside its wiring, which the budget does not model (doc/losses.md, Half straps)"))
-def test_q_budget_matches_the_extracted_cell(design, runs, extracted, extracted_runs):
+def test_comb_of_the_extraction_against_the_hand_figure(design, extracted):
     # With half straps the extraction and the hand figure agree: 4.978 and 5.024 Ohm over the stack, and 4.624 Ohm
     # extracted once Metal4 and Metal5 strap the bars between wells, which the hand figure leaves out (doc/losses.md).
     # Whole straps read 8.56 and 5.67 Ohm.
     extracted_comb, hand_comb = budget.stack_combs(extracted, design)
     assert 4.5 < hand_comb < 5.5
     assert extracted_comb / hand_comb == pytest.approx(0.92, abs=0.05)
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "miss: at the chosen point (C_U of 262 fF) the budget on the schematic device figures with the extracted comb "
+    "gives Q ON of 14.41 at tt against 16.80 from the extraction, 14.2% low, past the 10% tolerance. The extracted "
+    "cell with every wire resistor at 1 mOhm gives 19.42 against 15.85 for the schematic, so the extraction holds "
+    "less loss than the schematic outside its wiring, which the budget does not model (doc/losses.md, Half straps)"))
+def test_q_budget_matches_the_extracted_cell(design, runs, extracted, extracted_runs):
+    extracted_comb, _ = budget.stack_combs(extracted, design)
     on, _ = design_cells(dtc_cell(design), runs["device"], design["bias"]["vddh"], comb_ohms=extracted_comb)
     assert check_agreement("q_on", q_on(on), extracted_runs["cv"]["q_on"], Q_TOLERANCE) == \
         pytest.approx(0, abs=Q_TOLERANCE)

@@ -92,8 +92,8 @@ def variant_text(text, width_um, source="designs/dtc8.toml"):
     """The description text with the switch width set to width_um and C_C scaled in proportion, each C_C
     held at the least cap_cmim over the device where the scaled value falls below it.
 
-    Every other line stays as written. The variant is refused when its C_C does not fit over the
-    device or its width is off the finger grid.
+    Every other line stays as written. The variant is refused when a C_C is above the largest MIM that
+    fits over the device or its width is off the finger grid.
     """
     if isinstance(width_um, bool) or not (isinstance(width_um, (int, float)) and math.isfinite(width_um)
                                           and width_um > 0):

@@ -197,8 +197,9 @@ class SwitchColumn:
             node = nodes[k]
             bar = bottom_bar if k % 2 == 1 else top_bar
             circuit.rect("Metal2", left_ax + activ_width, bar[0], right_ax, bar[1], node)
-            self._strap_bar(circuit, node, left_ax + activ_width, self._stack_start(right_ax, k, bar is top_bar),
-                            bar, bar is top_bar)
+            if self.coupling_ff[k - 1] is not None and self.coupling_ff[k] is not None:   # both bars carry stacks
+                self._strap_bar(circuit, node, left_ax + activ_width, self._stack_start(right_ax, k, bar is top_bar),
+                                bar, bar is top_bar)
             circuit.label(node, "Metal2", gap_x, snap((bar[0] + bar[1]) / 2))
             self._node_riser(circuit, node, gap_x, bar, up=(bar is top_bar))
         first_x = snap(-1.05 - WELL_GAP / 2)
