@@ -2,7 +2,6 @@ DESIGN ?= designs/dtc8.toml
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF := signoff/dtc8.toml
-EXTRACTED_CELLS := dtc_switch dtc_cell_32
 
 # Another description builds into a folder of its own, so the default build stays as it is.
 ifeq ($(DESIGN),designs/dtc8.toml)
@@ -14,6 +13,15 @@ endif
 .PHONY: all setup build sim sizing study check test check-well-lvs signoff clean
 
 all: build
+
+# CELL NAMES
+# The build's cell registry names the cells (EXTRACTED_CELLS, SWITCH_CELL, UNIT_CELL, WELL_CELL); make
+# writes it first and reads it back.
+ifneq ($(MAKECMDGOALS),clean)
+include $(OUT)/cells.mk
+endif
+$(OUT)/cells.mk: $(DESIGN) $(VENV)/installed $(wildcard yancap/*.py yancap/cells/*.py)
+	$(PYTHON) -m yancap cells $(DESIGN) --out $(OUT)
 
 # SET-UP
 $(VENV)/installed: pyproject.toml
@@ -35,28 +43,31 @@ build: setup
 
 # SIMULATION
 sim: build
-	$(PYTHON) -m yancap.analysis.switch_sim --netlist $(OUT)/netlist/dtc_switch.spice \
-	    --wells $(OUT)/pex/dtc_switch.wells.spice --run $(OUT)/sim/switch
+	$(PYTHON) -m yancap.analysis.switch_sim --netlist $(OUT)/netlist/$(SWITCH_CELL).spice \
+	    --wells $(OUT)/pex/$(SWITCH_CELL).wells.spice --run $(OUT)/sim/switch
 	$(PYTHON) -m yancap.analysis.cell_sim device --design $(DESIGN) --run $(OUT)/sim/switch_device
-	$(PYTHON) -m yancap.analysis.cell_sim cv --netlist $(OUT)/netlist/dtc_cell_32.spice \
-	    --wells $(OUT)/pex/dtc_cell_32.wells.spice --run $(OUT)/sim/cell_cv
-	$(PYTHON) -m yancap.analysis.cell_sim settle --netlist $(OUT)/netlist/dtc_cell_32.spice \
-	    --wells $(OUT)/pex/dtc_cell_32.wells.spice --run $(OUT)/sim/cell_settle
+	$(PYTHON) -m yancap.analysis.cell_sim cv --netlist $(OUT)/netlist/$(UNIT_CELL).spice \
+	    --wells $(OUT)/pex/$(UNIT_CELL).wells.spice --run $(OUT)/sim/cell_cv
+	$(PYTHON) -m yancap.analysis.cell_sim settle --netlist $(OUT)/netlist/$(UNIT_CELL).spice \
+	    --wells $(OUT)/pex/$(UNIT_CELL).wells.spice --run $(OUT)/sim/cell_settle
 	$(PYTHON) -m yancap.analysis.budget --device $(OUT)/sim/switch_device/report.txt \
-	    --cv $(OUT)/sim/cell_cv/report.txt --settle $(OUT)/sim/cell_settle/report.txt
-	$(PYTHON) -m yancap.analysis.twotone --state ON --netlist $(OUT)/netlist/dtc_cell_32.spice \
-	    --wells $(OUT)/pex/dtc_cell_32.wells.spice --run $(OUT)/sim/twotone_on
-	$(PYTHON) -m yancap.analysis.twotone --state OFF --netlist $(OUT)/netlist/dtc_cell_32.spice \
-	    --wells $(OUT)/pex/dtc_cell_32.wells.spice --run $(OUT)/sim/twotone_off
-	$(PYTHON) -m yancap.analysis.cv_poly --run $(OUT)/sim/cv_poly --twotone-off $(OUT)/sim/twotone_off/report.txt \
+	    --cv $(OUT)/sim/cell_cv/report.txt --settle $(OUT)/sim/cell_settle/report.txt \
+	    --drawn $(OUT)/netlist/$(UNIT_CELL).drawn.json
+	$(PYTHON) -m yancap.analysis.twotone --state ON --netlist $(OUT)/netlist/$(UNIT_CELL).spice \
+	    --wells $(OUT)/pex/$(UNIT_CELL).wells.spice --run $(OUT)/sim/twotone_on
+	$(PYTHON) -m yancap.analysis.twotone --state OFF --netlist $(OUT)/netlist/$(UNIT_CELL).spice \
+	    --wells $(OUT)/pex/$(UNIT_CELL).wells.spice --run $(OUT)/sim/twotone_off
+	$(PYTHON) -m yancap.analysis.cv_poly --netlist $(OUT)/netlist/$(UNIT_CELL).spice \
+	    --wells $(OUT)/pex/$(UNIT_CELL).wells.spice --run $(OUT)/sim/cv_poly --twotone-off $(OUT)/sim/twotone_off/report.txt \
 	    --twotone-on $(OUT)/sim/twotone_on/report.txt
-	$(PYTHON) -m yancap.analysis.cell_sim cv --netlist $(OUT)/pex/extracted/dtc_cell_32.spice \
-	    --wells $(OUT)/pex/dtc_cell_32.rc_wells.spice --run $(OUT)/sim/cell_cv_rc
-	$(PYTHON) -m yancap.analysis.cell_sim settle --netlist $(OUT)/pex/extracted/dtc_cell_32.spice \
-	    --wells $(OUT)/pex/dtc_cell_32.rc_wells.spice --run $(OUT)/sim/cell_settle_rc
+	$(PYTHON) -m yancap.analysis.cell_sim cv --netlist $(OUT)/pex/extracted/$(UNIT_CELL).spice \
+	    --wells $(OUT)/pex/$(UNIT_CELL).rc_wells.spice --run $(OUT)/sim/cell_cv_rc
+	$(PYTHON) -m yancap.analysis.cell_sim settle --netlist $(OUT)/pex/extracted/$(UNIT_CELL).spice \
+	    --wells $(OUT)/pex/$(UNIT_CELL).rc_wells.spice --run $(OUT)/sim/cell_settle_rc
 	$(PYTHON) -m yancap.analysis.budget --device $(OUT)/sim/switch_device/report.txt \
 	    --cv $(OUT)/sim/cell_cv_rc/report.txt --settle $(OUT)/sim/cell_settle_rc/report.txt \
-	    --extracted $(OUT)/pex/extracted/dtc_cell_32.spice
+	    --drawn $(OUT)/netlist/$(UNIT_CELL).drawn.json \
+	    --extracted $(OUT)/pex/extracted/$(UNIT_CELL).spice
 
 # SWITCH WIDTH SWEEP OF THE UNIT CELL, every width built into $(OUT)/sizing
 sizing: setup

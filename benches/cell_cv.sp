@@ -1,4 +1,4 @@
-dtc_cell_32 capacitance and Q at 2 GHz, ON and OFF
+{cell} capacitance and Q at 2 GHz, ON and OFF
 
 * CORNERS
 .lib cornerMOShv.lib mos_tt
@@ -12,8 +12,9 @@ dtc_cell_32 capacitance and Q at 2 GHz, ON and OFF
 .param vdd=3.3 vddl=1.2 sd_off=2.4 on=1
 
 * DEVICE UNDER TEST
+* {cell} is a cell of the registry: yancap build names it in its copy under build/benches, the runners in theirs.
 * The cell and its wells include come from the runner or from signoff, not from this deck.
-xdut A B G SD 0 VDDH dtc_cell_32
+xdut A B G SD 0 VDDH {cell}
 
 * START OF THE OPERATING POINT
 * Without these the OFF point of the extracted cell at ss_cold, ss_hot and ff_hot converges to a false

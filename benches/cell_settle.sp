@@ -1,4 +1,4 @@
-dtc_cell_32 settling of G and SD from the OFF to the ON levels
+{cell} settling of G and SD from the OFF to the ON levels
 
 * CORNERS
 .lib cornerMOShv.lib mos_tt
@@ -12,8 +12,9 @@ dtc_cell_32 settling of G and SD from the OFF to the ON levels
 .param step_at=10n edge=1n
 
 * DEVICE UNDER TEST
+* {cell} is a cell of the registry: yancap build names it in its copy under build/benches, the runners in theirs.
 * The cell and its wells include come from the runner, not from this deck.
-xdut A B G SD 0 VDDH dtc_cell_32
+xdut A B G SD 0 VDDH {cell}
 
 * START OF THE OPERATING POINT
 * The bodies and rings start from their bias levels as in cell_cv.sp, where the extracted cell otherwise

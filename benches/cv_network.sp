@@ -1,4 +1,4 @@
-dtc_cell_32 small-signal transfers at the two-tone frequencies, OFF and ON, for the polynomial IM3
+{cell} small-signal transfers at the two-tone frequencies, OFF and ON, for the polynomial IM3
 
 * CORNERS
 .lib cornerMOShv.lib mos_tt
@@ -17,8 +17,9 @@ dtc_cell_32 small-signal transfers at the two-tone frequencies, OFF and ON, for 
 .csparam f2={f2}
 
 * DEVICE UNDER TEST
+* {cell} is a cell of the registry: yancap build names it in its copy under build/benches, the runners in theirs.
 * The cell and its wells include come from the runner, not from this deck.
-xdut A B G SD 0 VDDH dtc_cell_32
+xdut A B G SD 0 VDDH {cell}
 
 * START OF THE OPERATING POINT
 * As in cell_cv.sp.

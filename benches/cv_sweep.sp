@@ -1,4 +1,4 @@
-Quasi-static C-V and I-V of one switch device and one isolation well of dtc_cell_32, OFF and ON
+Quasi-static C-V and I-V of one switch device and one isolation well of the unit cell, OFF and ON
 
 * CORNERS
 .lib cornerMOShv.lib mos_tt

@@ -1,4 +1,4 @@
-dtc_cell_32 OFF-state stress at 8 V peak and 2 GHz
+{cell} OFF-state stress at 8 V peak and 2 GHz
 
 * CORNERS
 .lib cornerMOShv.lib mos_tt
@@ -7,8 +7,9 @@ dtc_cell_32 OFF-state stress at 8 V peak and 2 GHz
 .lib cornerDIO.lib dio_tt
 
 * DEVICE UNDER TEST
+* {cell} is a cell of the registry: yancap build names it in its copy under build/benches, the runners in theirs.
 * The wells come from [spice] include in signoff/dtc8.toml and reach the nets of xdut by name.
-xdut A B G SD 0 VDDH dtc_cell_32
+xdut A B G SD 0 VDDH {cell}
 
 * OFF LEVELS
 * g_off and sd_off come from the build's bias include, written from the description's [bias] table.

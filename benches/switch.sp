@@ -1,4 +1,4 @@
-dtc_switch ON resistance and 2 GHz capacitance at tt
+{cell} ON resistance and 2 GHz capacitance at tt
 
 * CORNERS
 .lib cornerMOShv.lib mos_tt
@@ -8,8 +8,9 @@ dtc_switch ON resistance and 2 GHz capacitance at tt
 .temp 27
 
 * DEVICE UNDER TEST
+* {cell} is a cell of the registry: yancap build names it in its copy under build/benches, the runners in theirs.
 * The cell and its wells include come from the runner or from signoff, not from this deck.
-xdut T B G SD 0 VDDH dtc_switch
+xdut T B G SD 0 VDDH {cell}
 
 * START OF THE OPERATING POINT
 * Without these the OFF point of the tighter wells converges to a false solution with a ring at 9.8 V,

@@ -1,4 +1,4 @@
-dtc_cell_32 two-tone IM3 at 1.95 and 2.05 GHz from a 50 Ohm source
+{cell} two-tone IM3 at 1.95 and 2.05 GHz from a 50 Ohm source
 
 * CORNERS
 .lib cornerMOShv.lib mos_tt
@@ -11,8 +11,9 @@ dtc_cell_32 two-tone IM3 at 1.95 and 2.05 GHz from a 50 Ohm source
 .param vdd=3.3 vddl=1.2 sd_off=2.4 on=1
 
 * DEVICE UNDER TEST
+* {cell} is a cell of the registry: yancap build names it in its copy under build/benches, the runners in theirs.
 * The cell and its wells include come from the runner or from signoff, not from this deck.
-xdut A B G SD 0 VDDH dtc_cell_32
+xdut A B G SD 0 VDDH {cell}
 
 * START OF THE OPERATING POINT
 * The same starting point as in cell_cv.sp, where the extracted OFF cell otherwise finds a false

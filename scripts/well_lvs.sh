@@ -3,15 +3,19 @@ set -euo pipefail
 
 build=${1:-build}
 python=${PYTHON:-.venv/bin/python}
-cell=dtc_well
-layout=$build/gds/$cell.gds
-schematic=$build/netlist/$cell.spice
-run=$build/lvs/$cell
 
 fail() {
     echo "well_lvs: $*" >&2
     exit 1
 }
+
+# THE CELL, FROM THE BUILD'S CELL REGISTRY
+[[ -f $build/cells.mk ]] || fail "missing $build/cells.mk"
+cell=$(sed -n "s/^WELL_CELL := //p" "$build/cells.mk")
+[[ -n $cell ]] || fail "no WELL_CELL in $build/cells.mk"
+layout=$build/gds/$cell.gds
+schematic=$build/netlist/$cell.spice
+run=$build/lvs/$cell
 
 # INPUTS AND TOOLS
 [[ -n ${PDK_ROOT:-} ]] || fail "PDK_ROOT is not set"

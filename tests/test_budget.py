@@ -8,11 +8,17 @@ from yancap.analysis import budget, cell_sim
 from yancap.analysis.budget import (DEVICE_FIGURES, LOSSES, Q_TOLERANCE, TAU_TOLERANCE, BudgetError, Chain, OnCell,
                                     Resistor, SettleCell, check_agreement, design_cells, isolbox_capacitance,
                                     on_solution, q_on, poly_resistor, settle_tau, slower_pole)
+from yancap import drawn, registry
 from yancap.cells.unit import dtc_cell
 
 OMEGA = 2 * math.pi * 2e9
 UNIT = 280e-15
 OPEN = Resistor(ohms=1e15, contact_ohms=0.0, end_farads=0.0)
+
+
+def unit_values(design):
+    """Drawn values of the unit cell of the description, as the build writes them."""
+    return drawn.values(dtc_cell(design), registry.one(registry.entries(design), "unit"), design, "designs/dtc8.toml")
 
 
 def bare_stack(**changes):
@@ -43,7 +49,7 @@ def extracted_runs(extracted, spread, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def cells(design, runs):
-    return design_cells(dtc_cell(design), runs["device"], design["bias"]["vddh"])
+    return design_cells(unit_values(design), runs["device"], design["bias"]["vddh"])
 
 
 # HAND CALCULATIONS, Q
@@ -171,7 +177,7 @@ def test_comb_of_the_extraction_against_the_hand_figure(design, extracted):
     "less loss than the schematic outside its wiring, which the budget does not model (doc/losses.md, Half straps)"))
 def test_q_budget_matches_the_extracted_cell(design, runs, extracted, extracted_runs):
     extracted_comb, _ = budget.stack_combs(extracted, design)
-    on, _ = design_cells(dtc_cell(design), runs["device"], design["bias"]["vddh"], comb_ohms=extracted_comb)
+    on, _ = design_cells(unit_values(design), runs["device"], design["bias"]["vddh"], comb_ohms=extracted_comb)
     assert check_agreement("q_on", q_on(on), extracted_runs["cv"]["q_on"], Q_TOLERANCE) == \
         pytest.approx(0, abs=Q_TOLERANCE)
 
@@ -223,13 +229,13 @@ def test_missing_simulated_value_fails():
 def test_absent_device_figure_fails(design, runs, name):
     figures = {key: value for key, value in runs["device"].items() if key != name}
     with pytest.raises(BudgetError, match="%s is missing" % name):
-        design_cells(dtc_cell(design), figures, design["bias"]["vddh"])
+        design_cells(unit_values(design), figures, design["bias"]["vddh"])
 
 
 def test_device_figures_of_another_width_fail(design, runs):
     figures = dict(runs["device"], width_um=120.0)
     with pytest.raises(BudgetError, match="another|120"):
-        design_cells(dtc_cell(design), figures, design["bias"]["vddh"])
+        design_cells(unit_values(design), figures, design["bias"]["vddh"])
 
 
 def test_negative_or_infinite_inputs_fail():
@@ -240,17 +246,29 @@ def test_negative_or_infinite_inputs_fail():
 
 
 # COMMAND
-def test_command_compares_both_budgets(runs, tmp_path, capsys):
+@pytest.fixture()
+def report_paths(runs, tmp_path):
     folder = tmp_path / "reports"
     paths = {}
     for name in ("device", "cv", "settle"):
         paths[name] = folder / name / "report.txt"
         paths[name].parent.mkdir(parents=True)
         paths[name].write_text("ngspice = ngspice-45\n\n" + "".join("%s = %r\n" % item for item in runs[name].items()))
-    assert budget.main(["--device", str(paths["device"]), "--cv", str(paths["cv"]),
-                        "--settle", str(paths["settle"])]) == 0
+    return paths
+
+
+def test_command_compares_both_budgets(built, report_paths, capsys):
+    assert budget.main(["--device", str(report_paths["device"]), "--cv", str(report_paths["cv"]),
+                        "--settle", str(report_paths["settle"]),
+                        "--drawn", str(built / "netlist" / "dtc_cell_32.drawn.json")]) == 0
     output = capsys.readouterr().out
     assert "q_on_difference = " in output and "tau_difference = " in output
+
+
+def test_command_fails_without_drawn_values(report_paths, tmp_path, capsys):
+    assert budget.main(["--device", str(report_paths["device"]), "--cv", str(report_paths["cv"]),
+                        "--settle", str(report_paths["settle"]), "--drawn", str(tmp_path / "x.drawn.json")]) == 1
+    assert "no drawn values" in capsys.readouterr().err
 
 
 def test_command_fails_without_a_report(tmp_path, capsys):
@@ -258,14 +276,15 @@ def test_command_fails_without_a_report(tmp_path, capsys):
     assert "not found" in capsys.readouterr().err
 
 
-def test_command_fails_on_a_settle_report_without_tau(runs, tmp_path, capsys):
+def test_command_fails_on_a_settle_report_without_tau(built, runs, tmp_path, capsys):
     device = tmp_path / "device.txt"
     device.write_text("ngspice = ngspice-45\n\n" + "".join("%s = %r\n" % item for item in runs["device"].items()))
     cv = tmp_path / "cv.txt"
     cv.write_text("ngspice = ngspice-45\n\n" + "".join("%s = %r\n" % item for item in runs["cv"].items()))
     settle = tmp_path / "settle.txt"
     settle.write_text("ngspice = ngspice-45\n\nsettle_ns = 1217.0\n")
-    assert budget.main(["--device", str(device), "--cv", str(cv), "--settle", str(settle)]) == 1
+    assert budget.main(["--device", str(device), "--cv", str(cv), "--settle", str(settle),
+                        "--drawn", str(built / "netlist" / "dtc_cell_32.drawn.json")]) == 1
     assert "tau_ns" in capsys.readouterr().err
 
 
@@ -312,20 +331,24 @@ def test_comb_adds_to_the_stack():
     assert losses["comb"] / losses["on_resistance"] == pytest.approx(7.92 / 22.08, rel=1e-6)
 
 
+def segment(values, name):
+    chain = next(chain for chain in values["resistors"] if chain["name"] == name.rsplit("_", 1)[0])
+    return chain, next(item for item in chain["segments"] if item["name"] == name)
+
+
 def test_broken_chain_fails(design):
-    cell = dtc_cell(design)
-    for device in cell.devices:
-        if device.name == "RG1_5":
-            device.nets = ("RG1_4_5", "G") + tuple(device.nets[2:])
+    values = unit_values(design)
+    _, broken = segment(values, "RG1_5")
+    broken["nets"] = ["RG1_4_5", "G"] + broken["nets"][2:]
     with pytest.raises(BudgetError, match="RG1 is not one chain"):
-        budget.resistors_by_line(cell, None)
+        budget.resistors_by_line(values, None)
 
 
 def test_chains_of_unequal_length_fail(design):
-    cell = dtc_cell(design)
-    cell.devices = [device for device in cell.devices if device.name != "RB2_10"]
-    for device in cell.devices:
-        if device.name == "RB2_9":
-            device.nets = (device.nets[0], "VSS") + tuple(device.nets[2:])
+    values = unit_values(design)
+    chain, last = segment(values, "RB2_10")
+    chain["segments"].remove(last)
+    _, end = segment(values, "RB2_9")
+    end["nets"] = [end["nets"][0], "VSS"] + end["nets"][2:]
     with pytest.raises(BudgetError, match="body chain length"):
-        budget.resistors_by_line(cell, None)
+        budget.resistors_by_line(values, None)

@@ -27,16 +27,32 @@ def micro(text):
 
 
 def netlist_devices(path):
-    """Instance name to (model, nets, parameters) for every X line of a netlist."""
-    devices = {}
+    """Device name to (model, nets, parameters) for every kit device of the netlist's last subcircuit.
+
+    A device inside a placed cell is named INSTANCE/DEVICE, with its nets those of the parent.
+    """
+    cells, order, lines = {}, [], None
     for line in path.read_text().splitlines():
-        if not line.startswith("X"):
-            continue
         words = line.split()
-        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-        *nets, model = [word for word in words[1:] if "=" not in word]
-        devices[words[0][1:]] = (model, nets, params)
-    return devices
+        if line.startswith(".subckt"):
+            lines = cells[words[1]] = [words[2:]]
+            order.append(words[1])
+        elif line.startswith("X"):
+            lines.append(words)
+
+    def flatten(cell, nets, prefix):
+        ports, *calls = cells[cell]
+        mapping = dict(zip(ports, nets))
+        for words in calls:
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            *inner, model = [word for word in words[1:] if "=" not in word]
+            inner = [mapping.get(net, prefix + net) for net in inner]
+            if model in cells:
+                yield from flatten(model, inner, prefix + words[0][1:] + "/")
+            else:
+                yield prefix + words[0][1:], (model, inner, params)
+
+    return dict(flatten(order[-1], cells[order[-1]][0], ""))
 
 
 # REPEATABILITY
@@ -69,7 +85,7 @@ def test_switch_models(design, switch_devices):
 def test_switch_transistors(design, switch_devices):
     switch = design["switch"]
     transistors = {name: item for name, item in switch_devices.items() if item[0] == MODELS["nmos_hv"]}
-    assert sorted(transistors) == ["M%d" % k for k in range(1, switch["devices"] + 1)]
+    assert sorted(transistors) == ["COL/M%d" % k for k in range(1, switch["devices"] + 1)]
     for name, (_, nets, params) in transistors.items():
         assert len(nets) == 4, name
         assert micro(params["w"]) == pytest.approx(switch["width_um"], abs=1e-6), name
@@ -80,14 +96,14 @@ def test_switch_transistors(design, switch_devices):
 def test_switch_coupling_capacitors(design, switch_devices):
     coupling = design["switch"]["coupling_ff"]
     capacitors = {name: item for name, item in switch_devices.items() if item[0] == MODELS["cmim"]}
-    assert sorted(capacitors) == ["CC%d" % k for k in range(1, len(coupling) + 1)]
+    assert sorted(capacitors) == ["COL/CC%d" % k for k in range(1, len(coupling) + 1)]
     for name, (_, nets, params) in capacitors.items():
         width, length = micro(params["w"]), micro(params["l"])
         assert min(width, length) >= RULES["mim.min_side"], name
 
         # length is snapped to the layout grid, so allow half a grid step of it
         tolerance = (MIM_FF_PER_UM2 * width + 0.08) * RULES["grid"] / 2 + 1e-6
-        assert mim_capacitance(width, length) == pytest.approx(coupling[int(name[2:]) - 1], abs=tolerance), name
+        assert mim_capacitance(width, length) == pytest.approx(coupling[int(name[6:]) - 1], abs=tolerance), name
 
 
 # RESISTOR CHAINS
@@ -149,7 +165,7 @@ def test_switch_resistor_chains(design, switch_devices):
 
 
 # A design with a chain of every parity: one segment, an odd count, an even count and a long odd count
-MIXED = {"gate": 95.0, "source_drain": 45.0, "body": 1.94, "ring": 250.0}
+MIXED = {"gate": 95.0, "source_drain": 45.0, "body": 3.56, "ring": 250.0}
 
 
 def mixed(design):
@@ -194,7 +210,7 @@ def head_nets(cell, gds):
     extractor.connect(stack[-1])
     extractor.extract_netlist()
     nets = {}
-    for device in cell.devices:
+    for device in cell.flat().devices:
         if device.kind not in ("rppd", "rhigh"):
             continue
         heads = sorted(pdk.pcell_geometry(device.kind, device.params)["Metal1"], key=lambda box: box[1])
@@ -214,7 +230,7 @@ def test_drawn_chains_follow_the_netlist(design, built, mixed_build, which):
         (mixed_build[0], mixed_build[1] / "dtc_switch.gds")
     drawn = {}
     for (name, terminal), net in head_nets(cell, gds).items():
-        device = next(device for device in cell.devices if device.name == name)
+        device = next(device for device in cell.flat().devices if device.name == name)
         drawn.setdefault(device.nets[terminal], set()).add(net)
     assert {net: pieces for net, pieces in drawn.items() if len(pieces) != 1} == {}
     owners = Counter(next(iter(pieces)) for pieces in drawn.values())
@@ -224,9 +240,9 @@ def test_drawn_chains_follow_the_netlist(design, built, mixed_build, which):
 def test_resistor_rows_fit_the_column(design):
     from yancap.cells.switch import dtc_switch
     cell = dtc_switch(design)
-    wells = [device for device in cell.devices if device.kind == "isolbox"]
+    wells = [device for device in cell.flat().devices if device.kind == "isolbox"]
     column = max(device.x + device.params["l"] for device in wells) - min(device.x for device in wells)
-    resistors = [device for device in cell.devices if device.kind in ("rppd", "rhigh")]
+    resistors = [device for device in cell.flat().devices if device.kind in ("rppd", "rhigh")]
     for above in (True, False):
         row = [device for device in resistors if (device.y > 0) == above]
         assert row
@@ -274,16 +290,16 @@ def test_unit_cell_stack_follows_the_count(design, tmp_path, count):
 
     # M_k runs from n(k-1) to n(k)
     transistors = sorted(name for name, item in devices.items() if item[0] == MODELS["nmos_hv"])
-    assert transistors == ["M%d" % k for k in range(1, count + 1)]
+    assert transistors == ["COL/M%d" % k for k in range(1, count + 1)]
     for k in range(1, count + 1):
-        drain, gate, source, body = devices["M%d" % k][1]
+        drain, gate, source, body = devices["COL/M%d" % k][1]
         assert (drain, source) == (nodes[k - 1], nodes[k])
         assert (gate, body) == ("g%d" % k, "body%d" % k)
 
     # C_U pair on the stack ends, one C_C and one R_SD chain on every node
-    assert devices["CU1"][1] == ["A", "n0"]
-    assert devices["CU2"][1] == ["B", nodes[-1]]
-    assert sorted(tuple(sorted(devices["CC%d" % k][1])) for k in range(1, count + 1)) == \
+    assert devices["CU1/C1"][1] == ["A", "n0"]
+    assert devices["CU2/C1"][1] == ["B", nodes[-1]]
+    assert sorted(tuple(sorted(devices["COL/CC%d" % k][1])) for k in range(1, count + 1)) == \
         sorted(tuple(sorted(nodes[k - 1:k + 1])) for k in range(1, count + 1))
     check_chains(design["resistors"], devices, chain_ends(count, nodes[0], nodes[-1]))
     inner = {net for _, nets, _ in devices.values() for net in nets if re.fullmatch(r"n\d+", net)}

@@ -7,7 +7,7 @@ import pytest
 
 from conftest import altered, cell_inputs, CASES, ROOT
 from yancap.analysis import cell_sim
-from yancap.analysis.switch_sim import SimulationError, parse, read_report
+from yancap.analysis.ngspice import SimulationError, parse, read_report
 from test_switch_sim import SINE_TOLERANCE, sine_admittance
 
 CASE_FOLDER = CASES / "cell_sim"

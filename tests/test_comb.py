@@ -264,6 +264,13 @@ def test_missing_netlist_fails(tmp_path):
 def test_garbled_netlist_fails(tmp_path, old, new, message):
     path = altered(FIXTURE, tmp_path / "garbled.spice", old, new)
     with pytest.raises(CombError, match=message):
+        comb.read_extracted(path, "dtc_cell_32")
+
+
+def test_second_subcircuit_fails(tmp_path):
+    path = tmp_path / "two.spice"
+    path.write_text(FIXTURE.read_text() + FIXTURE.read_text().replace("dtc_cell_32", "dtc_cell_16"))
+    with pytest.raises(CombError, match="a second subcircuit"):
         comb.read_extracted(path)
 
 

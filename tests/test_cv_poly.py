@@ -7,12 +7,14 @@ import numpy as np
 import pytest
 
 from conftest import altered, cell_inputs, CASES, ROOT
-from yancap.analysis import cv_poly, switch_sim, twotone
+from yancap import drawn
+from yancap.analysis import cv_poly, ngspice, twotone, volterra
 from yancap.analysis.budget import isolbox_capacitance
-from yancap.analysis.cv_poly import (GRID_COLUMNS, CvPolyError, DeviceGrid, Element, Junction, Network, Response,
-                                     agreement, capacitor, fit_junction, fit_polynomial, im3_figures, iip3_dbm,
-                                     larger_product, read_grid, read_network, source_emf)
-from yancap.analysis.switch_sim import SimulationError
+from yancap.analysis.cv_poly import GRID_COLUMNS, CvPolyError, agreement, read_grid, read_network
+from yancap.analysis.ngspice import SimulationError
+from yancap.analysis.volterra import (DeviceGrid, Element, Junction, Network, Response, VolterraError, capacitor,
+                                      fit_junction, fit_polynomial, im3_figures, iip3_dbm, larger_product,
+                                      source_emf)
 from yancap.cells.unit import dtc_cell
 
 CASE_FOLDER = CASES / "cv_poly"
@@ -212,17 +214,17 @@ def test_junction_fit_recovers_its_polynomial():
 
 def test_fit_refuses_too_few_points():
     volts = np.linspace(2.8, 3.8, 5)
-    with pytest.raises(CvPolyError, match="too few"):
+    with pytest.raises(VolterraError, match="too few"):
         fit_junction(volts, 200e-15 * np.ones(5))
     levels = np.linspace(-0.2, 0.2, 3)
     grid = np.array([(a, b, c) for a in levels for b in levels for c in levels])
-    with pytest.raises(CvPolyError, match="too few"):
+    with pytest.raises(VolterraError, match="too few"):
         fit_polynomial(grid, np.ones(len(grid)), 4)
 
 
 def test_fit_refuses_too_few_levels():
     offsets = np.array([[0.1 * (index % 3)] for index in range(40)])
-    with pytest.raises(CvPolyError, match="levels"):
+    with pytest.raises(VolterraError, match="levels"):
         fit_polynomial(offsets, np.ones(40), 4)
 
 
@@ -262,7 +264,7 @@ def test_device_grid_recovers_its_tensors(tmp_path):
     probe = write_grid(tmp_path / "grid.txt")
     grid = read_grid(tmp_path / "grid.txt")
     assert grid.gate == 1.2 and grid.centre == pytest.approx([2.4, 2.4, 0.0])
-    element = cv_poly.device_element("M", ("d", "s", "b"), grid, probe)
+    element = volterra.device_element("M", ("d", "s", "b"), grid, probe)
     assert element.capacitance_slope == pytest.approx(THREE_K1, abs=1e-20)
     assert element.capacitance_curvature == pytest.approx(THREE_K2, abs=1e-19)
     assert element.conductance_slope == pytest.approx(THREE_G1, abs=1e-12)
@@ -292,22 +294,22 @@ def curvature_triple(asymmetry):
 @pytest.mark.parametrize("build", [slope_pair, curvature_triple])
 @pytest.mark.parametrize("share", [0.0099, -0.0099])
 def test_asymmetry_just_inside_the_tolerance(build, share):
-    averaged = cv_poly.symmetric(build(share * 2e-3), "M1", 2e-3)
+    averaged = volterra.symmetric(build(share * 2e-3), "M1", 2e-3)
     assert averaged == pytest.approx(build(0.0), abs=1e-15)
 
 
 @pytest.mark.parametrize("build", [slope_pair, curvature_triple])
 @pytest.mark.parametrize("share", [0.0101, -0.0101])
 def test_asymmetry_just_past_the_tolerance_fails(build, share):
-    with pytest.raises(CvPolyError, match=r"not symmetric in its derivatives \(0.0101 of"):
-        cv_poly.symmetric(build(share * 2e-3), "M1", 2e-3)
+    with pytest.raises(VolterraError, match=r"not symmetric in its derivatives \(0.0101 of"):
+        volterra.symmetric(build(share * 2e-3), "M1", 2e-3)
 
 
 def test_asymmetric_conductance_fails():
     tensor = np.zeros((3, 3, 3))
     tensor[0, 1, 2] = 1e-3
-    with pytest.raises(CvPolyError, match="not symmetric"):
-        cv_poly.symmetric(tensor, "M1 conductance_slope", 1e-3)
+    with pytest.raises(VolterraError, match="not symmetric"):
+        volterra.symmetric(tensor, "M1 conductance_slope", 1e-3)
 
 
 # SPANS, GEOMETRY AND BIAS
@@ -414,7 +416,7 @@ def test_frequency_just_inside_its_tolerance(offset):
 
 @pytest.mark.parametrize("offset", [1.01, -1.01])
 def test_frequency_just_past_its_tolerance_fails(offset):
-    with pytest.raises(CvPolyError, match="holds no response"):
+    with pytest.raises(VolterraError, match="holds no response"):
         one_frequency_network(2.15e9).at(2.15e9 + offset)
 
 
@@ -579,7 +581,7 @@ def transient_reports(built, tmp_path_factory):
 def test_cell_figures(design, cell_figures):
     figures, _, _ = cell_figures
     # isolbox junctions of the cell's own wells at VDDH, as budget.isolbox_capacitance has them
-    (size,) = {(device.params["l"], device.params["w"]) for device in dtc_cell(design).devices
+    (size,) = {(device.params["l"], device.params["w"]) for device in dtc_cell(design).flat().devices
                if device.kind == "isolbox"}
     well, substrate = isolbox_capacitance(*size, design["bias"]["vddh"])
     assert figures["pwell_c0_ff"] == pytest.approx(well * 1e15, rel=1e-3)
@@ -612,14 +614,47 @@ def test_sweep_off_the_cell_bias_fails(cell_figures):
         cv_poly.check_bias(shifted, grid, junctions, "off")
 
 
-def test_unequal_switches_fail(built, tmp_path):
+def drawn_copy(netlist, folder, change):
+    """A copy of the netlist and of its drawn values, the drawn values changed."""
+    values = drawn.load(netlist)
+    change(values)
+    copy = folder / netlist.name
+    copy.write_text(netlist.read_text())
+    drawn.write(values, copy)
+    return copy
+
+
+@pytest.mark.parametrize("index", [0, 1])
+def test_unequal_switches_fail(built, tmp_path, index):
+    # the narrower switch first and second
     netlist, wells = inputs(built)
-    line = next(line for line in netlist.read_text().splitlines() if line.startswith("XM2 "))
-    narrower = re.sub(r" w=(\S+)u ", lambda match: " w=%gu " % (float(match.group(1)) * 0.8), line)
-    assert narrower != line
-    netlist = altered(netlist, tmp_path / "cell.spice", line, narrower)
-    with pytest.raises(CvPolyError, match="differ in size"):
+
+    def narrower(values):
+        values["switches"][index]["w_um"] *= 0.8
+
+    netlist = drawn_copy(netlist, tmp_path, narrower)
+    with pytest.raises(CvPolyError, match="2 sizes"):
         cv_poly.simulate(netlist, wells, tmp_path / "run", cv_poly.DEFAULT_PAV_DBM)
+
+
+def test_wells_include_of_another_size_fails(built, tmp_path):
+    netlist, wells = inputs(built)
+
+    def wider(values):
+        for well in values["wells"]:
+            well["w_um"] += 1.0
+
+    netlist = drawn_copy(netlist, tmp_path, wider)
+    with pytest.raises(CvPolyError, match="draws"):
+        cv_poly.simulate(netlist, wells, tmp_path / "run", cv_poly.DEFAULT_PAV_DBM)
+
+
+def test_missing_drawn_values_fail(built, tmp_path):
+    netlist, wells = inputs(built)
+    copy = tmp_path / netlist.name
+    copy.write_text(netlist.read_text())
+    with pytest.raises(CvPolyError, match="no drawn values"):
+        cv_poly.simulate(copy, wells, tmp_path / "run", cv_poly.DEFAULT_PAV_DBM)
 
 
 def test_misspelt_ring_fails(built, tmp_path):
@@ -632,6 +667,7 @@ def test_misspelt_ring_fails(built, tmp_path):
 def test_network_deck_checks_its_levels(built, tmp_path):
     # n2 fed from G instead of SD passes the Python checks and must fail in the deck
     netlist, wells = inputs(built)
+    drawn.write(drawn.load(netlist), tmp_path / "cell.spice")
     netlist = altered(netlist, tmp_path / "cell.spice", "XRSDN2_10 RSDN2_9_10 SD VSS", "XRSDN2_10 RSDN2_9_10 G VSS")
     with pytest.raises(SimulationError, match="levels check failed: off"):
         cv_poly.simulate(netlist, wells, tmp_path / "run", cv_poly.DEFAULT_PAV_DBM)
@@ -640,5 +676,4 @@ def test_network_deck_checks_its_levels(built, tmp_path):
 def test_sweep_deck_without_the_cell_geometry_fails(root, tmp_path):
     # The deck holds no default sizes, so a run that forgets them must stop, not sweep a stale device.
     with pytest.raises(SimulationError, match="ngspice exited"):
-        switch_sim.run(None, None, tmp_path / "run", bench=root / "benches" / "cv_sweep.sp",
-                       names=cv_poly.SWEEP_FIGURES, confirmations=())
+        ngspice.run_deck(None, None, tmp_path / "run", root / "benches" / "cv_sweep.sp", cv_poly.SWEEP_FIGURES, ())

@@ -12,6 +12,8 @@ from yancap.cells.unit import dtc_cell
 from yancap.cells.well import dtc_well
 from yancap.description import DescriptionError, load
 from yancap.pdk import LAYERS, RULES
+from yancap.primitives import cap_pair, devices, switch_column
+from yancap.primitives.resistor_strip import Chain
 from yancap.primitives.switch_column import widest_edge_strap
 
 REMOVE = object()
@@ -82,12 +84,19 @@ with open(ROOT / "designs" / "dtc8.toml", "rb") as handle:
 LEAST_FF, MOST_FF = 14.4112, 236.5624
 EDGE_STEP_FF = 0.01
 
-# Least resistors of 0.5 um width, one straight segment 0.5 um long. For rhigh that is 0.5 um over
-# 0.5 - 2 x 0.04 = 0.42 um of effective width, 1.190476 squares of 1360 Ohm (1619.048 Ohm), plus two
-# heads of 80 Ohm um / 0.5 um (320 Ohm). For rppd it is 0.5 um over 0.5 + 2 x 0.006 = 0.512 um,
-# 0.9765625 squares of 260 Ohm (253.90625 Ohm), plus two heads of 35 Ohm um / 0.5 um (140 Ohm).
-LEAST_RHIGH_KOHM = 1.939048
+# Least resistors of 0.5 um width, one straight segment of the kit's least length, 0.96 um for rhigh and
+# 0.5 um for rppd. For rhigh that is 0.96 um over 0.5 - 2 x 0.04 = 0.42 um of effective width, 2.285714
+# squares of 1360 Ohm (3108.571 Ohm), plus two heads of 80 Ohm um / 0.5 um (320 Ohm), 3428.5714 Ohm, taken
+# up to the next Ohm in the last digit so that it is legal. For rppd it is 0.5 um over 0.5 + 2 x 0.006 =
+# 0.512 um, 0.9765625 squares of 260 Ohm (253.90625 Ohm), plus two heads of 35 Ohm um / 0.5 um (140 Ohm).
+LEAST_RHIGH_KOHM = 3.428572
 LEAST_RPPD_KOHM = 0.39390625
+
+# rhigh segments of 0.99 and 1.01 x 0.96 um: 0.9504 / 0.42 x 1360 + 320 and 0.9696 / 0.42 x 1360 + 320 Ohm.
+# A 0.6 um segment is legal for rppd, 0.6 / 0.512 x 260 + 140 = 444.6875 Ohm, and not for rhigh.
+SHORT_RHIGH_KOHM = 3.397486
+LONG_RHIGH_KOHM = 3.459658
+RPPD_BETWEEN_KOHM = 0.4446875
 
 # Least cap_cmim, 1.14 um square: 1.5 x 1.2996 + 0.08 x 2.28 fF
 LEAST_UNIT_FF = 2.1318
@@ -179,6 +188,10 @@ ACCEPTED = [
                  id="rppd just above its shortest segment"),
     pytest.param({"resistors.ring.kind": "rhigh", "resistors.ring.kohm": 1.01 * LEAST_RHIGH_KOHM},
                  id="rhigh just above its shortest segment"),
+    pytest.param({"resistors.ring.kind": "rhigh", "resistors.ring.kohm": LONG_RHIGH_KOHM},
+                 id="rhigh segment 1.01 x its least length"),
+    pytest.param({"resistors.gate.kind": "rppd", "resistors.gate.kohm": RPPD_BETWEEN_KOHM},
+                 id="rppd segment between the two least lengths"),
     pytest.param({"resistors.body.kohm": 10.0}, id="rhigh of one whole segment"),
     pytest.param({"resistors.body.kohm": 10.01}, id="rhigh just over one segment"),
     pytest.param({"cell.weight": 1, "cell.unit_cap_ff": LEAST_UNIT_FF + EDGE_STEP_FF},
@@ -306,6 +319,10 @@ REFUSED = [
                  "resistors.gate.kohm", id="rppd just below its shortest segment"),
     pytest.param({"resistors.ring.kind": "rhigh", "resistors.ring.kohm": 0.99 * LEAST_RHIGH_KOHM},
                  "resistors.ring.kohm", id="rhigh just below its shortest segment"),
+    pytest.param({"resistors.ring.kind": "rhigh", "resistors.ring.kohm": SHORT_RHIGH_KOHM},
+                 "resistors.ring.kohm", id="rhigh segment 0.99 x its least length"),
+    pytest.param({"resistors.body.kind": "rhigh", "resistors.body.kohm": RPPD_BETWEEN_KOHM},
+                 "resistors.body.kohm", id="rhigh segment of the rppd length between the two least lengths"),
 
     # straps and taps
     pytest.param({"switch.strap_share": 0.99 * LEAST_SHARE}, "switch.strap_share",
@@ -425,7 +442,7 @@ def test_unknown_key(root, tmp_path, new, field):
 ADVISED = [
     pytest.param({"switch.coupling_ff": [100.0, 60.0, 40.0, 14.0]}, "switch.coupling_ff", 3, 14.42, id="least C_C"),
     pytest.param({"switch.coupling_ff": [240.0, 60.0, 40.0, 25.0]}, "switch.coupling_ff", 0, 236.5, id="largest C_C"),
-    pytest.param({"resistors.ring.kohm": 1.5}, "resistors.ring.kohm", None, 1.94, id="least rhigh"),
+    pytest.param({"resistors.ring.kohm": 1.5}, "resistors.ring.kohm", None, 3.429, id="least rhigh"),
     pytest.param({"resistors.gate.kind": "rppd", "resistors.gate.kohm": 0.3}, "resistors.gate.kohm", None, 0.394,
                  id="least rppd"),
     pytest.param({"cell.weight": 1, "cell.unit_cap_ff": 2.0}, "cell.unit_cap_ff", None, 2.132, id="least C_U"),
@@ -459,6 +476,12 @@ def test_least_resistor_matches_hand_figure(root, tmp_path, kind, least):
     with pytest.raises(DescriptionError) as caught:
         load(path)
     assert "below %.4g kohm" % least in str(caught.value)
+
+
+def test_rhigh_refusal_names_its_own_least_segment(root, tmp_path):
+    path, _ = variant(root, tmp_path, {"resistors.ring.kohm": SHORT_RHIGH_KOHM})
+    with pytest.raises(DescriptionError, match="one straight rhigh segment 0.96 um long"):
+        load(path)
 
 
 def test_strap_advice_offers_a_half_share_above_half(root, tmp_path):
@@ -728,7 +751,7 @@ def legal_cap(device):
 
 
 def legal_resistor(device):
-    return device.params["l"] >= RULES["res.min_length"] and device.params["b"] == 0
+    return device.params["l"] >= RULES[device.kind + ".min_length"] and device.params["b"] == 0
 
 
 EDGES = [
@@ -746,7 +769,7 @@ def test_accepted_edge_builds_legal_devices(root, tmp_path, change, kinds, legal
     change(data)
     path.write_text(toml_text(data))
     accepted = load(path)
-    devices = [device for device in dtc_cell(accepted).devices if device.kind in kinds]
+    devices = [device for device in dtc_cell(accepted).flat().devices if device.kind in kinds]
     assert devices
     illegal = ["%s %s" % (device.name, device.params) for device in devices if not legal(device)]
     assert illegal == []
@@ -781,7 +804,7 @@ def crowded_metal2(cell):
 
 
 def switches(cell):
-    devices = [device for device in cell.devices if device.kind == "nmos_hv"]
+    devices = [device for device in cell.flat().devices if device.kind == "nmos_hv"]
     assert devices, "%s draws no switch device" % cell.name
     return devices
 
@@ -828,7 +851,7 @@ def bare_strips(cell):
 def pad_and_riser_gaps(cell):
     """Least Metal2 gap, over every well, from the gate pad and from the body riser to another net."""
     metal2 = [shape for shape in cell.shapes if shape.layer == "Metal2"]
-    inners = [well_inner(device) for device in cell.devices if device.kind == "isolbox"]
+    inners = [well_inner(device) for device in cell.flat().devices if device.kind == "isolbox"]
     pads, risers = [], []
     for device in switches(cell):
         inner = [box for box in inners if inside(diffusion_box(device), box)]
@@ -859,8 +882,9 @@ def built_cells(root, tmp_path, changes):
                             cwd=root, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     accepted = load(path)
-    return [(cell, out / "gds" / (cell.name + ".gds")) for cell in (dtc_switch(accepted), dtc_cell(accepted),
-                                                                    dtc_well(accepted))]
+    # the cells with every placed cell copied in, whose shapes the checks below read
+    return [(cell.flat(), out / "gds" / (cell.name + ".gds")) for cell in (dtc_switch(accepted), dtc_cell(accepted),
+                                                                           dtc_well(accepted))]
 
 
 # Least gaps to the gate pad and body riser, hand figures. At L = 0.45 um and share 0.5 the first top strap
@@ -912,7 +936,7 @@ def test_accepted_strap_edge_builds_spaced_straps(root, tmp_path, changes, pad_g
 @pytest.mark.parametrize("taps", [1, 2])
 def test_body_taps_drawn_in_every_well(root, tmp_path, taps):
     for cell, _ in built_cells(root, tmp_path, {"switch.body_taps": taps}):
-        wells = [device for device in cell.devices if device.kind == "isolbox"]
+        wells = [device for device in cell.flat().devices if device.kind == "isolbox"]
         assert len(wells) == len(diffusions(cell)), cell.name
         for well, diffusion in zip(wells, diffusions(cell)):
             inner = well_inner(well)
@@ -925,3 +949,93 @@ def test_body_taps_drawn_in_every_well(root, tmp_path, taps):
             for box in boxes:
                 assert any(shape.layer == "Metal1" and shape.net == body and gap(shape.box, box) == 0
                            for shape in cell.shapes), "%s %s tap %s" % (cell.name, well.name, box)
+
+
+# LIMITS OF THE PRIMITIVES
+# The description asks these for its limits. Each case lies at about 0.99 or 1.01 of a limit, on the 5 nm grid
+# where the length must be, and the kit figures are those of the hand figures above.
+@pytest.mark.parametrize("width, length, fingers, breach", [
+    pytest.param(192.3, 0.4455, 10, ("length", 0.45), id="length 0.99 x 0.45 um"),
+    pytest.param(192.3, 0.4545, 10, ("length_grid", 0.005), id="length 1.01 x 0.45 um, off the grid"),
+    pytest.param(192.3, 0.455, 10, None, id="length 0.455 um"),
+    pytest.param(2.97, 0.45, 10, ("finger", 0.3), id="finger 0.99 x 0.30 um"),
+    pytest.param(3.03, 0.45, 10, ("finger_grid", 0.01), id="finger 1.01 x 0.30 um, off the grid"),
+    pytest.param(3.1, 0.45, 10, None, id="finger 0.31 um"),
+    pytest.param(192.3, 0.45, 0, ("fingers", 1), id="no fingers"),
+])
+def test_legal_hv(width, length, fingers, breach):
+    assert devices.legal_hv(width, length, fingers) == breach
+
+
+@pytest.mark.parametrize("width, length, breach", [
+    pytest.param(1.1286, 5.0, ("side", 1.14), id="narrow side 0.99 x 1.14 um"),
+    pytest.param(5.0, 1.1286, ("side", 1.14), id="short side 0.99 x 1.14 um"),
+    pytest.param(1.1514, 5.0, None, id="narrow side 1.01 x 1.14 um"),
+    pytest.param(5.0, 1.1514, None, id="short side 1.01 x 1.14 um"),
+])
+def test_legal_mim(width, length, breach):
+    assert devices.legal_mim(width, length) == breach
+
+
+@pytest.mark.parametrize("kind, width, length, breach", [
+    pytest.param("rhigh", 0.5, 0.9504, ("length", 0.96), id="rhigh 0.99 x 0.96 um"),
+    pytest.param("rhigh", 0.5, 0.9696, None, id="rhigh 1.01 x 0.96 um"),
+    pytest.param("rppd", 0.5, 0.495, ("length", 0.5), id="rppd 0.99 x 0.5 um"),
+    pytest.param("rppd", 0.5, 0.505, None, id="rppd 1.01 x 0.5 um"),
+    pytest.param("rppd", 0.5, 0.9504, None, id="rppd at the rhigh length"),
+    pytest.param("rhigh", 0.495, 10.0, ("width", 0.5), id="rhigh width 0.99 x 0.5 um"),
+    pytest.param("rppd", 0.495, 10.0, ("width", 0.5), id="rppd width 0.99 x 0.5 um"),
+    pytest.param("rhigh", 0.505, 10.0, None, id="rhigh width 1.01 x 0.5 um"),
+    pytest.param("rsil", 0.5, 10.0, ("kind", ("rppd", "rhigh")), id="rsil"),
+])
+def test_legal_resistor(kind, width, length, breach):
+    assert devices.legal_resistor(kind, width, length) == breach
+
+
+@pytest.mark.parametrize("finger, share, strap, breach", [
+    pytest.param(19.23, 0.5, nudged(PAD_STRAP_UM, -1), None, id="0.87 um at share 0.5"),
+    pytest.param(19.23, 0.5, nudged(PAD_STRAP_UM, 1), ("widest", PAD_STRAP_UM), id="0.89 um at share 0.5"),
+    pytest.param(19.23, 1.0, nudged(BESIDE_STRAP_UM, 1), ("widest", BESIDE_STRAP_UM), id="0.60 um at share 1"),
+    pytest.param(19.23, 0.5, nudged(NARROWEST_STRAP_UM, -1), ("narrowest", NARROWEST_STRAP_UM), id="0.28 um"),
+    pytest.param(19.23, 0.5, 0.705, ("grid", 0.01), id="0.705 um"),
+    pytest.param(1.0, 0.99 * SHORT_SHARE, 0.7, ("run", SHORT_SHARE), id="share 0.99 x 0.46 on a 1.0 um finger"),
+    pytest.param(1.0, 1.01 * SHORT_SHARE, 0.7, None, id="share 1.01 x 0.46 on a 1.0 um finger"),
+])
+def test_legal_straps(finger, share, strap, breach):
+    found = switch_column.legal_straps(0.45, finger, share, strap)
+    if breach is None:
+        assert found is None
+    else:
+        assert found.rule == breach[0] and found.limit == pytest.approx(breach[1], abs=1e-9)
+
+
+def breach_of(found):
+    return None if found is None else (found.rule, round(found.limit, 4))
+
+
+@pytest.mark.parametrize("scale, breach", [(0.99, ("least", LEAST_FF)), (1.01, None)])
+def test_legal_coupling_least(scale, breach):
+    found = switch_column.legal_coupling(scale * LEAST_FF, SWITCH["width_um"], SWITCH["fingers"], SWITCH["length_um"])
+    assert breach_of(found) == breach
+
+
+@pytest.mark.parametrize("scale, breach", [(0.99, None), (1.01, ("most", MOST_FF))])
+def test_legal_coupling_most(scale, breach):
+    found = switch_column.legal_coupling(scale * MOST_FF, SWITCH["width_um"], SWITCH["fingers"], SWITCH["length_um"])
+    assert breach_of(found) == breach
+
+
+@pytest.mark.parametrize("scale, breach", [(0.99, ("least", LEAST_UNIT_FF)), (1.01, None)])
+def test_legal_unit(scale, breach):
+    assert breach_of(cap_pair.legal_unit(scale * LEAST_UNIT_FF)) == breach
+
+
+def test_chain_refuses_a_short_segment():
+    with pytest.raises(ValueError, match="length limit 0.96"):
+        Chain("RX", "a", "b", "rhigh", SHORT_RHIGH_KOHM * 1e3, 0.5, 1)
+    assert Chain("RX", "a", "b", "rhigh", LONG_RHIGH_KOHM * 1e3, 0.5, 1).params["l"] == pytest.approx(0.97)
+
+
+def test_unit_capacitor_refuses_below_the_least():
+    with pytest.raises(ValueError, match="smallest cap_cmim"):
+        cap_pair.unit_capacitor("CU", 0.99 * LEAST_UNIT_FF, "a", "b", 0.0, (0.0, 1.0), 0.0, 1)

@@ -8,10 +8,12 @@ import pytest
 
 from conftest import CASES, ROOT
 from yancap import description
-from yancap.analysis import sizing, twotone
+from yancap.analysis import sizing, sizing_header, sizing_plot, twotone
+from yancap.analysis.ngspice import SimulationError
 from yancap.analysis.sizing import STEP, SWEEP_UM, SizingError, crossings, steps_from_crossing
-from yancap.analysis.switch_sim import SimulationError
+from yancap.analysis.sizing_header import HeaderError
 
+CELL = "dtc_cell_32"
 WIDTHS = [100.0, 130.0, 169.0, 219.7]
 
 
@@ -462,7 +464,7 @@ KIT = Path("/kits/ihp-sg13g2")   # made-up roots, the header is only parsed
 
 
 def test_header_loses_only_its_wells():
-    keep, wells, bias = sizing.split_header(HEADER, KIT)
+    keep, wells, bias = sizing_header.split_header(HEADER, KIT, CELL)
     assert wells == Path("/project/build/pex/dtc_cell_32.wells.spice")
     assert keep == HEADER.splitlines()[:-1]
     assert bias == []
@@ -470,19 +472,19 @@ def test_header_loses_only_its_wells():
 
 def test_header_loses_the_spread_wells_of_an_rc_extraction():
     spread = HEADER.replace("dtc_cell_32.wells.spice", "dtc_cell_32.rc_wells.spice")
-    keep, wells, bias = sizing.split_header(spread, KIT)
+    keep, wells, bias = sizing_header.split_header(spread, KIT, CELL)
     assert wells == Path("/project/build/pex/dtc_cell_32.rc_wells.spice")
     assert keep == HEADER.splitlines()[:-1]
     both = spread + '.include "/project/build/pex/dtc_cell_32.wells.spice"\n'
-    with pytest.raises(SizingError, match="exactly once, not 2 times"):
-        sizing.split_header(both, KIT)
+    with pytest.raises(HeaderError, match="exactly once, not 2 times"):
+        sizing_header.split_header(both, KIT, CELL)
     other = HEADER.replace("dtc_cell_32.wells.spice", "dtc_switch.rc_wells.spice")
-    with pytest.raises(SizingError, match="neither the kit's"):
-        sizing.split_header(other, KIT)
+    with pytest.raises(HeaderError, match="neither the kit's"):
+        sizing_header.split_header(other, KIT, CELL)
 
 
 def test_header_keeps_its_bias_levels():
-    keep, wells, bias = sizing.split_header(HEADER_BIAS, KIT)
+    keep, wells, bias = sizing_header.split_header(HEADER_BIAS, KIT, CELL)
     assert wells == Path("/project/build/pex/dtc_cell_32.wells.spice")
     assert bias == [Path("/project/build/netlist/bias.spice")]
     lines = HEADER_BIAS.splitlines()
@@ -490,14 +492,14 @@ def test_header_keeps_its_bias_levels():
 
 
 def test_bias_include_sets_parameters_only(tmp_path):
-    sizing.check_bias(CASES / "sizing" / "bias.spice")
-    with pytest.raises(SizingError, match="may only set parameters"):
-        sizing.check_bias(CASES / "sizing" / "bias_garbled.spice")
+    sizing_header.check_bias(CASES / "sizing" / "bias.spice")
+    with pytest.raises(HeaderError, match="may only set parameters"):
+        sizing_header.check_bias(CASES / "sizing" / "bias_garbled.spice")
     (tmp_path / "bias.spice").write_text("* nothing\n")
-    with pytest.raises(SizingError, match="sets no parameter"):
-        sizing.check_bias(tmp_path / "bias.spice")
-    with pytest.raises(SizingError, match="cannot read"):
-        sizing.check_bias(tmp_path / "missing" / "bias.spice")
+    with pytest.raises(HeaderError, match="sets no parameter"):
+        sizing_header.check_bias(tmp_path / "bias.spice")
+    with pytest.raises(HeaderError, match="cannot read"):
+        sizing_header.check_bias(tmp_path / "missing" / "bias.spice")
 
 
 @pytest.mark.parametrize("change, message", [
@@ -507,17 +509,17 @@ def test_bias_include_sets_parameters_only(tmp_path):
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith(".lib")), "no model library"),
 ])
 def test_garbled_header_fails(change, message):
-    with pytest.raises(SizingError, match=message):
-        sizing.split_header(change(HEADER), KIT)
+    with pytest.raises(HeaderError, match=message):
+        sizing_header.split_header(change(HEADER), KIT, CELL)
 
 
 def test_corner_deck_drops_its_own_libraries():
-    deck = sizing.corner_deck((ROOT / "benches" / "twotone.sp").read_text(), "/run/deck/header.spice")
+    deck = sizing_header.corner_deck((ROOT / "benches" / "twotone.sp").read_text(), "/run/deck/header.spice")
     lines = deck.splitlines()
     assert lines[1] == ".include /run/deck/header.spice"
     assert not any(line.lower().startswith(".lib") for line in lines)
-    with pytest.raises(SizingError, match="names no model library"):
-        sizing.corner_deck(deck, "/run/deck/header.spice")
+    with pytest.raises(HeaderError, match="names no model library"):
+        sizing_header.corner_deck(deck, "/run/deck/header.spice")
 
 
 def test_bench_outside_signoff_fails(monkeypatch):
@@ -588,29 +590,29 @@ ROWS = [{"width_um": width, "im3_on_dbm": -90.0 - index, "im3_off_dbm": -100.0 +
 @pytest.mark.parametrize("crossing, nearest", [(125.0, 113.8), (131.0, 147.9)])
 def test_nearest_sweep_width_in_both_directions(crossing, nearest):
     # 125 um is 0.094 of log width above 113.8 and 0.168 below 147.9; 131 um is 0.141 and 0.121
-    assert sizing.nearest_sweep_width([crossing], 250.0) == nearest
+    assert sizing_plot.nearest_sweep_width([crossing], 250.0, SWEEP_UM) == nearest
 
 
 def test_sweep_says_plainly_when_the_chosen_width_is_too_far():
-    lines = sizing.sweep_lines(ROWS, [140.4], 2.199, 250.0, 4.0)
+    lines = sizing_plot.sweep_lines(ROWS, [140.4], 2.199, 250.0, 4.0, CELL)
     assert lines[-1].startswith("NOT MET: the chosen width of 250 um is 2.20 sweep steps")
     assert lines[-1].endswith("the sweep width nearest the crossing is 147.9 um")
     assert "nearest_sweep_um = 147.9" in lines
 
 
 def test_sweep_within_one_step_is_met():
-    lines = sizing.sweep_lines(ROWS, [220.0], 0.487, 250.0, 4.0)
+    lines = sizing_plot.sweep_lines(ROWS, [220.0], 0.487, 250.0, 4.0, CELL)
     assert lines[-1].startswith("met: the chosen width of 250 um is 0.49 sweep steps")
 
 
 def test_sweep_without_crossing_is_not_met():
-    lines = sizing.sweep_lines(ROWS, [], None, 250.0, 4.0)
+    lines = sizing_plot.sweep_lines(ROWS, [], None, 250.0, 4.0, CELL)
     assert lines[-1] == "NOT MET: IM3 ON and IM3 OFF do not cross between 87.5 and 714 um"
 
 
 def test_plot_is_svg_with_both_curves():
     import xml.etree.ElementTree as ElementTree
-    text = sizing.plot_svg(ROWS, [140.4], 250.0, 4.0)
+    text = sizing_plot.plot_svg(ROWS, [140.4], 250.0, 4.0, CELL)
     assert "Written by python -m yancap.analysis.sizing sweep" in text
     root = ElementTree.fromstring(text)
     space = "{http://www.w3.org/2000/svg}"

@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
-from yancap.analysis import switch_sim
-from yancap.analysis.switch_sim import SimulationError
+from yancap.analysis import ngspice, switch_sim
+from yancap.analysis.ngspice import SimulationError
 from yancap.analysis.wrdata import read_columns
 
 CASE_FOLDER = CASES / "switch_sim"
@@ -31,7 +31,7 @@ def sine_admittance(deck, netlist, wells, folder, parameters=None):
     bench.parent.mkdir(parents=True)
     shutil.copyfile(switch_sim.BENCH.parent / ".spiceinit", bench.parent / ".spiceinit")
     shutil.copyfile(deck, bench)
-    switch_sim.run(netlist, wells, folder / "run", bench, names=(), confirmations=(), parameters=parameters)
+    ngspice.run_deck(netlist, wells, folder / "run", bench, (), (), parameters=parameters)
     table = read_columns(folder / "run" / "sine.txt", ("time", "voltage", "current"), SimulationError, exact=True)
 
     settled = table["time"] >= SETTLED_S
@@ -163,7 +163,7 @@ def test_missing_spiceinit_stops_before_ngspice(tmp_path):
 
 # PARSER
 def test_parser_reads_good_output():
-    figures = switch_sim.parse((CASE_FOLDER / "good.log").read_text())
+    figures = ngspice.parse((CASE_FOLDER / "good.log").read_text(), switch_sim.FIGURES, switch_sim.WELLS_PASSED)
     assert set(switch_sim.FIGURES) <= set(figures)
     assert figures["ron_ohm"] == pytest.approx(22.12333)
 
@@ -171,25 +171,25 @@ def test_parser_reads_good_output():
 @pytest.mark.parametrize("case", ["garbled_complex", "garbled_name", "garbled_truncated"])
 def test_parser_fails_on_garbled_figure(case):
     with pytest.raises(SimulationError, match="unparsed figure line"):
-        switch_sim.parse((CASE_FOLDER / (case + ".log")).read_text())
+        ngspice.parse((CASE_FOLDER / (case + ".log")).read_text(), switch_sim.FIGURES, switch_sim.WELLS_PASSED)
 
 
 def test_parser_fails_on_nan():
     with pytest.raises(SimulationError, match="wrc_on is not a finite number"):
-        switch_sim.parse((CASE_FOLDER / "garbled_nan.log").read_text())
+        ngspice.parse((CASE_FOLDER / "garbled_nan.log").read_text(), switch_sim.FIGURES, switch_sim.WELLS_PASSED)
 
 
 def test_parser_fails_on_missing_figure():
     with pytest.raises(SimulationError, match="missing from the ngspice output: wrc_on"):
-        switch_sim.parse((CASE_FOLDER / "missing_wrc_on.log").read_text())
+        ngspice.parse((CASE_FOLDER / "missing_wrc_on.log").read_text(), switch_sim.FIGURES, switch_sim.WELLS_PASSED)
 
 
 def test_parser_fails_on_ngspice_error():
     with pytest.raises(SimulationError, match="no such vector"):
-        switch_sim.parse((CASE_FOLDER / "ngspice_error.log").read_text())
+        ngspice.parse((CASE_FOLDER / "ngspice_error.log").read_text(), switch_sim.FIGURES, switch_sim.WELLS_PASSED)
 
 
 def test_parser_fails_without_wells_confirmation():
     with pytest.raises(SimulationError, match="wells check did not report: wells check passed: OFF"):
-        switch_sim.parse((CASE_FOLDER / "wells_unconfirmed.log").read_text())
+        ngspice.parse((CASE_FOLDER / "wells_unconfirmed.log").read_text(), switch_sim.FIGURES, switch_sim.WELLS_PASSED)
 

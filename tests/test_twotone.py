@@ -11,7 +11,7 @@ import pytest
 from conftest import CASES, ROOT
 from test_bench_levels import parameters
 from yancap.analysis import cell_sim, twotone
-from yancap.analysis.switch_sim import SimulationError, with_parameters
+from yancap.analysis.ngspice import SimulationError, with_parameters
 from yancap.analysis.twotone import TwoToneError
 
 CASE_FOLDER = CASES / "twotone"

@@ -23,7 +23,9 @@ CELL = "dtc_cell_32"
 def edited_copy(source, folder, cell, edit):
     layout = pya.Layout()
     layout.read(str(source))
-    edit(layout, layout.cell(cell))
+    top = layout.cell(cell)
+    top.flatten(-1, True)
+    edit(layout, top)
     path = folder / source.name
     layout.write(str(path))
     return path

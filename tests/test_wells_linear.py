@@ -5,7 +5,7 @@ import pytest
 from conftest import CASES, cell_inputs
 from yancap import wells as well_files
 from yancap.analysis import twotone, wells_linear
-from yancap.analysis.switch_sim import SimulationError
+from yancap.analysis.ngspice import SimulationError
 from yancap.analysis.wells_linear import WellsStudyError
 
 CASE_FOLDER = CASES / "wells_linear"
@@ -153,7 +153,7 @@ def test_study_without_the_reference_or_with_a_repeat_fails(tmp_path):
 
 # STUDY DECK
 BENCH_TEXT = twotone.BENCH.read_text()
-BENCH_TITLE = "dtc_cell_32 two-tone IM3 at 1.95 and 2.05 GHz from a 50 Ohm source"
+BENCH_TITLE = "{cell} two-tone IM3 at 1.95 and 2.05 GHz from a 50 Ohm source"
 BENCH_COMMENT = ["* Each well's voltages are read from its own isolbox junctions (substrate terminal at 0), so a",
                  "* misspelt net in the wells include shows up as a floating body or ring. Both start from failing "
                  "values."]
@@ -162,7 +162,7 @@ BENCH_READS = ["  let ring = -@d.xw{$well}.xdnwpsub.doutcaparea[vd]",
 BENCH_ECHO = '  echo "$state well $well: body $&body V, ring $&ring V"'
 
 STUDY_CHANGES = [
-    ([BENCH_TITLE], ["dtc_cell_32 two-tone IM3 with any wells include, body and ring nets checked at DC"]),
+    ([BENCH_TITLE], ["{cell} two-tone IM3 with any wells include, body and ring nets checked at DC"]),
     (BENCH_COMMENT,
      ["* Study copy of benches/twotone.sp, which reads each well's voltages from its isolbox diodes. Here",
       "* the body and ring nets are read directly, so the deck runs with linear, partial or no wells, and the",

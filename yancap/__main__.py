@@ -3,25 +3,36 @@ import sys
 from pathlib import Path
 
 from . import description as design_description
-from . import layout, netlist, wells
-from .cells.switch import dtc_switch
-from .cells.unit import dtc_cell
-from .cells.well import dtc_well
+from . import drawn, layout, netlist, registry, wells
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
 
 def build(path, out):
     design = design_description.load(path)
     (out / "netlist").mkdir(parents=True, exist_ok=True)
     (out / "gds").mkdir(parents=True, exist_ok=True)
-    for cell in (dtc_switch(design), dtc_cell(design), dtc_well(design)):
+    found = registry.entries(design)
+    for entry in found:
+        cell = registry.draw(design, entry)
         gds = out / "gds" / (cell.name + ".gds")
-        netlist.write(cell, out / "netlist" / (cell.name + ".spice"))
+        schematic = out / "netlist" / (cell.name + ".spice")
+        netlist.write(cell, schematic)
+        drawn.write(drawn.values(cell, entry, design, path), schematic)
         layout.write(cell, gds)
-        if any(device.kind == "isolbox" and not device.netlisted for device in cell.devices):
-            found = wells.find_wells(gds, cell.name)
-            wells.write_wells(found, cell.name, gds, out / "pex" / (cell.name + ".wells.spice"))
+        if any(device.kind == "isolbox" and not device.netlisted for device in cell.flat().devices):
+            found_wells = wells.find_wells(gds, cell.name)
+            wells.write_wells(found_wells, cell.name, gds, out / "pex" / (cell.name + ".wells.spice"))
         print("built %s" % cell.name)
+    registry.write(found, out, path, BENCHES)
     write_bias(design, out / "netlist" / "bias.spice")
+
+
+def cells(path, out):
+    """The registry files alone, which make reads before it builds."""
+    design = design_description.load(path)
+    out.mkdir(parents=True, exist_ok=True)
+    registry.write(registry.entries(design), out, path, BENCHES)
 
 
 def spread(cells, out):
@@ -49,6 +60,9 @@ def main(argv=None):
     command = commands.add_parser("build", help="write the netlists and layouts of a design")
     command.add_argument("design", type=Path)
     command.add_argument("--out", type=Path, default=Path("build"))
+    command = commands.add_parser("cells", help="write the cell registry of a design for make and signoff")
+    command.add_argument("design", type=Path)
+    command.add_argument("--out", type=Path, default=Path("build"))
     command = commands.add_parser("spread", help="spread the wells of built cells over their extracted body pieces")
     command.add_argument("cells", nargs="+")
     command.add_argument("--out", type=Path, default=Path("build"))
@@ -56,9 +70,11 @@ def main(argv=None):
     try:
         if arguments.command == "build":
             build(arguments.design, arguments.out)
+        elif arguments.command == "cells":
+            cells(arguments.design, arguments.out)
         else:
             spread(arguments.cells, arguments.out)
-    except (design_description.DescriptionError, wells.WellError) as error:
+    except (design_description.DescriptionError, wells.WellError, registry.RegistryError, drawn.DrawnError) as error:
         print("yancap: %s" % error, file=sys.stderr)
         return 2
     return 0

@@ -3,32 +3,16 @@ import os
 import tomllib
 
 from . import pdk
-from .pdk import RULES, SHEET_OHMS
-from .primitives.devices import HV_SD_GAP as HV_SD_GAP_UM
-from .primitives.devices import hv_activ_width, mim_capacitance, resistor_ohms
-from .primitives.switch_column import MIM_INSET as MIM_INSET_UM
-from .primitives.switch_column import MIM_OVERHANG as MIM_OVERHANG_UM
-from .primitives.switch_column import STRAP_GAP as STRAP_GAP_UM
-from .primitives.switch_column import widest_edge_strap
+from .pdk import RESISTOR_KINDS, RULES, TOLERANCE
+from .primitives import cap_pair, devices, switch_column
 
 # LIMITS
 KIT = pdk.KIT
-MIN_LENGTH_UM = RULES["hv.min_length"]
-MIN_FINGER_UM = RULES["hv.min_finger_width"]
-FINGER_GRID_UM = RULES["hv.finger_grid"]
-MIN_MIM_SIDE_UM = RULES["mim.min_side"]
-MIN_RESISTOR_WIDTH_UM = RULES["res.min_width"]
-MIN_SEGMENT_UM = RULES["res.min_length"]
-RESISTOR_KINDS = tuple(SHEET_OHMS)
 ROLES = ("gate", "body", "source_drain", "ring")
 LEAST_STRAP_SHARE = 0.25   # a strap over less of the strip holds too few Via1 to matter
-LEAST_STRAP_UM = RULES["Via1.size"] + 2 * RULES["Via1.enclosure"]
-LEAST_STRAP_RUN_UM = STRAP_GAP_UM / 2 + RULES["Via1.size"] + 2 * 0.06   # a partial strap over the finger holds a Via1
-GRID_UM = RULES["grid"]
-STRAP_GRID_UM = 2 * GRID_UM
+FINGER_GRID_UM = RULES["hv.finger_grid"]
 TAP_COUNTS = (1, 2)
 BENCH_DEVICES = 4        # the benches probe n0 to n4, wells 1 to 4 and four devices
-TOLERANCE = 1e-9         # absorbs float error at a limit, far below the 5 nm layout grid
 
 # SCHEMA
 NUMBER = "number"
@@ -126,6 +110,7 @@ def check_kit(design):
         refuse("design.kit", "kit %r is not supported" % kit, "Set it to %r" % KIT)
     try:
         pdk.kit_root(kit)
+        pdk.kit_figures(kit)
     except pdk.KitError as error:
         fix = "Install the kit there or correct PDK_ROOT" if os.environ.get("PDK_ROOT") else "Export PDK_ROOT first"
         refuse("design.kit", str(error), fix)
@@ -137,33 +122,33 @@ def check_switch(switch):
         refuse("switch.devices", "%d devices, but the benches and sign-off probe a stack of exactly %d (nodes n0 to "
                "n%d, wells 1 to %d)" % (switch["devices"], BENCH_DEVICES, BENCH_DEVICES, BENCH_DEVICES),
                "Use %d devices" % BENCH_DEVICES)
-    if switch["fingers"] < 1:
-        refuse("switch.fingers", "%d fingers" % switch["fingers"], "Use at least 1 finger")
-    length = switch["length_um"]
-    if length < MIN_LENGTH_UM - TOLERANCE:
-        refuse("switch.length_um", "%g um is below the %g um minimum length of sg13_hv_nmos" % (length, MIN_LENGTH_UM),
-               "Set it to %g or more" % MIN_LENGTH_UM)
-    if abs(length / GRID_UM - round(length / GRID_UM)) > 1e-6:
-        refuse("switch.length_um", "%g um is off the %g um layout grid" % (length, GRID_UM),
-               "Use a multiple of %g um, for example %g" % (GRID_UM, round(round(length / GRID_UM) * GRID_UM, 6)))
+    width, fingers, length = switch["width_um"], switch["fingers"], switch["length_um"]
+    breach = devices.legal_hv(width, length, fingers)
+    rule, limit = breach if breach else (None, None)
+    if rule == "fingers":
+        refuse("switch.fingers", "%d fingers" % fingers, "Use at least %d finger" % limit)
+    if rule == "length":
+        refuse("switch.length_um", "%g um is below the %g um minimum length of sg13_hv_nmos" % (length, limit),
+               "Set it to %g or more" % limit)
+    if rule == "length_grid":
+        refuse("switch.length_um", "%g um is off the %g um layout grid" % (length, limit),
+               "Use a multiple of %g um, for example %g" % (limit, round(round(length / limit) * limit, 6)))
 
     # FINGER WIDTH
-    width, fingers = switch["width_um"], switch["fingers"]
     finger = width / fingers
-    if finger < MIN_FINGER_UM - TOLERANCE:
-        most = max(1, math.floor(width / MIN_FINGER_UM + TOLERANCE))
+    if rule == "finger":
+        most = max(1, math.floor(width / limit + TOLERANCE))
         refuse("switch.width_um", "%g um over %d fingers leaves %g um per finger, below the %g um minimum of "
-               "sg13_hv_nmos" % (width, fingers, finger, MIN_FINGER_UM),
-               "Raise switch.width_um to %g or more, or use at most %d switch.fingers"
-               % (fingers * MIN_FINGER_UM, most))
-    steps = finger / FINGER_GRID_UM
-    if abs(steps - round(steps)) > 1e-6:
-        below = math.floor(steps) * FINGER_GRID_UM * fingers
-        above = math.ceil(steps) * FINGER_GRID_UM * fingers
+               "sg13_hv_nmos" % (width, fingers, finger, limit),
+               "Raise switch.width_um to %g or more, or use at most %d switch.fingers" % (fingers * limit, most))
+    if rule == "finger_grid":
+        steps = finger / limit
+        below = math.floor(steps) * limit * fingers
+        above = math.ceil(steps) * limit * fingers
         refuse("switch.width_um", "%g um over %d fingers gives %.6g um per finger, off the %g um grid"
-               % (width, fingers, finger, FINGER_GRID_UM),
+               % (width, fingers, finger, limit),
                "Make switch.width_um / switch.fingers a multiple of %g um, for example width %g or %g"
-               % (FINGER_GRID_UM, round(below, 6), round(above, 6)))
+               % (limit, round(below, 6), round(above, 6)))
 
     # STRAPS AND TAPS
     check_straps(switch)
@@ -185,25 +170,21 @@ def check_switch(switch):
                    "Write the capacitance in fF as a decimal number")
         if value <= 0:
             refuse(field, "%g fF for %s is not positive" % (value, device), "Give a capacitance above zero")
-        least, most = coupling_range(switch)
-        if value < least - TOLERANCE:
+        breach = switch_column.legal_coupling(value, width, fingers, length)
+        rule, limit = breach if breach else (None, None)
+        if rule == "least":
             refuse(field, "%g fF for %s is below %.4g fF, the cap_cmim of %g um side that the column draws over it"
-                   % (value, device, least, MIN_MIM_SIDE_UM), "Use %.4g fF or more" % legal_figure(least, True))
-        if value > most + TOLERANCE:
+                   % (value, device, limit, RULES["mim.min_side"]), "Use %.4g fF or more" % legal_figure(limit, True))
+        if rule == "most":
             refuse(field, "%g fF for %s is above %.4g fF, the largest cap_cmim that fits over the device"
-                   % (value, device, most), "Use %.4g fF or less, or widen the device" % legal_figure(most, False))
+                   % (value, device, limit), "Use %.4g fF or less, or widen the device" % legal_figure(limit, False))
 
 
 def strap_range(switch, share=None):
-    """Narrowest and widest Metal2 strap: where both nets' straps lie side by side along a finger, their
-    pitch is the finger pitch, and where only one net's do, twice that. The first strips also keep the
-    space to the gate pad and the body riser. Widths go by 0.01 um, so that a centred strap's edges
-    stay on the layout grid."""
+    """Narrowest and widest Metal2 strap that the column draws at the share, or at that of the description."""
     share = switch["strap_share"] if share is None else share
-    pitch = switch["length_um"] + HV_SD_GAP_UM
-    beside = pitch if share > 0.5 + TOLERANCE else 2 * pitch
-    most = min(beside - RULES["Metal2.space"], widest_edge_strap(switch["length_um"]))
-    return LEAST_STRAP_UM, math.floor(most / STRAP_GRID_UM + 1e-6) * STRAP_GRID_UM
+    limits = switch_column.strap_limits(switch["length_um"], share)
+    return limits.narrowest, limits.widest
 
 
 def check_straps(switch):
@@ -212,15 +193,19 @@ def check_straps(switch):
     if not LEAST_STRAP_SHARE - TOLERANCE <= share <= 1 + TOLERANCE:
         refuse("switch.strap_share", "%g of the strip's length is outside %g to 1" % (share, LEAST_STRAP_SHARE),
                "Give a share from %g (a quarter of the strip) to 1 (the whole strip)" % LEAST_STRAP_SHARE)
+    length = switch["length_um"]
     finger = switch["width_um"] / switch["fingers"]
-    least_share = legal_figure(LEAST_STRAP_RUN_UM / finger, True)
+    least_share = legal_figure(switch_column.strap_limits(length, share).least_run / finger, True)
 
     def holds(other):
         """True where the strap fits at another share, and a partial strap there still holds a Via1."""
         fits = width <= strap_range(switch, other)[1] + TOLERANCE
-        return fits and (other >= 1 - TOLERANCE or other * finger >= LEAST_STRAP_RUN_UM - TOLERANCE)
+        breach = switch_column.legal_straps(length, finger, other, width)
+        return fits and not (breach and breach.rule == "run")
 
-    if share < 1 - TOLERANCE and share * finger < LEAST_STRAP_RUN_UM - TOLERANCE:
+    breach = switch_column.legal_straps(length, finger, share, width)
+    rule, limit = breach if breach else (None, None)
+    if rule == "run":
         options = [text for other, text in ((least_share, "a share of %.4g or more" % least_share), (1.0, "1"))
                    if other <= 1 + TOLERANCE and holds(other)]
         if not options:
@@ -228,57 +213,61 @@ def check_straps(switch):
                        % (least_share, strap_range(switch, least_share)[1])]
         refuse("switch.strap_share", "a share of %g covers %.4g um of each %g um finger, too little for a Via1 under "
                "the strap" % (share, share * finger, finger), "Give %s" % ", or ".join(options))
-    least, most = strap_range(switch)
-    if width < least - TOLERANCE:
-        refuse("switch.strap_um", "%g um is below %g um, a Via1 with its Metal2 enclosure" % (width, least),
-               "Use %g um or more" % least)
-    if abs(width / STRAP_GRID_UM - round(width / STRAP_GRID_UM)) > 1e-6:
-        refuse("switch.strap_um", "%.6g um is off the %g um grid of strap widths" % (width, STRAP_GRID_UM),
-               "Use a multiple of %g um, for example %g" % (STRAP_GRID_UM,
-                                                            round(round(width / STRAP_GRID_UM) * STRAP_GRID_UM, 6)))
-    if width > most + TOLERANCE:
+    if rule == "narrowest":
+        refuse("switch.strap_um", "%g um is below %g um, a Via1 with its Metal2 enclosure" % (width, limit),
+               "Use %g um or more" % limit)
+    if rule == "grid":
+        refuse("switch.strap_um", "%.6g um is off the %g um grid of strap widths" % (width, limit),
+               "Use a multiple of %g um, for example %g" % (limit, round(round(width / limit) * limit, 6)))
+    if rule == "widest":
         half = share > 0.5 + TOLERANCE and holds(0.5)
         refuse("switch.strap_um", "%g um leaves less than the %g um Metal2 space to the next strap, the gate pad or "
                "the body riser at a share of %g" % (width, RULES["Metal2.space"], share),
-               "Use %.4g um or less%s" % (most, ", or a share of 0.5 or less" if half else ""))
+               "Use %.4g um or less%s" % (limit, ", or a share of 0.5 or less" if half else ""))
 
 
 def coupling_range(switch):
-    """Smallest and largest C_C over one device: the MIM is as wide as the diffusion less 0.6 um."""
-    width = hv_activ_width(switch["fingers"], switch["length_um"]) - 2 * MIM_INSET_UM
-    longest = switch["width_um"] / switch["fingers"] + MIM_OVERHANG_UM
-    return mim_capacitance(width, MIN_MIM_SIDE_UM), mim_capacitance(width, longest)
+    """Smallest and largest C_C that the column draws over one device."""
+    return switch_column.coupling_range(switch["width_um"], switch["fingers"], switch["length_um"])
 
 
 # UNIT CELL
 def check_cell(cell):
     if cell["weight"] < 1:
         refuse("cell.weight", "weight %d is below 1 LSB" % cell["weight"], "Give a weight of 1 or more")
-    least = mim_capacitance(MIN_MIM_SIDE_UM, MIN_MIM_SIDE_UM)
-    if cell["unit_cap_ff"] < least - TOLERANCE:
-        refuse("cell.unit_cap_ff", "%g fF is below %.4g fF, the smallest cap_cmim" % (cell["unit_cap_ff"], least),
-               "Use %.4g fF or more" % legal_figure(least, True))
+    unit = cell["unit_cap_ff"]
+    breach = cap_pair.legal_unit(unit)
+    if breach:
+        refuse("cell.unit_cap_ff", "%g fF is below %.4g fF, the smallest cap_cmim" % (unit, breach.limit),
+               "Use %.4g fF or more" % legal_figure(breach.limit, True))
 
 
 # RESISTORS
 def check_resistors(resistors):
+    # Every role may take either kind, so the width must suit both.
     width = resistors["width_um"]
-    if width < MIN_RESISTOR_WIDTH_UM - TOLERANCE:
-        refuse("resistors.width_um", "%g um is below the %g um minimum width of rppd and rhigh"
-               % (width, MIN_RESISTOR_WIDTH_UM), "Set it to %g or more" % MIN_RESISTOR_WIDTH_UM)
+    widths = [breach.limit for breach in (devices.legal_resistor(kind, width, math.inf) for kind in RESISTOR_KINDS)
+              if breach]
+    if widths:
+        refuse("resistors.width_um", "%g um is below the %g um minimum width of %s"
+               % (width, max(widths), " and ".join(RESISTOR_KINDS)), "Set it to %g or more" % max(widths))
     for role in ROLES:
         table = resistors[role]
-        if table["kind"] not in RESISTOR_KINDS:
-            refuse("resistors.%s.kind" % role, "kind %r is not a kit resistor" % table["kind"],
-                   "Use one of %s" % ", ".join(RESISTOR_KINDS))
+        kind = table["kind"]
+        breach = devices.legal_resistor(kind, width, math.inf)
+        if breach:
+            refuse("resistors.%s.kind" % role, "kind %r is not a kit resistor" % kind,
+                   "Use one of %s" % ", ".join(breach.limit))
         if table["kohm"] <= 0:
             refuse("resistors.%s.kohm" % role, "%g kohm is not positive" % table["kohm"],
                    "Give a resistance above zero")
-        least = resistor_ohms(table["kind"], width, MIN_SEGMENT_UM, 0) / 1e3
-        if table["kohm"] < least - TOLERANCE:
+
+        # the whole resistance as one straight segment
+        breach = devices.legal_resistor(kind, width, devices.segment_length(kind, table["kohm"] * 1e3, width, 0))
+        if breach:
+            least = devices.resistor_ohms(kind, width, breach.limit, 0) / 1e3
             refuse("resistors.%s.kohm" % role, "%g kohm is below %.4g kohm, one straight %s segment %g um long"
-                   % (table["kohm"], least, table["kind"], MIN_SEGMENT_UM),
-                   "Use %.4g kohm or more" % legal_figure(least, True))
+                   % (table["kohm"], least, kind, breach.limit), "Use %.4g kohm or more" % legal_figure(least, True))
 
 
 # BIAS

@@ -24,20 +24,44 @@ def device_line(device):
     raise ValueError("netlister has no line for device kind %s" % device.kind)
 
 
+def instance_lines(instance):
+    return ["X%s %s %s" % (copy, " ".join(instance.nets[port] for port in instance.cell.ports), instance.cell.name)
+            for copy, _, _ in instance.copies()]
+
+
 def subcircuit(circuit):
     # A cell that names its isolbox is checked by the kit's KLayout deck alone, whose reader
     # knows kit devices only by element letter (M, D, ...) and never as subcircuit calls.
     letters = any(device.kind == "isolbox" and device.netlisted for device in circuit.devices)
+    if letters and circuit.instances:
+        raise ValueError("%s names an isolbox and places cells, which the kit's deck cannot read" % circuit.name)
     lines = [".subckt %s %s" % (circuit.name, " ".join(circuit.ports))]
     for device in circuit.devices:
         if device.netlisted:
             line = device_line(device)
             lines.append(LETTERS[device.kind] + line[1:] if letters else line)
+    for instance in circuit.instances:
+        lines += instance_lines(instance)
     lines.append(".ends %s" % circuit.name)
     return lines
 
 
+def definitions(circuit, written=None):
+    """Subcircuits of a cell and of every cell that it places, each placed cell before its first user."""
+    written = {} if written is None else written
+    lines = []
+    for instance in circuit.instances:
+        lines += definitions(instance.cell, written)
+    own = subcircuit(circuit)
+    if circuit.name in written:
+        if written[circuit.name] != own:
+            raise ValueError("two different cells are named %s" % circuit.name)
+        return lines
+    written[circuit.name] = own
+    return lines + own + [""]
+
+
 def write(circuit, path):
     text = ["* %s, written by yancap from the design description" % circuit.name, ""]
-    text += subcircuit(circuit)
-    path.write_text("\n".join(text) + "\n")
+    text += definitions(circuit)
+    path.write_text("\n".join(text).rstrip("\n") + "\n")

@@ -1,7 +1,11 @@
+import json
 import os
+import re
 import shutil
 import sys
 import tempfile
+from dataclasses import dataclass
+from decimal import Decimal
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -42,34 +46,59 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
 
 # RULES USED BY THE TILER (um)
-RULES = {
-    "cont.size": 0.16, "cont.space": 0.18, "cont.activ_enclosure": 0.07, "cont.poly_enclosure": 0.07,
-    "cont.poly_to_activ": 0.14, "poly.to_activ": 0.07, "poly.space": 0.18,
-    "Metal1.width": 0.16, "Metal1.space": 0.22,
+# Our own choices and the kit rules that its tech file does not hold. The rest come from KIT_RULES and KIT_MINIMA.
+OUR_RULES = {
+    "Metal1.space": 0.22,
     "Metal2.width": 0.2, "Metal2.space": 0.24,
     "Metal3.width": 0.2, "Metal3.space": 0.24,
     "Metal4.width": 0.2, "Metal4.space": 0.24,
     "Metal5.width": 0.2, "Metal5.space": 0.24,
     "TopMetal1.width": 1.64, "TopMetal1.space": 1.64,
-    "Via1.size": 0.19, "Via1.space": 0.22, "Via1.enclosure": 0.05,
+    "Via1.enclosure": 0.05,
     "Via2.size": 0.19, "Via2.space": 0.22, "Via2.enclosure": 0.05,
     "Via3.size": 0.19, "Via3.space": 0.22, "Via3.enclosure": 0.05,
     "Via4.size": 0.19, "Via4.space": 0.22, "Via4.enclosure": 0.05,
-    "TopVia1.size": 0.42, "TopVia1.space": 0.42, "TopVia1.enclosure": 0.1, "TopVia1.top_enclosure": 0.42,
-    "mim.metal5_enclosure": 0.6, "mim.space": 0.6,
-    "mim.min_side": 1.14,
-    "hv.min_length": 0.45, "hv.min_finger_width": 0.3, "hv.finger_grid": 0.01, "grid": 0.005,
-    "res.min_width": 0.5, "res.min_length": 0.5,
+    "hv.finger_grid": 0.01, "grid": 0.005,
     "ptap.to_nwell": 0.62, "nwell.to_ndiff": 0.62, "nbl.space_other_net": 3.2,
     "nwell.space_other_net": 1.8, "nbl.to_pdiff": 0.5,
     "psd.enclosure": 0.03, "psd.to_ndiff": 0.18, "psd.to_gate": 0.4,
     "tgo.activ_extension": 0.27,
 }
 
+# Rule name and the techParams entry of the kit that holds it, in um
+KIT_RULES = {
+    "cont.size": "Cnt_a", "cont.space": "Cnt_b", "cont.activ_enclosure": "Cnt_c", "cont.poly_enclosure": "Cnt_d",
+    "cont.poly_to_activ": "Cnt_e", "poly.to_activ": "Gat_d", "poly.space": "Gat_b",
+    "Metal1.width": "M1_a",
+    "Via1.size": "V1_a", "Via1.space": "V1_b",
+    "TopVia1.size": "TV1_a", "TopVia1.space": "TV1_b", "TopVia1.enclosure": "TV1_c", "TopVia1.top_enclosure": "TV1_d",
+    "mim.space": "Mim_b", "mim.metal5_enclosure": "Mim_c",
+}
+
+# Rule name and the techParams entry of a device minimum, in m
+KIT_MINIMA = {
+    "mim.min_side": "cmim_minLW",
+    "hv.min_length": "nmosHV_minL", "hv.min_finger_width": "nmosHV_minW",
+    "rppd.min_width": "rppd_minW", "rppd.min_length": "rppd_minL",
+    "rhigh.min_width": "rhigh_minW", "rhigh.min_length": "rhigh_minL",
+}
+
+
+class Rules(dict):
+    """Rule table whose kit entries are read from the kit on first use."""
+
+    def __missing__(self, key):
+        if key in KIT_RULES or key in KIT_MINIMA or key == "res.min_width":
+            return kit_figures().rules[key]
+        raise KeyError(key)
+
+
+RULES = Rules(OUR_RULES)
+
 # DEVICE MODELS
 MODELS = {"nmos_hv": "sg13_hv_nmos", "cmim": "cap_cmim", "rppd": "rppd", "rhigh": "rhigh", "isolbox": "isolbox"}
-SHEET_OHMS = {"rppd": 260.0, "rhigh": 1360.0}
-MIM_FF_PER_UM2 = 1.5
+RESISTOR_KINDS = ("rppd", "rhigh")
+TOLERANCE = 1e-9         # absorbs float error at a limit, far below the 5 nm layout grid
 
 
 class KitError(RuntimeError):
@@ -88,6 +117,101 @@ def kit_root(kit=KIT):
 
 def ngspice_models(kit=KIT):
     return kit_root(kit) / "libs.tech" / "ngspice" / "models"
+
+
+# KIT FIGURES
+TECH_FILE = Path("libs.tech", "klayout", "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
+SCALES = {"": 0, "G": 9, "M": 6, "k": 3, "K": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15, "a": -18}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([A-Za-z]?)")
+# Powers of ten from the kit's SI figures to our units
+UM = 6
+OHM_UM = 6
+FF_PER_UM2 = 3
+FF_PER_UM = 9
+
+
+def kit_number(text, name):
+    """Figure of the tech file in SI units, such as 0.96u, 35e-6, 1.5m or 40p, as an exact Decimal."""
+    if isinstance(text, (int, float)) and not isinstance(text, bool):
+        text = repr(text)
+    match = NUMBER.fullmatch(text.strip()) if isinstance(text, str) else None
+    if match is None or match.group(2) not in SCALES:
+        raise KitError("kit figure %s is %r, not a number with an optional scale letter" % (name, text))
+    return Decimal(match.group(1)).scaleb(SCALES[match.group(2)])
+
+
+def read_tech(path):
+    """techParams table of a kit tech file."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            data = json.load(handle)
+    except OSError as error:
+        raise KitError("cannot read the kit tech file %s (%s)" % (path, error.strerror))
+    except ValueError as error:
+        raise KitError("kit tech file %s is not valid JSON (%s)" % (path, error))
+    params = data.get("techParams") if isinstance(data, dict) else None
+    if not isinstance(params, dict):
+        raise KitError("kit tech file %s holds no techParams table" % path)
+    return params
+
+
+@dataclass(frozen=True)
+class KitFigures:
+    rules: dict             # kit entries of RULES, um
+    sheet_ohms: dict        # per resistor kind, Ohm per square
+    contact_ohm_um: dict    # each head, Ohm um
+    width_growth: dict      # added to the drawn width by the subcircuit, um
+    kappa: dict             # bend correction
+    bend_space: dict        # PCell default ps, um
+    mim_ff_per_um2: float
+    mim_ff_per_um: float    # along the edge
+
+
+def figures_of(params, path):
+    def figure(name, shift=0):
+        if name not in params:
+            raise KitError("kit tech file %s holds no %s" % (path, name))
+        return float(kit_number(params[name], name).scaleb(shift))
+
+    def plain(name):
+        """Layout rules are plain numbers in um; a string would carry a unit we do not expect."""
+        if name in params and not isinstance(params[name], (int, float)):
+            raise KitError("kit rule %s is %r, not a number in um" % (name, params[name]))
+        return figure(name)
+
+    rules = {rule: plain(name) for rule, name in KIT_RULES.items()}
+    rules.update({rule: figure(name, UM) for rule, name in KIT_MINIMA.items()})
+    rules["res.min_width"] = max(rules[kind + ".min_width"] for kind in RESISTOR_KINDS)
+
+    # Per kind as the kit's resistor calculator takes them, with the G2 sheet and width delta
+    def per_kind(pattern, shift=0):
+        return {kind: figure(pattern % kind, shift) for kind in RESISTOR_KINDS}
+
+    return KitFigures(rules=rules, sheet_ohms=per_kind("%sG2_rspec"), contact_ohm_um=per_kind("%s_rzspec", OHM_UM),
+                      width_growth=per_kind("%sG2_lwd", UM), kappa=per_kind("%s_kappa"),
+                      bend_space=per_kind("%s_defPS", UM), mim_ff_per_um2=figure("cmim_caspec", FF_PER_UM2),
+                      mim_ff_per_um=figure("cmim_cpspec", FF_PER_UM))
+
+
+_figures = None
+
+
+def kit_figures(kit=KIT):
+    """Figures of the kit's tech file, read once."""
+    global _figures
+    if _figures is None:
+        path = kit_root(kit) / TECH_FILE
+        _figures = figures_of(read_tech(path), path)
+        RULES.update(_figures.rules)
+    return _figures
+
+
+def __getattr__(name):
+    """Kit figures under the names that the analysis imports."""
+    names = {"SHEET_OHMS": "sheet_ohms", "MIM_FF_PER_UM2": "mim_ff_per_um2", "MIM_FF_PER_UM": "mim_ff_per_um"}
+    if name in names:
+        return getattr(kit_figures(), names[name])
+    raise AttributeError("module %r has no attribute %r" % (__name__, name))
 
 
 _library = None
@@ -168,3 +292,11 @@ def pcell_geometry(kind, params):
             result[layer] = [tuple(round(v, 4) for v in box) for box in boxes]
     _geometry[key] = result
     return result
+
+
+# The kit is read here where it is found. Without it the import still succeeds, so that a description
+# can be refused for its kit, and the first kit figure used raises KitError.
+try:
+    kit_figures()
+except KitError:
+    pass

@@ -1,9 +1,30 @@
 import math
+from dataclasses import dataclass
 
 from .pdk import RULES, VIAS, snap
 
 VIA_LAYERS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+
+# ROUTE STYLES
+@dataclass(frozen=True)
+class Route:
+    metal: str
+    width: float
+
+
+RISER = Route("Metal3", 0.40)       # vertical wires from the column to the channels and resistor rows
+TRACK = Route("Metal2", 0.40)       # horizontal tracks of a channel
+BIAS_LINE = Route("Metal2", 0.60)   # bias lines beside the resistor rows
+
+
+def vertical(circuit, route, net, x, y0, y1):
+    circuit.rect(route.metal, x - route.width / 2, y0, x + route.width / 2, y1, net)
+
+
+def horizontal(circuit, route, net, x0, x1, y):
+    circuit.rect(route.metal, x0, y - route.width / 2, x1, y + route.width / 2, net)
 
 
 def fill_count(length, size, space, margin):
@@ -15,7 +36,8 @@ ARRAY_SPACE = {"Cont": (0.20, 4), "Via1": (0.29, 3), "Via2": (0.29, 3), "Via3": 
 
 
 def cut_array(circuit, layer, x0, y0, x1, y1, size, space, margin, margin_y=None):
-    """Centred array of square cuts inside a box, at least margin from its edges."""
+    """Centred array of square cuts inside a box, at least margin from its edges. A box too small for that
+    takes one centred cut, as a resistor head does."""
     margin_y = margin if margin_y is None else margin_y
     columns = fill_count(x1 - x0, size, space, margin)
     rows = fill_count(y1 - y0, size, space, margin_y)
@@ -34,6 +56,20 @@ def cut_array(circuit, layer, x0, y0, x1, y1, size, space, margin, margin_y=None
             circuit.rect(layer, cx, cy, snap(cx + size), snap(cy + size))
 
 
+def cut_rules(layer):
+    """Size, space and least enclosure of a cut layer. A TopVia1 takes the TopMetal1 enclosure, the wider."""
+    if layer == "Cont":
+        return RULES["cont.size"], RULES["cont.space"], RULES["cont.activ_enclosure"]
+    enclosure = RULES["TopVia1.top_enclosure"] if layer == "TopVia1" else RULES[layer + ".enclosure"]
+    return RULES[layer + ".size"], RULES[layer + ".space"], enclosure
+
+
+def via_cuts(circuit, layer, x0, y0, x1, y1, margin=None, margin_y=None):
+    """Centred array of cuts over a box, of the rule size and space, by default at the least enclosure."""
+    size, space, enclosure = cut_rules(layer)
+    cut_array(circuit, layer, x0, y0, x1, y1, size, space, enclosure if margin is None else margin, margin_y)
+
+
 def via_stack(circuit, x0, y0, x1, y1, bottom, top, net=""):
     """Metal pads from bottom to top metal over one box, with a full via array between each pair."""
     first = STACK.index(bottom)
@@ -41,14 +77,10 @@ def via_stack(circuit, x0, y0, x1, y1, bottom, top, net=""):
     for index in range(first, last + 1):
         circuit.rect(STACK[index], x0, y0, x1, y1, net)
     for index in range(first, last):
-        via = VIAS[STACK[index]]
-        margin = RULES[via + ".enclosure"]
-        if via == "TopVia1":
-            margin = RULES["TopVia1.top_enclosure"]
-        cut_array(circuit, via, x0, y0, x1, y1, RULES[via + ".size"], RULES[via + ".space"], margin)
+        via_cuts(circuit, VIAS[STACK[index]], x0, y0, x1, y1)
 
 
-def channel(circuit, pins, y_top, pitch, width, layer="Metal2", riser="Metal3"):
+def channel(circuit, pins, y_top, pitch, width, layer=TRACK.metal, riser=RISER.metal):
     """Route each net between a pin above and a pin below the channel on a horizontal track of its own.
 
     pins holds (net, x_above, x_below). Every riser sits on an x of its own, at least one
@@ -66,6 +98,5 @@ def channel(circuit, pins, y_top, pitch, width, layer="Metal2", riser="Metal3"):
         circuit.rect(riser, x_above - half, y - half, x_above + half, y_top, net)
         circuit.rect(riser, x_below - half, y_bottom, x_below + half, y + half, net)
         for x in sorted({x_above, x_below}):
-            cut_array(circuit, VIAS[layer], x - half, y - half, x + half, y + half,
-                      RULES[VIAS[layer] + ".size"], RULES[VIAS[layer] + ".space"], RULES[VIAS[layer] + ".enclosure"])
+            via_cuts(circuit, VIAS[layer], x - half, y - half, x + half, y + half)
     return y_bottom

@@ -173,7 +173,7 @@ def read_wells(path):
 # COMPARISON WITH THE DESIGN
 def expected_wells(circuit):
     return [Well(device.nets[0], device.nets[1], device.params["l"], device.params["w"])
-            for device in circuit.devices if device.kind == "isolbox"]
+            for device in circuit.flat().devices if device.kind == "isolbox"]
 
 
 def check_wells(wells, expected):

@@ -1,4 +1,4 @@
-dtc_cell_32 junction capacitance of each isolbox at the operating point
+{cell} junction capacitance of each isolbox at the operating point
 
 * The two-tone study of the wells reads its linear capacitors from this deck, at the bias of
 * benches/twotone.sp with both tones at zero.
@@ -13,7 +13,8 @@ dtc_cell_32 junction capacitance of each isolbox at the operating point
 .param vdd=3.3 vddl=1.2 sd_off=2.4 on=1
 
 * DEVICE UNDER TEST
-xdut A B G SD 0 VDDH dtc_cell_32
+* {cell} is a cell of the registry: yancap build names it in its copy under build/benches, the runners in theirs.
+xdut A B G SD 0 VDDH {cell}
 
 * START OF THE OPERATING POINT
 .nodeset v(xdut.body1)=0 v(xdut.body2)=0 v(xdut.body3)=0 v(xdut.body4)=0

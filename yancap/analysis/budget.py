@@ -7,12 +7,11 @@ from dataclasses import dataclass, fields
 from pathlib import Path
 
 from .. import description as design_description
-from .. import pdk
-from ..cells.unit import dtc_cell
+from .. import drawn, pdk, registry
 from ..pdk import SHEET_OHMS
 from ..primitives.devices import RES_CONTACT_OHM_UM, RES_KAPPA, RES_WIDTH_GROWTH, mim_capacitance
 from . import comb
-from .switch_sim import SimulationError, read_report
+from .ngspice import SimulationError, read_report
 
 FREQUENCY_HZ = 2e9
 Q_TOLERANCE = 0.10
@@ -339,55 +338,52 @@ def one_value(devices, key, what):
     return values.pop()
 
 
-def resistors_by_line(circuit, sheet_ohms):
-    """The chain model of each role and the number of chains of each role.
+def resistors_by_line(values, sheet_ohms):
+    """The chain model of each role and the number of chains of each role, from a cell's drawn values.
 
-    A chain is every resistor device of one name before its last _, from a cell node to a bias line.
+    A chain runs from a cell node to a bias line, and the line that it reaches names its role.
     """
     lines = {"G": "gate", "VSS": "body", "SD": "stack", "VDDH": "ring"}
-    chains = {}
-    for device in circuit.devices:
-        if device.kind in ("rppd", "rhigh"):
-            chains.setdefault(device.name.rsplit("_", 1)[0], []).append(device)
     found = {}
-    for name, segments in sorted(chains.items()):
-        ends = Counter(net for segment in segments for net in segment.nets[:2])
+    for chain in values["resistors"]:
+        segments = chain["segments"]
+        ends = Counter(net for segment in segments for net in segment["nets"][:2])
         outer = sorted(net for net, count in ends.items() if count == 1)
         inner = [net for net, count in ends.items() if count == 2]
         line = [net for net in outer if net in lines]
         if len(outer) != 2 or len(line) != 1 or len(inner) != len(segments) - 1 or len(ends) != len(segments) + 1:
             raise BudgetError("%s is not one chain from a node to a bias line: its ends are %s"
-                              % (name, " ".join(sorted(ends))))
-        found.setdefault(lines[line[0]], []).append(segments)
+                              % (chain["name"], " ".join(sorted(ends))))
+        found.setdefault(lines[line[0]], []).append([dict(segment, kind=chain["kind"]) for segment in segments])
     models = {}
     for role in lines.values():
         if role not in found:
             raise BudgetError("the cell has no %s resistor" % role)
         segments = [segment for chain in found[role] for segment in chain]
-        geometry = one_value(segments, lambda device: (device.kind, device.params["w"], device.params["l"],
-                                                       device.params["b"]), "%s segment size" % role)
+        geometry = one_value(segments, lambda segment: (segment["kind"], segment["w_um"], segment["l_um"],
+                                                        segment["bends"]), "%s segment size" % role)
         count = one_value(found[role], len, "%s chain length" % role)
         models[role] = Chain(poly_resistor(*geometry, sheet_ohms=sheet_ohms), count)
     return models, {role: len(chains) for role, chains in found.items()}
 
 
-def design_cells(circuit, device_figures, vddh, sheet_ohms=None, comb_ohms=0.0):
-    """The OnCell and SettleCell of a unit cell, from the compiler's circuit and one device's kit figures."""
-    switches = [device for device in circuit.devices if device.kind == "nmos_hv"]
-    units = [device for device in circuit.devices if device.name in ("CU1", "CU2")]
-    wells = [device for device in circuit.devices if device.kind == "isolbox"]
+def design_cells(values, device_figures, vddh, sheet_ohms=None, comb_ohms=0.0):
+    """The OnCell and SettleCell of a unit cell, from its drawn values and one device's kit figures."""
+    switches = values["switches"]
+    units = [record for record in values["capacitors"] if record["role"] == "unit"]
+    wells = values["wells"]
     if not switches or len(units) != 2 or len(wells) != len(switches):
         raise BudgetError("%s is not a unit cell: %d switches, %d unit capacitors, %d wells"
-                          % (circuit.name, len(switches), len(units), len(wells)))
-    width = one_value(switches, lambda device: device.params["w"], "switch width")
-    fingers = one_value(switches, lambda device: device.params["ng"], "finger count")
+                          % (values["cell"], len(switches), len(units), len(wells)))
+    width = one_value(switches, lambda record: record["w_um"], "switch width")
+    fingers = one_value(switches, lambda record: record["fingers"], "finger count")
     if (figure(device_figures, "width_um"), figure(device_figures, "fingers")) != (width, fingers):
         raise BudgetError("the device figures are for %g um in %g fingers, and the cell has %g um in %g"
                           % (device_figures["width_um"], device_figures["fingers"], width, fingers))
-    unit = one_value(units, lambda device: mim_capacitance(device.params["w"], device.params["l"]), "C_U") * 1e-15
-    well, substrate = isolbox_capacitance(*one_value(wells, lambda device: (device.params["l"], device.params["w"]),
+    unit = one_value(units, lambda record: mim_capacitance(record["w_um"], record["l_um"]), "C_U") * 1e-15
+    well, substrate = isolbox_capacitance(*one_value(wells, lambda record: (record["l_um"], record["w_um"]),
                                                      "well size"), checked("design", "vddh", vddh))
-    resistors, counts = resistors_by_line(circuit, sheet_ohms)
+    resistors, counts = resistors_by_line(values, sheet_ohms)
     devices = len(switches)
     expected = {"gate": devices, "body": devices, "ring": devices, "stack": devices + 1}
     if counts != expected:
@@ -436,6 +432,7 @@ def main(argv=None):
     parser.add_argument("--settle", type=Path, default=Path("build/sim/cell_settle/report.txt"))
     parser.add_argument("--sheet-ohms", type=float, default=None,
                         help="sheet resistance of the bias resistors, in place of the kit's typical one")
+    parser.add_argument("--drawn", type=Path, help="drawn values of the unit cell (default: the build's)")
     parser.add_argument("--extracted", type=Path,
                         help="rc extraction of the cell that --cv and --settle ran on, for its comb resistance")
     arguments = parser.parse_args(argv)
@@ -447,7 +444,8 @@ def main(argv=None):
             comb_ohms, hand_comb_ohms = stack_combs(arguments.extracted, design)
             print("comb_extracted_ohm = %.4g" % comb_ohms)
             print("comb_hand_ohm = %.4g" % hand_comb_ohms)
-        on, settle = design_cells(dtc_cell(design), device, design["bias"]["vddh"], arguments.sheet_ohms, comb_ohms)
+        values = drawn.load(arguments.drawn or registry.cell_inputs("unit")[0])
+        on, settle = design_cells(values, device, design["bias"]["vddh"], arguments.sheet_ohms, comb_ohms)
         admittance, losses = on_solution(on)
         q_budget = admittance.imag / admittance.real
         tau_budget = settle_tau(settle) * 1e9
@@ -471,7 +469,7 @@ def main(argv=None):
         else:
             print("no comparison: the benches run at the kit's typical sheet resistance")
     except (BudgetError, SimulationError, design_description.DescriptionError, comb.CombError,
-            pdk.KitError) as error:
+            pdk.KitError, drawn.DrawnError, registry.RegistryError) as error:
         print("budget: %s" % error, file=sys.stderr)
         return 1
     return 0

@@ -3,11 +3,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import description
-from .switch_sim import ROOT, SimulationError, run as run_deck
+from .. import description, registry
+from .ngspice import ROOT, SimulationError, run_deck
 
 DEVICES = 4
-CELL = "dtc_cell_32"
 ECHO_TOLERANCE = 1e-6           # relative, for the geometry a deck prints back
 
 
@@ -101,10 +100,10 @@ def run(name, folder, netlist=None, wells=None, design=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m yancap.analysis.cell_sim",
-                                     description="benches of the unit cell %s at tt" % CELL)
+                                     description="benches of the unit cell at tt")
     parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--netlist", type=Path, default=Path("build/netlist/%s.spice" % CELL))
-    parser.add_argument("--wells", type=Path, default=Path("build/pex/%s.wells.spice" % CELL))
+    parser.add_argument("--netlist", type=Path, help="default: the unit cell of the build's cell registry")
+    parser.add_argument("--wells", type=Path, help="default: the wells include of that cell")
     parser.add_argument("--design", type=Path, default=Path("designs/dtc8.toml"),
                         help="description whose switch device the device bench draws")
     parser.add_argument("--run", type=Path, help="run folder (default build/sim/ and the deck's name)")
@@ -112,8 +111,10 @@ def main(argv=None):
     folder = arguments.run or Path("build/sim") / BENCHES[arguments.bench].deck.stem
     try:
         design = description.load(arguments.design) if BENCHES[arguments.bench].switch else None
-        run(arguments.bench, folder, arguments.netlist, arguments.wells, design)
-    except (SimulationError, description.DescriptionError) as error:
+        netlist, wells = (None, None) if BENCHES[arguments.bench].switch else \
+            registry.chosen_inputs(arguments.netlist, arguments.wells, "unit")
+        run(arguments.bench, folder, netlist, wells, design)
+    except (SimulationError, description.DescriptionError, registry.RegistryError) as error:
         print("cell_sim: %s" % error, file=sys.stderr)
         return 1
     for line in (folder / "report.txt").read_text().partition("\n\n")[2].splitlines():

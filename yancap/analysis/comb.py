@@ -7,11 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import pdk
+from .. import pdk, registry
 from ..description import LEAST_STRAP_SHARE, TOLERANCE, DescriptionError, load
 from ..primitives.switch_column import SwitchColumn, node_names
 
-CELL = "dtc_cell_32"
 LIMIT = 1.5              # extracted over hand, either way, beyond which the figure needs an explanation
 MATCH_UM = 1e-9          # shapes that meet within this are taken to meet
 
@@ -159,7 +158,8 @@ def spice_number(word):
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
-def read_extracted(path, cell=CELL):
+def read_extracted(path, cell=None):
+    """Resistors and devices of the one subcircuit of an extraction, which must be the cell named if one is."""
     try:
         lines = Path(path).read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
@@ -172,8 +172,11 @@ def read_extracted(path, cell=CELL):
         head = words[0].lower()
         where = "%s line %d" % (path, number)
         if head == ".subckt":
-            if len(words) < 2 or words[1].lower() != cell.lower():
+            if inside:
+                raise CombError("%s: a second subcircuit, where an extraction holds one" % where)
+            if len(words) < 2 or (cell is not None and words[1].lower() != cell.lower()):
                 raise CombError("%s: a subcircuit other than %s" % (where, cell))
+            cell = words[1]
             inside = True
         elif head == ".ends":
             ended = inside
@@ -473,8 +476,8 @@ def compare(netlist, description, device=1, sheets=None):
     return rows, (drain, source, body), sheets
 
 
-def report(rows, device, limit=LIMIT):
-    lines = ["M%d of %s: extracted against hand figures, limit %.2f either way" % (device, CELL, limit),
+def report(rows, device, limit=LIMIT, cell="the unit cell"):
+    lines = ["M%d of %s: extracted against hand figures, limit %.2f either way" % (device, cell, limit),
              "%-22s %-6s %13s %9s %7s  %-7s %9s %7s" % ("figure", "net", "extracted_ohm", "hand_ohm", "ratio",
                                                       "verdict", "magic_ohm", "ratio")]
     beyond = []
@@ -509,17 +512,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m yancap.analysis.comb",
         description="source, drain and body resistance of one switch device: extracted against hand figures")
-    parser.add_argument("--netlist", type=Path, default=Path("build/extracted/%s.spice" % CELL),
-                        help="rc extraction of %s by signoff extract" % CELL)
+    parser.add_argument("--netlist", type=Path,
+                        help="rc extraction by signoff extract (default: the build's saved one of the unit cell)")
     parser.add_argument("--description", type=Path, default=Path("designs/dtc8.toml"))
     parser.add_argument("--device", type=int, default=1, help="M1 is the device at A")
     parser.add_argument("--limit", type=float, default=LIMIT)
     arguments = parser.parse_args(argv)
     try:
-        netlist = read_extracted(arguments.netlist)
+        path = arguments.netlist or Path("build/pex/extracted") / ("%s.spice" % registry.built_name("unit"))
+        netlist = read_extracted(path)
         rows, (drain, source, body), sheets = compare(netlist, load(arguments.description), arguments.device)
-        lines, beyond = report(rows, arguments.device, arguments.limit)
-    except (CombError, DescriptionError, pdk.KitError) as error:
+        lines, beyond = report(rows, arguments.device, arguments.limit, path.stem)
+    except (CombError, DescriptionError, pdk.KitError, registry.RegistryError) as error:
         print("comb: %s" % error, file=sys.stderr)
         return 2
     print("\n".join(geometry_lines((drain, source), body, sheets) + lines))

@@ -1,45 +1,35 @@
 import argparse
-import itertools
 import math
-import re
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .wrdata import read_columns
-
+from .. import drawn, registry
 from .. import wells as well_files
-from .switch_sim import ROOT, SimulationError, read_report, run as run_deck
+from .ngspice import ROOT, SimulationError, read_report, run_deck
+from .volterra import (FREQUENCY_TOLERANCE_HZ, TERMINALS, DeviceGrid, Network, Response, VolterraError,
+                       device_element, fit_junction, im3_figures, junction_element, source_emf)
+from .wrdata import read_columns
 
 SWEEP_BENCH = ROOT / "benches" / "cv_sweep.sp"
 NETWORK_BENCH = ROOT / "benches" / "cv_network.sp"
-CELL = "dtc_cell_32"
 STATES = ("off", "on")
 DEVICES = 4
 DEFAULT_PAV_DBM = 4.0           # the pav_dbm of twotone.sp
 # IM3 of the two methods differs by under 0.9 dB at 4 and 10 dBm, and a factor of 2 in IM3 power is 3.01 dB.
 TOLERANCE_DB = 1.5              # against the two-tone transient, each product and state
 
-# FITS
+# SWEEPS
 # Each sweep spans the peak two-tone swing of its element at the available power, as the first-order
 # solution of the network gives it. The devices' C is not smooth where the drain meets the source
 # voltage, so their IM3 does not follow a Taylor series and a fit narrower than the swing overstates it.
-# Each C and G entry of a device grid (5 levels on each axis) gets a polynomial of total degree 4, and
-# each well junction's C(v) (21 points) one of degree 4. Only value, slope and curvature at the bias
-# enter the IM3, and the two orders above them keep those from bending with the span.
-GRID_ORDER = 4
-CURVE_ORDER = 4
 SPAN_STEP_V = 0.01
 SPAN_FLOOR_V = 0.02
 # Beyond these the OFF channel opens, the ON junctions at 0 V conduct, or a well nears 0 V.
 SPAN_LIMITS_V = {"off": 1.0, "on": 0.3, "well": 2.0}
 AXES = ("drain", "source", "body")
-SYMMETRY_TOLERANCE = 0.01       # of the largest slope, between dG_ij/dx_k and dG_ik/dx_j
-BAND_HZ = 2e9
 BIAS_TOLERANCE_V = 0.02         # centre of a sweep against the cell's own operating point
-FREQUENCY_TOLERANCE_HZ = 1.0
 GEOMETRY_TOLERANCE = 1e-6       # relative, the sweep deck's printed sizes against the cell's
 SPAN_MATCH_TOLERANCE_V = 1e-6   # sweep span against the one the swing asks for
 POWER_MATCH_TOLERANCE_DB = 1e-6  # power of a two-tone report against the figure's
@@ -51,7 +41,6 @@ WELL_FILE = "cv_sweep_wells.txt"
 NETWORK_FILES = {"off": "cv_network_off.txt", "on": "cv_network_on.txt"}
 REPORT = "report.txt"
 
-TERMINALS = ("d", "s", "b")
 JUNCTIONS = ("pwell", "nbl")
 GRID_COLUMNS = (("point", "gate", "drain", "source", "body")
                 + tuple("y_%s_%s_%s" % (driven, into, part)
@@ -69,198 +58,16 @@ NETWORK_CONFIRMATIONS = ("wells check passed: off", "levels check passed: off",
                          "wells check passed: on", "levels check passed: on")
 TWOTONE_FIGURES = ("state_on", "p_av_dbm", "p_im3_low_dbm", "p_im3_high_dbm", "p_im3_dbm")
 
-SWITCH_LINE = re.compile(r"X(M\d+) (\S+) (\S+) (\S+) (\S+) sg13_hv_nmos w=(\S+)u l=(\S+)u ng=(\d+) m=1")
 
 
 class CvPolyError(ValueError):
     pass
 
 
-def dbm(watts):
-    if not watts > 0:
-        raise CvPolyError("a power of %r W has no level in dBm" % watts)
-    return 10 * math.log10(watts / 1e-3)
-
-
-def source_emf(pav_dbm, resistance):
-    """Peak EMF of a source of this resistance that makes pav_dbm available."""
-    return math.sqrt(8 * resistance * 1e-3 * 10 ** (pav_dbm / 10))
-
-
-def iip3_dbm(pav_dbm, im3_dbm):
-    return pav_dbm + (pav_dbm - im3_dbm) / 2
-
-
-def larger_product(low_dbm, high_dbm):
-    """(level, "low" or "high") of the larger IM3 product; the lower product wins a tie."""
-    if high_dbm > low_dbm:
-        return high_dbm, "high"
-    return low_dbm, "low"
-
-
-def agreement(figure_dbm, reference_dbm, tolerance_db=TOLERANCE_DB, name="im3"):
-    """Difference in dB of a figure from its reference, which must lie within the tolerance."""
-    for label, value in (("figure", figure_dbm), ("reference", reference_dbm), ("tolerance", tolerance_db)):
-        if value is None or isinstance(value, bool) or not math.isfinite(value):
-            raise CvPolyError("%s: the %s %r is not a finite number" % (name, label, value))
-    difference = figure_dbm - reference_dbm
-    if abs(difference) > tolerance_db:
-        raise CvPolyError("%s: %.2f dBm against %.2f dBm, %+.2f dB apart, more than %.2f dB"
-                          % (name, figure_dbm, reference_dbm, difference, tolerance_db))
-    return difference
-
-
 # TABLES
 def read_table(path, columns, minimum_rows=1):
     """Columns of an ngspice wrdata file (wr_vecnames, wr_singlescale), which must be exactly these."""
     return read_columns(path, columns, CvPolyError, exact=True, minimum_rows=minimum_rows, label="table")
-
-
-# POLYNOMIAL FITS
-def monomials(variables, order):
-    """Exponent tuples of every monomial up to the total degree, constant first."""
-    found = []
-    for degree in range(order + 1):
-        for combination in itertools.combinations_with_replacement(range(variables), degree):
-            found.append(tuple(combination.count(variable) for variable in range(variables)))
-    return found
-
-
-def fit_polynomial(offsets, values, order):
-    """Value, gradient and Hessian at zero offset of a least-squares polynomial of total degree order.
-
-    offsets holds one row of coordinates per point. The fit needs order + 1 levels on every axis and
-    at least one point more than it has coefficients.
-    """
-    offsets = np.asarray(offsets, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if offsets.ndim != 2 or values.ndim != 1:
-        raise CvPolyError("a fit takes one row of coordinates and one value per point")
-    if order < 2:
-        raise CvPolyError("a fit of order %d has no curvature" % order)
-    if offsets.shape[0] != len(values):
-        raise CvPolyError("%d points and %d values" % (offsets.shape[0], len(values)))
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(values))):
-        raise CvPolyError("the points to fit hold a value that is not finite")
-    terms = monomials(offsets.shape[1], order)
-    if len(values) < len(terms) + 1:
-        raise CvPolyError("%d points are too few for a fit of order %d in %d variables, which needs at least %d"
-                          % (len(values), order, offsets.shape[1], len(terms) + 1))
-    for axis in range(offsets.shape[1]):
-        levels = len(np.unique(np.round(offsets[:, axis], 12)))
-        if levels < order + 1:
-            raise CvPolyError("axis %d holds %d levels, too few for a fit of order %d" % (axis, levels, order))
-
-    # Offsets are scaled to about 1, so that the least-squares matrix is well conditioned.
-    scale = np.max(np.abs(offsets), axis=0)
-    scale[scale == 0] = 1
-    scaled = offsets / scale
-    matrix = np.stack([np.prod(scaled ** np.array(term), axis=1) for term in terms], axis=1)
-    coefficients, _, rank, _ = np.linalg.lstsq(matrix, values, rcond=None)
-    if rank < len(terms):
-        raise CvPolyError("the points do not determine a fit of order %d" % order)
-
-    variables = offsets.shape[1]
-    gradient = np.zeros(variables)
-    hessian = np.zeros((variables, variables))
-    for coefficient, term in zip(coefficients, terms):
-        degree = sum(term)
-        if degree == 1:
-            axis = term.index(1)
-            gradient[axis] = coefficient / scale[axis]
-        elif degree == 2:
-            axes = [axis for axis in range(variables) for _ in range(term[axis])]
-            first, second = axes
-            value = coefficient / (scale[first] * scale[second])
-            if first == second:
-                hessian[first, first] = 2 * value
-            else:
-                hessian[first, second] = hessian[second, first] = value
-    return coefficients[0], gradient, hessian
-
-
-# ELEMENTS
-@dataclass(frozen=True)
-class Element:
-    """A weakly nonlinear element of n coordinates x, with an injected current for each.
-
-    Injection i draws I_i(x) + sum_j K_ij(x) dx_j/dt. The conductance G = dI/dx and the capacitance K
-    are expanded about the bias: capacitance_slope[i, j, k] is dK_ij/dx_k and capacitance_curvature
-    [i, j, k, l] the second derivative, and conductance_slope and conductance_curvature the same for G.
-    The linear parts are in the network. K is dQ/dx where the element is one charge, and then its slope
-    is symmetric in j and k. Behind a device's internal resistances it is not, so no symmetry is assumed.
-    """
-    name: str
-    columns: tuple
-    capacitance: np.ndarray         # K at the bias, for reporting
-    capacitance_slope: np.ndarray
-    capacitance_curvature: np.ndarray
-    conductance_slope: np.ndarray
-    conductance_curvature: np.ndarray
-
-    def __post_init__(self):
-        size = len(self.columns)
-        shapes = {"capacitance": 2, "capacitance_slope": 3, "capacitance_curvature": 4,
-                  "conductance_slope": 3, "conductance_curvature": 4}
-        for field, rank in shapes.items():
-            if np.shape(getattr(self, field)) != (size,) * rank:
-                raise CvPolyError("%s: %s must be of shape %s" % (self.name, field, (size,) * rank))
-
-
-def capacitor(name, column, capacitance, slope, curvature):
-    """A two-terminal capacitor with C(v) = capacitance + slope v + curvature v^2 / 2."""
-    return Element(name, (column,), np.array([[capacitance]]), np.array([[[slope]]]),
-                   np.array([[[[curvature]]]]), np.zeros((1, 1, 1)), np.zeros((1, 1, 1, 1)))
-
-
-@dataclass(frozen=True)
-class Junction:
-    """C(v) = c0 (1 + a1 v + a2 v^2) about the bias, with v the change of the reverse voltage."""
-    bias_volts: float
-    c0: float
-    a1: float
-    a2: float
-
-
-def fit_junction(volts, farads, order=CURVE_ORDER):
-    """Polynomial of a junction's C against its reverse voltage, about the centre of the sweep."""
-    volts = np.asarray(volts, dtype=float)
-    if len(volts) == 0:
-        raise CvPolyError("the junction sweep is empty")
-    bias = float(np.median(volts))
-    c0, gradient, hessian = fit_polynomial((volts - bias)[:, None], farads, order)
-    if not c0 > 0:
-        raise CvPolyError("the junction has C of %r F at %.3f V, not a capacitance" % (c0, bias))
-    return Junction(bias, c0, gradient[0] / c0, hessian[0, 0] / (2 * c0))
-
-
-def junction_element(name, column, junction):
-    return capacitor(name, column, junction.c0, junction.c0 * junction.a1, 2 * junction.c0 * junction.a2)
-
-
-def symmetric(tensor, name, scale):
-    """The tensor averaged over the orders of its derivative indices (all but the first).
-
-    The DC current of a device is one function of its coordinates, so the slopes of G are symmetric
-    already. An asymmetry larger than the tolerance, taken of scale, means that the grid is garbled,
-    and it fails.
-    """
-    axes = range(1, tensor.ndim)
-    orders = list(itertools.permutations(axes))
-    averaged = sum(np.transpose(tensor, (0,) + order) for order in orders) / len(orders)
-    asymmetry = np.max(np.abs(tensor - averaged))
-    if asymmetry > SYMMETRY_TOLERANCE * scale:
-        raise CvPolyError("%s is not symmetric in its derivatives (%.3g of the element's largest)"
-                          % (name, asymmetry / scale))
-    return averaged
-
-
-@dataclass(frozen=True)
-class DeviceGrid:
-    gate: float
-    centre: np.ndarray          # drain, source, body at the centre of the grid
-    offsets: np.ndarray         # (points, 3)
-    admittance: np.ndarray      # (points, into, driven), complex
 
 
 def read_grid(path):
@@ -285,61 +92,6 @@ def read_grid(path):
             admittance[:, into_index, driven_index] = (table["y_%s_%s_re" % (driven, into)]
                                                        + 1j * table["y_%s_%s_im" % (driven, into)])
     return DeviceGrid(float(gates[0]), centre, levels - centre, admittance)
-
-
-def device_element(name, columns, grid, probe_hz, order=GRID_ORDER):
-    """Tensors of one device from its grid, where Y = G + j omega K at a frequency far below its RC corners."""
-    omega = 2 * math.pi * probe_hz
-    size = len(TERMINALS)
-    capacitance = np.zeros((size, size))
-    tensors = {key: np.zeros((size,) * rank) for key, rank in (("capacitance_slope", 3), ("capacitance_curvature", 4),
-                                                               ("conductance_slope", 3), ("conductance_curvature", 4))}
-    for into in range(size):
-        for driven in range(size):
-            entry = grid.admittance[:, into, driven]
-            value, gradient, hessian = fit_polynomial(grid.offsets, entry.imag / omega, order)
-            capacitance[into, driven] = value
-            tensors["capacitance_slope"][into, driven] = gradient
-            tensors["capacitance_curvature"][into, driven] = hessian
-            _, gradient, hessian = fit_polynomial(grid.offsets, entry.real, order)
-            tensors["conductance_slope"][into, driven] = gradient
-            tensors["conductance_curvature"][into, driven] = hessian
-    # The OFF leakage is far too small to matter and its slopes are as rough as its fit, so the
-    # symmetry of G is judged against the whole element's current at the band, G or omega K.
-    band = 2 * math.pi * BAND_HZ
-    for key, reactive in (("conductance_slope", "capacitance_slope"),
-                          ("conductance_curvature", "capacitance_curvature")):
-        scale = max(np.max(np.abs(tensors[key])), band * np.max(np.abs(tensors[reactive])))
-        tensors[key] = symmetric(tensors[key], "%s %s" % (name, key), scale)
-    return Element(name, tuple(columns), capacitance, **tensors)
-
-
-# NETWORK
-@dataclass(frozen=True)
-class Response:
-    """The cell at one frequency: coordinates for 1 V of source EMF, for 1 A in each injection
-    (transfer[:, j]), and the current into the source resistance for 1 A in each injection."""
-    source: np.ndarray
-    transfer: np.ndarray
-    delivered: np.ndarray
-
-    def conjugate(self):
-        return Response(self.source.conj(), self.transfer.conj(), self.delivered.conj())
-
-
-@dataclass(frozen=True)
-class Network:
-    columns: tuple
-    resistance: float
-    responses: dict                 # Hz -> Response
-    operating_point: dict           # coordinate -> volts
-
-    def at(self, hz):
-        """The response at a frequency, which may be negative for a difference product."""
-        for known, response in self.responses.items():
-            if abs(known - abs(hz)) <= FREQUENCY_TOLERANCE_HZ:
-                return response if hz > 0 else response.conjugate()
-        raise CvPolyError("the network holds no response at %.6g Hz" % abs(hz))
 
 
 def read_network(path, resistance):
@@ -376,118 +128,42 @@ def read_network(path, resistance):
     return Network(COORDINATES, resistance, responses, operating_point)
 
 
-# THIRD-ORDER INTERMODULATION
-def intermodulation(network, elements, emf, main_hz, other_hz):
-    """Current into the source resistance at 2 main - other, for two tones of peak EMF emf.
-
-    The formula is the third-order Volterra solution by the method of nonlinear currents: expanding
-    each element's current about the bias and collecting phasors at 2 main - other, the cubic terms in
-    the first-order coordinates (A at main, B at other) and the cross terms of A and B* with the
-    second-order coordinates (E at main - other and F at 2 main, which the square-law currents drive
-    through the linear network) give a current at each element, and the network's transfers to the
-    source resistance add them up. For a capacitor C(v) = C0 + C1 v + C2 v^2 / 2 alone in a one-port
-    this is the textbook H(w3) jw3 [(1/8) C2 A A B* + (1/2) C1 (A E + B* F)].
-    """
-    positions = {name: index for index, name in enumerate(network.columns)}
-    for element in elements:
-        unknown = [column for column in element.columns if column not in positions]
-        if unknown:
-            raise CvPolyError("%s: no coordinate %s in the network" % (element.name, ", ".join(unknown)))
-    indices = [[positions[column] for column in element.columns] for element in elements]
-    size = len(network.columns)
-
-    main, other = 2j * math.pi * main_hz, 2j * math.pi * other_hz      # j omega
-    difference, harmonic = main - other, 2 * main
-    first = network.at(main_hz).source * emf
-    second = network.at(other_hz).source * emf
-
-    # SECOND ORDER
-    # The capacitive current is K1_ijk x_k dx_j/dt and the conductive one (1/2) G1_ijk x_j x_k.
-    harmonic_injection = np.zeros(size, dtype=complex)
-    difference_injection = np.zeros(size, dtype=complex)
-    for element, index in zip(elements, indices):
-        a, b = first[index], second[index].conj()
-        capacitive, conductive = element.capacitance_slope, element.conductance_slope
-        harmonic_injection[index] += (0.5 * main * np.einsum("ijk,j,k->i", capacitive, a, a)
-                                      + 0.25 * np.einsum("ijk,j,k->i", conductive, a, a))
-        difference_injection[index] += (0.5 * (main * np.einsum("ijk,j,k->i", capacitive, a, b)
-                                               - other * np.einsum("ijk,j,k->i", capacitive, b, a))
-                                        + 0.5 * np.einsum("ijk,j,k->i", conductive, a, b))
-    at_harmonic = network.at(2 * main_hz).transfer @ harmonic_injection
-    at_difference = network.at(main_hz - other_hz).transfer @ difference_injection
-
-    # THIRD ORDER
-    injection = np.zeros(size, dtype=complex)
-    for element, index in zip(elements, indices):
-        a, b = first[index], second[index].conj()
-        e, f = at_difference[index], at_harmonic[index]
-        capacitive, conductive = element.capacitance_slope, element.conductance_slope
-        curved, bent = element.capacitance_curvature, element.conductance_curvature
-        cubic = 0.125 * (main * (np.einsum("ijkl,j,k,l->i", curved, a, a, b)
-                                 + np.einsum("ijkl,j,k,l->i", curved, a, b, a))
-                         - other * np.einsum("ijkl,j,k,l->i", curved, b, a, a))
-        cross = 0.5 * (difference * np.einsum("ijk,j,k->i", capacitive, e, a)
-                       + main * np.einsum("ijk,j,k->i", capacitive, a, e)
-                       + harmonic * np.einsum("ijk,j,k->i", capacitive, f, b)
-                       - other * np.einsum("ijk,j,k->i", capacitive, b, f))
-        conduction = (0.125 * np.einsum("ijkl,j,k,l->i", bent, a, a, b)
-                      + 0.5 * (np.einsum("ijk,j,k->i", conductive, a, e) + np.einsum("ijk,j,k->i", conductive, b, f)))
-        injection[index] += cubic + cross + conduction
-    return network.at(2 * main_hz - other_hz).delivered @ injection
-
-
-def im3_figures(network, elements, pav_dbm, f1_hz, f2_hz):
-    """IM3 delivered into the source at 2 f1 - f2 and 2 f2 - f1, the larger, and IIP3 from it."""
-    if not 0 < f1_hz < f2_hz < 2 * f1_hz:
-        raise CvPolyError("the tones must run 0 < f1 < f2 < 2 f1")
-    emf = source_emf(pav_dbm, network.resistance)
-    figures = {}
-    for name, main, other in (("low", f1_hz, f2_hz), ("high", f2_hz, f1_hz)):
-        current = intermodulation(network, elements, emf, main, other)
-        figures["im3_%s_dbm" % name] = dbm(abs(current) ** 2 * network.resistance / 2)
-    figures["im3_dbm"], _ = larger_product(figures["im3_low_dbm"], figures["im3_high_dbm"])
-    figures["iip3_dbm"] = iip3_dbm(pav_dbm, figures["im3_dbm"])
-    return figures
-
-
 # THE CELL
 def cell_geometry(netlist, wells):
-    """Switch and well sizes of the cell, which must have four equal switches and four equal wells."""
-    netlist = Path(netlist)
-    if not netlist.is_file():
+    """Switch and well sizes of the cell from its drawn values, which must hold four equal switches and four
+    equal wells, and the wells include must join the same wells at the same size."""
+    if not Path(netlist).is_file():
         raise CvPolyError("netlist %s not found" % netlist)
-    switches = {}
-    for line in netlist.read_text().splitlines():
-        match = SWITCH_LINE.fullmatch(line.strip())
-        if match:
-            switches[match.group(1)] = match.groups()[1:]
-    expected = {"M%d" % index: ("n%d" % (index - 1), "g%d" % index, "n%d" % index, "body%d" % index)
-                for index in range(1, DEVICES + 1)}
-    if sorted(switches) != sorted(expected):
-        raise CvPolyError("%s holds switches %s, and the benches expect %s"
-                          % (netlist, ", ".join(sorted(switches)) or "none", ", ".join(sorted(expected))))
-    for name, nets in expected.items():
-        if switches[name][:4] != nets:
-            raise CvPolyError("%s: %s joins %s, and the benches expect %s"
-                              % (netlist, name, " ".join(switches[name][:4]), " ".join(nets)))
-    sizes = {switch[4:] for switch in switches.values()}
-    if len(sizes) != 1:
-        raise CvPolyError("%s: the switches differ in size, %s" % (netlist, sorted(sizes)))
-    width, length, fingers = sizes.pop()
+    try:
+        values = drawn.load(netlist)
+        switch = drawn.one_size(values, "switches", ("w_um", "l_um", "fingers"))
+        well = drawn.one_size(values, "wells", ("l_um", "w_um"))
+    except drawn.DrawnError as error:
+        raise CvPolyError(str(error)) from None
+    nets = [tuple(record["nets"]) for record in values["switches"]]
+    expected = [("n%d" % (index - 1), "g%d" % index, "n%d" % index, "body%d" % index)
+                for index in range(1, DEVICES + 1)]
+    if nets != expected:
+        raise CvPolyError("%s holds switches joining %s, and the benches expect %s" % (values["cell"], nets, expected))
+    pairs = [("body%d" % index, "ring%d" % index) for index in range(1, DEVICES + 1)]
+    if [(record["body"], record["ring"]) for record in values["wells"]] != pairs:
+        raise CvPolyError("%s: its wells join %s, and the benches expect body1/ring1 to body4/ring4"
+                          % (values["cell"], [(record["body"], record["ring"]) for record in values["wells"]]))
 
     try:
         found = well_files.read_wells(wells)
     except well_files.WellError as error:
         raise CvPolyError(str(error)) from None
-    pairs = sorted((well.body, well.ring) for well in found)
-    if pairs != [("body%d" % index, "ring%d" % index) for index in range(1, DEVICES + 1)]:
-        raise CvPolyError("%s: the wells join %s, and the benches expect body1/ring1 to body4/ring4" % (wells, pairs))
-    well_sizes = {(well.l, well.w) for well in found}
-    if len(well_sizes) != 1:
-        raise CvPolyError("%s: the wells differ in size, %s" % (wells, sorted(well_sizes)))
-    well_length, well_width = well_sizes.pop()
-    return {"switch_width": float(width) * 1e-6, "switch_length": float(length) * 1e-6,
-            "switch_fingers": int(fingers), "well_length": well_length * 1e-6, "well_width": well_width * 1e-6}
+    if sorted((item.body, item.ring) for item in found) != pairs:
+        raise CvPolyError("%s: the wells join %s, and the benches expect body1/ring1 to body4/ring4"
+                          % (wells, sorted((item.body, item.ring) for item in found)))
+    sizes = {(item.l, item.w) for item in found}
+    if sizes != {(well["l_um"], well["w_um"])}:
+        raise CvPolyError("%s: the wells are %s um, and %s draws %g by %g um"
+                          % (wells, sorted(sizes), values["cell"], well["l_um"], well["w_um"]))
+    return {"switch_width": switch["w_um"] * 1e-6, "switch_length": switch["l_um"] * 1e-6,
+            "switch_fingers": int(switch["fingers"]), "well_length": well["l_um"] * 1e-6,
+            "well_width": well["w_um"] * 1e-6}
 
 
 def check_geometry(printed, geometry):
@@ -631,6 +307,18 @@ def analyse(sweep, network_folder, pav_dbm):
 
 
 # COMPARISON WITH THE TRANSIENT
+def agreement(figure_dbm, reference_dbm, tolerance_db=TOLERANCE_DB, name="im3"):
+    """Difference in dB of a figure from its reference, which must lie within the tolerance."""
+    for label, value in (("figure", figure_dbm), ("reference", reference_dbm), ("tolerance", tolerance_db)):
+        if value is None or isinstance(value, bool) or not math.isfinite(value):
+            raise CvPolyError("%s: the %s %r is not a finite number" % (name, label, value))
+    difference = figure_dbm - reference_dbm
+    if abs(difference) > tolerance_db:
+        raise CvPolyError("%s: %.2f dBm against %.2f dBm, %+.2f dB apart, more than %.2f dB"
+                          % (name, figure_dbm, reference_dbm, difference, tolerance_db))
+    return difference
+
+
 def read_transient(report, state, pav_dbm):
     """Figures of a twotone.py report, which must be of this state and power."""
     transient = read_report(report, TWOTONE_FIGURES)
@@ -660,10 +348,10 @@ FIGURES = (("pav_dbm", "pwell_c0_ff", "pwell_a1", "pwell_a2", "nbl_c0_ff", "nbl_
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m yancap.analysis.cv_poly",
-                                     description="IM3 and IIP3 of %s, ON and OFF, from quasi-static C-V and I-V "
-                                                 "polynomials in its small-signal network" % CELL)
-    parser.add_argument("--netlist", type=Path, default=Path("build/netlist/%s.spice" % CELL))
-    parser.add_argument("--wells", type=Path, default=Path("build/pex/%s.wells.spice" % CELL))
+                                     description="IM3 and IIP3 of the unit cell, ON and OFF, from quasi-static C-V and I-V "
+                                                 "polynomials in its small-signal network")
+    parser.add_argument("--netlist", type=Path, help="default: the unit cell of the build's cell registry")
+    parser.add_argument("--wells", type=Path, help="default: the wells include of that cell")
     parser.add_argument("--run", type=Path, default=Path("build/sim/cv_poly"), help="folder of both runs")
     parser.add_argument("--pav-dbm", type=float, default=DEFAULT_PAV_DBM, help="available power of each tone")
     parser.add_argument("--twotone-off", type=Path, required=True,
@@ -677,12 +365,13 @@ def main(argv=None):
     try:
         for state, report in reports:
             read_transient(report, state, arguments.pav_dbm)
-    except (CvPolyError, SimulationError) as error:
+    except (CvPolyError, VolterraError, SimulationError) as error:
         print("cv_poly: %s" % error, file=sys.stderr)
         return 1
 
     try:
-        sweep, network = simulate(arguments.netlist, arguments.wells, arguments.run, arguments.pav_dbm)
+        netlist, wells = registry.chosen_inputs(arguments.netlist, arguments.wells, "unit")
+        sweep, network = simulate(netlist, wells, arguments.run, arguments.pav_dbm)
         figures = analyse(sweep, network, arguments.pav_dbm)
         lines = ["%s = %.6g" % (name, figures[name]) for name in FIGURES]
         (arguments.run / REPORT).write_text("\n".join(lines) + "\n")
@@ -693,13 +382,16 @@ def main(argv=None):
         for state, report in reports:
             try:
                 differences = compare(figures, report, state)
-            except (CvPolyError, SimulationError) as error:
+            except (CvPolyError, VolterraError, SimulationError) as error:
                 print("cv_poly: %s" % error, file=sys.stderr)
                 failed = True
                 continue
             for side, difference in differences.items():
                 print("%s_im3_%s_difference_db = %+.2f" % (state, side, difference))
-    except (CvPolyError, SimulationError) as error:
+    except (CvPolyError, VolterraError, SimulationError) as error:
+        print("cv_poly: %s" % error, file=sys.stderr)
+        return 1
+    except registry.RegistryError as error:
         print("cv_poly: %s" % error, file=sys.stderr)
         return 1
     return 1 if failed else 0

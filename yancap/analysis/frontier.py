@@ -196,7 +196,7 @@ def main(argv=None):
                                      description="worst ratio and Q ON of study points, their margins and a plot")
     parser.add_argument("figures", nargs="+", type=Path, help="figures.txt of each study, as benches/study.sh writes it")
     parser.add_argument("--plot", type=Path, help="SVG of worst Q ON against worst ratio")
-    parser.add_argument("--title", default="dtc_cell_32 extracted: worst Q ON against worst ratio")
+    parser.add_argument("--title", default="unit cell extracted: worst Q ON against worst ratio")
     arguments = parser.parse_args(argv)
     try:
         points = [read_figures(path) for path in arguments.figures]

@@ -12,12 +12,12 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from functools import partial
 from pathlib import Path
 
-from .. import description, pdk
-from .. import wells as well_files
+from .. import description, pdk, registry
 from . import twotone
-from .switch_sim import ROOT, SimulationError
+from .ngspice import ROOT, SimulationError
+from .sizing_header import HeaderError, check_bias, corner_deck, split_header
+from .sizing_plot import plot_svg, sweep_lines
 
-CELL = "dtc_cell_32"
 
 # SWEEP
 # Fixed list of switch widths in equal steps of log width, around the first design point.
@@ -175,18 +175,25 @@ def width_name(width_um):
     return "w%g" % width_um
 
 
+def unit_name(design):
+    """The unit cell that a description yields, by the cell registry."""
+    return registry.one(registry.entries(description.load(design)), "unit").name
+
+
 def build_variant(design, width_um, folder):
     """Description and build of one width in its own folder, as (netlist, wells include)."""
     folder = Path(folder)
-    netlist, wells = folder / "netlist" / (CELL + ".spice"), folder / "pex" / (CELL + ".wells.spice")
-    for path in (netlist, wells):
-        path.unlink(missing_ok=True)
+    (folder / registry.REGISTRY).unlink(missing_ok=True)
     variant = write_variant(design, width_um, folder / "description.toml")
     result = subprocess.run([sys.executable, "-m", "yancap", "build", str(variant), "--out", str(folder)],
                             cwd=ROOT, capture_output=True, text=True)
     (folder / "build.txt").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SizingError("the build of %g um failed: %s" % (width_um, (result.stderr or result.stdout).strip()))
+    try:
+        netlist, wells = registry.cell_inputs("unit", folder)
+    except registry.RegistryError as error:
+        raise SizingError("the build of %g um: %s" % (width_um, error)) from None
     for path in (netlist, wells):
         if not path.is_file():
             raise SizingError("the build of %g um wrote no %s" % (width_um, path))
@@ -255,106 +262,12 @@ def sweep(design, out, pav_dbm=twotone.DEFAULT_PAV_DBM, workers=None, plot=None)
     if found:
         steps, _ = steps_from_crossing(chosen, SWEEP_UM, [row["im3_on_dbm"] for row in rows],
                                        [row["im3_off_dbm"] for row in rows])
-    lines = sweep_lines(rows, found, steps, chosen, pav_dbm)
+    cell = unit_name(design)
+    lines = sweep_lines(rows, found, steps, chosen, pav_dbm, cell)
     (out / "sweep.txt").write_text("\n".join(lines) + "\n")
     if plot is not None:
-        Path(plot).write_text(plot_svg(rows, found, chosen, pav_dbm))
+        Path(plot).write_text(plot_svg(rows, found, chosen, pav_dbm, cell))
     return steps, lines
-
-
-def nearest_sweep_width(found, chosen):
-    """The sweep width nearest in log width to the crossing nearest the chosen width."""
-    crossing = min(found, key=lambda width: abs(math.log(chosen / width)))
-    return min(SWEEP_UM, key=lambda width: abs(math.log(width / crossing)))
-
-
-def sweep_lines(rows, found, steps, chosen, pav_dbm):
-    lines = ["two-tone IM3 of %s, schematic with wells, tt, %g dBm available per tone, larger sideband"
-             % (CELL, pav_dbm), "",
-             "| width (um) | IM3 ON (dBm) | IM3 OFF (dBm) | ON - OFF (dB) | IIP3 ON (dBm) | IIP3 OFF (dBm) |",
-             "|---|---|---|---|---|---|"]
-    for row in rows:
-        lines.append("| %g | %.2f | %.2f | %+.2f | %.2f | %.2f |"
-                     % (row["width_um"], row["im3_on_dbm"], row["im3_off_dbm"],
-                        row["im3_on_dbm"] - row["im3_off_dbm"], row["iip3_on_dbm"], row["iip3_off_dbm"]))
-    lines.append("")
-    lines.append("chosen_um = %g" % chosen)
-    if not found:
-        lines.append("NOT MET: IM3 ON and IM3 OFF do not cross between %g and %g um" % (SWEEP_UM[0], SWEEP_UM[-1]))
-        return lines
-    nearest = nearest_sweep_width(found, chosen)
-    lines.append("crossing_um = %s" % ", ".join("%.1f" % width for width in found))
-    lines.append("steps_from_crossing = %.3f" % steps)
-    lines.append("nearest_sweep_um = %g" % nearest)
-    if steps > 1:
-        lines.append("NOT MET: the chosen width of %g um is %.2f sweep steps from the crossing at %s um, more than "
-                     "one step; the sweep width nearest the crossing is %g um"
-                     % (chosen, steps, " and ".join("%.1f" % width for width in found), nearest))
-    else:
-        lines.append("met: the chosen width of %g um is %.2f sweep steps from the crossing, within one"
-                     % (chosen, steps))
-    return lines
-
-
-# PLOT
-def plot_svg(rows, found, chosen, pav_dbm):
-    """IM3 ON and OFF against log width, as a small SVG."""
-    width, height = 520, 330
-    left, right, top, bottom = 64, 20, 36, 48
-    widths = [row["width_um"] for row in rows]
-    levels = [row[name] for row in rows for name in ("im3_on_dbm", "im3_off_dbm")]
-    low_x, high_x = math.log(widths[0] / 1.1), math.log(widths[-1] * 1.1)
-    low_y, high_y = 5 * math.floor(min(levels) / 5), 5 * math.ceil(max(levels) / 5)
-
-    def x(value):
-        return left + (math.log(value) - low_x) / (high_x - low_x) * (width - left - right)
-
-    def y(value):
-        return top + (high_y - value) / (high_y - low_y) * (height - top - bottom)
-
-    parts = ['<svg xmlns="http://www.w3.org/2000/svg" width="%d" height="%d" viewBox="0 0 %d %d" '
-             'font-family="sans-serif" font-size="11">' % (width, height, width, height),
-             "<!-- Written by python -m yancap.analysis.sizing sweep; regenerate with make sizing. -->",
-             '<rect width="%d" height="%d" fill="white"/>' % (width, height),
-             '<text x="%d" y="20" font-size="12">IM3 of %s, larger sideband, schematic at tt, %g dBm per tone'
-             '</text>' % (left, CELL, pav_dbm)]
-
-    # AXES AND GRID
-    for level in range(int(low_y), int(high_y) + 1, 5):
-        parts.append('<line x1="%d" y1="%.1f" x2="%d" y2="%.1f" stroke="#dddddd"/>'
-                     % (left, y(level), width - right, y(level)))
-        parts.append('<text x="%d" y="%.1f" text-anchor="end">%d</text>' % (left - 6, y(level) + 4, level))
-    for value in widths:
-        parts.append('<line x1="%.1f" y1="%d" x2="%.1f" y2="%d" stroke="#dddddd"/>'
-                     % (x(value), top, x(value), height - bottom))
-        parts.append('<text x="%.1f" y="%d" text-anchor="middle">%g</text>' % (x(value), height - bottom + 15, value))
-    parts.append('<rect x="%d" y="%d" width="%d" height="%d" fill="none" stroke="black"/>'
-                 % (left, top, width - left - right, height - top - bottom))
-    parts.append('<text x="%d" y="%d" text-anchor="middle">switch width per device (um)</text>'
-                 % ((left + width - right) // 2, height - 12))
-    parts.append('<text transform="translate(16 %d) rotate(-90)" text-anchor="middle">IM3 into the source (dBm)'
-                 '</text>' % ((top + height - bottom) // 2))
-
-    # CROSSING AND CHOSEN WIDTH
-    for value in found:
-        parts.append('<line x1="%.1f" y1="%d" x2="%.1f" y2="%d" stroke="#888888" stroke-dasharray="2 3"/>'
-                     % (x(value), top, x(value), height - bottom))
-        parts.append('<text x="%.1f" y="%d" fill="#555555">crossing %.0f um</text>' % (x(value) + 4, top + 14, value))
-    parts.append('<line x1="%.1f" y1="%d" x2="%.1f" y2="%d" stroke="#cc6600" stroke-dasharray="6 3"/>'
-                 % (x(chosen), top, x(chosen), height - bottom))
-    parts.append('<text x="%.1f" y="%d" fill="#cc6600">chosen %g um</text>' % (x(chosen) + 4, top + 28, chosen))
-
-    # CURVES
-    for name, colour, label in (("im3_on_dbm", "#1f5fbf", "ON"), ("im3_off_dbm", "#b3261e", "OFF")):
-        points = " L ".join("%.1f %.1f" % (x(row["width_um"]), y(row[name])) for row in rows)
-        parts.append('<path d="M %s" fill="none" stroke="%s" stroke-width="1.5"/>' % (points, colour))
-        for row in rows:
-            parts.append('<circle cx="%.1f" cy="%.1f" r="3" fill="%s"/>' % (x(row["width_um"]), y(row[name]), colour))
-        last = rows[-1]
-        parts.append('<text x="%.1f" y="%.1f" fill="%s" text-anchor="end">%s</text>'
-                     % (x(last["width_um"]) - 6, y(last[name]) - 6, colour, label))
-    parts.append("</svg>")
-    return "\n".join(parts) + "\n"
 
 
 # SIGN-OFF BENCH
@@ -453,70 +366,6 @@ def run_bench(chosen_um, measure, extracted=None, out=None, errors=None):
     return 0
 
 
-# SIGN-OFF HEADER
-BIAS_INCLUDE = "bias.spice"     # switch levels of [bias], which every variant shares
-
-
-def split_header(text, kit_root):
-    """(header lines to keep, wells include, bias includes) of $SIGNOFF_HEADER.
-
-    The header also includes the wells of the chosen build, whose XW instances would clash with the
-    wells of each variant, so that include is taken out and each run gets the wells of its own build.
-    It is the spread include on an rc extraction and the lumped one otherwise.
-    """
-    keep, wells, bias = [], [], []
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            keep.append(line)
-            continue
-        keyword = words[0].lower()
-        if keyword in (".lib", ".option", ".options", ".temp", ".param"):
-            keep.append(line)
-        elif keyword == ".include" and len(words) == 2:
-            path = Path(words[1].strip("\"'"))
-            if path.name in (well_files.lumped_name(CELL), well_files.spread_name(CELL)):
-                wells.append(path)
-            elif path.name == BIAS_INCLUDE:
-                bias.append(path)
-                keep.append(line)
-            elif Path(kit_root) in path.parents:
-                keep.append(line)
-            else:
-                raise SizingError("the header includes %s, which is neither the kit's, the bias levels nor the "
-                                  "wells of %s" % (path, CELL))
-        else:
-            raise SizingError("unexpected line in the header: %r" % line)
-    if len(wells) != 1:
-        raise SizingError("the header must include the wells of %s exactly once, not %d times" % (CELL, len(wells)))
-    if not any(line.split()[0].lower() == ".lib" for line in keep if line.split()):
-        raise SizingError("the header names no model library")
-    return keep, wells[0], bias
-
-
-def check_bias(path):
-    """Refuses a bias include that holds more than comments and .param lines."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise SizingError("cannot read %s (%s)" % (path, error.strerror)) from None
-    lines = [line for line in text.splitlines() if line.split() and not line.lstrip().startswith("*")]
-    if not lines:
-        raise SizingError("%s sets no parameter" % path)
-    for line in lines:
-        if line.split()[0].lower() != ".param":
-            raise SizingError("%s holds %r, and a bias include may only set parameters" % (path, line))
-
-
-def corner_deck(deck_text, header_name):
-    """The two-tone deck with its own model libraries replaced by the header."""
-    lines = deck_text.splitlines()
-    kept = [line for line in lines if not line.lstrip().lower().startswith(".lib")]
-    if len(kept) == len(lines):
-        raise SizingError("the two-tone deck names no model library, so there is nothing to replace")
-    return "\n".join([kept[0], ".include %s" % header_name] + kept[1:]) + "\n"
-
-
 def signoff_bench(design, pav_dbm, workers):
     """The bench under signoff: its folder, header and extracted netlist come from the environment."""
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDDL")
@@ -528,14 +377,15 @@ def signoff_bench(design, pav_dbm, workers):
     try:
         levels = {"vdd": float(os.environ["SIGNOFF_VDD"]), "vddl": float(os.environ["SIGNOFF_VDDL"])}
         chosen = chosen_width(design)
-        header, chosen_wells, bias = split_header(Path(os.environ["SIGNOFF_HEADER"]).read_text(), pdk.kit_root())
+        header, chosen_wells, bias = split_header(Path(os.environ["SIGNOFF_HEADER"]).read_text(), pdk.kit_root(),
+                                                  unit_name(design))
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         for path in (netlist, chosen_wells):
             if not path.is_file():
                 raise SizingError("%s not found" % path)
         for path in bias:
             check_bias(path)
-    except (SizingError, ValueError, OSError, pdk.KitError) as error:
+    except (SizingError, HeaderError, ValueError, OSError, pdk.KitError, description.DescriptionError) as error:
         print("sizing: %s" % error, file=sys.stderr)
         return 1
 
@@ -547,7 +397,7 @@ def signoff_bench(design, pav_dbm, workers):
     deck = decks / twotone.BENCH.name
     try:
         deck.write_text(corner_deck(twotone.BENCH.read_text(), (decks / "header.spice").resolve()))
-    except SizingError as error:
+    except HeaderError as error:
         print("sizing: %s" % error, file=sys.stderr)
         return 1
 
@@ -572,7 +422,7 @@ def signoff_bench(design, pav_dbm, workers):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m yancap.analysis.sizing",
-                                     description="switch width sweep of %s against two-tone IM3" % CELL)
+                                     description="switch width sweep of the unit cell against two-tone IM3")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, text in (("sweep", "run every width of the sweep ON and OFF and find the crossing"),
                        ("bench", "signoff command bench: the chosen width and sweep points out to a crossing"),
@@ -606,7 +456,7 @@ def main(argv=None):
     start = time.monotonic()
     try:
         steps, lines = sweep(arguments.design, arguments.out, arguments.pav_dbm, arguments.jobs, arguments.plot)
-    except (SimulationError, SizingError) as error:
+    except (SimulationError, SizingError, description.DescriptionError) as error:
         print("sizing: %s" % error, file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -6,12 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import registry
+from .ngspice import ROOT, SimulationError, run_deck
 from .wrdata import read_columns, read_values
 
-from .switch_sim import ROOT, SimulationError, run as run_deck
-
 BENCH = ROOT / "benches" / "twotone.sp"
-CELL = "dtc_cell_32"
 STATES = {"ON": 1, "OFF": 0}
 DEFAULT_PAV_DBM = 4.0       # the deck's own pav_dbm
 
@@ -273,12 +272,12 @@ def run(netlist, wells, state, pav_dbm, run_folder, bench=None, levels=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m yancap.analysis.twotone",
-        description="two-tone IM3 and IIP3 of %s: analyse a run folder, or simulate one with --state" % CELL)
+        description="two-tone IM3 and IIP3 of the unit cell: analyse a run folder, or simulate one with --state")
     parser.add_argument("folder", nargs="?", type=Path, help="run folder to analyse (default $SIGNOFF_DIR)")
     parser.add_argument("--state", choices=sorted(STATES), help="simulate the cell in this state first")
     parser.add_argument("--pav-dbm", type=float, default=DEFAULT_PAV_DBM, help="available power of each tone")
-    parser.add_argument("--netlist", type=Path, default=Path("build/netlist/%s.spice" % CELL))
-    parser.add_argument("--wells", type=Path, default=Path("build/pex/%s.wells.spice" % CELL))
+    parser.add_argument("--netlist", type=Path, help="default: the unit cell of the build's cell registry")
+    parser.add_argument("--wells", type=Path, help="default: the wells include of that cell")
     parser.add_argument("--run", type=Path, help="run folder of the simulation (default build/sim/twotone_STATE)")
     arguments = parser.parse_args(argv)
 
@@ -288,8 +287,9 @@ def main(argv=None):
             parser.error("give either a run folder to analyse or --state to simulate, not both")
         folder = arguments.run or Path("build/sim") / ("twotone_%s" % arguments.state.lower())
         try:
-            figures = run(arguments.netlist, arguments.wells, arguments.state, arguments.pav_dbm, folder)
-        except SimulationError as error:
+            netlist, wells = registry.chosen_inputs(arguments.netlist, arguments.wells, "unit")
+            figures = run(netlist, wells, arguments.state, arguments.pav_dbm, folder)
+        except (SimulationError, registry.RegistryError) as error:
             print("twotone: %s" % error, file=sys.stderr)
             return 1
         print("\n".join(report(figures, figures["state_on"])))

@@ -5,12 +5,12 @@ import time
 from functools import partial
 from pathlib import Path
 
+from .. import registry
 from .. import wells as well_files
 from . import twotone
+from .ngspice import ROOT, SimulationError, run_deck
 from .sizing import parallel
-from .switch_sim import ROOT, SimulationError, run as run_deck
 
-CELL = "dtc_cell_32"
 STUDIES = ROOT / "benches" / "studies"
 TWOTONE_NAME = "twotone_wells.sp"
 OP_DECK = STUDIES / "wells_op.sp"
@@ -21,8 +21,8 @@ SPICEINIT = ROOT / "benches" / ".spiceinit"
 # well voltages from the isolbox diodes, which the linear and removed variants do not have, so the study
 # reads the body and ring nets directly and echoes them for the DC bias check.
 DECK_EDITS = (
-    ("dtc_cell_32 two-tone IM3 at 1.95 and 2.05 GHz from a 50 Ohm source",
-     ["dtc_cell_32 two-tone IM3 with any wells include, body and ring nets checked at DC"]),
+    ("{cell} two-tone IM3 at 1.95 and 2.05 GHz from a 50 Ohm source",
+     ["{cell} two-tone IM3 with any wells include, body and ring nets checked at DC"]),
     ("* Each well's voltages are read from its own isolbox junctions (substrate terminal at 0), so a",
      ["* Study copy of benches/twotone.sp, which reads each well's voltages from its isolbox diodes. Here",
       "* the body and ring nets are read directly, so the deck runs with linear, partial or no wells, and the",
@@ -100,7 +100,7 @@ def include_text(wells, variant, capacitances=None):
     if "linear" in models and (capacitances is None or len(capacitances) != len(wells)):
         raise WellsStudyError("variant %s needs one pair of capacitances for each of the %d wells"
                               % (variant, len(wells)))
-    lines = ["* %s wells, variant %s of the wells study" % (CELL, variant)]
+    lines = ["* wells of the unit cell, variant %s of the wells study" % variant]
     for index, well in enumerate(wells, 1):
         body = "%s.%s" % (well_files.INSTANCE, well.body)
         ring = "%s.%s" % (well_files.INSTANCE, well.ring)
@@ -239,9 +239,9 @@ def table_lines(variants, figures, capacitances, shifts, pav_dbm, t_stop=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m yancap.analysis.wells_linear",
-        description="two-tone IM3 of %s with its well junctions kept, made linear or removed" % CELL)
-    parser.add_argument("--netlist", type=Path, default=Path("build/netlist/%s.spice" % CELL))
-    parser.add_argument("--wells", type=Path, default=Path("build/pex/%s.wells.spice" % CELL))
+        description="two-tone IM3 of the unit cell with its well junctions kept, made linear or removed")
+    parser.add_argument("--netlist", type=Path, help="default: the unit cell of the build's cell registry")
+    parser.add_argument("--wells", type=Path, help="default: the wells include of that cell")
     parser.add_argument("--out", type=Path, default=Path("build/wells_linear"))
     parser.add_argument("--variants", default=",".join(VARIANTS),
                         help="comma-separated, from %s; must include %s" % (", ".join(VARIANTS), REFERENCE))
@@ -255,9 +255,10 @@ def main(argv=None):
 
     start = time.monotonic()
     try:
-        figures, capacitances, shifts = study(arguments.netlist, arguments.wells, arguments.out, variants,
-                                              arguments.pav_dbm, arguments.jobs, t_stop)
-    except (SimulationError, WellsStudyError) as error:
+        netlist, wells = registry.chosen_inputs(arguments.netlist, arguments.wells, "unit")
+        figures, capacitances, shifts = study(netlist, wells, arguments.out, variants, arguments.pav_dbm,
+                                              arguments.jobs, t_stop)
+    except (SimulationError, WellsStudyError, registry.RegistryError) as error:
         print("wells_linear: %s" % error, file=sys.stderr)
         return 1
     lines = table_lines(variants, figures, capacitances, shifts, arguments.pav_dbm, t_stop)

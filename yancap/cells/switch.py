@@ -3,12 +3,10 @@ from ..primitives import Circuit
 from ..primitives.guard_ring import guard_ring
 from ..primitives.resistor_strip import SPACING, ResistorStrip
 from ..primitives.switch_column import SwitchColumn, node_names
-from ..tiler import channel, cut_array
+from ..tiler import BIAS_LINE, RISER, channel, horizontal, vertical, via_cuts
 
 PORTS = ["T", "B", "G", "SD", "VSS", "VDDH"]
 TRACK_PITCH = 0.70
-RISER = 0.40
-LINE_WIDTH = 0.60
 LINE_PITCH = 1.20
 CLEARANCE = 1.50
 GUARD_MARGIN = 2.50
@@ -16,13 +14,13 @@ MOST_LEVELS = 16
 
 
 def riser(circuit, net, x, y0, y1):
-    circuit.rect("Metal3", x - RISER / 2, min(y0, y1), x + RISER / 2, max(y0, y1), net)
+    vertical(circuit, RISER, net, x, min(y0, y1), max(y0, y1))
 
 
 def place_row(strip, pins, x_left):
     """x of each chain, packed from x_left on, that keeps every near head off every column riser."""
     taken = [x for _, x, _ in pins]
-    clearance = RISER + RULES["Metal3.space"]
+    clearance = RISER.width + RULES[RISER.metal + ".space"]
     xs = []
     x = x_left
     for index, chain in enumerate(strip.chains):
@@ -49,30 +47,53 @@ def bias_lines(circuit, strip, names, y_start, direction, x0, x1):
     for index, net in enumerate(names):
         y = snap(y_start + direction * (index + 0.5) * LINE_PITCH)
         ys[net] = y
-        circuit.rect("Metal2", x0, y - LINE_WIDTH / 2, x1, y + LINE_WIDTH / 2, net)
+        horizontal(circuit, BIAS_LINE, net, x0, x1, y)
     for net, x, y in strip.far_pins:
-        riser(circuit, net, x, y, ys[net] + direction * LINE_WIDTH / 2)
-        cut_array(circuit, "Via2", x - RISER / 2, ys[net] - LINE_WIDTH / 2, x + RISER / 2, ys[net] + LINE_WIDTH / 2,
-                  0.19, 0.22, 0.05)
+        riser(circuit, net, x, y, ys[net] + direction * BIAS_LINE.width / 2)
+        via_cuts(circuit, "Via2", x - RISER.width / 2, ys[net] - BIAS_LINE.width / 2, x + RISER.width / 2,
+                 ys[net] + BIAS_LINE.width / 2)
     return ys
 
 
-def dtc_switch(description, name="dtc_switch", ports=PORTS, rename=None, around=None):
-    """Switch column with its bias resistors, lines and guard ring.
+def column_cell(description, name):
+    """The switch column of the description as a cell of its own.
 
-    around(cell, column) may add parts beside the column before the rows and the ring are placed,
-    and rename maps column nets to the cell's own names once everything is drawn.
+    Every net of its devices and labels is a port, the rings too, which only the isolbox (left out of the
+    netlist) and the parent's resistors join.
+    """
+    switch = description["switch"]
+    column = SwitchColumn(switch["devices"], switch["width_um"], switch["fingers"], switch["length_um"],
+                          switch["coupling_ff"], switch["strap_share"], switch["strap_um"], switch["body_taps"])
+    drawn = column.build()
+    ports = []
+    for net in [net for device in drawn.devices for net in device.nets] + [label.net for label in drawn.labels]:
+        ports += [] if net in ports else [net]
+    groups = ("T", "B", "n", "g", "body", "ring", "VSS")
+    ports.sort(key=lambda net: (groups.index(net.rstrip("0123456789")), int(net[len(net.rstrip("0123456789")):] or 0)))
+    cell = Circuit(name, ports)
+    cell.add(drawn)
+    return column, cell
+
+
+def dtc_switch(description, name="dtc_switch"):
+    """Switch column with its bias resistors, lines and guard ring."""
+    column, part = column_cell(description, name + "_column")
+    cell = Circuit(name, list(PORTS))
+    cell.place("COL", part, {net: net for net in part.ports})
+    bias_periphery(cell, column, description, cell.bbox())
+    mark_ports(cell)
+    return cell
+
+
+def bias_periphery(cell, column, description, column_box):
+    """Resistor rows, channels, bias lines and guard ring around a placed column and what sits beside it.
+
+    column_box is the box of the column alone, which the resistor rows span; the channels, lines and ring
+    clear everything that the cell holds so far.
     """
     switch = description["switch"]
     resistors = description["resistors"]
     width = resistors["width_um"]
-    column = SwitchColumn(switch["devices"], switch["width_um"], switch["fingers"], switch["length_um"],
-                          switch["coupling_ff"], switch["strap_share"], switch["strap_um"], switch["body_taps"])
-    cell = Circuit(name, list(ports))
-    cell.add(column.build())
-    column_box = cell.bbox()
-    if around is not None:
-        around(cell, column)
     count = switch["devices"]
     nodes = node_names(count)
 
@@ -95,7 +116,7 @@ def dtc_switch(description, name="dtc_switch", ports=PORTS, rename=None, around=
     x_left = column_box[0]
 
     # TOP CHANNEL AND ROW
-    column_top = max(box[3] for box in (shape.box for shape in cell.shapes))
+    column_top = cell.bbox()[3]
     channel_bottom = snap(column_top + CLEARANCE)
     channel_top = snap(channel_bottom + len(top_rows) * TRACK_PITCH)
     top_xs = place_row(top_strip, up, x_left)
@@ -103,19 +124,19 @@ def dtc_switch(description, name="dtc_switch", ports=PORTS, rename=None, around=
     cell.add(top_strip.build(top_xs, row_bottom))
     near = {row[1]: top_strip.near_x(top_xs[index], index) for index, row in enumerate(top_rows)}
     pins = [(net, near[net], x) for net, x, _ in up]
-    channel(cell, pins, channel_top, TRACK_PITCH, RISER)
+    channel(cell, pins, channel_top, TRACK_PITCH, RISER.width)
     for net, x, y in top_strip.near_pins:
         riser(cell, net, x, channel_top, y)
     for net, x, y in up:
         riser(cell, net, x, y, channel_bottom)
 
     # BOTTOM CHANNEL AND ROW
-    column_bottom = min(box[1] for box in (shape.box for shape in cell.shapes))
+    column_bottom = cell.bbox()[1]
     channel_top_b = snap(column_bottom - CLEARANCE)
     bottom_xs = place_row(bottom_strip, down, x_left)
     near = {row[1]: bottom_strip.near_x(bottom_xs[index], index) for index, row in enumerate(bottom_rows)}
     pins = [(net, x, near[net]) for net, x, _ in down]
-    channel_bottom_b = channel(cell, pins, channel_top_b, TRACK_PITCH, RISER)
+    channel_bottom_b = channel(cell, pins, channel_top_b, TRACK_PITCH, RISER.width)
     row_top = snap(channel_bottom_b - CLEARANCE)
     cell.add(bottom_strip.build(bottom_xs, row_top))
     for net, x, y in bottom_strip.near_pins:
@@ -124,28 +145,30 @@ def dtc_switch(description, name="dtc_switch", ports=PORTS, rename=None, around=
         riser(cell, net, x, y, channel_top_b)
 
     # BIAS LINES, SD STRAP AND GUARD RING
-    left = min(box[0] for box in (shape.box for shape in cell.shapes)) - 1.0
-    right = max(box[2] for box in (shape.box for shape in cell.shapes)) + 1.0
+    box = cell.bbox()
+    left = box[0] - 1.0
+    right = box[2] + 1.0
     strap_x = snap(right + 0.5)
     top_row_top = row_bottom + top_strip.height()
     top_lines = bias_lines(cell, top_strip, ["SD", "G"], snap(top_row_top + CLEARANCE), 1, left, strap_x + 0.5)
     bottom_row_bottom = row_top - bottom_strip.height()
     bottom_lines = bias_lines(cell, bottom_strip, ["SD", "VDDH", "VSS"], snap(bottom_row_bottom - CLEARANCE), -1,
                               left, strap_x + 0.5)
-    riser(cell, "SD", strap_x, bottom_lines["SD"] - LINE_WIDTH / 2, top_lines["SD"] + LINE_WIDTH / 2)
+    riser(cell, "SD", strap_x, bottom_lines["SD"] - BIAS_LINE.width / 2, top_lines["SD"] + BIAS_LINE.width / 2)
     for y in (bottom_lines["SD"], top_lines["SD"]):
-        cut_array(cell, "Via2", strap_x - RISER / 2, y - LINE_WIDTH / 2, strap_x + RISER / 2, y + LINE_WIDTH / 2,
-                  0.19, 0.22, 0.05)
+        via_cuts(cell, "Via2", strap_x - RISER.width / 2, y - BIAS_LINE.width / 2, strap_x + RISER.width / 2,
+                 y + BIAS_LINE.width / 2)
     for net, lines in (("G", top_lines), ("SD", top_lines), ("VDDH", bottom_lines)):
         cell.label(net, "Metal2", snap(left + 1.0), lines[net], port=True)
     x0, y0, x1, y1 = cell.bbox()
     ring_box = (snap(x0 - GUARD_MARGIN), snap(y0 - GUARD_MARGIN), snap(x1 + GUARD_MARGIN), snap(y1 + GUARD_MARGIN))
     cell.add(guard_ring(*ring_box))
     vss_y = bottom_lines["VSS"]
-    cell.rect("Metal2", ring_box[0] - 0.55, vss_y - LINE_WIDTH / 2, left, vss_y + LINE_WIDTH / 2, "VSS")
-    cut_array(cell, "Via1", ring_box[0] - 0.55, vss_y - 0.30, ring_box[0] - 0.05, vss_y + 0.30, 0.19, 0.22, 0.05)
-    if rename:
-        cell.rename(rename)
+    horizontal(cell, BIAS_LINE, "VSS", ring_box[0] - 0.55, left, vss_y)
+    via_cuts(cell, "Via1", ring_box[0] - 0.55, vss_y - BIAS_LINE.width / 2, ring_box[0] - 0.05,
+             vss_y + BIAS_LINE.width / 2)
+
+
+def mark_ports(cell):
     for label in cell.labels:
         label.port = label.net in cell.ports
-    return cell

@@ -1,7 +1,7 @@
-from ..pdk import snap
+from ..pdk import RULES, TOLERANCE, snap
 from ..tiler import via_stack
 from . import Circuit, Device
-from .devices import mim_size
+from .devices import Breach, mim_capacitance, mim_size
 
 PLATE = 0.60             # Metal5 beyond the MIM edge (MIM.c)
 TAB = 3.00               # Metal5 tab that carries the via stack to the bar
@@ -15,6 +15,8 @@ def unit_capacitor(name, capacitance_ff, inner_net, outer_net, bar_x, bar, centr
     side is -1 for the capacitor left of the column and +1 for the one on its right. Both are drawn
     from this one routine, mirrored, so the pair matches in plates and wiring.
     """
+    if legal_unit(capacitance_ff) is not None:
+        raise ValueError("C_U of %g fF is below the smallest cap_cmim" % capacitance_ff)
     circuit = Circuit(name, [])
     edge = square_side(capacitance_ff)
     near_x = snap(bar_x + side * (PLATE + TAB))
@@ -39,7 +41,7 @@ def unit_capacitor(name, capacitance_ff, inner_net, outer_net, bar_x, bar, centr
 
 def square_side(capacitance_ff):
     """Side of a square cap_cmim of the given capacitance."""
-    low, high = 1.14, 100.0
+    low, high = RULES["mim.min_side"], 100.0
     for _ in range(60):
         middle = (low + high) / 2
         if mim_size(capacitance_ff, middle) > middle:
@@ -47,3 +49,12 @@ def square_side(capacitance_ff):
         else:
             high = middle
     return snap(high)
+
+
+def legal_unit(capacitance_ff):
+    """None where a square cap_cmim gives the capacitance, else the least that one does."""
+    side = RULES["mim.min_side"]
+    least = mim_capacitance(side, side)
+    if capacitance_ff < least - TOLERANCE:
+        return Breach("least", least)
+    return None

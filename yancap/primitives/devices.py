@@ -1,4 +1,7 @@
-from ..pdk import MIM_FF_PER_UM2, SHEET_OHMS, snap
+from typing import NamedTuple
+
+from .. import pdk
+from ..pdk import RESISTOR_KINDS, RULES, TOLERANCE, snap
 
 # KIT PCELL GEOMETRY
 # Figures of the SG13_dev PCells, checked against the drawn PCell in the layout writer.
@@ -6,12 +9,29 @@ HV_SD_PITCH = 0.83          # finger pitch of nmosHV at L = 0.45 um
 HV_SD_GAP = 0.38            # finger pitch less the gate length
 HV_SD_EDGE = 0.30           # activ beyond the outer gates
 HV_STRIP_OFFSET = 0.07      # left edge of strip k is k * pitch + offset, width 0.16
-RES_KAPPA = 1.85            # bend correction of the rppd and rhigh models
-RES_CONTACT_OHM_UM = {"rppd": 35.0, "rhigh": 80.0}   # rzspec / w per end, in ohm um
-# Width added by the kit's resistor subcircuit, and added once more by its r3_cmc model (xw)
-RES_WIDTH_GROWTH = {"rppd": 0.006, "rhigh": -0.04}
 
 
+class Breach(NamedTuple):
+    rule: str        # the limit that is broken
+    limit: object    # its value, in the unit of the figure checked, or the choices allowed
+
+
+def __getattr__(name):
+    """Resistor figures of the kit under the names that the budget imports."""
+    if name == "RES_CONTACT_OHM_UM":
+        return pdk.kit_figures().contact_ohm_um
+    if name == "RES_WIDTH_GROWTH":
+        # added by the kit's resistor subcircuit, and once more by its r3_cmc model (xw)
+        return pdk.kit_figures().width_growth
+    if name == "RES_KAPPA":
+        kappa = pdk.kit_figures().kappa
+        if len(set(kappa.values())) != 1:
+            raise pdk.KitError("the kit gives its resistors different bend corrections %s" % kappa)
+        return kappa[RESISTOR_KINDS[0]]
+    raise AttributeError("module %r has no attribute %r" % (__name__, name))
+
+
+# SG13_HV_NMOS
 def hv_activ_width(fingers, length=0.45):
     return snap(fingers * (length + HV_SD_GAP) + HV_SD_EDGE)
 
@@ -20,28 +40,86 @@ def hv_strip_x(index, length=0.45):
     return snap(index * (length + HV_SD_GAP) + HV_STRIP_OFFSET)
 
 
+def legal_hv(width, length, fingers):
+    """None where the kit draws this device, else the first limit that it breaks."""
+    if fingers < 1:
+        return Breach("fingers", 1)
+    least = RULES["hv.min_length"]
+    if length < least - TOLERANCE:
+        return Breach("length", least)
+    grid = RULES["grid"]
+    if abs(length / grid - round(length / grid)) > 1e-6:
+        return Breach("length_grid", grid)
+    finger = width / fingers
+    least = RULES["hv.min_finger_width"]
+    if finger < least - TOLERANCE:
+        return Breach("finger", least)
+    grid = RULES["hv.finger_grid"]
+    if abs(finger / grid - round(finger / grid)) > 1e-6:
+        return Breach("finger_grid", grid)
+    return None
+
+
+# CAP_CMIM
 def mim_size(capacitance_ff, width_um):
     """Length of a cap_cmim of the given width, from C = Ca w l + Cp 2 (w + l)."""
-    perimeter_ff = 0.04
-    length = (capacitance_ff - 2 * perimeter_ff * width_um) / (MIM_FF_PER_UM2 * width_um + 2 * perimeter_ff)
+    figures = pdk.kit_figures()
+    area, edge = figures.mim_ff_per_um2, figures.mim_ff_per_um
+    length = (capacitance_ff - 2 * edge * width_um) / (area * width_um + 2 * edge)
     return snap(length)
 
 
 def mim_capacitance(width_um, length_um):
-    return MIM_FF_PER_UM2 * width_um * length_um + 0.08 * (width_um + length_um)
+    figures = pdk.kit_figures()
+    return figures.mim_ff_per_um2 * width_um * length_um + 2 * figures.mim_ff_per_um * (width_um + length_um)
 
 
-def resistor_length(kind, ohms, width_um, bends, space_um=0.18):
-    """Segment length l that gives the resistance at typical sheet resistance, with both contacts."""
-    weff = width_um + RES_WIDTH_GROWTH[kind]
-    contacts = 2 * RES_CONTACT_OHM_UM[kind] / width_um
-    squares = (ohms - contacts) / SHEET_OHMS[kind]
-    total = squares * (weff + RES_WIDTH_GROWTH[kind])
-    return snap((total - (2 / RES_KAPPA * weff + space_um) * bends) / (bends + 1))
+def legal_mim(width, length):
+    """None where the kit draws this cap_cmim, else its least side."""
+    least = RULES["mim.min_side"]
+    if min(width, length) < least - TOLERANCE:
+        return Breach("side", least)
+    return None
 
 
-def resistor_ohms(kind, width_um, length_um, bends, space_um=0.18):
-    weff = width_um + RES_WIDTH_GROWTH[kind]
-    total = (bends + 1) * length_um + (2 / RES_KAPPA * weff + space_um) * bends
-    return SHEET_OHMS[kind] * total / (weff + RES_WIDTH_GROWTH[kind]) + 2 * RES_CONTACT_OHM_UM[kind] / width_um
+# RPPD AND RHIGH
+def segment_length(kind, ohms, width_um, bends, space_um=None):
+    """Segment length l, off the grid, that gives the resistance at typical sheet resistance with both heads.
 
+    The sheet term takes the width growth twice, as the simulated model does, where the PCell's own
+    calculator takes it once.
+    """
+    figures = pdk.kit_figures()
+    growth = figures.width_growth[kind]
+    space_um = figures.bend_space[kind] if space_um is None else space_um
+    weff = width_um + growth
+    contacts = 2 * figures.contact_ohm_um[kind] / width_um
+    squares = (ohms - contacts) / figures.sheet_ohms[kind]
+    total = squares * (weff + growth)
+    return (total - (2 / figures.kappa[kind] * weff + space_um) * bends) / (bends + 1)
+
+
+def resistor_length(kind, ohms, width_um, bends, space_um=None):
+    return snap(segment_length(kind, ohms, width_um, bends, space_um))
+
+
+def resistor_ohms(kind, width_um, length_um, bends, space_um=None):
+    figures = pdk.kit_figures()
+    growth = figures.width_growth[kind]
+    space_um = figures.bend_space[kind] if space_um is None else space_um
+    weff = width_um + growth
+    total = (bends + 1) * length_um + (2 / figures.kappa[kind] * weff + space_um) * bends
+    return figures.sheet_ohms[kind] * total / (weff + growth) + 2 * figures.contact_ohm_um[kind] / width_um
+
+
+def legal_resistor(kind, width, length):
+    """None where the kit draws this straight segment, else the first limit that it breaks."""
+    if kind not in RESISTOR_KINDS:
+        return Breach("kind", RESISTOR_KINDS)
+    least = RULES[kind + ".min_width"]
+    if width < least - TOLERANCE:
+        return Breach("width", least)
+    least = RULES[kind + ".min_length"]
+    if length < least - TOLERANCE:
+        return Breach("length", least)
+    return None

@@ -1,8 +1,9 @@
 from ..pdk import snap
-from ..tiler import cut_array
+from ..tiler import via_cuts
 from . import Circuit
 
 WIDTH = 0.60
+CONTACT_MARGIN = 0.22    # ring edge to the contact row
 
 
 def guard_ring(x0, y0, x1, y1, net="VSS"):
@@ -22,9 +23,9 @@ def guard_ring(x0, y0, x1, y1, net="VSS"):
         else:
             circuit.rect("Metal1", bx0 + 0.05, by0 - WIDTH + 0.05, bx1 - 0.05, by1 + WIDTH - 0.05, net)
     for bx0, by0, bx1, by1 in sides[:2]:
-        cut_array(circuit, "Cont", bx0, by0, bx1, by1, 0.16, 0.18, 0.22)
+        via_cuts(circuit, "Cont", bx0, by0, bx1, by1, CONTACT_MARGIN)
     for bx0, by0, bx1, by1 in sides[2:]:
-        cut_array(circuit, "Cont", bx0, by0 + 0.6, bx1, by1 - 0.6, 0.16, 0.18, 0.22)
+        via_cuts(circuit, "Cont", bx0, by0 + 0.6, bx1, by1 - 0.6, CONTACT_MARGIN)
     circuit.rect("pSD", x0 - WIDTH - 0.03, y0 - WIDTH - 0.03, x1 + WIDTH + 0.03, y0 + 0.03)
     circuit.rect("pSD", x0 - WIDTH - 0.03, y1 - 0.03, x1 + WIDTH + 0.03, y1 + WIDTH + 0.03)
     circuit.rect("pSD", x0 - WIDTH - 0.03, y0 - 0.03, x0 + 0.03, y1 + 0.03)

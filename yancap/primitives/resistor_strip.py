@@ -2,9 +2,9 @@ import math
 
 from .. import pdk
 from ..pdk import snap
-from ..tiler import cut_array
+from ..tiler import via_cuts
 from . import Circuit, Device
-from .devices import resistor_length
+from .devices import legal_resistor, resistor_length
 
 # At 2 GHz a long poly resistor is an RC line, and the kit model lumps its body capacitance at the two
 # ends. Each bias resistor is therefore drawn as straight segments of at most this value, each its own
@@ -49,6 +49,10 @@ class Chain:
         self.kind = kind
         self.count = segment_count(ohms)
         self.params = {"w": width, "l": resistor_length(kind, ohms / self.count, width, 0), "b": 0}
+        breach = legal_resistor(kind, width, self.params["l"])
+        if breach is not None:
+            raise ValueError("resistor %s: segment %s %s is past the %s limit %s"
+                             % (name, kind, self.params, breach.rule, breach.limit))
         self.places = []
         column = 0
         for level, count in enumerate(level_counts(self.count, levels)):
@@ -137,8 +141,8 @@ class ResistorStrip:
                                           (heads[-1][1], nets[-1], self.far_pins, False)):
                 hx0, hy0, hx1, hy1 = head
                 circuit.rect("Metal2", hx0 - 0.02, hy0 - 0.04, hx1 + 0.02, hy1 + 0.04, net)
-                cut_array(circuit, "Via1", hx0, hy0, hx1, hy1, 0.19, 0.22, 0.05, 0.05)
-                cut_array(circuit, "Via2", hx0, hy0, hx1, hy1, 0.19, 0.22, 0.05, 0.05)
+                via_cuts(circuit, "Via1", hx0, hy0, hx1, hy1)
+                via_cuts(circuit, "Via2", hx0, hy0, hx1, hy1)
 
                 # the riser leaves toward the channel from the near head and away from it at the far one
                 rising = near == (self.near_side == "top")

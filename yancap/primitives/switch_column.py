@@ -1,8 +1,11 @@
+import math
+from typing import NamedTuple
+
 from .. import pdk
-from ..pdk import RULES, snap
-from ..tiler import cut_array, via_stack
+from ..pdk import RULES, TOLERANCE, snap
+from ..tiler import RISER, vertical, via_cuts, via_stack
 from . import Circuit, Device
-from .devices import HV_SD_GAP, HV_STRIP_OFFSET, mim_size
+from .devices import HV_SD_GAP, HV_STRIP_OFFSET, Breach, hv_activ_width, legal_mim, mim_capacitance, mim_size
 
 # PLACEMENT INSIDE ONE ISOLATED WELL (um, from the inner corner of the isolbox)
 TAP_X = (0.65, 1.01)
@@ -19,10 +22,10 @@ TGO_TOP = 0.65           # ThickGateOx above the diffusion, over the gate bar
 WELL_GAP = 2.40          # NWell to NWell of two rings, sets NBL.c
 BAR_GAP = 0.90           # diffusion edge to the source or drain bar
 BAR_WIDTH = 2.00
-RISER = 0.40
 MIM_INSET = 0.30         # diffusion edge to MIM edge on each side
 MIM_OVERHANG = 0.30      # longest MIM is the finger width plus this
 STRAP_GAP = 0.30         # between the ends of the two nets' straps where they meet along a finger
+STRAP_VIA_MARGIN = (0.02, 0.06)   # Via1 under a strap, across and along the strip
 TAP_GAP = 0.56           # diffusion to a tap beside it: the kit's ThickGateOx 0.27 beyond it, the tap 0.29 beyond that
 TAP_WIDTH = 0.36
 
@@ -32,8 +35,61 @@ def widest_edge_strap(length):
     bottom strip)."""
     pitch = length + HV_SD_GAP
     to_pad = DEVICE_X + pitch + HV_STRIP_OFFSET + 0.08 - GATE_PAD_X[1]
-    to_riser = DEVICE_X + HV_STRIP_OFFSET + 0.08 - (BODY_RISER_X + RISER / 2)
+    to_riser = DEVICE_X + HV_STRIP_OFFSET + 0.08 - (BODY_RISER_X + RISER.width / 2)
     return snap(2 * (min(to_pad, to_riser) - RULES["Metal2.space"]))
+
+
+# LEGAL RANGE
+class StrapLimits(NamedTuple):
+    narrowest: float    # a Via1 with its Metal2 enclosure
+    widest: float       # at the share asked
+    least_run: float    # length of a partial strap over the finger that holds a Via1
+    grid: float         # widths go by this, so that a centred strap's edges stay on the layout grid
+
+
+def strap_limits(length, share):
+    """Straps at a share of the strip. Where both nets' straps lie side by side along a finger, their pitch
+    is the finger pitch, and where only one net's do, twice that. The first strips also keep the space to
+    the gate pad and the body riser."""
+    grid = 2 * RULES["grid"]
+    pitch = length + HV_SD_GAP
+    beside = pitch if share > 0.5 + TOLERANCE else 2 * pitch
+    most = min(beside - RULES["Metal2.space"], widest_edge_strap(length))
+    return StrapLimits(narrowest=RULES["Via1.size"] + 2 * RULES["Via1.enclosure"],
+                       widest=math.floor(most / grid + 1e-6) * grid,
+                       least_run=STRAP_GAP / 2 + RULES["Via1.size"] + 2 * STRAP_VIA_MARGIN[1],
+                       grid=grid)
+
+
+def legal_straps(length, finger, share, strap_um):
+    """None where the column draws these straps, else the first limit that they break."""
+    limits = strap_limits(length, share)
+    if share < 1 - TOLERANCE and share * finger < limits.least_run - TOLERANCE:
+        return Breach("run", limits.least_run)
+    if strap_um < limits.narrowest - TOLERANCE:
+        return Breach("narrowest", limits.narrowest)
+    if abs(strap_um / limits.grid - round(strap_um / limits.grid)) > 1e-6:
+        return Breach("grid", limits.grid)
+    if strap_um > limits.widest + TOLERANCE:
+        return Breach("widest", limits.widest)
+    return None
+
+
+def coupling_range(width, fingers, length):
+    """Smallest and largest C_C over one device: the MIM is as wide as the diffusion less twice the inset."""
+    mim_width = hv_activ_width(fingers, length) - 2 * MIM_INSET
+    longest = width / fingers + MIM_OVERHANG
+    return mim_capacitance(mim_width, RULES["mim.min_side"]), mim_capacitance(mim_width, longest)
+
+
+def legal_coupling(capacitance_ff, width, fingers, length):
+    """None where a C_C fits over the device, else the least or the largest that does."""
+    least, most = coupling_range(width, fingers, length)
+    if capacitance_ff < least - TOLERANCE:
+        return Breach("least", least)
+    if capacitance_ff > most + TOLERANCE:
+        return Breach("most", most)
+    return None
 
 
 def node_names(devices):
@@ -101,7 +157,7 @@ class SwitchColumn:
             tx0, tx1 = ox + TAP_X[0], ox + TAP_X[1]
             circuit.rect("Activ", tx0, DEVICE_Y, tx1, DEVICE_Y + fw)
             circuit.rect("pSD", tx0 - 0.03, DEVICE_Y - 0.03, tx1 + 0.03, DEVICE_Y + fw + 0.03)
-            cut_array(circuit, "Cont", tx0, DEVICE_Y, tx1, DEVICE_Y + fw, 0.16, 0.18, 0.07)
+            via_cuts(circuit, "Cont", tx0, DEVICE_Y, tx1, DEVICE_Y + fw)
             circuit.rect("Metal1", tx0 + 0.03, DEVICE_Y + 0.02, tx1 - 0.03, DEVICE_Y + fw - 0.02, body)
             circuit.label(body, "Metal1", snap((tx0 + tx1) / 2), snap(DEVICE_Y + fw / 2))
             circuit.label(ring, "Metal1", ox - 0.54, snap(DEVICE_Y + fw / 2))
@@ -110,7 +166,7 @@ class SwitchColumn:
                 rx1 = snap(rx0 + TAP_WIDTH)
                 circuit.rect("Activ", rx0, DEVICE_Y, rx1, DEVICE_Y + fw)
                 circuit.rect("pSD", rx0 - 0.03, DEVICE_Y - 0.03, rx1 + 0.03, DEVICE_Y + fw + 0.03)
-                cut_array(circuit, "Cont", rx0, DEVICE_Y, rx1, DEVICE_Y + fw, 0.16, 0.18, 0.07)
+                via_cuts(circuit, "Cont", rx0, DEVICE_Y, rx1, DEVICE_Y + fw)
                 circuit.rect("Metal1", rx0 + 0.03, DEVICE_Y + 0.02, rx1 - 0.03, DEVICE_Y + fw - 0.02, body)
                 # Metal1 below the diffusion joins the two taps
                 ly0, ly1 = snap(DEVICE_Y - 0.75), snap(DEVICE_Y - 0.45)
@@ -125,24 +181,24 @@ class SwitchColumn:
             first_gate = ax + 0.34
             last_gate = ax + activ_width - 0.34
             circuit.rect("GatPoly", ox + GATE_PAD_X[0], DEVICE_Y + fw + 0.10, last_gate, DEVICE_Y + fw + 0.54, gate)
-            cut_array(circuit, "Cont", ox + GATE_PAD_X[0], DEVICE_Y + fw + 0.30, last_gate, DEVICE_Y + fw + 0.46,
-                      0.16, 0.18, 0.07, 0.0)
+            via_cuts(circuit, "Cont", ox + GATE_PAD_X[0], DEVICE_Y + fw + 0.30, last_gate, DEVICE_Y + fw + 0.46,
+                     RULES["cont.poly_enclosure"], 0.0)
             circuit.rect("Metal1", ox + GATE_PAD_X[0], DEVICE_Y + fw + 0.25, last_gate, DEVICE_Y + fw + 0.51, gate)
             circuit.label(gate, "Metal1", snap((first_gate + last_gate) / 2), snap(DEVICE_Y + fw + 0.38))
             gx0, gx1 = ox + GATE_PAD_X[0], ox + GATE_PAD_X[1]
             circuit.rect("Metal2", gx0, DEVICE_Y + fw + GATE_PAD_Y, gx1, DEVICE_Y + fw + 0.56, gate)
-            cut_array(circuit, "Via1", gx0, DEVICE_Y + fw + 0.25, gx1, DEVICE_Y + fw + 0.51, 0.19, 0.22, 0.03)
-            cut_array(circuit, "Via2", gx0, DEVICE_Y + fw + 0.20, gx1, DEVICE_Y + fw + 0.56, 0.19, 0.22, 0.05)
-            circuit.rect("Metal3", ox + GATE_RISER_X - RISER / 2, DEVICE_Y + fw + 0.20, ox + GATE_RISER_X + RISER / 2,
-                         DEVICE_Y + fw + 0.56, gate)
+            via_cuts(circuit, "Via1", gx0, DEVICE_Y + fw + 0.25, gx1, DEVICE_Y + fw + 0.51, 0.03)
+            via_cuts(circuit, "Via2", gx0, DEVICE_Y + fw + 0.20, gx1, DEVICE_Y + fw + 0.56)
+            vertical(circuit, RISER, gate, ox + GATE_RISER_X, DEVICE_Y + fw + 0.20, DEVICE_Y + fw + 0.56)
             self.up.append((gate, snap(ox + GATE_RISER_X), snap(DEVICE_Y + fw + 0.20)))
 
             # BODY AND RING RISERS
+            half = RISER.width / 2
             for net, x in ((body, ox + BODY_RISER_X), (ring, ox + RING_RISER_X)):
-                circuit.rect("Metal2", x - 0.20, DEVICE_Y + 0.20, x + 0.20, DEVICE_Y + 0.80, net)
-                cut_array(circuit, "Via1", x - 0.15, DEVICE_Y + 0.20, x + 0.15, DEVICE_Y + 0.80, 0.19, 0.22, 0.05)
-                cut_array(circuit, "Via2", x - 0.20, DEVICE_Y + 0.20, x + 0.20, DEVICE_Y + 0.80, 0.19, 0.22, 0.05)
-                circuit.rect("Metal3", x - 0.20, DEVICE_Y + 0.20, x + 0.20, DEVICE_Y + 0.80, net)
+                circuit.rect("Metal2", x - half, DEVICE_Y + 0.20, x + half, DEVICE_Y + 0.80, net)
+                via_cuts(circuit, "Via1", x - 0.15, DEVICE_Y + 0.20, x + 0.15, DEVICE_Y + 0.80)
+                via_cuts(circuit, "Via2", x - half, DEVICE_Y + 0.20, x + half, DEVICE_Y + 0.80)
+                vertical(circuit, RISER, net, x, DEVICE_Y + 0.20, DEVICE_Y + 0.80)
                 self.down.append((net, snap(x), snap(DEVICE_Y + 0.80)))
 
             # SOURCE AND DRAIN COMB
@@ -162,8 +218,8 @@ class SwitchColumn:
                     y1 = min(y1, snap(DEVICE_Y + fw + GATE_PAD_Y - RULES["Metal2.space"]))   # below the gate pad
                 mid = (sx0 + sx1) / 2
                 circuit.rect("Metal2", snap(mid - self.strap_um / 2), y0, snap(mid + self.strap_um / 2), y1, net)
-                cut_array(circuit, "Via1", sx0 - 0.035, max(y0, DEVICE_Y), sx1 + 0.035, min(y1, DEVICE_Y + fw),
-                          0.19, 0.22, 0.02, 0.06)
+                via_cuts(circuit, "Via1", sx0 - 0.035, max(y0, DEVICE_Y), sx1 + 0.035, min(y1, DEVICE_Y + fw),
+                         *STRAP_VIA_MARGIN)
             for net, (y0, y1) in ((top_net, top_bar), (bottom_net, bottom_bar)):
                 circuit.rect("Metal2", ax - 0.10, y0, ax + activ_width + 0.10, y1, net)
 
@@ -173,7 +229,7 @@ class SwitchColumn:
             # COUPLING CAPACITOR, BOTTOM PLATE TO THE BOTTOM BAR
             mim_width = snap(activ_width - 2 * MIM_INSET)
             mim_length = mim_size(self.coupling_ff[k - 1], mim_width)
-            if mim_length > fw + MIM_OVERHANG:
+            if mim_length > fw + MIM_OVERHANG or legal_mim(mim_width, mim_length) is not None:
                 raise ValueError("C_C of %g fF does not fit over device M%d" % (self.coupling_ff[k - 1], k))
             mx0 = snap(ax + MIM_INSET)
             my0 = snap(DEVICE_Y - 0.6)
@@ -185,7 +241,7 @@ class SwitchColumn:
             stack_x = self._stack_start(ax, k - 1, True)   # clear of the gate riser
             via_stack(circuit, stack_x, top_bar[0], ax + activ_width, top_bar[1], "Metal2", "Metal5", top_net)
             circuit.rect("TopMetal1", mx0 + 0.22, my0 + mim_length / 2, mx0 + mim_width - 0.22, top_bar[1], top_net)
-            cut_array(circuit, "TopVia1", mx0 + 0.22, top_bar[0], mx0 + mim_width - 0.22, top_bar[1], 0.42, 0.42, 0.42)
+            via_cuts(circuit, "TopVia1", mx0 + 0.22, top_bar[0], mx0 + mim_width - 0.22, top_bar[1])
 
         # BARS BETWEEN WELLS AND NODE RISERS
         activ_width = self.activ[2] - self.activ[0]
@@ -221,7 +277,7 @@ class SwitchColumn:
 
     def _stack_start(self, ax, k, top):
         """Left end of the via stack over the top or bottom bar of the device that starts at ax in well k."""
-        return snap(max(ax, k * self.pitch + GATE_RISER_X + RISER / 2 + 0.25)) if top else ax
+        return snap(max(ax, k * self.pitch + GATE_RISER_X + RISER.width / 2 + 0.25)) if top else ax
 
     def _strap_bar(self, circuit, net, x0, x1, bar, top):
         """Metal4 and Metal5 over a Metal2 bar between two via stacks, clear of the Metal3 risers below."""
@@ -230,6 +286,6 @@ class SwitchColumn:
             circuit.rect(layer, snap(x0), snap(y0), snap(x1), snap(y1), net)
 
     def _node_riser(self, circuit, net, x, bar, up):
-        circuit.rect("Metal3", x - RISER / 2, bar[0], x + RISER / 2, bar[1], net)
-        cut_array(circuit, "Via2", x - RISER / 2, bar[0], x + RISER / 2, bar[1], 0.19, 0.22, 0.05)
+        vertical(circuit, RISER, net, x, bar[0], bar[1])
+        via_cuts(circuit, "Via2", x - RISER.width / 2, bar[0], x + RISER.width / 2, bar[1])
         (self.up if up else self.down).append((net, snap(x), bar[1] if up else bar[0]))

@@ -58,6 +58,37 @@ Magic names the pieces of an rc net afresh on every run, so an include written f
 
 The small cell `dtc_well` has a schematic that names the isolbox. The sign-off tool cannot check it (its two rows in `signoff/pending` start with `tool:`), so `make check` runs the kit's own KLayout LVS deck on it instead.
 
+## The compiler
+
+The package `yancap` reads the description and draws every cell from primitive objects, from which the netlister and the layout writer work apart.
+
+| module | contents |
+|---|---|
+| `yancap/description.py` | reads and checks the description, asking each primitive for its legal range |
+| `yancap/pdk.py` | layers, the kit's numbers read from its technology file, PCell parameters |
+| `yancap/tiler.py` | route styles (metal, width, via cut) and cut arrays, via stacks and channels |
+| `yancap/primitives/` | `Device`, `Shape`, `Label`, `Instance` and `Circuit`, and the switch column, resistor strip, capacitor and guard ring |
+| `yancap/cells/` | the cells: `column_cell`, `dtc_switch`, `dtc_cell` (the unit cell of a weight) and `dtc_well` |
+| `yancap/registry.py` | the cells that a description yields (name, ports, kind, weight) and the files that name them |
+| `yancap/drawn.py` | the drawn values of a built cell |
+| `yancap/netlist.py`, `yancap/layout.py` | the SPICE and GDS writers |
+| `yancap/wells.py` | the wells includes, from the GDS and the extraction |
+| `yancap/analysis/` | the benches' runners and the budgets, checks and studies |
+
+A cell can be placed by reference (`Circuit.place`, an `Instance`, or an array of one). The netlister writes each placed cell once, as a subcircuit ahead of its first user, and the layout writer draws it once and places it with a cell instance. The labels of a placed cell are lifted into the top cell under the top's net names, because only top-cell labels name nets in an extraction. The unit cell `dtc_cell_32` places its switch column (`dtc_cell_32_column`) and one capacitor cell (`dtc_cell_32_cu`) twice, and draws the plate tabs, feeds, resistor rows, lines and guard ring itself. `dtc_switch` places its own copy of the column.
+
+`make` writes the cell registry into the build folder beside the netlists and layouts:
+
+| file | read by |
+|---|---|
+| `build/cells.toml` | the analysis |
+| `build/cells.mk` | the Makefile (`EXTRACTED_CELLS`, `SWITCH_CELL`, `UNIT_CELL`, `WELL_CELL`) |
+| `build/signoff/cells.toml` | `signoff/dtc8.toml`, which includes it for `$unit_cell` and the `[[cell]]` entries |
+| `build/benches/*.sp` | signoff, as the decks of `benches/` with `{cell}` named |
+| `build/netlist/CELL.drawn.json` | the analysis and the budgets: device sizes, C_U, C_C, resistor chains and well sizes of the cell |
+
+Each of these files begins with a line saying that yancap wrote it. `python -m yancap cells DESIGN --out FOLDER` writes the registry files alone.
+
 ## Packages
 
 Every package named in the specification that the project uses so far is served: klayout (with the kit's SG13_dev PCells), numpy and pytest. scipy and scikit-rf are not used yet. The kit's PCell library needs psutil, which the set-up installs too.

@@ -108,14 +108,14 @@ Run from the repository root.
 | the tests | `.venv/bin/python -m pytest -q tests/test_budget.py tests/test_cell_sim.py` |
 
 ```python
-from yancap import description
+from yancap import description, drawn
 from yancap.analysis import budget
-from yancap.analysis.switch_sim import read_report
-from yancap.cells.unit import dtc_cell
+from yancap.analysis.ngspice import read_report
 
 design = description.load("designs/dtc8.toml")
 device = read_report("build/sim/switch_device/report.txt", budget.DEVICE_FIGURES)
-on, settle = budget.design_cells(dtc_cell(design), device, design["bias"]["vddh"])
+values = drawn.load("build/netlist/dtc_cell_32.drawn.json")
+on, settle = budget.design_cells(values, device, design["bias"]["vddh"])
 admittance, losses = budget.on_solution(on)
 ```
 

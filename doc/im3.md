@@ -20,7 +20,7 @@ The default is 4 dBm per tone. There IM3 grows by 3.01 dB per dB between 1 and 4
 
 ## Quasi-static cross-check
 
-`yancap/analysis/cv_poly.py` computes IM3 without a transient. It fits the capacitance and conductance matrices of one switch device (drain, source and body against the gate) over a DC grid read by AC at 1 kHz, and the C(v) of both junctions of one isolbox, each as a polynomial of order 4 over the swing that the first-order solution gives at the chosen power. A third-order Volterra analysis by the method of nonlinear currents then solves the cell's linear network (from ngspice AC at every mixing frequency) with these elements.
+`yancap/analysis/cv_poly.py` computes IM3 without a transient, with the fits and the Volterra solution of `yancap/analysis/volterra.py`. It fits the capacitance and conductance matrices of one switch device (drain, source and body against the gate) over a DC grid read by AC at 1 kHz, and the C(v) of both junctions of one isolbox, each as a polynomial of order 4 over the swing that the first-order solution gives at the chosen power. A third-order Volterra analysis by the method of nonlinear currents then solves the cell's linear network (from ngspice AC at every mixing frequency) with these elements.
 
 Two findings shaped this model:
 
