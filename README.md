@@ -35,7 +35,7 @@ Every inner net that a bench probes carries a label in the top cell (`n0` to `n4
 | `make sizing` | the width sweep, every width built into `build/sizing` | not timed on two cores, 110 s on eight |
 | `make study` | every description of `designs/study` through the stress, cv and settle benches of the sign-off configuration | not timed in full |
 
-The times come from clean clones held to two cores of this machine by `taskset`. `.ci/run` alone took 1210 s at commit 189ffb8: pytest 217 s inside `make check`, and its sign-off run 364 s of DRC and 962 s of benches, most of it the stress bench on the rc extraction at five corners. The times of `make` and `make sim` come from an earlier clean clone (commit f6c2055), where they ran one after the other. `bash benches/study.sh designs/study/d2_cu262.toml 4` took 11.8 minutes on four cores while other studies shared the machine.
+The times come from clean clones held to two cores of this machine by `taskset`. `.ci/run` alone took 1185 s at commit a3b98e3: pytest 239 s inside `make check`, and its sign-off run 399 s of DRC and 910 s of benches, most of it the stress bench on the rc extraction at five corners. The times of `make` and `make sim` come from an earlier clean clone (commit f6c2055), where they ran one after the other. `bash benches/study.sh designs/study/d2_cu262.toml 4` took 11.8 minutes on four cores while other studies shared the machine.
 
 Another description is built with `make DESIGN=path/to/name.toml`, which writes into `build/design/name` and leaves the default build alone (`OUT=folder` chooses another folder). `make sim`, `make check-well-lvs` and `make signoff` take the same variables. The benches of `make sim` hold the OFF levels of the default description in their own parameters, so the `make sim` figures of another description are at those levels.
 

@@ -16,7 +16,7 @@ Both C_U are one capacitor cell, because the cell holds only the cap_cmim. Their
 
 Labels belong to the top cell. The labels that a placed cell draws are lifted into the top cell under the top's net names (T of the column becomes n0 in `dtc_cell_32`), and a lifted label is a pin where its net is a port of the top cell. Only top-cell labels name nets in an extraction, so this keeps the probed nets (`n0` to `n4`, `g1` to `g4`, `body1` to `body4`, `ring1` to `ring4`) as they were.
 
-signoff's LVS matches the hierarchical schematic against the flattened layout. The placed cells are defined in the cell's own netlist, so none of them is a black box.
+signoff's LVS matches the hierarchical schematic against the flattened layout. The placed cells are defined in the cell's own netlist, so none of them is a black box. In CI's sign-off run `dtc_switch` and `dtc_cell_32` matched with their ports and device sizes, and DRC found no violation in either.
 
 ## Cell registry and drawn values
 
@@ -78,11 +78,12 @@ The extracted figures, before and after:
 
 The capacitances, the ratio and every tau equal each other to the printed digits. Q ON moves by up to 0.03%, and the stress figures by at most one unit in the fifth or sixth digit (cell_forward by 3 uV). These differences come from the extraction, not from the change. Magic names and splits the pieces of an rc net afresh on every run, and the spread wells include follows the pieces. Two extractions of the same layout differ by as much:
 
-- The flat layout of 0b79905 extracted twice gives Q ON at tt of 16.792 and 16.797.
-- The placing layout, byte-identical GDS, extracted twice gives 16.790 and 16.796, and its stress rows differ between the two runs in the same digits as the table above (cell_forward 0.0592597 and 0.0592626 V at tt).
+- The flat layout of 0b79905 extracted twice gives Q ON at tt of 16.792 and 16.797, and cell_forward at tt of 0.0592595 and 0.0592627 V.
+- The placing layout, byte-identical GDS, extracted twice gives Q ON of 16.790 and 16.796, and cell_forward of 0.0592597 and 0.0592626 V.
+- The sign-off run of CI's clean clone of the commit that brought this change made a fifth extraction of the placing layout. It read cell_vds 2.17591 V and cell_vgd 2.90553 V, where the other four extractions all read 2.17607 and 2.90556 V, and the same wiring (403.18 fF), areas and sizing figure (2.5681 steps) as before.
 
 Runs:
 
 - Before: `signoff run signoff/dtc8.toml` in CI's clean clone of 0b79905 for the rows, and `signoff sim signoff/dtc8.toml cell_cv` on that clone's build for C and Q.
 - After: `signoff sim signoff/dtc8.toml stress_cell cell_cv cell_settle -j 3` on `make build` of this tree.
-- The repeat extractions: `signoff sim ... cell_cv` (and `stress_cell` for the placing layout) on a second `make build` of each layout, with `-D build=` pointing at it.
+- The repeat extractions: `signoff sim ... cell_cv stress_cell` on a second extraction of each layout, with `-D build=` pointing at it.
