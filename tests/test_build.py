@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from yancap.pdk import LAYERS, METALS, MIM_FF_PER_UM2, MODELS, RULES, VIAS
+from yancap.pdk import LAYERS, METALS, MODELS, RULES, VIAS, kit_figures
 from yancap.primitives.devices import mim_capacitance, resistor_ohms
 
 CELLS = ["dtc_switch", "dtc_well"]
@@ -102,7 +102,7 @@ def test_switch_coupling_capacitors(design, switch_devices):
         assert min(width, length) >= RULES["mim.min_side"], name
 
         # length is snapped to the layout grid, so allow half a grid step of it
-        tolerance = (MIM_FF_PER_UM2 * width + 0.08) * RULES["grid"] / 2 + 1e-6
+        tolerance = (kit_figures().mim_ff_per_um2 * width + 0.08) * RULES["grid"] / 2 + 1e-6
         assert mim_capacitance(width, length) == pytest.approx(coupling[int(name[6:]) - 1], abs=tolerance), name
 
 

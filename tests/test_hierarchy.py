@@ -74,6 +74,16 @@ def test_netlist_refuses_two_cells_of_one_name(tmp_path):
         netlist.write(parent, tmp_path / "parent.spice")
 
 
+@needs_kit
+def test_layout_refuses_two_cells_of_one_name(tmp_path):
+    from yancap import layout
+    parent = Circuit("parent", ["A", "B"])
+    parent.place("C1", capacitor_cell("cap", 5.0), {"TOP": "A", "BOTTOM": "B"})
+    parent.place("C2", capacitor_cell("cap", 6.0), {"TOP": "A", "BOTTOM": "B"}, x=20.0)
+    with pytest.raises(ValueError, match="two different cells are named cap"):
+        layout.write(parent, tmp_path / "parent.gds")
+
+
 def test_unit_cell_netlist_places_the_column_and_one_capacitor_cell(built, design):
     text = (built / "netlist" / "dtc_cell_32.spice").read_text()
     assert text.count(".subckt dtc_cell_32_cu TOP BOTTOM") == 1

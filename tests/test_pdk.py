@@ -147,7 +147,7 @@ def test_build_with_garbled_tech_file_refuses_the_kit(tmp_path, cases):
 
 def test_kit_figure_without_pdk_root_fails():
     environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
-    script = "from yancap import pdk\ntry:\n    pdk.SHEET_OHMS\nexcept pdk.KitError as error:\n    print(error)\n"
+    script = "from yancap import pdk\ntry:\n    pdk.kit_figures()\nexcept pdk.KitError as error:\n    print(error)\n"
     result = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True,
                             env=environment)
     assert result.returncode == 0, result.stderr

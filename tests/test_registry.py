@@ -128,6 +128,22 @@ def test_drawn_wells(unit_drawn):
     assert len({(well["l_um"], well["w_um"]) for well in unit_drawn["wells"]}) == 1
 
 
+@pytest.mark.parametrize("cell", ["dtc_switch", "dtc_cell_32"])
+def test_drawn_values_agree_with_the_netlist(built, cell):
+    # The analysis reads the drawn values in place of the netlist, so both must hold the same devices.
+    # dtc_well is left out: its netlist names kit devices by element letter, which the parser here skips.
+    from test_build import netlist_devices
+    values = drawn.load(built / "netlist" / (cell + ".spice"))
+    listed = netlist_devices(built / "netlist" / (cell + ".spice"))
+    sizes = {name.replace("/", "_"): (nets, float(params["w"].rstrip("u")), float(params["l"].rstrip("u")))
+             for name, (model, nets, params) in listed.items() if model != "isolbox"}
+    recorded = {record["name"]: (record["nets"], record["w_um"], record["l_um"])
+                for record in values["switches"] + values["capacitors"]}
+    recorded.update({segment["name"]: (segment["nets"], segment["w_um"], segment["l_um"])
+                     for chain in values["resistors"] for segment in chain["segments"]})
+    assert sizes and recorded == sizes
+
+
 def test_one_size_refuses_unequal_records_in_either_order():
     for first, second in ((1.0, 2.0), (2.0, 1.0)):
         values = {"cell": "x", "switches": [{"w_um": first}, {"w_um": second}]}

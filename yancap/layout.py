@@ -6,11 +6,15 @@ from . import pdk
 def draw_cell(layout, circuit, layers, cells):
     """GDS cell of one circuit: its PCells flattened into it, its wires, and its placed cells by reference.
 
-    cells maps each name already drawn to its cell, so a cell placed twice is drawn once. Labels belong
-    to the top cell alone, which write() gives them.
+    cells maps each name already drawn to its circuit and cell, so a cell placed twice is drawn once, and
+    two different circuits of one name are refused. Labels belong to the top cell alone, which write()
+    gives them.
     """
     if circuit.name in cells:
-        return cells[circuit.name]
+        drawn, cell = cells[circuit.name]
+        if drawn != circuit:
+            raise ValueError("two different cells are named %s" % circuit.name)
+        return cell
     children = {instance.cell.name: draw_cell(layout, instance.cell, layers, cells) for instance in circuit.instances}
     top = layout.create_cell(circuit.name)
     for device in circuit.devices:
@@ -32,7 +36,7 @@ def draw_cell(layout, circuit, layers, cells):
         else:
             top.insert(pya.CellInstArray(child, trans, pya.Vector(pdk.um(instance.pitch_x), 0),
                                          pya.Vector(0, pdk.um(instance.pitch_y)), instance.columns, instance.rows))
-    cells[circuit.name] = top
+    cells[circuit.name] = (circuit, top)
     return top
 
 

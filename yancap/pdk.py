@@ -206,14 +206,6 @@ def kit_figures(kit=KIT):
     return _figures
 
 
-def __getattr__(name):
-    """Kit figures under the names that the analysis imports."""
-    names = {"SHEET_OHMS": "sheet_ohms", "MIM_FF_PER_UM2": "mim_ff_per_um2", "MIM_FF_PER_UM": "mim_ff_per_um"}
-    if name in names:
-        return getattr(kit_figures(), names[name])
-    raise AttributeError("module %r has no attribute %r" % (__name__, name))
-
-
 _library = None
 
 

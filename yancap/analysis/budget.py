@@ -8,8 +8,7 @@ from pathlib import Path
 
 from .. import description as design_description
 from .. import drawn, pdk, registry
-from ..pdk import SHEET_OHMS
-from ..primitives.devices import RES_CONTACT_OHM_UM, RES_KAPPA, RES_WIDTH_GROWTH, mim_capacitance
+from ..primitives.devices import mim_capacitance
 from . import comb
 from .ngspice import SimulationError, read_report
 
@@ -20,7 +19,6 @@ TAU_TOLERANCE = 0.20
 # KIT FIGURES
 R_ON_W_OHM_UM = 1380.0          # sg13_hv_nmos at tt, ng = 10
 RES_HEAD_UM = 0.86              # both contact heads, as the kit models of rppd and rhigh count them
-RES_BEND_SPACE_UM = 0.18        # the kit's default ps
 RES_AREA_F_PER_UM2 = 90e-18
 RES_PERIMETER_F_PER_UM = 25e-18
 
@@ -133,17 +131,18 @@ class Chain:
 
 def poly_resistor(kind, width_um, length_um, bends, sheet_ohms=None):
     """Lumped model of a drawn rppd or rhigh serpentine, as resistors_mod.lib computes it."""
-    if kind not in SHEET_OHMS:
+    kit = pdk.kit_figures()
+    if kind not in kit.sheet_ohms:
         raise BudgetError("no resistor model for kind %s" % kind)
-    sheet_ohms = SHEET_OHMS[kind] if sheet_ohms is None else sheet_ohms
+    sheet_ohms = kit.sheet_ohms[kind] if sheet_ohms is None else sheet_ohms
     for name, value in (("width_um", width_um), ("length_um", length_um), ("bends", bends), ("sheet_ohms", sheet_ohms)):
         checked(kind, name, value, positive=name != "bends")
-    weff = width_um + RES_WIDTH_GROWTH[kind]
-    leff = (bends + 1) * length_um + (2 / RES_KAPPA * weff + RES_BEND_SPACE_UM) * bends
+    weff = width_um + kit.width_growth[kind]
+    leff = (bends + 1) * length_um + (2 / kit.kappa[kind] * weff + kit.bend_space[kind]) * bends
     area = 0.5 * (leff + RES_HEAD_UM) * width_um
     perimeter = leff + RES_HEAD_UM + width_um
-    return Resistor(ohms=sheet_ohms * leff / (weff + RES_WIDTH_GROWTH[kind]),
-                    contact_ohms=RES_CONTACT_OHM_UM[kind] / width_um,
+    return Resistor(ohms=sheet_ohms * leff / (weff + kit.width_growth[kind]),
+                    contact_ohms=kit.contact_ohm_um[kind] / width_um,
                     end_farads=RES_AREA_F_PER_UM2 * area + RES_PERIMETER_F_PER_UM * perimeter)
 
 

@@ -16,21 +16,6 @@ class Breach(NamedTuple):
     limit: object    # its value, in the unit of the figure checked, or the choices allowed
 
 
-def __getattr__(name):
-    """Resistor figures of the kit under the names that the budget imports."""
-    if name == "RES_CONTACT_OHM_UM":
-        return pdk.kit_figures().contact_ohm_um
-    if name == "RES_WIDTH_GROWTH":
-        # added by the kit's resistor subcircuit, and once more by its r3_cmc model (xw)
-        return pdk.kit_figures().width_growth
-    if name == "RES_KAPPA":
-        kappa = pdk.kit_figures().kappa
-        if len(set(kappa.values())) != 1:
-            raise pdk.KitError("the kit gives its resistors different bend corrections %s" % kappa)
-        return kappa[RESISTOR_KINDS[0]]
-    raise AttributeError("module %r has no attribute %r" % (__name__, name))
-
-
 # SG13_HV_NMOS
 def hv_activ_width(fingers, length=0.45):
     return snap(fingers * (length + HV_SD_GAP) + HV_SD_EDGE)
