@@ -33,12 +33,14 @@ $(VENV)/installed: pyproject.toml
 setup: $(VENV)/installed
 
 # BUILD
-# The extraction is saved for sign-off, which simulates it as it stands, and the wells include is spread
-# over its body pieces. extracted= is emptied here so that signoff runs Magic instead of reading the copy.
+# Magic's extraction is saved in pex/magic, and pex/extracted holds its copy with the resistor bodies, which
+# sign-off and the benches simulate. The wells include is spread over its body pieces. extracted= is emptied
+# here so that signoff runs Magic instead of reading the copy.
 build: setup
 	$(PYTHON) -m yancap build $(DESIGN) --out $(OUT)
 	signoff extract $(SIGNOFF) $(EXTRACTED_CELLS) -D build=$(OUT) -D extracted= \
-	    --to $(OUT)/pex/extracted --out $(OUT)/pex/extracted/logs
+	    --to $(OUT)/pex/magic --out $(OUT)/pex/magic/logs
+	$(PYTHON) -m yancap bodies $(EXTRACTED_CELLS) --out $(OUT)
 	$(PYTHON) -m yancap spread $(EXTRACTED_CELLS) --out $(OUT)
 
 # SIMULATION
@@ -50,7 +52,7 @@ sim: build
 	    --wells $(OUT)/pex/$(UNIT_CELL).wells.spice --run $(OUT)/sim/cell_cv
 	$(PYTHON) -m yancap.analysis.cell_sim settle --netlist $(OUT)/netlist/$(UNIT_CELL).spice \
 	    --wells $(OUT)/pex/$(UNIT_CELL).wells.spice --run $(OUT)/sim/cell_settle
-	$(PYTHON) -m yancap.analysis.budget --device $(OUT)/sim/switch_device/report.txt \
+	$(PYTHON) -m yancap.analysis.budget --design $(DESIGN) --device $(OUT)/sim/switch_device/report.txt \
 	    --cv $(OUT)/sim/cell_cv/report.txt --settle $(OUT)/sim/cell_settle/report.txt \
 	    --drawn $(OUT)/netlist/$(UNIT_CELL).drawn.json
 	$(PYTHON) -m yancap.analysis.twotone --state ON --netlist $(OUT)/netlist/$(UNIT_CELL).spice \
@@ -64,7 +66,7 @@ sim: build
 	    --wells $(OUT)/pex/$(UNIT_CELL).rc_wells.spice --run $(OUT)/sim/cell_cv_rc
 	$(PYTHON) -m yancap.analysis.cell_sim settle --netlist $(OUT)/pex/extracted/$(UNIT_CELL).spice \
 	    --wells $(OUT)/pex/$(UNIT_CELL).rc_wells.spice --run $(OUT)/sim/cell_settle_rc
-	$(PYTHON) -m yancap.analysis.budget --device $(OUT)/sim/switch_device/report.txt \
+	$(PYTHON) -m yancap.analysis.budget --design $(DESIGN) --device $(OUT)/sim/switch_device/report.txt \
 	    --cv $(OUT)/sim/cell_cv_rc/report.txt --settle $(OUT)/sim/cell_settle_rc/report.txt \
 	    --drawn $(OUT)/netlist/$(UNIT_CELL).drawn.json \
 	    --extracted $(OUT)/pex/extracted/$(UNIT_CELL).spice

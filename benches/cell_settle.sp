@@ -124,7 +124,23 @@ let settle_m2_ns = (crosslsb_m2 - step_middle) * 1e9
 let settle_m3_ns = (crosslsb_m3 - step_middle) * 1e9
 let settle_m4_ns = (crosslsb_m4 - step_middle) * 1e9
 * SLOWEST DEVICE
-* max(a, b) = (a + b + |a - b|) / 2, which fails on a missing figure where an if would pass over it
+* Each figure starts from a failing value, as in the wells check, because a measurement that finds no crossing
+* leaves no vector, and the max over it would only print an error and give the max of the other devices.
+foreach device 1 2 3 4
+  let tau = -1
+  let settle = -1
+  let tau = tau_m{$device}_ns
+  let settle = settle_m{$device}_ns
+  if tau <= 0
+    echo "settle check failed: no time constant of M$device"
+    quit 1
+  end
+  if settle <= 0
+    echo "settle check failed: no settling time of M$device"
+    quit 1
+  end
+end
+* max(a, b) = (a + b + |a - b|) / 2
 let tau_max_ns = tau_m1_ns
 let settle_max_ns = settle_m1_ns
 let tau_max_ns = (tau_max_ns + tau_m2_ns + abs(tau_max_ns - tau_m2_ns)) / 2

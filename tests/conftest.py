@@ -36,14 +36,23 @@ def built(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
-def extracted(built, tmp_path_factory):
-    """dtc_cell_32 of the session build, extracted with wire resistance as make saves it."""
-    folder = tmp_path_factory.mktemp("extracted")
+def magic_extracted(built, tmp_path_factory):
+    """dtc_cell_32 of the session build, extracted with wire resistance as signoff writes it."""
+    folder = tmp_path_factory.mktemp("magic")
     command = ["signoff", "extract", str(ROOT / "signoff" / "dtc8.toml"), "dtc_cell_32", "-D", "build=%s" % built,
                "-D", "extracted=", "--to", str(folder), "--out", str(folder / "logs")]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return folder / "dtc_cell_32.spice"
+
+
+@pytest.fixture(scope="session")
+def extracted(magic_extracted, tmp_path_factory):
+    """That extraction with the resistor bodies restored, as make saves it for sign-off."""
+    from yancap import bodies
+    path = tmp_path_factory.mktemp("extracted") / "dtc_cell_32.spice"
+    bodies.write(magic_extracted, path)
+    return path
 
 
 @pytest.fixture(scope="session")

@@ -1,9 +1,11 @@
 import dataclasses
 import math
+import subprocess
 
 import numpy as np
 import pytest
 
+from yancap import description as design_description
 from yancap.analysis import budget, cell_sim
 from yancap.analysis.budget import (DEVICE_FIGURES, LOSSES, Q_TOLERANCE, TAU_TOLERANCE, BudgetError, Chain, OnCell,
                                     Resistor, SettleCell, check_agreement, design_cells, isolbox_capacitance,
@@ -170,16 +172,13 @@ def test_comb_of_the_extraction_against_the_hand_figure(design, extracted):
     assert extracted_comb / hand_comb == pytest.approx(0.92, abs=0.05)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "miss: at the chosen point (C_U of 262 fF) the budget on the schematic device figures with the extracted comb "
-    "gives Q ON of 14.41 at tt against 16.80 from the extraction, 14.2% low, past the 10% tolerance. The extracted "
-    "cell with every wire resistor at 1 mOhm gives 19.42 against 15.85 for the schematic, so the extraction holds "
-    "less loss than the schematic outside its wiring, which the budget does not model (doc/losses.md, Half straps)"))
+# With the resistor bodies restored the budget gives 14.41 against 15.46 extracted at tt (-6.8%).
 def test_q_budget_matches_the_extracted_cell(design, runs, extracted, extracted_runs):
     extracted_comb, _ = budget.stack_combs(extracted, design)
     on, _ = design_cells(unit_values(design), runs["device"], design["bias"]["vddh"], comb_ohms=extracted_comb)
-    assert check_agreement("q_on", q_on(on), extracted_runs["cv"]["q_on"], Q_TOLERANCE) == \
-        pytest.approx(0, abs=Q_TOLERANCE)
+    simulated = extracted_runs["cv"]["q_on"]
+    difference = (q_on(on) - simulated) / simulated
+    assert abs(difference) <= Q_TOLERANCE, "budget %.4g against %.4g extracted" % (q_on(on), simulated)
 
 
 # TOLERANCES
@@ -263,6 +262,38 @@ def test_command_compares_both_budgets(built, report_paths, capsys):
                         "--drawn", str(built / "netlist" / "dtc_cell_32.drawn.json")]) == 0
     output = capsys.readouterr().out
     assert "q_on_difference = " in output and "tau_difference = " in output
+
+
+@pytest.mark.parametrize("q_scale, tau_scale, missed, met", [(1.5, 1.0, "q_on", "tau"), (1.0, 1.5, "tau", "q_on")])
+def test_command_prints_both_comparisons_and_fails_on_either(built, runs, report_paths, q_scale, tau_scale, missed,
+                                                             met, capsys):
+    for name, key, scale in (("cv", "q_on", q_scale), ("settle", "tau_ns", tau_scale)):
+        figures = dict(runs[name], **{key: runs[name][key] * scale})
+        lines = "".join("%s = %r\n" % item for item in figures.items())
+        report_paths[name].write_text("ngspice = ngspice-45\n\n" + lines)
+    assert budget.main(["--device", str(report_paths["device"]), "--cv", str(report_paths["cv"]),
+                        "--settle", str(report_paths["settle"]),
+                        "--drawn", str(built / "netlist" / "dtc_cell_32.drawn.json")]) == 1
+    output = capsys.readouterr()
+    assert "q_on_difference = " in output.out and "tau_difference = " in output.out
+    assert "%s: budget" % missed in output.err and "%s: budget" % met not in output.err
+
+
+def test_make_gives_both_budgets_the_description(root, tmp_path):
+    design = "designs/study/a21_w192_cu320.toml"
+    result = subprocess.run(["make", "-n", "--no-print-directory", "sim", "DESIGN=" + design, "OUT=%s" % tmp_path],
+                            cwd=root, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    commands = [line for line in result.stdout.splitlines() if "yancap.analysis.budget" in line]
+    assert len(commands) == 2
+    assert all(" --design %s " % design in line for line in commands)
+
+
+def test_hand_comb_follows_the_description(root, design, extracted):
+    # a21 straps each strip whole and dtc8 half of it, over devices of the same size
+    study = design_description.load(root / "designs" / "study" / "a21_w192_cu320.toml")
+    assert budget.stack_combs(extracted, design)[1] == pytest.approx(5.024, rel=1e-3)
+    assert budget.stack_combs(extracted, study)[1] == pytest.approx(5.388, rel=1e-3)
 
 
 def test_command_fails_without_drawn_values(report_paths, tmp_path, capsys):

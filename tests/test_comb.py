@@ -391,11 +391,67 @@ def test_main_flags_the_source_comb(capsys):
     assert "source comb" in output.out and "beyond 1.50" in output.out
 
 
+def report_rows(text):
+    """(net, extracted Ohm, hand Ohm, verdict) of each figure in the command's report."""
+    rows = {}
+    for line in text.splitlines():
+        name = next((name for name in ("drain comb", "source comb", "body, nearest finger", "body, farthest finger")
+                     if line.startswith(name)), None)
+        if name is not None:
+            net, extracted, hand, _, verdict = line[len(name):].split()[:5]
+            rows[name] = (net, float(extracted), float(hand), verdict)
+    return rows
+
+
+# Extracted and hand Ohm of the half straps of designs/dtc8.toml; the sum of the combs is 4.624 against 5.024.
+@pytest.mark.parametrize("device, drain, source", [
+    (1, ("n0", 0.6508, 0.6874), ("n1", 0.5180, 0.5685)),
+    (2, ("n1", 0.5438, 0.6103), ("n2", 0.6040, 0.6456)),
+    (3, ("n2", 0.6282, 0.6874), ("n3", 0.5180, 0.5685)),
+    (4, ("n3", 0.5438, 0.6103), ("n4", 0.6173, 0.6456)),
+])
+def test_main_on_the_built_extraction(extracted, device, drain, source, capsys):
+    assert comb.main(["--netlist", str(extracted), "--description", str(ROOT / "designs" / "dtc8.toml"),
+                      "--device", str(device)]) == 0
+    output = capsys.readouterr().out
+    assert "beyond" not in output
+    rows = report_rows(output)
+    expected = {"drain comb": drain, "source comb": source,
+                "body, nearest finger": ("body%d" % device, 191.5, 164.8),
+                "body, farthest finger": ("body%d" % device, 1257, 1230)}
+    assert set(rows) == set(expected)
+    for name, (net, extracted_ohms, hand_ohms) in expected.items():
+        assert rows[name][0] == net
+        assert rows[name][1] == pytest.approx(extracted_ohms, rel=0.01), name
+        assert rows[name][2] == pytest.approx(hand_ohms, rel=1e-3), name
+        assert rows[name][3] == "within"
+
+
 @pytest.mark.parametrize("name, message", [("garbled_share.toml", "switch.strap_share"),
                                            ("no_body_taps.toml", "switch.body_taps: missing field")])
 def test_main_with_garbled_description_fails(capsys, name, message):
     assert comb.main(["--netlist", str(FIXTURE), "--description", str(CASE_FOLDER / name)]) == 2
     assert message in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("limit", ["0", "-1.5", "0.999", "nan", "inf"])
+def test_main_refuses_a_limit_under_one(limit, capsys):
+    assert comb.main(["--netlist", str(FIXTURE), "--description", str(CASE_FOLDER / "full_strap.toml"),
+                      "--limit", limit]) == 2
+    assert "is not a ratio of 1 or more" in capsys.readouterr().err
+
+
+def test_main_refuses_a_limit_that_is_no_number(capsys):
+    with pytest.raises(SystemExit) as stop:
+        comb.main(["--netlist", str(FIXTURE), "--limit", "wide"])
+    assert stop.value.code == 2
+    assert "invalid float value: 'wide'" in capsys.readouterr().err
+
+
+def test_main_takes_a_limit_of_one(capsys):
+    assert comb.main(["--netlist", str(FIXTURE), "--description", str(CASE_FOLDER / "full_strap.toml"),
+                      "--limit", "1"]) == 1
+    assert "limit 1.00 either way" in capsys.readouterr().out
 
 
 def test_main_without_netlist_fails(tmp_path, capsys):

@@ -107,10 +107,31 @@ def test_plot_is_written(tmp_path):
     assert text.count("<circle") == 2 and "Written by python -m yancap.analysis.frontier" in text
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_plot_names_the_corners_found(tmp_path, order):
+    first = with_cv(with_cv(lines(), "ff_cold", ratio=2.1), "tt", q_on=5.0)
+    second = with_cv(with_cv(lines(), "ss_cold", ratio=2.2), "ff_hot", q_on=6.0)
+    paths = [written(tmp_path, first, "p0.txt"), written(tmp_path, second, "p1.txt")][::order]
+    svg = tmp_path / "frontier.svg"
+    assert frontier.main([str(path) for path in paths] + ["--plot", str(svg)]) == 0
+    text = svg.read_text()
+    assert "worst ratio C_on/C_off at 2 GHz (ff_cold, ss_cold)" in text
+    assert "worst Q ON at 2 GHz (ff_hot, tt)" in text
+
+
+def test_plot_of_the_chosen_cell_names_its_corners(tmp_path):
+    svg = tmp_path / "frontier.svg"
+    assert frontier.main([str(BUILT), "--plot", str(svg)]) == 0
+    text = svg.read_text()
+    assert "C_off at 2 GHz (ff_hot)" in text and "Q ON at 2 GHz (ss_hot)" in text
+
+
 # INPUTS THAT MUST FAIL
 @pytest.mark.parametrize("change, message", [
     (lambda text: [line for line in text if not line.startswith("cell_cv ss_hot")], "no corner ss_hot"),
     (lambda text: text + [text[0]], "cell_cv corner tt twice"),
+    (lambda text: text + [text[5].replace("2.18773", "2.5")], "stress row cell_vds twice"),
+    (lambda text: [text[5].replace("2.18773", "2.5")] + text, "stress row cell_vds twice"),
     (lambda text: [line.replace("q_on=12.995", "q_on=nine") for line in text], "not a number"),
     (lambda text: [line.replace("q_on=12.995", "q_on=nan") for line in text], "not a finite number"),
     (lambda text: [line.replace("ratio=2.8529", "ratyo=2.8529") for line in text], "gives no ratio"),

@@ -15,14 +15,24 @@ def slowest_block(root):
     return text[text.index(START):text.index(END)]
 
 
-def run_block(root, tmp_path, taus, settles):
+def run_ngspice(root, tmp_path, figures):
     lines = ["slowest device of the settle bench", "V1 n1 0 1", "R1 n1 0 1k", ".control", "op"]
-    for device, (tau, settle) in enumerate(zip(taus, settles), 1):
-        lines += ["let tau_m%d_ns = %g" % (device, tau), "let settle_m%d_ns = %g" % (device, settle)]
+    lines += ["let %s = %g" % item for item in figures.items()]
     lines += [slowest_block(root), ".endc", ".end"]
     deck = tmp_path / "slowest.sp"
     deck.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    return subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+
+
+def device_figures(taus, settles):
+    figures = {}
+    for device, (tau, settle) in enumerate(zip(taus, settles), 1):
+        figures.update({"tau_m%d_ns" % device: tau, "settle_m%d_ns" % device: settle})
+    return figures
+
+
+def run_block(root, tmp_path, taus, settles):
+    result = run_ngspice(root, tmp_path, device_figures(taus, settles))
     figures = {}
     for line in result.stdout.splitlines():
         name, _, value = line.partition("=")
@@ -47,3 +57,23 @@ def test_slowest_device_in_either_order(root, tmp_path, order, slowest):
 def test_missing_figure_fails(root, tmp_path):
     with pytest.raises(AssertionError, match="did not print both"):
         run_block(root, tmp_path, [90.0, 91.0, 92.0], [470.0, 471.0, 472.0])
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("tau_m1_ns", None, "no time constant of M1"),
+    ("tau_m4_ns", None, "no time constant of M4"),
+    ("settle_m2_ns", None, "no settling time of M2"),
+    ("settle_m4_ns", None, "no settling time of M4"),
+    ("tau_m3_ns", 0.0, "no time constant of M3"),
+    ("settle_m1_ns", -470.0, "no settling time of M1"),
+])
+def test_deck_stops_on_a_missing_figure(root, tmp_path, name, value, message):
+    figures = device_figures([90.0, 91.0, 92.0, 93.0], [470.0, 471.0, 472.0, 473.0])
+    if value is None:
+        del figures[name]
+    else:
+        figures[name] = value
+    result = run_ngspice(root, tmp_path, figures)
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "settle check failed: %s" % message in result.stdout
+    assert "tau_max_ns" not in result.stdout

@@ -2,6 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from . import bodies
 from . import description as design_description
 from . import drawn, layout, netlist, registry, wells
 
@@ -35,6 +36,13 @@ def cells(path, out):
     registry.write(registry.entries(design), out, path, BENCHES)
 
 
+def restore_bodies(cells, out):
+    """The saved extraction of each cell with its resistor bodies, which sign-off and the benches simulate."""
+    for cell in cells:
+        count = bodies.write(out / bodies.MAGIC / (cell + ".spice"), out / wells.EXTRACTED / (cell + ".spice"))
+        print("restored the bodies of %d resistors of %s" % (count, cell))
+
+
 def spread(cells, out):
     """Spread wells include of each cell, from its GDS and the extraction that make saved."""
     for cell in cells:
@@ -63,6 +71,9 @@ def main(argv=None):
     command = commands.add_parser("cells", help="write the cell registry of a design for make and signoff")
     command.add_argument("design", type=Path)
     command.add_argument("--out", type=Path, default=Path("build"))
+    command = commands.add_parser("bodies", help="copy saved extractions with the resistor bodies restored")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--out", type=Path, default=Path("build"))
     command = commands.add_parser("spread", help="spread the wells of built cells over their extracted body pieces")
     command.add_argument("cells", nargs="+")
     command.add_argument("--out", type=Path, default=Path("build"))
@@ -72,9 +83,12 @@ def main(argv=None):
             build(arguments.design, arguments.out)
         elif arguments.command == "cells":
             cells(arguments.design, arguments.out)
+        elif arguments.command == "bodies":
+            restore_bodies(arguments.cells, arguments.out)
         else:
             spread(arguments.cells, arguments.out)
-    except (design_description.DescriptionError, wells.WellError, registry.RegistryError, drawn.DrawnError) as error:
+    except (design_description.DescriptionError, wells.WellError, registry.RegistryError, drawn.DrawnError,
+            bodies.BodiesError) as error:
         print("yancap: %s" % error, file=sys.stderr)
         return 2
     return 0

@@ -311,15 +311,23 @@ def slower_pole(tau_sum, tau_product):
 
 
 # COMPARISON WITH SIMULATION
-def check_agreement(name, budget, simulated, tolerance):
-    """Relative difference of a budget from its simulation, which must lie within the tolerance."""
+def agreement(name, budget, simulated, tolerance):
+    """(relative difference of a budget from its simulation, the reason it lies past the tolerance or None)."""
     checked(name, "budget", budget, positive=True)
     checked(name, "simulated", simulated, positive=True)
     checked(name, "tolerance", tolerance, positive=True)
     difference = (budget - simulated) / simulated
-    if abs(difference) > tolerance:
-        raise BudgetError("%s: budget %.4g and simulation %.4g differ by %.1f%%, more than %.0f%%"
-                          % (name, budget, simulated, 100 * difference, 100 * tolerance))
+    if abs(difference) <= tolerance:
+        return difference, None
+    return difference, ("%s: budget %.4g and simulation %.4g differ by %.1f%%, more than %.0f%%"
+                        % (name, budget, simulated, 100 * difference, 100 * tolerance))
+
+
+def check_agreement(name, budget, simulated, tolerance):
+    """Relative difference of a budget from its simulation, which must lie within the tolerance."""
+    difference, miss = agreement(name, budget, simulated, tolerance)
+    if miss is not None:
+        raise BudgetError(miss)
     return difference
 
 
@@ -461,10 +469,15 @@ def main(argv=None):
         if arguments.sheet_ohms is None:
             q_simulated = read_report(arguments.cv, ("q_on",))["q_on"]
             tau_simulated = read_report(arguments.settle, ("tau_ns",))["tau_ns"]
+            q_difference, q_miss = agreement("q_on", q_budget, q_simulated, Q_TOLERANCE)
+            tau_difference, tau_miss = agreement("tau", tau_budget, tau_simulated, TAU_TOLERANCE)
             print("q_on_simulated = %.4g" % q_simulated)
-            print("q_on_difference = %+.4f" % check_agreement("q_on", q_budget, q_simulated, Q_TOLERANCE))
+            print("q_on_difference = %+.4f" % q_difference)
             print("tau_simulated_ns = %.4g" % tau_simulated)
-            print("tau_difference = %+.4f" % check_agreement("tau", tau_budget, tau_simulated, TAU_TOLERANCE))
+            print("tau_difference = %+.4f" % tau_difference)
+            misses = [miss for miss in (q_miss, tau_miss) if miss is not None]
+            if misses:
+                raise BudgetError("; ".join(misses))
         else:
             print("no comparison: the benches run at the kit's typical sheet resistance")
     except (BudgetError, SimulationError, design_description.DescriptionError, comb.CombError,

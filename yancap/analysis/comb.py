@@ -519,6 +519,9 @@ def main(argv=None):
     parser.add_argument("--limit", type=float, default=LIMIT)
     arguments = parser.parse_args(argv)
     try:
+        # The limit holds the ratio within 1/limit to limit, so a limit under 1 would flag every figure.
+        if not (math.isfinite(arguments.limit) and arguments.limit >= 1):
+            raise CombError("--limit %g is not a ratio of 1 or more" % arguments.limit)
         path = arguments.netlist or Path("build/pex/extracted") / ("%s.spice" % registry.built_name("unit"))
         netlist = read_extracted(path)
         rows, (drain, source, body), sheets = compare(netlist, load(arguments.description), arguments.device)

@@ -98,6 +98,8 @@ def read_figures(path, name=None):
             match = ROW_LINE.match(line)
             if match:
                 row, verdict, value, _, corner = match.groups()
+                if row in rows:
+                    raise FrontierError("%s: stress row %s twice" % (where, row))
                 if row in STRESS_ROWS:
                     rows[row] = (number(value, "%s %s" % (where, row)), corner, verdict == "met")
                 continue
@@ -183,10 +185,12 @@ def plot(points, path, title):
         px, py = x(point.ratio()[0]), y(point.q_on()[0])
         parts.append('<circle cx="%.1f" cy="%.1f" r="3" fill="#1f5fa8"/>' % (px, py))
         parts.append('<text x="%.1f" y="%.1f">%s</text>' % (px + 5, py - 5, point.name))
-    parts.append('<text x="%d" y="%d" text-anchor="middle">worst ratio C_on/C_off at 2 GHz (ff_hot)</text>'
-                 % ((left + right) / 2, height - 12))
+    ratio_corners = ", ".join(sorted({point.ratio()[1] for point in points}))
+    q_corners = ", ".join(sorted({point.q_on()[1] for point in points}))
+    parts.append('<text x="%d" y="%d" text-anchor="middle">worst ratio C_on/C_off at 2 GHz (%s)</text>'
+                 % ((left + right) / 2, height - 12, ratio_corners))
     parts.append('<text x="14" y="%d" transform="rotate(-90 14 %d)" text-anchor="middle">worst Q ON at 2 GHz '
-                 '(ss_hot)</text>' % ((top + bottom) / 2, (top + bottom) / 2))
+                 '(%s)</text>' % ((top + bottom) / 2, (top + bottom) / 2, q_corners))
     parts.append("</svg>")
     Path(path).write_text("\n".join(parts) + "\n")
 

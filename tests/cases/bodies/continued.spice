@@ -1,0 +1,5 @@
+* cell_a, extracted by Magic
+.subckt cell_a A B VSS
+X0 A B VSS rhigh l=2.99u w=0.5u b=0 postsim=1
++ m=2
+.ends cell_a

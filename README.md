@@ -87,7 +87,7 @@ A cell can be placed by reference (`Circuit.place`, an `Instance`, or an array o
 | `build/benches/*.sp` | signoff, as the decks of `benches/` with `{cell}` named |
 | `build/netlist/CELL.drawn.json` | the analysis and the budgets: device sizes, C_U, C_C, resistor chains and well sizes of the cell |
 
-Each of these files begins with a line saying that yancap wrote it. `python -m yancap cells DESIGN --out FOLDER` writes the registry files alone.
+Each of these files says at its top that yancap wrote it. In most of them that is the first line. A deck must begin with its title, so in `build/benches` the line follows the title and names the deck of `benches/` that it was written from, and in the drawn values it is the first field (`generated`). `python -m yancap cells DESIGN --out FOLDER` writes the registry files alone.
 
 ## Packages
 

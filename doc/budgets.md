@@ -1,6 +1,6 @@
 # Unit cell budgets
 
-The Q of the bank and its settling time are both set by the bias network of the unit cell, and they pull the resistor values in opposite directions. We keep a budget for each in `yancap/analysis/budget.py`, built from the compiler's own objects for the cell, the kit's models of rppd, rhigh and isolbox, and the figures of one switch device from `benches/switch_device.sp`. Both budgets are held to simulations of `dtc_cell_32` at tt on its schematic with the wells include, and the Q budget also to the saved rc extraction of the cell, by `tests/test_budget.py`.
+The Q of the bank and its settling time are both set by the bias network of the unit cell, and they pull the resistor values in opposite directions. We keep a budget for each in `yancap/analysis/budget.py`, built from the compiler's own objects for the cell, the kit's models of rppd, rhigh and isolbox, and the figures of one switch device from `benches/switch_device.sp`. `tests/test_budget.py` holds both budgets to simulations of `dtc_cell_32` at tt on its schematic with the wells include. It also extracts the cell of its own build with wire resistance, restores the resistor bodies as `make` does for the saved extraction, and holds the Q budget with the comb of that extraction to its cv run within 10%. At the chosen point (C_U of 262 fF) this gives 14.41 against 15.46 (-6.8%).
 
 The cell is the design of `designs/dtc8.toml` before the margin study (Bias and well study of the unit cell, Margin for the bank), and the figures below are of it. It has two C_U of 320 fF and four sg13_hv_nmos of 192.3 um in 10 fingers, with coupling capacitors of 169.2, 103.8, 65.4 and 38.5 fF from M1 to M4. The 17 bias resistors are rhigh of 100 kOhm, 0.5 um wide, each drawn as a chain of ten straight segments of 2.99 um (b = 0), every segment a device of its own (Switch column, section Bias resistor chains).
 
@@ -71,7 +71,7 @@ The kit's wcs corner gives rhigh a sheet of 1700 Ohm/sq at 27 C. With the tc1 of
 
 ## Budget of the extracted cell
 
-`make sim` also runs the cv and settle benches on the saved rc extraction with its spread wells include, and the budget against them with `--extracted`, which adds the source and drain comb of that extraction (8.56 Ohm over the stack) in series with the channels. The budget gives Q of 11.73 against 12.34 simulated (-5.0%) and a time constant of 94.3 ns against 94.5 ns (-0.2%), within the tolerances that `tests/test_budget.py` holds for Q and `make sim` for the time constant. With the hand figure of the comb (5.67 Ohm) it gives Q of 12.47.
+`make sim` also runs the cv and settle benches on the saved rc extraction with its spread wells include, and the budget against them with `--extracted`, which adds the source and drain comb of that extraction (8.56 Ohm over the stack) in series with the channels. The budget gives Q of 11.73 against 12.34 simulated (-5.0%) and a time constant of 94.3 ns against 94.5 ns (-0.2%), within both tolerances. The last step of `make sim` prints both comparisons and then fails if either figure lies past its tolerance. With the hand figure of the comb (5.67 Ohm) it gives Q of 12.47.
 
 The budget takes the body paths of the schematic's one device of 10 fingers. Magic writes each finger as its own device with ng = 1, so the extraction holds 40 sg13_hv_nmos of 19.23 um, and the kit's body resistance (rbulko = 0.002 ng/w) is then 104 Ohm per finger, or 10.4 Ohm for the ten in parallel, against 104 Ohm for one device of 10 fingers. Without its body paths the budget would give 12.31, so the finger split can account for most of the 5% by which it reads low. We have not run the device bench on one finger to confirm it. Losses of the extracted unit cell gives the loss shares of the extracted cell and the extractions it was compared with.
 

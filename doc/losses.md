@@ -15,7 +15,7 @@ All figures are at tt, from `cell_cv` and `stress_cell` of `signoff/dtc8.toml` t
 | no wire resistance, one 100 kOhm serpentine per resistor, lumped wells | 195.7 | 17.4 | 73.0 | 38.7 | 2.68 | +0.01 |
 | rc, serpentines, lumped wells | 193.4 | 10.74 | 71.65 | 14.93 | 2.70 | +0.34 |
 | rc, serpentines, spread wells | 194.4 | 12.63 | 72.30 | 30.21 | 2.69 | +0.19 |
-| rc, chains, spread wells (the cell as built) | 193.1 | 12.34 | 70.88 | 26.19 | 2.72 | +0.15 |
+| rc, chains, spread wells, whole straps, C_U 320 fF (attempt a21) | 193.1 | 12.34 | 70.88 | 26.19 | 2.72 | +0.15 |
 
 - The first row is the cell before these changes (Bias and well study of the unit cell, attempt a21).
 - The second and third rows are builds of the cell with serpentine resistors, at commit 03d8a4b, extracted with `parasitics = "rc"`, once with the lumped wells include and once with the spread one. The spread row was also run with every share of each well on the tap, and it then gave the lumped row's figures exactly.
@@ -158,13 +158,13 @@ inner edge, which accounts for the 7.5% on the nearest finger.
 | comb and body figures of device N | `.venv/bin/python -m yancap.analysis.comb --netlist build/pex/extracted/dtc_cell_32.spice --device N`, after `make` |
 | the tests of the solver, the hand formulas and the limit | `.venv/bin/python -m pytest -q tests/test_comb.py` |
 
-The table above was made on an extraction of the cell with serpentine resistors, which is kept as `tests/fixtures/comb/dtc_cell_32.spice`, and the extraction of the cell as built gives the same figures to four digits, because the chains do not touch the comb. The comb command exits with status 1 while a figure lies beyond the limit, as the source combs do. The 4.2415 Ohm strips were read in the raw network that Magic writes into the extraction's log folder (`cells/dtc_cell_32/rc/flat.spice`), whose piece names differ from run to run. The bare-strip check used a script and layouts under `build/` that are not part of the project, and Magic was run on them as `magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc extract.tcl` with signoff's own extraction script.
+The table above was made on an extraction of the cell with serpentine resistors, which is kept as `tests/fixtures/comb/dtc_cell_32.spice`, and an extraction of the cell with chains and whole straps gave the same figures to four digits, because the chains do not touch the comb. The comb command exits with status 1 while a figure lies beyond the limit, as the source combs do. The 4.2415 Ohm strips were read in the raw network that Magic writes into the extraction's log folder (`cells/dtc_cell_32/rc/flat.spice`), whose piece names differ from run to run. The bare-strip check used a script and layouts under `build/` that are not part of the project, and Magic was run on them as `magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc extract.tcl` with signoff's own extraction script.
 
 ## Half straps
 
 The cell now draws each strip's Metal2 strap over only the half of the finger next to its own bar (`strap_share = 0.5` in the description), 0.7 um wide (`strap_um`), with Via1 only under it. Metal1 alone carries the far half's current to the strap. Drain straps cover the top half and source straps the bottom half, so the two nets' Metal2 never runs side by side along a finger, which takes most of the Metal2-to-Metal2 capacitance out of C_off, and the strap can be wider than the finger pitch allows for two nets. The strips that meet the bottom bar stop 0.24 um under the gate pad.
 
-`yancap/analysis/comb.py` models the partial strap: the strapped part as before (a third of the coupled lines, the hand-over and the vias), with the far part's current entering it at its end, and Metal1 alone over the far part (`strip_ohms`). Its closed form agrees with a ladder of 400 + 400 sections solved by the module's nodal solver to about 1e-5 (`tests/test_comb.py`). For one strip of dtc8 (9.465 um strapped of 19.23 um, 23 Via1) it gives 1.936 Ohm distributed and 1.991 Ohm as Magic builds it, where the whole strap gave 2.185 and 4.224 Ohm. With the via array over the near half only, Magic's single via node sits a quarter of the finger from the bar, close to where the current really crosses, so the two pictures nearly agree.
+`yancap/analysis/comb.py` models the partial strap: the strapped part as before (a third of the coupled lines, the hand-over and the vias), with the far part's current entering it at its end, and Metal1 alone over the far part (`strip_ohms`). `tests/test_comb.py` holds its closed form within 1% of a ladder of 400 + 400 sections solved by the module's nodal solver, for straps of 1, 4.705, 9.465 and 18.89 um. For one strip of dtc8 (9.465 um strapped of 19.23 um, 23 Via1) it gives 1.936 Ohm distributed and 1.991 Ohm as Magic builds it, where the whole strap gave 2.185 and 4.224 Ohm. With the via array over the near half only, Magic's single via node sits a quarter of the finger from the bar, close to where the current really crosses, so the two pictures nearly agree.
 
 From `python -m yancap.analysis.comb --netlist build/pex/extracted/dtc_cell_32.spice --device N` after `make` on `designs/dtc8.toml` at the commit that halved the straps (2f0fc81):
 
@@ -182,3 +182,65 @@ M3 prints the figures of M1 and M4 those of M2. Over the stack the extracted com
 Metal4 and Metal5 over the bars between wells (Bias and well study of the unit cell, Margin for the bank) take the extracted combs to 4.624 Ohm over the stack, because the current between two devices no longer crosses the gap on Metal2 alone. The hand figure leaves the bars' upper metals out and stays at 5.024 Ohm, 0.92 of which the extraction now reads, still within the limit.
 
 The budget against the extraction no longer agrees at the chosen point: it gives Q ON of 14.41 at tt against 16.80 from the extraction, 14.2% low and past its 10%, so the last step of `make sim` exits 1. At the same point the schematic budget gives 15.93 against 15.85 simulated. The extraction with every wire resistor set to 1 mOhm gives Q ON of 19.42 at tt against 15.85 for the schematic (`signoff sim ... cell_cv --corner tt` on a copy of the saved extraction so edited), so outside its wiring the extracted cell holds less loss than the schematic with its ten-finger devices and lumped wells. We checked that the channels are not the cause: one ten-finger sg13_hv_nmos and ten one-finger devices with the extraction's areas give 7.18 and 7.19 Ohm at 2 GHz at tt (a one-off ngspice run, not part of the project). The budget does not model the rest yet, and the test stands as a listed miss (`miss:budget_extracted` in `signoff/pending`).
+
+## Resistor bodies
+
+Every bias resistor of the unit cell is a chain of rhigh segments, 2.99 um long and 0.5 um wide and without bends, 170 of them in each RF cell. signoff writes each extracted kit resistor whose two heads carry wire resistance with postsim=1 (`X0 ... VSS rhigh l=2.99u w=0.5u b=0 postsim=1`, all 170 segments of `dtc_cell_32` and of `dtc_switch`). In the kit's rhigh subcircuit that switch shrinks the area a and the perimeter p that each head's capacitance to the bulk takes, and lowers each head's rz by rqrc/w, because an extraction is expected to hold the body. Magic does hold it, but on a node of the body that touches no device, and signoff ties every such node to ground through 1e15 Ohm (`Rfloat0 net_0_45_n15_45 0 1e15`), so in signoff's netlist the body loads nothing. `make` therefore saves Magic's extraction in `build/pex/magic`, and sign-off and the benches run on a copy in `build/pex/extracted` that puts the bodies back.
+
+### Kit model
+
+With b = 0 the subcircuit's leff is l. Each of the two heads takes a = 0.5 (l + lhead) w and p = l + lhead + w, with lhead 0.86 um, at cax 90 aF/um² and cpx 25 aF/um. postsim=1 takes w ax from a, where ax = 175/90 (1 - 1/(1.5 l + 1)) = 1.590 um for l in um, and px = 115/25 = 4.6 um from p, which leaves p below zero and so at zero. `yancap/analysis/body_cap.py` reads these constants and formulas from `resistors_mod.lib` and stops if a formula is not the one it follows.
+
+| postsim | a per head (um²) | p per head (um) | hand (fF) | ngspice AC at 2 GHz (fF) |
+|---|---|---|---|---|
+| 0 | 0.9625 | 4.35 | 0.39075 | 0.39075 |
+| 1 | 0.1675 | 0 | 0.03016 | 0.03016 |
+
+The AC run (`benches/body_cap.sp`) drives both heads of one segment from a source, with the bulk at ground, at `res_typ` of `cornerRES.lib`, and takes C = Im(Y)/ω. The hand figure takes cax and cpx per um² and per um of a and p, and the run confirms those units. postsim=1 takes 0.3606 fF from each segment, 61.3 fF from the 170 segments of the cell.
+
+### Magic
+
+Magic's extraction rules (`ihp-sg13g2-extract.tech`, nominal variant `()`, units microns) give poly 87.433 aF/um² of area and 44.537 aF/um of edge to substrate, and 11.722 aF/um of sidewall between poly shapes. Their poly (`allpoly`) includes the rhigh body type `xres`, which the CIF input rules make from PolyRes under EXTBlock, SalBlock, pSD and nSD. The body Magic sees is therefore the drawn 2.99 by 0.5 um, without the 0.43 um poly heads beyond its ends. Only its two long edges count. The short edges meet the heads, which are poly too, and Magic puts perimeter capacitance only on an edge between poly and a type that is not poly. The rules themselves warn that resistor types give floating capacitors.
+
+| body | hand, from the rules (fF) | Magic, to VSS (fF) | Magic, to other bodies (fF) | segments |
+|---|---|---|---|---|
+| alone | 0.1307 + 2 x 0.1332 = 0.3970 | | | 0 |
+| end of a row, one body 0.3 um away | 0.1307 + 0.1332 + the edge beside the body | 0.3048 to 0.3049 | 0.1252 | 8 |
+| inside a row, two bodies 0.3 um away | 0.1307 + 2 x the edge beside a body | 0.2126 | 0.2503 | 102 |
+| one body 0.3 um away and more farther off | | 0.2671 to 0.3009 | 0.1474 to 0.1549 | 60 |
+
+The two rows give the same figure for an edge beside a body, 0.3048 - 0.2639 = 0.0409 fF and (0.2126 - 0.1307)/2 = 0.0410 fF. An edge 0.3 um from another body therefore keeps 31% of its fringe to substrate, and Magic couples 0.1252 fF across the gap instead. That both rows fit one figure also confirms that the short edges take nothing. Each floating node couples a further 0.021 to 0.055 fF to other nets (its own heads and nearby wires), which reach VSS only in series with the node's capacitance to VSS.
+
+Magic's rules and the kit model agree on a body alone, 0.397 against 0.391 fF (1.6%). Magic spreads the capacitance along the body and shares part of it with the neighbours, where the model puts all of it at the heads and to the bulk.
+
+### Switches of the kit devices
+
+Only the resistors and the MOS devices have a switch of this kind. We read the subcircuits in `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models` and the device lines of the saved extractions, `build/pex/magic/*.spice`.
+
+| device | file, line of the subcircuit | switch, default | what the switch does | signoff writes |
+|---|---|---|---|---|
+| sg13_hv_nmos | sg13g2_moshv_mod.lib, 66 | pre_layout=1, rfmode=0 | No line of the subcircuit itself uses pre_layout. The model cards of sg13g2_moshv_parm.lib, which the subcircuit includes, take it. With 0, lov is 10 nm shorter (6.3866e-08 - (1 - pre_layout) 1e-08) and the outer fringe cfrw is 0 instead of 1.2e-16/ng, and dlq does not change. rfmode=1 selects the `_rf` card (pspnqs103va) with gate, bulk, well and junction resistors and NQS, so it chooses a model rather than pre- or post-layout. | pre_layout=0 on each of the 40 one-finger devices of each RF cell, with as, ad, ps and pd, and no rfmode |
+| sg13_hv_pmos | sg13g2_moshv_mod.lib, 155 | pre_layout=1, rfmode=0 | The same, with lov 24 nm shorter (3.471e-08 - (1 - pre_layout) 2.4e-08) and dlq 100 nm shorter (3.537e-08 - (1 - pre_layout) 1e-07). cfrw is 0 either way. | nothing, as the project draws none |
+| cap_cmim | capacitors_mod.lib, 51 | none | 55 mOhm in series with cmim_core (CJ = cap_carea, CJSW 40 aF/um). The file notes that the plates' parasitic capacitance comes from the extraction. | `cap_cmim l= w=`, 6 in `dtc_cell_32` and 4 in `dtc_switch` |
+| rhigh | resistors_mod.lib, 107 | postsim=0 | postsim=1 takes w ax from a, px from p and rqrc/w from rz (9 of 160 Ohm a head at 0.5 um) | postsim=1 on all 170 segments of each RF cell |
+| rppd | resistors_mod.lib, 169 | postsim=0 | The same formulas, with rzspec 35e-6 | nothing, as the cells draw none |
+| isolbox | diodes.lib, 112 | none | The diodes dpwdnw (isosub to NWell) and ddnwpsub (NWell to bn), sized from l and w | nothing. Magic extracts no isolbox and its rules hold no well junction (marked TBD), so the wells include (`build/pex/CELL.wells.spice`) adds them |
+
+The MOS subcircuits compute as, ad, ps and pd from w, ng, z1 = 0.34 um and z2 = 0.38 um only when as is 0, as in a schematic. Otherwise they pass the given values on, and the file notes that no adjustment for ng is then made, so the extractor must make it. Magic writes every finger as its own device (ng = 1), with 19.23 x 0.19 = 3.6537 um² and 19.61 um on a strip it shares with the next finger and 19.23 x 0.34 = 6.5382 um² and 2 (19.23 + 0.34) = 39.14 um on an outer strip, which is the kit's own figure for one finger. Magic's rules put no capacitance on diffusion, so the model alone counts the junctions.
+
+pre_layout=0 expects the extraction to hold the gate's outer fringe and part of its overlap. A one-off ngspice run at `mos_tt` (not part of the project) of one 19.23 um finger with the extraction's as and ps, at zero bias, gives 24.26 fF of gate capacitance with pre_layout=1 and 18.02 fF with 0, and 11.01 and 7.88 fF at the drain. The schematic's device (w = 192.3 um, ng = 10, so cfrw divided by 10) gives 89.03 and 78.55 fF at the drain. Magic's rules couple the gate only to metal and hold no poly-to-diffusion capacitance, and we have not checked how much of the removed fringe the extraction holds.
+
+### How the copy restores the bodies
+
+`yancap/bodies.py` writes `build/pex/extracted/CELL.spice` from the saved extraction. It sets postsim=0 on every rhigh, rppd and rsil line, stops on a resistor line it cannot read or one without exactly one postsim, adds one comment line after the title and leaves every other line as it was. The model then puts the 0.391 fF of each segment back, at its heads and to its bulk (VSS). Magic's floating body nodes stay tied through their Rfloat lines and still load nothing, so the body is counted once. postsim=0 also puts back rqrc/w, 9 Ohm on each head, which the model leaves to the extraction. The extraction keeps its own poly contacts (15 Ohm a cut in Magic's rules), so up to 18 Ohm of a segment may be counted twice, under 0.2% of its 10 kOhm.
+
+### Commands
+
+| figures | command |
+|---|---|
+| kit model by hand and in ngspice, Magic's rules by hand, Magic's floating nodes | `.venv/bin/python -m yancap.analysis.body_cap` after `make`, which runs in `build/sim/body_cap` and exits 1 if a hand figure lies more than 3% from its AC run and 2 on a missing or garbled input |
+| one other floating node | the same with `--node net_30_75_31_29` |
+| the tests, with a hand-made extraction | `.venv/bin/python -m pytest -q tests/test_body_cap.py` |
+| the device lines signoff writes | `grep -ho ' \(sg13_hv_.mos\|cap_cmim\|rhigh\|rppd\|isolbox\) .*' build/pex/magic/*.spice \| sort \| uniq -c` |
+
+The drawn body was also counted once in `build/gds/dtc_cell_32.gds` with KLayout, as PolyRes and EXTBlock and SalBlock and pSD and nSD, which gave 170 boxes of 0.5 by 2.99 um. That count and the pre_layout run are not part of the project.

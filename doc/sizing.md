@@ -122,7 +122,7 @@ The 192.3 um study took 75 s of wall time, two runs at once with one ngspice thr
 
 ## Sizing row
 
-The chosen width of 192.3 um is 2.03 sweep steps from the crossing at 113.0 um, so the specification's `sizing_crossing` row (at most 1 step) is not met. The best figure reached is 1.96 steps, for the same point before the resistors became chains, and it is the best we have for a point that meets the cell's stress rows, and the row stays on the pending list of the sign-off configuration (`signoff/pending`). No row of the specification is eased. A width within one step of this crossing would be at most 146.9 um, and every point tried in that range broke Q ON or cell_vgd (see below). The crossing is set by the NBL-to-substrate junctions of the wells, so a change of the well scheme, not of the width, is what can bring the row within reach.
+The chosen width of 192.3 um is 2.57 sweep steps from the crossing at 98.0 um, so the specification's `sizing_crossing` row (at most 1 step) is not met. The best figure reached is 1.96 steps, at 320 fF of C_U before the resistors became chains, and it is the best we have for a point that meets the cell's stress rows. The row stays on the pending list of the sign-off configuration (`signoff/pending`), and no row of the specification is eased. A width within one step of this crossing would be at most 127.4 um, narrower than any point tried. Every point tried within one step of the earlier crossing at 115.0 um (147.9 um) broke Q ON or cell_vgd (see below). The crossing is set by the NBL-to-substrate junctions of the wells, so a change of the well scheme, not of the width, is what can bring the row within reach.
 
 ## First sweep, at 250 um
 
@@ -172,20 +172,20 @@ The `sizing` bench of `signoff/dtc8.toml` is a command bench, `.venv/bin/python 
 - When the chosen width is off the sweep grid, the two sides reach unequal distances, and the bench takes one more ring while a side with points left could still hold a nearer crossing.
 - When the whole sweep holds no crossing, the bench prints why and exits with status 1, with no figure. Any failed build or simulation, a missing or non-finite figure, or a header line that the bench does not know fails it the same way.
 
-For 192.3 um the first ring (147.9, 192.3 and 250 um) holds no crossing, and neither does the second (113.8 and 325 um), because with the chains IM3 ON has fallen just under IM3 OFF at 113.8 um. The third ring adds 87.5 and 422.5 um.
+For 192.3 um the first ring (147.9, 192.3 and 250 um) holds no crossing, and neither does the second (113.8 and 325 um), because IM3 ON lies 2.65 dB under IM3 OFF at 113.8 um. The third ring adds 87.5 and 422.5 um.
 
 | width (um) | IM3 ON (dBm) | IM3 OFF (dBm) |
 |---|---|---|
-| 87.5 | -95.19 | -101.40 |
-| 113.8 | -100.39 | -100.23 |
-| 147.9 | -102.54 | -98.95 |
-| 192.3 | -102.30 | -97.69 |
-| 250 | -101.40 | -96.60 |
-| 325 | -100.59 | -95.76 |
-| 422.5 | -99.95 | -95.27 |
-| 192.3, extracted | -104.77 | -100.49 |
+| 87.5 | -100.97 | -102.99 |
+| 113.8 | -104.49 | -101.84 |
+| 147.9 | -104.96 | -100.55 |
+| 192.3 | -104.16 | -99.30 |
+| 250 | -103.34 | -98.21 |
+| 325 | -102.55 | -97.40 |
+| 422.5 | -102.05 | -96.93 |
+| 192.3, extracted | -107.22 | -102.43 |
 
-It finds the crossing at 113.03 um and prints `steps_from_crossing = 2.0256`, so the row reads missed with the figure of the full sweep. These come from the whole sign-off run `signoff run signoff/dtc8.toml` of this tree on two cores, whose spec check took 1124 s with the five stress runs. The schematic points equal the sweep table to 0.01 dB. Before the chains the bench ran two rings and printed 1.9580 (crossing 115.05 um) in 77 s on two cores.
+It finds the crossing at 98.03 um and prints `steps_from_crossing = 2.5681`, so the row reads missed with the figure of the full sweep (2.57). These come from `signoff sim signoff/dtc8.toml sizing -j 2` on `make build` of this tree, which took 7.7 minutes on two cores, and CI's sign-off run prints the same 2.5681 (Compiler). The schematic points equal the sweep table to 0.01 dB. Before the chains the bench ran two rings and printed 1.9580 (crossing 115.05 um) in 77 s on two cores.
 
 ## Commands
 
