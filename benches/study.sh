@@ -18,7 +18,7 @@ make build DESIGN="$design" OUT="$out" > "$out/build.txt"
 # The decks hold the description's SD_OFF as a .param, and a study's own level goes in with --at.
 sd_off=$(.venv/bin/python -c "import sys, tomllib; print(tomllib.load(open(sys.argv[1], 'rb'))['bias']['sd_off'])" "$design")
 # signoff exits non-zero when a row is missed, which is a result here, so its figures are checked instead.
-signoff sim -D build="$out" --out "$out/signoff" -j "$cores" --at sd_off="$sd_off" signoff/dtc8.toml \
+signoff sim -D build="$out" --out "$out/runs" -j "$cores" --at sd_off="$sd_off" signoff/dtc8.toml \
     stress_cell cell_cv cell_settle > "$out/signoff.txt" 2>&1 || true
 grep -h "^stress_cell \|^cell_cv \|^cell_settle \|^row " "$out/signoff.txt" > "$out/figures.txt" || true
 cat "$out/figures.txt"

@@ -21,7 +21,7 @@ Findings of the first review
    * - With every isolation ring tied to VDDH, the p-well junctions hold the bodies at AC ground. An MSB cell at tt and code 0 then puts 8.1 V peak across M1 at 8 V on A, and its body-drain junction conducts.
      - high
      - Each ring is fed from VDDH through its own resistor, C_C is graded with the largest at M1, and G_OFF and SD_OFF come from a stress study.
-     - Stress bench of the unit cell (step 2, built), with the rows cell_vds, cell_vgd, cell_forward and cell_reverse at five corners on the extracted cell. At the chosen point, extracted with wire resistance, the worst peak abs Vds is 1.86 V and abs Vgd 2.78 V (``bash benches/study.sh designs/dtc8.toml``, ``doc/bias.md``). The stress bench of the bank (step 10) is not built yet.
+     - Stress bench of the unit cell (step 2, built), with the rows cell_vds, cell_vgd, cell_forward and cell_reverse at five corners on the extracted cell. At the chosen point, extracted with wire resistance and resistor bodies, the worst peak abs Vds is 2.42 V and abs Vgd 2.88 V (``bash benches/study.sh designs/study/e14_cc_112_15.toml 5``, ``doc/bias.md``). The stress bench of the bank (step 10) is not built yet.
    * - Only the stress bench loaded the well junctions. At ss and 85 C they raise C(0) from 172 fF to 708 fF and take the ratio from 6.5 to 2.55, so ratio, Q, steps and the model were signed off without their largest OFF load.
      - high
      - Every bench loads a wells include written from the drawn GDS, one kit isolbox per well on the hierarchical body and ring nets, and checks the DC level of each net it reaches. The sign-off tool does not know the isolbox, so ``dtc_well`` keeps that gap in view with the kit's KLayout LVS deck as our own check.
@@ -29,7 +29,7 @@ Findings of the first review
    * - With a fed ring and G_OFF at 0 V, the body-drain junction of M1 is forward-biased by 0.8 V at each negative peak. The isolbox model is written for reverse bias and has no vertical NPN.
      - medium
      - Our own rows hold every S/D-to-body and well junction below 0.3 V forward and 9.0 V reverse at 8 V peak at every corner. A breach is a design failure.
-     - Junction figures of the unit cell's stress bench and the rows cell_forward and cell_reverse (step 2, built). At the chosen point the largest forward bias is +0.15 V and the largest reverse bias 6.68 V (``bash benches/study.sh designs/dtc8.toml``). Those of the bank (step 10) are not built yet.
+     - Junction figures of the unit cell's stress bench and the rows cell_forward and cell_reverse (step 2, built). At the chosen point the largest forward bias is +0.07 V and the largest reverse bias 6.70 V (``bash benches/study.sh designs/study/e14_cc_112_15.toml 5``). Those of the bank (step 10) are not built yet.
    * - The Q budget had no bias resistor loss. With 13 resistors of 50 kOhm per cell a schematic bank gave Q(255) of 14 at tt and 13.8 at ss and 85 C, and the plan took R_on W as twice the kit's 1.38 kOhm um.
      - high
      - Q is budgeted as wC_max over the sum of cell conductances, with resistor values per role and weight or chained, and rhigh where rppd is too large. Case 1 below changes this budget again.
@@ -210,12 +210,34 @@ The unit cell, once built and signed off, was reviewed again, and three cases we
    * - The sign-off extraction holds no wire resistance (``parasitics = "c"``), so Q ON of the extracted cell (13.0 at ss_hot) leaves out the comb, the MIM plates and the routing. With ``"rc"`` the review measured 10.7 at tt, 8.8 at ss_hot and 10.4 at ff_hot.
      - high
      - Every RF cell is extracted with ``parasitics = "rc"``, the well junctions are spread over the body pieces, and the comb and the body taps are drawn for low resistance.
-     - Step 4, built. Both RF cells are extracted with ``parasitics = "rc"`` in every sign-off run, and each p-well junction is spread over the body pieces under the fingers. Step 5 redrew the comb: Metal2 straps over the half of each finger next to its bar, and Metal4 and Metal5 over the bars between wells. The extracted comb now agrees with the hand figure of its metal within 2% (4.98 against 5.02 Ohm over the stack), where whole straps read 8.56 against 5.67 Ohm, and ``tool:comb_extraction`` has left ``signoff/pending``. A second body tap was drawn and measured, and not taken. Q ON of the chosen cell is 16.80 at tt and 13.18 at ss_hot (``doc/losses.md``, ``doc/bias.md``).
+     - Step 4, built. Both RF cells are extracted with ``parasitics = "rc"`` in every sign-off run, and each p-well junction is spread over the body pieces under the fingers. Step 5 redrew the comb: Metal2 straps over the half of each finger next to its bar, and Metal4 and Metal5 over the bars between wells. The extracted comb now agrees with the hand figure of its metal within 2% (4.98 against 5.02 Ohm over the stack), where whole straps read 8.56 against 5.67 Ohm, and ``tool:comb_extraction`` has left ``signoff/pending``. A second body tap was drawn and measured, and not taken. Q ON of the chosen cell is 15.46 at tt and 12.35 at ss_hot with the resistor bodies (case 17 below, ``doc/losses.md``, ``doc/bias.md``).
    * - The cell's worst ratio of 2.58 (ff_hot) leaves a bank of seven such cells with binary cells of ratio 2.2 at 2.49 with 2% of routing, under the limit of 2.5.
      - high
      - A cell ratio of 2.75 and Q ON of 13.5 at every corner are the targets of the next cell, with the Q-ratio frontier as its record.
-     - Step 5, built as far as the study goes. ``doc/bias.md`` (Margin for the bank) records the levers as five-corner attempts on the extraction, the frontier of Q ON against ratio at five C_U, and the chosen point, C_U of 262 fF, with a worst ratio of 2.665 (ff_hot) and a worst Q ON of 13.18 (ss_hot), margins of -3.1% and -2.4%. Neither target is met at once; the comb is what the figure of merit lacks. The settling target stands as the row ``cell_settle_tau``. The bank budget of step 7 is not built yet.
+     - Step 5, built as far as the study goes. ``doc/bias.md`` (Margin for the bank) records the levers as five-corner attempts on the extraction, the frontier of Q ON against ratio at five C_U, and the chosen point, C_U of 262 fF, with a worst ratio of 2.665 (ff_hot) and a worst Q ON of 13.18 (ss_hot), margins of -3.1% and -2.4%, on the netlist without the resistor bodies. With the bodies and C_C chosen again (case 17 below) they are 2.727 and 12.35, margins of -0.8% and -8.5%. Neither target is met at once; the comb is what the figure of merit lacks. The settling target stands as the row ``cell_settle_tau``. The bank budget of step 7 is not built yet.
    * - The sizing row is set by the NBL junction above about 115 um, so the crossing lies where Q ON at ss_hot is near 10. The sign-off bench printed an unmeasured 2 when its bracket held no crossing, and the netlister shorted M5 of a 5-device stack.
      - medium
      - The junction analysis goes into ``doc/sizing.md`` with its runs. The sign-off bench widens its bracket one sweep point at a time until it holds the crossing, and fails when the whole sweep holds none. The compiler follows the device count, and the description takes four devices only, because every bench probes four.
      - ``doc/sizing.md`` (junction table and its command), ``tests/test_sizing.py`` (bracket widening), ``tests/test_build.py`` (a column of 3 and 5 devices, and the refusal of those counts). The row stays in ``signoff/pending`` with its best figure.
+
+Cases from the third review
+---------------------------
+
+The third review was made once the unit cell was signed off, and added cases 17 to 25 to the Design review of the first plan. The figures quoted in the failing cases were made by that review with copies of our saved extraction and sign-off configuration. Cases 17 and 20 are covered below. Cases 18, 19 and 21 to 25 are not covered yet, and the steps of the order of work that take them up are named in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Case 17. signoff writes every extracted rhigh with ``postsim=1``, which takes the body capacitance out of the kit's model, and Magic keeps that capacitance on a node of the body that touches no device, so about 61 fF of the unit cell loads nothing. With the bodies, Q ON falls from 16.79 to 15.46 at tt and from 13.17 to 12.35 at ss_hot, and cell_vgd rises to 3.022 V at ff_hot, over its 3.0 V limit.
+     - high
+     - ``make`` saves Magic's extraction in ``build/pex/magic`` and writes a copy with ``postsim=0`` on every kit resistor into ``build/pex/extracted``, which ``signoff/dtc8.toml`` names as ``extracted``. The defect stands as ``tool:resistor_bodies`` in ``signoff/pending``. C_C was chosen again on the new netlist (112/15/15/15 fF, M1 to M4), and every stress row holds at five corners.
+     - ``tests/test_bodies.py`` (the copy differs from Magic's only in its switches and one comment line; an unreadable resistor line, a resistor without the switch and a netlist without resistors fail). ``tests/test_body_cap.py`` holds the hand figures of one segment to an AC run (0.391 and 0.030 fF) and to Magic's rules. ``doc/losses.md`` (Resistor bodies) lists the switch of every kit device, and ``doc/bias.md`` (Coupling capacitors with the resistor bodies) the attempts, from ``bash benches/study.sh designs/study/e14_cc_112_15.toml 5``: cell_vgd 2.88 V (ff_hot), cell_vds 2.42 V (ss_cold), worst ratio 2.727 (ff_hot) and worst Q ON 12.35 (ss_hot). Every sign-off run in CI measures these rows on the copy. The MOS fingers' ``pre_layout=0`` is a switch of the same kind whose effect is not settled, and it stands as ``tool:mos_pre_layout``.
+   * - Case 20. The strict xfail of ``miss:budget_extracted`` named no exception, so a crash counted as the expected failure. ``make sim`` stopped at the Q figure and never compared tau, and its budget step read the default description whatever ``DESIGN`` said.
+     - medium
+     - The test asserts the difference against the tolerance. With the resistor bodies the budget agrees with the extraction (Q ON 14.41 against 15.46 at tt, -6.8% within 10%), so the test passes and ``miss:budget_extracted`` has left ``signoff/pending``. The budget command prints both comparisons before it fails on either, and ``make sim`` passes ``--design $(DESIGN)`` to both budget steps.
+     - ``tests/test_budget.py``: ``test_q_budget_matches_the_extracted_cell``, ``test_command_prints_both_comparisons_and_fails_on_either`` (Q missed and tau met, and the other way round), ``test_make_gives_both_budgets_the_description`` and ``test_hand_comb_follows_the_description`` (5.024 Ohm for dtc8 and 5.388 Ohm for a21).

@@ -28,7 +28,7 @@ Every inner net that a bench probes carries a label in the top cell (`n0` to `n4
 
 | command | what it does | time on two cores |
 |---|---|---|
-| `make` | sets up a Python virtual environment in `.venv` (klayout, numpy, psutil, pytest from PyPI) and builds `build/netlist/*.spice`, `build/gds/*.gds`, the bias levels `build/netlist/bias.spice`, the saved rc extraction `build/pex/extracted/*.spice` and the wells includes `build/pex/*.wells.spice` and `build/pex/*.rc_wells.spice` | 36 s, set-up included |
+| `make` | sets up a Python virtual environment in `.venv` (klayout, numpy, psutil, pytest from PyPI) and builds `build/netlist/*.spice`, `build/gds/*.gds`, the bias levels `build/netlist/bias.spice`, Magic's rc extraction `build/pex/magic/*.spice`, its copy with the resistor bodies `build/pex/extracted/*.spice`, and the wells includes `build/pex/*.wells.spice` and `build/pex/*.rc_wells.spice` | 36 s, set-up included |
 | `make test` | the pytest suite alone, on a build of its own | 4 min |
 | `make check` | builds, runs pytest, runs the kit's KLayout LVS deck on `dtc_well`, prints `signoff/pending` and runs `signoff run signoff/dtc8.toml`, whose verdict is the last line | 20 min |
 | `make sim` | the schematic benches at tt: the switch column, the unit cell's cv and settle runs with both budgets, and the two-tone IM3 with its quasi-static cross-check, and the cv and settle runs of the saved rc extraction with its budget | 2 min |
@@ -54,7 +54,9 @@ The sign-off tool extracts the layout with Magic, which gives each device in an 
 - `build/pex/CELL.wells.spice` holds one isolbox per well, with its drawn size, on the labelled body and ring nets. The schematic benches (`make sim`, pytest and the schematic widths of the sizing bench) load it.
 - `build/pex/CELL.rc_wells.spice` is for the extracted cell. `dtc_switch` and `dtc_cell_32` are extracted with wire resistance (`parasitics = "rc"`), which splits every net into pieces, and each finger of a switch device gets a body piece of its own. This include spreads each p-well-to-NBL junction over those pieces, each finger taking an equal strip of its device's diffusion and the tap node the rest of the well, and keeps the NBL-to-substrate junction whole on the ring.
 
-Magic names the pieces of an rc net afresh on every run, so an include written from one extraction cannot name the pieces of another. `make` therefore saves one extraction of each cell with `signoff extract` into `build/pex/extracted/` and writes the spread include from it, and `signoff/dtc8.toml` signs both cells off on those saved netlists (`extracted`). The stress bench's post script fails when a name of the wells include is not a net of the cell that the run simulated, because ngspice would make a new floating node of a misspelt name without a warning.
+Magic names the pieces of an rc net afresh on every run, so an include written from one extraction cannot name the pieces of another. `make` therefore saves one extraction of each cell with `signoff extract` into `build/pex/magic/` and writes the spread include from it, and `signoff/dtc8.toml` signs both cells off on a copy of those saved netlists (`extracted`).
+
+The sign-off tool writes every extracted rhigh with `postsim=1`, which takes the body capacitance out of the kit's model, while Magic keeps that capacitance on a node of the body that touches no device. The copy in `build/pex/extracted/` (`python -m yancap bodies`, `yancap/bodies.py`) sets `postsim=0` on every kit resistor and changes nothing else, so the body of each segment loads its heads as the kit's model has it. The defect stands as `tool:resistor_bodies` in `signoff/pending`, and doc/losses.md (Resistor bodies) gives the figures. The stress bench's post script fails when a name of the wells include is not a net of the cell that the run simulated, because ngspice would make a new floating node of a misspelt name without a warning.
 
 The small cell `dtc_well` has a schematic that names the isolbox. The sign-off tool cannot check it (its two rows in `signoff/pending` start with `tool:`), so `make check` runs the kit's own KLayout LVS deck on it instead.
 
@@ -73,6 +75,7 @@ The package `yancap` reads the description and draws every cell from primitive o
 | `yancap/drawn.py` | the drawn values of a built cell |
 | `yancap/netlist.py`, `yancap/layout.py` | the SPICE and GDS writers |
 | `yancap/wells.py` | the wells includes, from the GDS and the extraction |
+| `yancap/bodies.py` | the copy of a saved extraction with the resistor bodies |
 | `yancap/analysis/` | the benches' runners and the budgets, checks and studies |
 
 A cell can be placed by reference (`Circuit.place`, an `Instance`, or an array of one). The netlister writes each placed cell once, as a subcircuit ahead of its first user, and the layout writer draws it once and places it with a cell instance. The labels of a placed cell are lifted into the top cell under the top's net names, because only top-cell labels name nets in an extraction. The unit cell `dtc_cell_32` places its switch column (`dtc_cell_32_column`) and one capacitor cell (`dtc_cell_32_cu`) twice, and draws the plate tabs, feeds, resistor rows, lines and guard ring itself. `dtc_switch` places its own copy of the column.

@@ -1,6 +1,6 @@
 # Bias and well study of the unit cell
 
-The unit cell `dtc_cell_32` must stand an 8 V peak 2 GHz tone in the OFF state with every switch device inside the specification's stress limits, while keeping as much capacitance ratio and Q as it can. Each device sits in its own isolated p-well, so the wells and the parasitics of the bias network, not only the devices, decide how the swing divides along the stack. We chose the operating point below from the attempts of section Margin for the bank, each run on the extracted cell (wire resistance, resistor chains, spread wells) at all five corners.
+The unit cell `dtc_cell_32` must stand an 8 V peak 2 GHz tone in the OFF state with every switch device inside the specification's stress limits, while keeping as much capacitance ratio and Q as it can. Each device sits in its own isolated p-well, so the wells and the parasitics of the bias network, not only the devices, decide how the swing divides along the stack. We chose the operating point below from the attempts of section Margin for the bank, each run on the extracted cell (wire resistance, resistor chains, spread wells) at all five corners, and set its coupling capacitors again once the resistor bodies entered the netlist (section Coupling capacitors with the resistor bodies).
 
 ## Chosen point
 
@@ -8,7 +8,7 @@ The unit cell `dtc_cell_32` must stand an 8 V peak 2 GHz tone in the OFF state w
 |---|---|
 | devices | 4 x sg13_hv_nmos, 192.3 um, 10 fingers, L 0.45 um |
 | C_U | 262 fF each |
-| C_C, M1 to M4 | 107.0, 60.0, 34.8, 19.0 fF |
+| C_C, M1 to M4 | 112.0, 15.0, 15.0, 15.0 fF |
 | source and drain straps | Metal2, 0.7 um wide, over the half of each finger next to its own bar |
 | bars between wells | Metal2, with Metal4 and Metal5 over it between the via stacks of the two devices |
 | well | device 1.6 um from the inner edge of the isolbox on the tap side, 0.65 um on the other sides' diffusion edge, 0.95 um above the fingers |
@@ -20,26 +20,68 @@ The unit cell `dtc_cell_32` must stand an 8 V peak 2 GHz tone in the OFF state w
 
 | figure (worst of five corners, extracted, 8 V peak) | value | row |
 |---|---|---|
-| peak abs Vds | 2.18 V (M1, ff_hot) | cell_vds, at most 2.6 V |
-| peak abs Vgd | 2.91 V (M1, ff_hot) | cell_vgd, at most 3.0 V |
-| largest forward bias of any junction | +0.06 V (tt) | cell_forward, at most 0.3 V |
-| largest reverse bias of a well junction | 6.64 V (ss_cold) | cell_reverse, at most 9.0 V |
+| peak abs Vds | 2.42 V (M2, ss_cold) | cell_vds, at most 2.6 V |
+| peak abs Vgd | 2.88 V (M1, ff_hot) | cell_vgd, at most 3.0 V |
+| largest forward bias of any junction | +0.07 V (tt) | cell_forward, at most 0.3 V |
+| largest reverse bias of a well junction | 6.70 V (ss_cold) | cell_reverse, at most 9.0 V |
 | change between the last two windows | 0.03 mV (ss_cold) | cell_settled, at most 2 mV |
-| settling time constant of the slowest Vgs | 131.7 ns (ss_cold) | cell_settle_tau, at most 140 ns |
+| settling time constant of the slowest Vgs | 132.0 ns (ss_cold) | cell_settle_tau, at most 140 ns |
 
 | corner | C_on (fF) | C_off (fF) | ratio | Q ON | Q OFF | tau (ns) |
 |---|---|---|---|---|---|---|
-| tt | 162.1 | 58.3 | 2.78 | 16.80 | 26.4 | 93.0 |
-| ss_cold | 175.1 | 60.1 | 2.91 | 18.14 | 31.7 | 131.7 |
-| ss_hot | 175.1 | 60.6 | 2.89 | 13.18 | 27.3 | 98.9 |
-| ff_cold | 148.2 | 55.3 | 2.68 | 21.07 | 24.1 | 84.1 |
-| ff_hot | 148.5 | 55.7 | 2.67 | 15.61 | 19.7 | 63.1 |
+| tt | 163.8 | 57.0 | 2.87 | 15.46 | 17.6 | 93.3 |
+| ss_cold | 176.5 | 58.1 | 3.04 | 16.49 | 19.0 | 132.0 |
+| ss_hot | 176.8 | 58.9 | 3.00 | 12.35 | 17.7 | 99.2 |
+| ff_cold | 149.9 | 54.5 | 2.75 | 19.02 | 16.9 | 84.4 |
+| ff_hot | 150.4 | 55.2 | 2.73 | 14.74 | 15.4 | 63.4 |
 
-These are attempt d2 of Margin for the bank, from `bash benches/study.sh designs/study/d2_cu262.toml 4`, which builds the description into its own folder with `make`, extraction and spread wells included, and runs the `stress_cell`, `cell_cv` and `cell_settle` benches of `signoff/dtc8.toml` through `signoff sim` on the saved extraction. `designs/dtc8.toml` holds the same description. Every CI run measures the stress rows and the settling row again.
+These are attempt e14 of Coupling capacitors with the resistor bodies, from `bash benches/study.sh designs/study/e14_cc_112_15.toml 5`, which builds the description into its own folder with `make`, extraction, resistor bodies and spread wells included, and runs the `stress_cell`, `cell_cv` and `cell_settle` benches of `signoff/dtc8.toml` through `signoff sim` on the copy of the saved extraction with the resistor bodies. `designs/dtc8.toml` holds the same description. Every CI run measures the stress rows and the settling row again.
+
+Against the targets of section Margin for the bank, the worst ratio is 2.727 (ff_hot), a margin of -0.8% on 2.75, and the worst Q ON 12.35 (ss_hot), a margin of -8.5% on 13.5. The figure of merit Q ON (r - 1) is 21.3. Neither target is met. On the netlist without the bodies the margin study's point read -3.1% and -2.4%, and the bodies alone took its Q ON from 13.18 to 12.35.
+
+## Coupling capacitors with the resistor bodies
+
+The sign-off netlist held almost none of the body capacitance of the 170 rhigh segments until the copy with the resistor bodies replaced it (Losses of the extracted unit cell, Resistor bodies). On that netlist the point that the margin study had chosen (d2, C_C of 107/60/34.8/19 fF) reads cell_vgd 3.022 V at ff_hot, over its 3.0 V limit, with a worst ratio of 2.605 (ff_hot) and a worst Q ON of 12.35 (ss_hot), where the netlist without the bodies gave 2.91 V, 2.665 and 13.18. The bodies load the gates and the stack nodes, so the gates follow the channel less and more of the swing is lost to ground from n1 to n3. The figures come from `signoff sim signoff/dtc8.toml cell_cv cell_settle -j 5` and `signoff sim signoff/dtc8.toml stress_cell --corner ff_hot,tt` on `make` at commit baf9c6a.
+
+The same run shows how unevenly the stack shares the swing. At ff_hot the peak Vds of M1 to M4 is 2.31, 1.74, 1.20 and 0.87 V. M1 carries the current of the whole stack, and each later device carries what is left after the shunt paths of the nodes above it, so the last devices need far less coupling than the grading gave them. Every fF of C_C also adds to C_off. So C_C of M2 to M4 came down to about the least MIM that the column draws (14.41 fF), which moves the swing toward M2 and raises the ratio, and C_C of M1 was set for cell_vgd near 2.9 V at ff_hot, the margin of 0.1 V that the margin study kept for the routing of the bank.
+
+Each attempt below is a description in `designs/study/`, built with `make build DESIGN=designs/study/NAME.toml OUT=build/study/NAME` and run with `signoff sim -D build=build/study/NAME --corner ff_hot,tt --at sd_off=2.4 --at g_off=1.2 signoff/dtc8.toml stress_cell` and `signoff sim -D build=build/study/NAME --corner tt,ss_hot,ff_hot --at sd_off=2.4 signoff/dtc8.toml cell_cv`. ff_hot and tt are the corners that set cell_vgd, cell_vds and cell_forward in every five-corner run of the margin study, and ss_hot sets Q ON. Everything else is d2: C_U of 262 fF, G_OFF 1.2 V, SD_OFF 2.4 V, 100 kOhm chains. Q ON at ss_hot moves by under 0.01 between attempts, because C_C is across an OFF device only.
+
+| attempt | C_C (fF) | abs Vds (V) | abs Vgd (V) | forward (V) | ratio at ff_hot | ratio at tt | Q ON at ss_hot |
+|---|---|---|---|---|---|---|---|
+| d2 with the bodies | 107/60/34.8/19 | 2.31 (M1, ff_hot) | 3.022 (ff_hot) | +0.108 (tt) | 2.605 | 2.727 | 12.35 |
+| e1_cc_m1 | 135/60/34.8/19 | 1.95 (M1, ff_hot) | 2.844 (ff_hot) | +0.025 (ff_hot) | 2.534 | 2.651 | 12.36 |
+| e2_cc_all | 123/69/40/21.9 | 2.12 (M1, ff_hot) | 2.926 (ff_hot) | +0.064 (tt) | 2.540 | 2.654 | 12.36 |
+| e3_cc_steep | 123/60/30/15 | 2.07 (M1, ff_hot) | 2.905 (ff_hot) | +0.058 (tt) | 2.568 | 2.688 | 12.36 |
+| e4_cc_low | 115/50/25/15 | 2.13 (M1, ff_hot) | 2.940 (ff_hot) | +0.079 (tt) | 2.614 | 2.739 | 12.35 |
+| e5_cc_lower | 110/45/20/15 | 2.17 (M1, ff_hot) | 2.962 (ff_hot) | +0.092 (tt) | 2.643 | 2.772 | 12.35 |
+| e6_cc_m2_30 | 110/30/15/15 | 2.10 (M1, ff_hot) | 2.930 (ff_hot) | +0.084 (tt) | 2.685 | 2.821 | 12.36 |
+| e7_cc_115_30 | 115/30/15/15 | 2.08 (M2, tt) | 2.898 (ff_hot) | +0.068 (tt) | 2.672 | 2.808 | 12.36 |
+| e8_cc_105_25 | 105/25/15/15 | 2.15 (M1, ff_hot) | 2.956 (ff_hot) | +0.098 (tt) | 2.715 | 2.855 | 12.35 |
+| e9_cc_120_35 | 120/35/15/15 | 2.01 (M2, tt) | 2.877 (ff_hot) | +0.054 (tt) | 2.646 | 2.779 | 12.36 |
+| e10_cc_115_25 | 115/25/15/15 | 2.17 (M2, tt) | 2.888 (ff_hot) | +0.064 (tt) | 2.687 | 2.825 | 12.36 |
+| e11_cc_120_25 | 120/25/15/15 | 2.19 (M2, tt) | 2.859 (ff_hot) | +0.049 (ff_hot) | 2.675 | 2.812 | 12.35 |
+| e12_cc_118_20 | 118/20/15/15 | 2.28 (M2, tt) | 2.860 (ff_hot) | +0.052 (ff_hot) | 2.695 | 2.836 | 12.36 |
+| e13_cc_110_20 | 110/20/15/15 | 2.25 (M2, tt) | 2.908 (ff_hot) | +0.078 (tt) | 2.715 | 2.857 | 12.36 |
+| e15_cc_105_15 | 105/15/15/15 | 2.33 (M2, tt) | 2.931 (ff_hot) | +0.092 (tt) | 2.747 | 2.893 | 12.35 |
+| e14_cc_112_15, five corners | 112/15/15/15 | 2.42 (M2, ss_cold) | 2.884 (ff_hot) | +0.067 (tt) | 2.727 | 2.872 | 12.35 |
+
+The last row is the chosen point at all five corners (Chosen point), and its Vds and forward columns are the worst of the five. At ff_hot and tt it gives the same figures as in the screening runs of the other rows, on an extraction of its own.
+
+- C_C of M1 alone moves cell_vgd by about 6.4 mV and the ratio at ff_hot by about 0.0025 per fF (e1 against d2). Raising every C_C by 15% (e2) bought less Vgd for more ratio than raising M1's alone.
+- Lowering C_C of M2 to M4 lowers M1's Vgd and raises the ratio at once, because less coupling below M1 leaves more of the swing below it (e3 to e6, and e12 to e14). From e4 to e6 the ratio at ff_hot rose from 2.614 to 2.685 while cell_vgd fell from 2.940 to 2.930 V.
+- Once C_C of M2 is at 30 fF or less, M2 sets cell_vds, at tt in the two-corner runs and at ss_cold over five corners (2.42 V at e14). M3 and M4 stay near 1.2 and 0.7 V even at the least MIM, so their coupling capacitors no longer shape the swing.
+- At the chosen point M1 and M2 have nearly the same peak Vgd (2.88 and 2.72 V at ff_hot, 2.76 and 2.82 V at ss_cold). A smaller C_C of M1 would trade the 0.1 V of margin for ratio (e15, 2.931 V and 2.747).
+
+With C_C of M2 to M4 at 15 fF and of M1 at 112 fF (e14) every stress row holds at five corners with cell_vgd at 2.88 V, and the worst ratio is 2.727, above the 2.665 that the margin study reached without the bodies. The levels G_OFF and SD_OFF were left as they were. On the same netlist the third review of the plan found that the levels alone trade one row for another within 0.1 V (d2 with `--at sd_off=2.3` gave cell_vgd 2.991 V but cell_vds 2.449 V at ff_hot, and with `--at g_off=1.4` 2.930 and 2.536 V), so the grading was the lever. We did not run those level settings again.
+
+The MOS fingers carry a switch of the same kind, pre_layout=0, whose effect is not settled (Losses of the extracted unit cell, Resistor bodies). With pre_layout=1 on every finger of the chosen point, cell_vgd falls to 2.605 V at ff_hot and the ratio to 2.594 at ff_hot, so the stress rows above are the pessimistic side and the ratio the optimistic side of that question.
 
 ## Margin for the bank
 
 The bank holds seven 32-LSB cells and five binary cells between A and B, and it must keep a ratio of 2.5 and Q of 12 at code 255 after its own routing, at every corner. Worked from the cell's figures, the bank needs its 32-LSB cell at a ratio near 2.75 at ff_hot and Q ON near 13.5 at ss_hot, and its settling time constant at 140 ns or less at the wcs resistor corner at -40 C (ss_cold). Together that is a figure of merit Q ON (r - 1) near 24 at the worst corners. We read both margins against these targets: ratio margin = worst ratio / 2.75 - 1, and Q margin = worst Q ON / 13.5 - 1.
+
+Every attempt of this section ran on the netlist without the resistor bodies, which read Q ON and the ratio high (d2 gave 13.18 and 2.665 there, and 12.35 and 2.605 with the bodies, section Coupling capacitors with the resistor bodies). Their figures are kept as they were measured, and the frontier is to be run again on the new netlist.
 
 The cell as built before this study (a21 with whole straps, C_U of 320 fF) gave a worst ratio of 2.618 (ff_hot) and a worst Q ON of 9.74 (ss_hot), margins of -4.8% and -27.9%, a figure of merit of 15.8 (`bash benches/study.sh designs/dtc8.toml 4` at commit 43f99fb).
 
@@ -69,7 +111,7 @@ Rows b0 to b5 were run at commit 2f0fc81, before the bars between wells carried 
 
 ### Where the loss sits
 
-At the chosen point, with every wire resistor of the named nets set to 1 mOhm in a copy of the saved extraction and run by `signoff sim -D build=build/study/d2_cu262 -D extracted=COPY/{cell}.spice --corner ss_hot,ff_hot signoff/dtc8.toml cell_cv`:
+At d2, on the netlist without the resistor bodies, with every wire resistor of the named nets set to 1 mOhm in a copy of the saved extraction and run by `signoff sim -D build=build/study/d2_cu262 -D extracted=COPY/{cell}.spice --corner ss_hot,ff_hot signoff/dtc8.toml cell_cv`:
 
 | wire resistance removed | Q ON at ss_hot | Q ON at ff_hot |
 |---|---|---|
@@ -79,7 +121,7 @@ At the chosen point, with every wire resistor of the named nets set to 1 mOhm in
 | n0 to n4, A and B (comb, bars and feeds) | 14.74 | 17.36 |
 | every net | 14.90 | 17.58 |
 
-So the comb and its bars still cost 11% of Q ON at ss_hot, and every other wire 1%. With no wire resistance at all the figure of merit at the chosen point would be 14.90 x 1.665 = 24.8, just above the 24 that the targets ask. The channels' R_on and the bias resistors set the rest. The edited netlists are not kept, and these runs are not part of the project.
+So the comb and its bars still cost 11% of Q ON at ss_hot, and every other wire 1%. With no wire resistance at all the figure of merit at d2 would have been 14.90 x 1.665 = 24.8, just above the 24 that the targets ask. The channels' R_on and the bias resistors set the rest. The edited netlists are not kept, and these runs are not part of the project.
 
 ### Frontier of Q ON against ratio
 
@@ -107,7 +149,9 @@ The same frontier before the bars were strapped (b2, c1_cu280 and c2_cu250, at c
 
 The bank takes the larger of its two smaller margins at C_U of 262 fF (d2): the ratio margin is -3.1% and the Q margin -2.4%. At 240 fF the Q margin turns positive (+5.1%) and the ratio margin falls to -6.3%, and at 280 fF the ratio margin is -0.6% and the Q margin -7.8%. Neither target is met at the chosen point. A ratio of 2.75 or more at every corner is met at C_U of 320 fF (d0, 2.873), and missed by 0.6% at 280 fF. Q ON of 13.5 or more at every corner is met at 240 fF or less (d3, 14.19). Both at once would need a figure of merit near 24, and the frontier reaches 21.9 at the chosen point and 22.8 at 220 fF.
 
-What limits both is the figure of merit, and the largest part of what it lacks is the comb: its strips and bars cost 11% of Q ON at ss_hot (Where the loss sits), while C_C cannot come lower without taking cell_vgd past 2.9 V. Three attempts on the comb are recorded (b1 the half straps, b5 more fingers, d0 the strapped bars), and the best figure of merit at a margin-balanced point is that of d2, 21.9. The ratio margin is the smaller of the two at the chosen point, so the ratio limits the bank first.
+What limits both is the figure of merit, and the largest part of what it lacks is the comb: its strips and bars cost 11% of Q ON at ss_hot (Where the loss sits), while C_C cannot come lower without taking cell_vgd past 2.9 V. Three attempts on the comb are recorded (b1 the half straps, b5 more fingers, d0 the strapped bars), and the best figure of merit at a margin-balanced point is that of d2, 21.9. At d2 the ratio margin was the smaller of the two, so there the ratio limited the bank first.
+
+On the netlist with the bodies, the chosen point with its new C_C reads margins of -0.8% (ratio) and -8.5% (Q ON), so Q ON now limits the bank first (Chosen point).
 
 The settling target is met at every point, 130 to 136 ns at ss_cold, and it stands in `signoff/dtc8.toml` as the row `cell_settle_tau` (at most 140 ns). The ratio and Q targets are not met at the chosen point, so they stand here with their best figures and not as rows.
 
@@ -157,10 +201,10 @@ Attempts a2 to a16 were drawn while the compiler sized rhigh with the width corr
 
 ## Limits of this study
 
-- Attempts a0 to a22 were judged on an extraction without wire resistance. The attempts of Margin for the bank and the chosen point were run on the extraction with wire resistance, resistor chains and spread wells.
-- The bank needs a ratio of 2.5 after its own wiring. The cell's worst ratio is 2.665 at ff_hot, so the bank keeps a margin only if its routing adds little fixed capacitance, and its own bench must show it.
-- Q ON of 13.18 at ss_hot is the cell's own, and the bank's limit is 12 at code 255. The LSB cells carry a larger share of the bias loss, so the bank's Q must be checked by its own bench.
-- cell_vgd stands at 2.91 V at ff_hot, 0.09 V under its limit, because C_C was lowered to that level for ratio. The bank's routing at M1's node can take that room.
-- The settling time constant of the chosen cell is 131.7 ns at ss_cold in the extracted cell (`cell_settle`), so 5.5 time constants take 724 ns there, before the driver adds anything.
+- Attempts a0 to a22 were judged on an extraction without wire resistance. The attempts of Margin for the bank were run on the extraction with wire resistance, resistor chains and spread wells, but without the resistor bodies. The attempts of Coupling capacitors with the resistor bodies and the chosen point hold the bodies too.
+- The bank needs a ratio of 2.5 after its own wiring. The cell's worst ratio is 2.727 at ff_hot, so the bank keeps a margin only if its routing adds little fixed capacitance, and its own bench must show it.
+- Q ON of 12.35 at ss_hot is the cell's own, and the bank's limit is 12 at code 255. The LSB cells carry a larger share of the bias loss, so the bank's Q must be checked by its own bench.
+- cell_vgd stands at 2.88 V at ff_hot, 0.12 V under its limit, because C_C of M1 was set to that level for ratio. The bank's routing at M1's node can take that room. The MOS fingers' pre_layout switch moves it by 0.28 V (Coupling capacitors with the resistor bodies).
+- The settling time constant of the chosen cell is 132.0 ns at ss_cold in the extracted cell (`cell_settle`), so 5.5 time constants take 726 ns there, before the driver adds anything.
 - Resistor chains along the stack were not drawn (Levers, one at a time), so their OFF loss, settling and stress are estimates, not runs.
 - SD_OFF of 2.4 V comes from ideal sources here. The second review's case 2 shows how far a simple reference drifts with temperature.

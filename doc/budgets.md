@@ -90,7 +90,7 @@ Run from the repository root.
 | figures | command |
 |---|---|
 | netlist and wells include of the cell | `.venv/bin/python -m yancap build designs/dtc8.toml --out build` |
-| the saved rc extraction (`build/pex/extracted/dtc_cell_32.spice`) and its spread wells include (`build/pex/dtc_cell_32.rc_wells.spice`) | `make build` |
+| the saved rc extraction with the resistor bodies (`build/pex/extracted/dtc_cell_32.spice`, a copy of Magic's in `build/pex/magic`) and its spread wells include (`build/pex/dtc_cell_32.rc_wells.spice`) | `make build` |
 | device paths and C_gg | `.venv/bin/python -m yancap.analysis.cell_sim device --design designs/dtc8.toml --run build/sim/switch_device` |
 | c_on_ff, c_off_ff, ratio, q_on, q_off on the schematic | `.venv/bin/python -m yancap.analysis.cell_sim cv --netlist build/netlist/dtc_cell_32.spice --wells build/pex/dtc_cell_32.wells.spice --run build/sim/cell_cv` |
 | tau_ns, settle_ns on the schematic | `.venv/bin/python -m yancap.analysis.cell_sim settle --netlist build/netlist/dtc_cell_32.spice --wells build/pex/dtc_cell_32.wells.spice --run build/sim/cell_settle` |

@@ -57,7 +57,7 @@ Each primitive states its own legal range (`legal_hv`, `legal_mim`, `legal_resis
 
 The restructured compiler draws the same geometry. Flattened, the layouts of `dtc_switch`, `dtc_cell_32` and `dtc_well` equal those of commit 0b79905 on every layer and every label (a KLayout XOR of the flattened cells, run once on this tree). `dtc_well` is byte-identical. The flat writer and the placing writer also agree on the unit cell in `tests/test_hierarchy.py`.
 
-The extracted figures, before and after:
+The extracted figures, before and after, on the netlist as signoff wrote it then, without the resistor bodies (Losses of the extracted unit cell, Resistor bodies):
 
 | corner | C_on (fF) | Q ON | C_off (fF) | Q OFF | ratio |
 |---|---|---|---|---|---|

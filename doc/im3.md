@@ -38,16 +38,16 @@ The analysis also prints the IM3 of the devices alone and of the wells alone (`d
 | 10 dBm | OFF | -91.89 | -84.53 | -80.14 |
 | 10 dBm | ON | -95.90 | -88.67 | -85.06 |
 
-## Results at the chosen point of the margin study
+## Results at the chosen point
 
-Schematic with wells, tt, 4 dBm per tone, from `make sim` on `designs/dtc8.toml` with C_U of 262 fF (Bias and well study of the unit cell, Chosen point). The 10 dBm runs and the tables of this note above this section were not run again at this point.
+Schematic with wells, tt, 4 dBm per tone, from `make sim` on `designs/dtc8.toml` with C_U of 262 fF and C_C of 112/15/15/15 fF (Bias and well study of the unit cell, Chosen point). The 10 dBm runs and the tables of this note above this section were not run again at this point.
 
 | state | transient IM3 low / high (dBm) | quasi-static IM3 low / high (dBm) | difference (dB) | IIP3 transient / quasi-static (dBm) |
 |---|---|---|---|---|
-| OFF | -100.70 / -99.30 | -100.60 / -99.38 | +0.10 / -0.08 | 55.65 / 55.69 |
+| OFF | -99.74 / -98.35 | -99.66 / -98.42 | +0.08 / -0.07 | 55.17 / 55.21 |
 | ON | -105.48 / -104.16 | -105.71 / -104.50 | -0.23 / -0.34 | 58.08 / 58.25 |
 
-The OFF state is the worse one by 4.9 dB. Both states are 1.3 to 1.8 dB better than at the design below, because a smaller C_U takes less current through the ON stack and less of the OFF swing, and the two analyses still agree within 0.4 dB.
+The OFF state is the worse one by 5.8 dB. The C_C of the margin study's point (107/60/34.8/19 fF) gave IM3 OFF of -100.70 / -99.30 dBm and the same ON figures. With the smaller C_C of M2 to M4 the higher product of IM3 OFF is 0.95 dB larger, and the two analyses still agree within 0.4 dB. At C_U of 262 fF both states were 1.3 to 1.8 dB better than at the design below, because a smaller C_U takes less current through the ON stack and less of the OFF swing.
 
 ## Results at the design before the margin study
 

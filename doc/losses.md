@@ -181,7 +181,29 @@ M3 prints the figures of M1 and M4 those of M2. Over the stack the extracted com
 
 Metal4 and Metal5 over the bars between wells (Bias and well study of the unit cell, Margin for the bank) take the extracted combs to 4.624 Ohm over the stack, because the current between two devices no longer crosses the gap on Metal2 alone. The hand figure leaves the bars' upper metals out and stays at 5.024 Ohm, 0.92 of which the extraction now reads, still within the limit.
 
-The budget against the extraction no longer agrees at the chosen point: it gives Q ON of 14.41 at tt against 16.80 from the extraction, 14.2% low and past its 10%, so the last step of `make sim` exits 1. At the same point the schematic budget gives 15.93 against 15.85 simulated. The extraction with every wire resistor set to 1 mOhm gives Q ON of 19.42 at tt against 15.85 for the schematic (`signoff sim ... cell_cv --corner tt` on a copy of the saved extraction so edited), so outside its wiring the extracted cell holds less loss than the schematic with its ten-finger devices and lumped wells. We checked that the channels are not the cause: one ten-finger sg13_hv_nmos and ten one-finger devices with the extraction's areas give 7.18 and 7.19 Ohm at 2 GHz at tt (a one-off ngspice run, not part of the project). The budget does not model the rest yet, and the test stands as a listed miss (`miss:budget_extracted` in `signoff/pending`).
+On the saved extraction without the resistor bodies the budget did not agree at the chosen point: it gave Q ON of 14.41 at tt against 16.80 from the extraction, 14.2% low and past its 10%. The extraction with every wire resistor set to 1 mOhm then gave 19.42 at tt against 15.85 for the schematic, a loss that the schematic held and that extraction did not. Most of that gap was the body capacitance of the resistor chains, which the budget counts through the kit's model and that extraction did not (Resistor bodies, below). On the copy with the bodies the extraction gives 15.46 at the same point and the budget agrees, as the next table shows.
+
+The budget against the extraction with the resistor bodies, at the chosen point (C_U 262 fF, C_C 112/15/15/15 fF), from `make sim` on `designs/dtc8.toml`, whose last step exits 0:
+
+| figure at tt | budget | extraction | difference |
+|---|---|---|---|
+| Q ON | 14.41 | 15.46 | -6.8% |
+| gate time constant | 92.94 ns | 93.33 ns | -0.4% |
+
+The share of Re(Y) that each loss takes in that budget (1/Q of each loss alone over 1/Q of the budget):
+
+| loss | share of Re(Y) at tt |
+|---|---|
+| R_on of the channels | 58.9% |
+| source and drain comb, as extracted (4.624 Ohm over the stack) | 9.5% |
+| source-drain resistors | 9.4% |
+| gate resistors | 7.5% |
+| body paths inside the devices | 5.9% |
+| body resistors | 5.3% |
+| ring resistors | 3.5% |
+| gate paths inside the devices | 0.0% |
+
+The bias resistors take 25.7% together, where the chains without the body model took 18.2% at a21. The budget still reads low, so it holds more loss than the extraction, for the reason that Budget against the extraction gives (its body paths are those of one ten-finger device). `tests/test_budget.py` holds the Q figure within 10% on an extraction of its own.
 
 ## Resistor bodies
 
@@ -228,7 +250,7 @@ Only the resistors and the MOS devices have a switch of this kind. We read the s
 
 The MOS subcircuits compute as, ad, ps and pd from w, ng, z1 = 0.34 um and z2 = 0.38 um only when as is 0, as in a schematic. Otherwise they pass the given values on, and the file notes that no adjustment for ng is then made, so the extractor must make it. Magic writes every finger as its own device (ng = 1), with 19.23 x 0.19 = 3.6537 um² and 19.61 um on a strip it shares with the next finger and 19.23 x 0.34 = 6.5382 um² and 2 (19.23 + 0.34) = 39.14 um on an outer strip, which is the kit's own figure for one finger. Magic's rules put no capacitance on diffusion, so the model alone counts the junctions.
 
-pre_layout=0 expects the extraction to hold the gate's outer fringe and part of its overlap. A one-off ngspice run at `mos_tt` (not part of the project) of one 19.23 um finger with the extraction's as and ps, at zero bias, gives 24.26 fF of gate capacitance with pre_layout=1 and 18.02 fF with 0, and 11.01 and 7.88 fF at the drain. The schematic's device (w = 192.3 um, ng = 10, so cfrw divided by 10) gives 89.03 and 78.55 fF at the drain. Magic's rules couple the gate only to metal and hold no poly-to-diffusion capacitance, and we have not checked how much of the removed fringe the extraction holds.
+pre_layout=0 expects the extraction to hold the gate's outer fringe and part of its overlap. A one-off ngspice run at `mos_tt` (not part of the project) of one 19.23 um finger with the extraction's as and ps, at zero bias, gives 24.26 fF of gate capacitance with pre_layout=1 and 18.02 fF with 0, and 11.01 and 7.88 fF at the drain. The schematic's device (w = 192.3 um, ng = 10, so cfrw divided by 10) gives 89.03 and 78.55 fF at the drain. Magic's rules couple the gate only to metal and hold no poly-to-diffusion capacitance, and we have not checked how much of the removed fringe the extraction holds. The effect on the cell is large. A copy of the chosen point's extraction with the bodies and with pre_layout=1 on all 40 fingers (`signoff sim -D build=build/study/e14_cc_112_15 -D extracted=COPY/{cell}.spice --corner ff_hot,tt --at sd_off=2.4 signoff/dtc8.toml stress_cell cell_cv`) gives a ratio of 2.594 at ff_hot and 2.733 at tt against 2.727 and 2.872, and cell_vgd 2.605 V at ff_hot against 2.884 V, because the fringe couples each gate to its channel. The cells are signed off with pre_layout=0 as signoff writes it, and the open question stands as `tool:mos_pre_layout` in `signoff/pending`.
 
 ### How the copy restores the bodies
 

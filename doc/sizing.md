@@ -7,42 +7,42 @@ The switch width of `dtc_cell_32` is set where the two-tone IM3 of the ON cell e
 The sweep holds nine widths per device, 250 um x 1.3^k for k = -4 to 4, rounded to 0.1 um. Each width is a variant of `designs/dtc8.toml` in which only two fields change:
 
 - `switch.width_um` takes the sweep width, still in 10 fingers.
-- `switch.coupling_ff` is scaled by the same factor (0.556, 0.312, 0.181 and 0.099 fF per um of width from M1 to M4), so the OFF division set by C_C against the device stays as chosen. Where a scaled C_C falls below the least cap_cmim that the column draws over the device (14.41 fF, an 8.0 um by 1.14 um MIM), the variant holds it there: C_C4 below 146 um and C_C3 below 80 um.
+- `switch.coupling_ff` is scaled by the same factor (0.582 fF per um of width for M1 and 0.078 for M2 to M4), so the OFF division set by C_C against the device stays as chosen. Where a scaled C_C falls below the least cap_cmim that the column draws over the device (14.41 fF, an 8.0 um by 1.14 um MIM), the variant holds it there, which is every width under 192.3 um for M2 to M4.
 
 C_U of 262 fF, the straps, the well, the bias levels, the resistors and the well scheme are those of the chosen point (Bias and well study of the unit cell, section Chosen point). The variant writer refuses a width whose C_C would not fit or whose fingers are off the grid. Each variant is built into its own folder under `build/sizing/`, and the two-tone bench `benches/twotone.sp` runs it ON and OFF on the schematic with its wells include, at tt, with 4 dBm available from the 50 Ohm source in each tone (1.95 and 2.05 GHz). IM3 is the power of the larger third-order product delivered back into the source, and IIP3 is extrapolated from that one point as in the two-tone bench.
 
 | width (um) | IM3 ON (dBm) | IM3 OFF (dBm) | ON - OFF (dB) | IIP3 ON (dBm) | IIP3 OFF (dBm) |
 |---|---|---|---|---|---|
-| 87.5 | -100.97 | -102.99 | +2.02 | 56.48 | 57.50 |
-| 113.8 | -104.49 | -101.84 | -2.66 | 58.25 | 56.92 |
-| 147.9 | -104.96 | -100.55 | -4.41 | 58.48 | 56.27 |
-| 192.3 | -104.16 | -99.30 | -4.86 | 58.08 | 55.65 |
-| 250 | -103.34 | -98.21 | -5.13 | 57.67 | 55.11 |
-| 325 | -102.55 | -97.40 | -5.15 | 57.27 | 54.70 |
-| 422.5 | -102.05 | -96.93 | -5.12 | 57.03 | 54.46 |
-| 549.2 | -101.96 | -96.90 | -5.06 | 56.98 | 54.45 |
-| 714 | -102.29 | -97.35 | -4.94 | 57.14 | 54.67 |
+| 87.5 | -100.96 | -102.69 | +1.73 | 56.48 | 57.34 |
+| 113.8 | -104.48 | -101.33 | -3.15 | 58.24 | 56.67 |
+| 147.9 | -104.95 | -99.83 | -5.12 | 58.48 | 55.91 |
+| 192.3 | -104.16 | -98.35 | -5.81 | 58.08 | 55.17 |
+| 250 | -103.34 | -97.13 | -6.21 | 57.67 | 54.57 |
+| 325 | -102.55 | -96.17 | -6.37 | 57.27 | 54.09 |
+| 422.5 | -102.05 | -95.56 | -6.49 | 57.03 | 53.78 |
+| 549.2 | -101.96 | -95.38 | -6.58 | 56.98 | 53.69 |
+| 714 | -102.29 | -95.68 | -6.61 | 57.14 | 53.84 |
 
 ![IM3 ON and OFF against switch width](sizing_im3.svg)
 
-The table, the plot `doc/sizing_im3.svg` and the figures below come from `make sizing`, which runs `.venv/bin/python -m yancap.analysis.sizing sweep --design designs/dtc8.toml --out build/sizing --plot doc/sizing_im3.svg`. The plot is written by that command and committed as it comes out. The 18 runs took 120.5 s on this machine, eight at once with one ngspice thread each, while five of its eight cores also ran two stress studies.
+The table, the plot `doc/sizing_im3.svg` and the figures below come from `make sizing`, which runs `.venv/bin/python -m yancap.analysis.sizing sweep --design designs/dtc8.toml --out build/sizing --plot doc/sizing_im3.svg`. The plot is written by that command and committed as it comes out. The 18 runs took 87.3 s on this machine, eight at once with one ngspice thread each, with C_C of 112/15/15/15 fF (Bias and well study of the unit cell, Coupling capacitors with the resistor bodies).
 
 | figure | value |
 |---|---|
-| crossing of IM3 ON and IM3 OFF | 98.0 um |
+| crossing of IM3 ON and IM3 OFF | 96.1 um |
 | chosen width (`designs/dtc8.toml`) | 192.3 um |
-| steps_from_crossing of the chosen width | 2.57 |
+| steps_from_crossing of the chosen width | 2.65 |
 | sweep width nearest the crossing | 87.5 um |
 
-The crossing is found by linear interpolation of ON - OFF in log width between 87.5 and 113.8 um, and it is the only one in the sweep. The chosen point of the margin study (C_U of 262 fF and C_C lowered, Bias and well study of the unit cell) moved it from 113.0 um to 98.0 um, and the chosen width from 2.03 to 2.57 steps away. A smaller C_U puts less current through R_on in the ON state, which lowers IM3 ON by 1.9 dB at 192.3 um and by 4.1 dB at 113.8 um, while IM3 OFF falls by only 1.6 dB at both widths, so the crossing moves to narrower devices. The best figure of the sizing row stays 1.96 steps (crossing at 115.0 um, commit 03d8a4b), and the row stays in `signoff/pending`.
+The crossing is found by linear interpolation of ON - OFF in log width between 87.5 and 113.8 um, and it is the only one in the sweep. The chosen point of the margin study (C_U of 262 fF and C_C lowered, Bias and well study of the unit cell) moved it from 113.0 um to 98.0 um, and the chosen width from 2.03 to 2.57 steps away. The new C_C, chosen once the resistor bodies entered the sign-off netlist, moved it to 96.1 um and 2.65 steps, because the smaller C_C of M2 to M4 raises IM3 OFF by 0.5 dB at 113.8 um and up to 1.5 dB at 549.2 um, while IM3 ON moves by 0.01 dB at most. A smaller C_U puts less current through R_on in the ON state, which lowers IM3 ON by 1.9 dB at 192.3 um and by 4.1 dB at 113.8 um, while IM3 OFF falls by only 1.6 dB at both widths, so the crossing moves to narrower devices. The best figure of the sizing row stays 1.96 steps (crossing at 115.0 um, commit 03d8a4b), and the row stays in `signoff/pending`.
 
-- The OFF state's IM3 rises with the width, by 6.1 dB from 87.5 to 549.2 um, and falls by 0.5 dB from there to 714 um.
-- The ON state's IM3 falls by 4.0 dB from 87.5 to 147.9 um as R_on falls, and then rises again by 3.0 dB up to 549.2 um, because above about 150 um the NBL-to-substrate junctions of the wells set it (section Well junctions and the crossing). IM3 ON stays 4.4 to 5.2 dB under IM3 OFF from 147.9 um up, and no second crossing lies inside the sweep.
-- Every IIP3 of the cell alone is between 54.4 and 58.5 dBm at this power.
+- The OFF state's IM3 rises with the width, by 7.3 dB from 87.5 to 549.2 um, and falls by 0.3 dB from there to 714 um.
+- The ON state's IM3 falls by 4.0 dB from 87.5 to 147.9 um as R_on falls, and then rises again by 3.0 dB up to 549.2 um, because above about 150 um the NBL-to-substrate junctions of the wells set it (section Well junctions and the crossing). IM3 ON stays 5.1 to 6.6 dB under IM3 OFF from 147.9 um up, and no second crossing lies inside the sweep.
+- Every IIP3 of the cell alone is between 53.7 and 58.5 dBm at this power.
 
 ## Well junctions and the crossing
 
-This study was run on the cell at commit 03d8a4b, before every bias resistor became a chain of ten segments and before the margin study, and it has not been run again since. The chains moved the sweep's crossing from 115.0 to 113.0 um, and the margin study's point to 98.0 um.
+This study was run on the cell at commit 03d8a4b, before every bias resistor became a chain of ten segments and before the margin study, and it has not been run again since. The chains moved the sweep's crossing from 115.0 to 113.0 um, the margin study's point to 98.0 um, and the C_C chosen with the resistor bodies to 96.1 um.
 
 Each switch device sits in its own isolated p-well, and the wells include adds one kit `isolbox` per well. Its p-well-to-NBL junction lies between body and ring, and its NBL-to-substrate junction between ring and VSS. At the two-tone bias both junctions are reverse biased by VDDH, because the bodies sit at 0 V through R_B and the rings at 3.3 V through R_NW. We ran the two-tone bench with each junction kept, made linear or removed, to find which one sets IM3.
 
@@ -122,7 +122,7 @@ The 192.3 um study took 75 s of wall time, two runs at once with one ngspice thr
 
 ## Sizing row
 
-The chosen width of 192.3 um is 2.57 sweep steps from the crossing at 98.0 um, so the specification's `sizing_crossing` row (at most 1 step) is not met. The best figure reached is 1.96 steps, at 320 fF of C_U before the resistors became chains, and it is the best we have for a point that meets the cell's stress rows. The row stays on the pending list of the sign-off configuration (`signoff/pending`), and no row of the specification is eased. A width within one step of this crossing would be at most 127.4 um, narrower than any point tried. Every point tried within one step of the earlier crossing at 115.0 um (147.9 um) broke Q ON or cell_vgd (see below). The crossing is set by the NBL-to-substrate junctions of the wells, so a change of the well scheme, not of the width, is what can bring the row within reach.
+The chosen width of 192.3 um is 2.65 sweep steps from the crossing at 96.1 um, so the specification's `sizing_crossing` row (at most 1 step) is not met. The best figure reached is 1.96 steps, at 320 fF of C_U before the resistors became chains, and it is the best we have for a point that meets the cell's stress rows. The row stays on the pending list of the sign-off configuration (`signoff/pending`), and no row of the specification is eased. A width within one step of this crossing would be at most 124.9 um, narrower than any point tried. Every point tried within one step of the earlier crossing at 115.0 um (147.9 um) broke Q ON or cell_vgd (see below). The crossing is set by the NBL-to-substrate junctions of the wells, so a change of the well scheme, not of the width, is what can bring the row within reach.
 
 ## First sweep, at 250 um
 
@@ -172,20 +172,20 @@ The `sizing` bench of `signoff/dtc8.toml` is a command bench, `.venv/bin/python 
 - When the chosen width is off the sweep grid, the two sides reach unequal distances, and the bench takes one more ring while a side with points left could still hold a nearer crossing.
 - When the whole sweep holds no crossing, the bench prints why and exits with status 1, with no figure. Any failed build or simulation, a missing or non-finite figure, or a header line that the bench does not know fails it the same way.
 
-For 192.3 um the first ring (147.9, 192.3 and 250 um) holds no crossing, and neither does the second (113.8 and 325 um), because IM3 ON lies 2.65 dB under IM3 OFF at 113.8 um. The third ring adds 87.5 and 422.5 um.
+For 192.3 um the first ring (147.9, 192.3 and 250 um) holds no crossing, and neither does the second (113.8 and 325 um), because IM3 ON lies 3.15 dB under IM3 OFF at 113.8 um. The third ring adds 87.5 and 422.5 um.
 
 | width (um) | IM3 ON (dBm) | IM3 OFF (dBm) |
 |---|---|---|
-| 87.5 | -100.97 | -102.99 |
-| 113.8 | -104.49 | -101.84 |
-| 147.9 | -104.96 | -100.55 |
-| 192.3 | -104.16 | -99.30 |
-| 250 | -103.34 | -98.21 |
-| 325 | -102.55 | -97.40 |
-| 422.5 | -102.05 | -96.93 |
-| 192.3, extracted | -107.22 | -102.43 |
+| 87.5 | -100.96 | -102.69 |
+| 113.8 | -104.48 | -101.33 |
+| 147.9 | -104.95 | -99.83 |
+| 192.3 | -104.16 | -98.35 |
+| 250 | -103.34 | -97.13 |
+| 325 | -102.55 | -96.17 |
+| 422.5 | -102.05 | -95.56 |
+| 192.3, extracted | -107.21 | -101.63 |
 
-It finds the crossing at 98.03 um and prints `steps_from_crossing = 2.5681`, so the row reads missed with the figure of the full sweep (2.57). These come from `signoff sim signoff/dtc8.toml sizing -j 2` on `make build` of this tree, which took 7.7 minutes on two cores, and CI's sign-off run prints the same 2.5681 (Compiler). The schematic points equal the sweep table to 0.01 dB. Before the chains the bench ran two rings and printed 1.9580 (crossing 115.05 um) in 77 s on two cores.
+It finds the crossing at 96.06 um and prints `steps_from_crossing = 2.6457`, so the row reads missed with the figure of the full sweep (2.65). These come from `signoff sim signoff/dtc8.toml sizing -j 2` on `make build` of this tree with C_C of 112/15/15/15 fF. At the earlier C_C (107/60/34.8/19 fF) the same bench took 7.7 minutes on two cores and printed 2.5681, as CI's sign-off run did. The schematic points equal the sweep table to 0.01 dB. Before the chains the bench ran two rings and printed 1.9580 (crossing 115.05 um) in 77 s on two cores.
 
 ## Commands
 
