@@ -29,13 +29,13 @@ Every inner net that a bench probes carries a label in the top cell (`n0` to `n4
 | command | what it does | time on two cores |
 |---|---|---|
 | `make` | sets up a Python virtual environment in `.venv` (klayout, numpy, psutil, pytest from PyPI) and builds `build/netlist/*.spice`, `build/gds/*.gds`, the bias levels `build/netlist/bias.spice`, Magic's rc extraction `build/pex/magic/*.spice`, its copy with the resistor bodies `build/pex/extracted/*.spice`, and the wells includes `build/pex/*.wells.spice` and `build/pex/*.rc_wells.spice` | 36 s, set-up included |
-| `make test` | the pytest suite alone, on a build of its own | 4 min |
-| `make check` | builds, runs pytest, runs the kit's KLayout LVS deck on `dtc_well`, prints `signoff/pending` and runs `signoff run signoff/dtc8.toml`, whose verdict is the last line | 20 min |
+| `make test` | the pytest suite alone, on a build of its own | 6 min |
+| `make check` | builds, runs pytest, runs the kit's KLayout LVS deck on `dtc_well`, prints `signoff/pending` and runs `signoff run signoff/dtc8.toml`, whose verdict is the last line | 30 min |
 | `make sim` | the schematic benches at tt: the switch column, the unit cell's cv and settle runs with both budgets, and the two-tone IM3 with its quasi-static cross-check, and the cv and settle runs of the saved rc extraction with its budget | 2 min |
 | `make sizing` | the width sweep, every width built into `build/sizing` | not timed on two cores, 110 s on eight |
 | `make study` | every description of `designs/study` through the stress, cv and settle benches of the sign-off configuration | not timed in full |
 
-The times come from clean clones held to two cores of this machine by `taskset`. `.ci/run` alone took 1185 s at commit a3b98e3: pytest 239 s inside `make check`, and its sign-off run 399 s of DRC and 910 s of benches, most of it the stress bench on the rc extraction at five corners. The times of `make` and `make sim` come from an earlier clean clone (commit f6c2055), where they ran one after the other. `bash benches/study.sh designs/study/d2_cu262.toml 4` took 11.8 minutes on four cores while other studies shared the machine.
+The times come from clean clones held to two cores of this machine by `taskset`. `.ci/run` alone took 1814 s at commit cd2c2c3: pytest 359 s inside `make check`, and its sign-off run 534 s of DRC and 1388 s of benches, most of it the stress bench on the rc extraction at five corners. At commit a3b98e3, before the sign-off netlist held the resistor bodies, it took 1185 s (pytest 239 s, DRC 399 s, benches 910 s). The times of `make` and `make sim` come from an earlier clean clone (commit f6c2055), where they ran one after the other. `bash benches/study.sh designs/study/d2_cu262.toml 4` took 11.8 minutes on four cores while other studies shared the machine, and `make sizing` took 88 s on eight cores.
 
 Another description is built with `make DESIGN=path/to/name.toml`, which writes into `build/design/name` and leaves the default build alone (`OUT=folder` chooses another folder). `make sim`, `make check-well-lvs` and `make signoff` take the same variables. The benches of `make sim` hold the OFF levels of the default description in their own parameters, so the `make sim` figures of another description are at those levels.
 
