@@ -68,3 +68,20 @@ def test_the_unit_cell_copy_differs_only_in_its_switches(magic_extracted, extrac
             switched += 1
     assert switched == 170
     assert sum(line.startswith("Rfloat") for line in after) == 170
+
+
+# NETLIST A BENCH SIMULATED
+def test_a_restored_netlist_passes_the_check(cases, tmp_path):
+    bodies.write(case(cases, "small.spice"), tmp_path / "cells.spice")
+    assert bodies.check_restored(tmp_path / "cells.spice") == 2
+
+
+@pytest.mark.parametrize("name, message", [
+    ("small.spice", "2 of 2 kit resistors have postsim=1"),
+    ("no_resistor.spice", "holds no kit resistor"),
+    ("garbled_switch.spice", "neither 0 nor 1"),
+    ("none.spice", "cannot read the simulated netlist"),
+])
+def test_a_netlist_without_every_body_fails_the_check(cases, name, message):
+    with pytest.raises(bodies.BodiesError, match=re.escape(message)):
+        bodies.check_restored(case(cases, name))

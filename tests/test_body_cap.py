@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from conftest import CASES, altered, kit_present
@@ -52,23 +54,14 @@ def test_model_without_constants_fails():
         body_cap.read_model(CASE_FOLDER / "no_constants.lib")
 
 
-def test_model_with_another_formula_fails(tmp_path):
-    changed = altered(ROUND_MODEL, tmp_path / "changed.lib", "+a0=0.5*(leff+lhead)*w-(postsim>0)*w*ax*1e-6",
-                      "+a0=0.5*(leff+lhead)*w")
-    with pytest.raises(BodyCapError, match="a0="):
-        body_cap.read_model(changed)
-
-
-def test_model_with_one_head_fails(tmp_path):
-    changed = altered(ROUND_MODEL, tmp_path / "one_head.lib", "+a1=a a2=a", "+a1=a a2=0")
-    with pytest.raises(BodyCapError, match="a2=a"):
-        body_cap.read_model(changed)
-
-
-def test_model_without_the_resistor_fails(tmp_path):
-    changed = altered(ROUND_MODEL, tmp_path / "rppd.lib", ".subckt rhigh", ".subckt rppd")
-    with pytest.raises(BodyCapError, match="no subcircuit rhigh"):
-        body_cap.read_model(changed)
+@pytest.mark.parametrize("old, new, message", [
+    ("+a0=0.5*(leff+lhead)*w-(postsim>0)*w*ax*1e-6", "+a0=0.5*(leff+lhead)*w", "a0="),
+    ("+a1=a a2=a", "+a1=a a2=0", "a2=a"),
+    (".subckt rhigh", ".subckt rppd", "no subcircuit rhigh"),
+])
+def test_changed_model_fails(tmp_path, old, new, message):
+    with pytest.raises(BodyCapError, match=re.escape(message)):
+        body_cap.read_model(altered(ROUND_MODEL, tmp_path / "changed.lib", old, new))
 
 
 def test_missing_model_fails(tmp_path):
@@ -136,23 +129,15 @@ def test_kit_rules_figures():
     assert (area, edge, lone) == pytest.approx((0.130712, 0.133166, 0.397044), rel=1e-5)
 
 
-def test_rules_with_two_area_lines_fail(tmp_path):
-    changed = altered(ROUND_RULES, tmp_path / "two.tech", " defaultareacap     allpoly active 100\n",
-                      " defaultareacap     allpoly active 100\n defaultareacap     allpoly active 90\n")
-    with pytest.raises(BodyCapError, match="holds 2 lines"):
-        body_cap.read_rules(changed)
-
-
-def test_rules_in_lambda_fail(tmp_path):
-    changed = altered(ROUND_RULES, tmp_path / "lambda.tech", " units microns\n", "")
-    with pytest.raises(BodyCapError, match="units microns"):
-        body_cap.read_rules(changed)
-
-
-def test_garbled_rule_fails(tmp_path):
-    changed = altered(ROUND_RULES, tmp_path / "garbled.tech", "allpoly active 50\n", "allpoly active 5O\n")
-    with pytest.raises(BodyCapError, match="not a positive number"):
-        body_cap.read_rules(changed)
+@pytest.mark.parametrize("old, new, message", [
+    (" defaultareacap     allpoly active 100\n",
+     " defaultareacap     allpoly active 100\n defaultareacap     allpoly active 90\n", "holds 2 lines"),
+    (" units microns\n", "", "units microns"),
+    ("allpoly active 50\n", "allpoly active 5O\n", "not a positive number"),
+])
+def test_changed_rules_fail(tmp_path, old, new, message):
+    with pytest.raises(BodyCapError, match=re.escape(message)):
+        body_cap.read_rules(altered(ROUND_RULES, tmp_path / "changed.tech", old, new))
 
 
 # MAGIC'S EXTRACTION
@@ -252,3 +237,21 @@ def test_command_line_fails_past_the_tolerance(tmp_path, capsys):
 def test_command_line_fails_on_a_bad_input(tmp_path, capsys, key, name):
     assert body_cap.main(arguments(tmp_path, **{key: CASE_FOLDER / name})) == 2
     assert capsys.readouterr().err.startswith("body_cap: ")
+
+
+# MAGIC'S EXTRACTION OF THE UNIT CELL
+# A body at the end of a row has one long edge beside another body and one open, and a body inside a row
+# two beside others. Both classes must give the rules' area and open edge, and one and the same figure for
+# an edge beside a body, or the hand reading of Magic's 0.305 fF is wrong.
+@needs_kit
+def test_unit_cell_bodies_fit_the_rules(magic_extracted):
+    area, edge, lone = body_cap.magic_figure(kit_rules(), WIDTH, LENGTH)
+    to_substrate = sorted(round(node.to_substrate, 4) for node in body_cap.read_extraction(magic_extracted))
+    assert len(to_substrate) == 170
+    end = max(value for value in to_substrate if value < lone)
+    inner = min(to_substrate)
+    assert end == pytest.approx(0.3048, abs=2e-4) and inner == pytest.approx(0.2126, abs=2e-4)
+    beside_from_end = end - area - edge
+    beside_from_inner = (inner - area) / 2
+    assert beside_from_end == pytest.approx(beside_from_inner, rel=0.02)
+    assert 0 < beside_from_end < edge

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT, altered
+from yancap import bodies
 from yancap.analysis import stress
 from yancap.analysis.stress import StressError
 
@@ -62,12 +63,14 @@ def write_run(folder, waves, early=EARLY, late=LATE, frequency=FREQUENCY, measur
     return folder
 
 
-def with_deck(folder, cells="one_well.spice"):
-    """The deck, cells and wells include that signoff leaves beside the waveforms, for the names check."""
+def with_deck(folder, cells="one_well.spice", restored=True):
+    """The deck, cells and wells include that signoff leaves beside the waveforms, for the names check. The
+    cells carry the resistor bodies, as in a run on the project's copy of the extraction, unless told not to."""
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("run.sp", "one_well.rc_wells.spice"):
         shutil.copyfile(WELLS_CASES / name, folder / name)
-    shutil.copyfile(WELLS_CASES / cells, folder / stress.CELLS)
+    text = (WELLS_CASES / cells).read_text()
+    (folder / stress.CELLS).write_text(bodies.with_bodies(text)[0] if restored else text)
     return folder
 
 
@@ -311,6 +314,7 @@ def test_command_prints_figures_and_setters(tmp_path):
                             text=True, env=os.environ | {"SIGNOFF_DIR": str(folder)})
     assert result.returncode == 0, result.stderr
     assert "wells names check passed: one_well.rc_wells.spice" in result.stdout
+    assert "resistor bodies check passed: postsim=0 on all 2 kit resistors" in result.stdout
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", result.stdout))
     assert set(stress.FIGURES) <= set(figures)
     assert float(figures["vds_peak_max"]) == pytest.approx(1.9)
@@ -369,6 +373,42 @@ def test_command_fails_on_a_renamed_piece(tmp_path):
     assert result.returncode != 0
     assert "names xdut.body1__label1xt1, which one_well does not hold" in result.stderr
     assert not re.search(r"(?m)^\w+ = ", result.stdout)
+
+
+def run_command(folder):
+    return subprocess.run([sys.executable, "-m", "yancap.analysis.stress"], cwd=ROOT, capture_output=True,
+                          text=True, env=os.environ | {"SIGNOFF_DIR": str(folder)})
+
+
+# RESISTOR BODIES
+def test_command_fails_on_magics_netlist(tmp_path):
+    folder = with_deck(write_run(tmp_path / "run", quiet_cell(time_axis())), restored=False)
+    result = run_command(folder)
+    assert result.returncode == 1
+    assert "2 of 2 kit resistors have postsim=1 and so no body" in result.stderr
+    assert not re.search(r"(?m)^\w+ = ", result.stdout)
+
+
+def test_command_fails_on_one_resistor_without_its_body(tmp_path):
+    folder = with_deck(write_run(tmp_path / "run", quiet_cell(time_axis())))
+    text = (folder / stress.CELLS).read_text()
+    lines = text.splitlines()
+    first = next(index for index, line in enumerate(lines) if " rhigh " in line)
+    lines[first] = lines[first].replace("postsim=0", "postsim=1")
+    (folder / stress.CELLS).write_text("\n".join(lines) + "\n")
+    result = run_command(folder)
+    assert result.returncode == 1
+    assert "1 of 2 kit resistors have postsim=1" in result.stderr
+
+
+def test_command_fails_on_cells_without_resistors(tmp_path):
+    folder = with_deck(write_run(tmp_path / "run", quiet_cell(time_axis())))
+    text = (folder / stress.CELLS).read_text()
+    kept = [line for line in text.splitlines() if " rhigh " not in line and " rppd " not in line]
+    (folder / stress.CELLS).write_text("\n".join(kept) + "\n")
+    result = run_command(folder)
+    assert result.returncode == 1
+    assert "holds no kit resistor" in result.stderr
 
 
 def test_command_without_run_folder_fails(monkeypatch):

@@ -25,26 +25,22 @@ def resistor_model(words):
     return positional[-1]
 
 
-def with_bodies(text, where="netlist"):
-    """(new text, count of resistors switched) of an extraction. A comment line after the first says what
-    was done, so the line numbers of the copy are one higher."""
-    lines = text.split("\n")
-    out, count, previous_resistor = [], 0, False
-    for number, line in enumerate(lines, 1):
+def resistor_switches(lines, where):
+    """(line index, postsim) of every kit resistor among the lines, which must each hold exactly one switch."""
+    found, previous_resistor = [], False
+    for index, line in enumerate(lines):
         words = line.split()
-        place = "%s line %d" % (where, number)
+        place = "%s line %d" % (where, index + 1)
         if words and words[0].startswith("+") and previous_resistor:
             raise BodiesError("%s: a continuation of a resistor line, which this writer does not read" % place)
         previous_resistor = False
         if not words or words[0][0].lower() != "x":
-            out.append(line)
             continue
         try:
             model = resistor_model(words)
         except BodiesError as error:
             raise BodiesError("%s: %s: %r" % (place, error, line.strip()[:80])) from None
         if model is None:
-            out.append(line)
             continue
         previous_resistor = True
         switches = SWITCH.findall(line)
@@ -53,12 +49,36 @@ def with_bodies(text, where="netlist"):
                               % (place, model, len(switches), line.strip()[:80]))
         if switches[0] not in ("0", "1"):
             raise BodiesError("%s: postsim=%s is neither 0 nor 1" % (place, switches[0]))
-        out.append(SWITCH.sub("postsim=0", line))
-        count += 1
-    if count == 0:
+        found.append((index, switches[0]))
+    if not found:
         raise BodiesError("%s holds no kit resistor (%s)" % (where, ", ".join(RESISTORS)))
-    out.insert(1, "* resistor bodies restored by yancap: postsim=0 on %d kit resistors of %s" % (count, where))
-    return "\n".join(out), count
+    return found
+
+
+def with_bodies(text, where="netlist"):
+    """(new text, count of resistors switched) of an extraction. A comment line after the first says what
+    was done, so the line numbers of the copy are one higher."""
+    lines = text.split("\n")
+    found = resistor_switches(lines, where)
+    for index, _ in found:
+        lines[index] = SWITCH.sub("postsim=0", lines[index])
+    lines.insert(1, "* resistor bodies restored by yancap: postsim=0 on %d kit resistors of %s" % (len(found), where))
+    return "\n".join(lines), len(found)
+
+
+def check_restored(path):
+    """Count of kit resistors in a netlist that a bench simulated, every one of which must carry its body."""
+    path = Path(path)
+    try:
+        lines = path.read_text().split("\n")
+    except (OSError, UnicodeDecodeError) as error:
+        raise BodiesError("cannot read the simulated netlist %s: %s" % (path, error)) from None
+    found = resistor_switches(lines, str(path))
+    without = [index + 1 for index, switch in found if switch != "0"]
+    if without:
+        raise BodiesError("%s: %d of %d kit resistors have postsim=1 and so no body, first at line %d"
+                          % (path, len(without), len(found), without[0]))
+    return len(found)
 
 
 def write(extracted, path):

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..bodies import BodiesError, check_restored
 from ..wells import INSTANCE, WellError, check_names, lumped_name, read_subcircuit, spread_name
 from .wrdata import read_columns, read_values
 
@@ -211,13 +212,16 @@ def main(argv=None):
     if not folder:
         print("stress: give the run folder, or run as a post script with SIGNOFF_DIR set", file=sys.stderr)
         return 2
+    # signoff falls back on Magic's netlist, whose resistors hold no body, when it cannot use the project's.
     try:
         wells = check_wells_names(folder)
+        resistors = check_restored(Path(folder) / CELLS)
         result, setters, late = analyse(folder)
-    except StressError as error:
+    except (StressError, BodiesError) as error:
         print("stress: %s" % error, file=sys.stderr)
         return 1
     print("wells names check passed: %s" % wells.name)
+    print("resistor bodies check passed: postsim=0 on all %d kit resistors" % resistors)
     print("\n".join(report(result, setters, late)))
     return 0
 

@@ -56,7 +56,7 @@ The sign-off tool extracts the layout with Magic, which gives each device in an 
 
 Magic names the pieces of an rc net afresh on every run, so an include written from one extraction cannot name the pieces of another. `make` therefore saves one extraction of each cell with `signoff extract` into `build/pex/magic/` and writes the spread include from it, and `signoff/dtc8.toml` signs both cells off on a copy of those saved netlists (`extracted`).
 
-The sign-off tool writes every extracted rhigh with `postsim=1`, which takes the body capacitance out of the kit's model, while Magic keeps that capacitance on a node of the body that touches no device. The copy in `build/pex/extracted/` (`python -m yancap bodies`, `yancap/bodies.py`) sets `postsim=0` on every kit resistor and changes nothing else, so the body of each segment loads its heads as the kit's model has it. The defect stands as `tool:resistor_bodies` in `signoff/pending`, and doc/losses.md (Resistor bodies) gives the figures. The stress bench's post script fails when a name of the wells include is not a net of the cell that the run simulated, because ngspice would make a new floating node of a misspelt name without a warning.
+The sign-off tool writes every extracted rhigh with `postsim=1`, which takes the body capacitance out of the kit's model, while Magic keeps that capacitance on a node of the body that touches no device. The copy in `build/pex/extracted/` (`python -m yancap bodies`, `yancap/bodies.py`) sets `postsim=0` on every kit resistor and changes nothing else, so the body of each segment loads its heads as the kit's model has it. The defect stands as `tool:resistor_bodies` in `signoff/pending`, and doc/losses.md (Resistor bodies) gives the figures. The stress bench's post script fails when any kit resistor of the netlist that the run simulated still has `postsim=1`, or when it holds none, because signoff would otherwise sign off on Magic's netlist without a word if it could not use the copy. The stress bench's post script fails when a name of the wells include is not a net of the cell that the run simulated, because ngspice would make a new floating node of a misspelt name without a warning.
 
 The small cell `dtc_well` has a schematic that names the isolbox. The sign-off tool cannot check it (its two rows in `signoff/pending` start with `tool:`), so `make check` runs the kit's own KLayout LVS deck on it instead.
 

@@ -66,7 +66,7 @@ Each attempt below is a description in `designs/study/`, built with `make build 
 | e15_cc_105_15 | 105/15/15/15 | 2.33 (M2, tt) | 2.931 (ff_hot) | +0.092 (tt) | 2.747 | 2.893 | 12.35 |
 | e14_cc_112_15, five corners | 112/15/15/15 | 2.42 (M2, ss_cold) | 2.884 (ff_hot) | +0.067 (tt) | 2.727 | 2.872 | 12.35 |
 
-The last row is the chosen point at all five corners (Chosen point), and its Vds and forward columns are the worst of the five. At ff_hot and tt it gives the same figures as in the screening runs of the other rows, on an extraction of its own.
+The last row is the chosen point at all five corners (Chosen point), and its Vds and forward columns are the worst of the five. Its screening run at ff_hot and tt, on an extraction of its own, gave the same figures within 0.0002.
 
 - C_C of M1 alone moves cell_vgd by about 6.4 mV and the ratio at ff_hot by about 0.0025 per fF (e1 against d2). Raising every C_C by 15% (e2) bought less Vgd for more ratio than raising M1's alone.
 - Lowering C_C of M2 to M4 lowers M1's Vgd and raises the ratio at once, because less coupling below M1 leaves more of the swing below it (e3 to e6, and e12 to e14). From e4 to e6 the ratio at ff_hot rose from 2.614 to 2.685 while cell_vgd fell from 2.940 to 2.930 V.
