@@ -64,6 +64,10 @@ sim: build
 	    --twotone-on $(OUT)/sim/twotone_on/report.txt
 	$(PYTHON) -m yancap.analysis.cell_sim cv --netlist $(OUT)/pex/extracted/$(UNIT_CELL).spice \
 	    --wells $(OUT)/pex/$(UNIT_CELL).rc_wells.spice --run $(OUT)/sim/cell_cv_rc
+	$(PYTHON) -m yancap.analysis.twotone --state ON --netlist $(OUT)/pex/extracted/$(UNIT_CELL).spice \
+	    --wells $(OUT)/pex/$(UNIT_CELL).rc_wells.spice --run $(OUT)/sim/twotone_on_rc
+	$(PYTHON) -m yancap.analysis.twotone --state OFF --netlist $(OUT)/pex/extracted/$(UNIT_CELL).spice \
+	    --wells $(OUT)/pex/$(UNIT_CELL).rc_wells.spice --run $(OUT)/sim/twotone_off_rc
 	$(PYTHON) -m yancap.analysis.cell_sim settle --netlist $(OUT)/pex/extracted/$(UNIT_CELL).spice \
 	    --wells $(OUT)/pex/$(UNIT_CELL).rc_wells.spice --run $(OUT)/sim/cell_settle_rc
 	$(PYTHON) -m yancap.analysis.budget --design $(DESIGN) --device $(OUT)/sim/switch_device/report.txt \

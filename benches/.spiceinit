@@ -14,3 +14,8 @@ osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi'
 * point, so every node gets 1 TOhm to ground, which moves no figure of these benches.
 option klu
 option rshunt=1e12
+
+* OPERATING POINT
+* The plain Newton iteration from the starting values fails on the extracted cell at every corner, so
+* the runs go straight to gmin stepping, as signoff's do ([spice] options in signoff/dtc8.toml).
+option noopiter

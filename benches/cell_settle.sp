@@ -16,12 +16,6 @@
 * The cell and its wells include come from the runner, not from this deck.
 xdut A B G SD 0 VDDH {cell}
 
-* START OF THE OPERATING POINT
-* The bodies and rings start from their bias levels as in cell_cv.sp, where the extracted cell otherwise
-* finds a false OFF point with the wells in breakdown. They set only where Newton starts.
-.nodeset v(xdut.body1)=0 v(xdut.body2)=0 v(xdut.body3)=0 v(xdut.body4)=0
-.nodeset v(xdut.ring1)={vdd} v(xdut.ring2)={vdd} v(xdut.ring3)={vdd} v(xdut.ring4)={vdd}
-
 * SOURCES
 * A and B sit at DC 0 as in a bank, so the unit capacitors load the stack ends.
 VA A 0 dc 0

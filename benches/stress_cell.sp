@@ -15,17 +15,46 @@ xdut A B G SD 0 VDDH {cell}
 * g_off and sd_off come from the build's bias include, written from the description's [bias] table.
 
 * TONE AND TIMING
-* The tone ramps up because the isolbox model does not converge on a full swing from time zero.
-* The wells' self-bias settles with a time constant near 90 ns, so 400 ns leaves the two windows at the
-* end under 1 mV apart at every corner. Only those two windows are stored. A 10 ps step (50 points a
-* period) gave peaks within 3 mV of a 5 ps step.
-.param amplitude=8 frequency=2e9 t_ramp=60n
-.param t_step=10p t_window=20n t_stop=400n
+* The tone is on within two periods. The stack nodes, gates, bodies and rings sit behind their bias
+* resistors, so the shift that the tone's first periods give their means decays with time constants of
+* 20 to 130 ns. A first short run measures that shift, and the stress run starts with each of these nets
+* that much the other side of its DC level, so that the tone leaves them near their settled means. The
+* two windows end at 100 ns. The post script refines each crest between its samples, so a 20 ps step
+* (25 points a period) gives the peaks of a 10 ps step (doc/benches.md).
+.param amplitude=8 frequency=2e9 t_ramp=1n
+.param t_step=20p t_window=20n t_stop=100n
+.param probe_from=2n probe_to=6n
 .csparam frequency={frequency}
 .csparam t_step={t_step}
+.csparam probe_from={probe_from}
+.csparam probe_to={probe_to}
 .csparam early_from={t_stop - 2 * t_window}
 .csparam late_from={t_stop - t_window}
 .csparam late_to={t_stop}
+
+* START OF THE STRESS RUN
+* The control section sets these from the first short run.
+.param start_n0={sd_off} start_n1={sd_off} start_n2={sd_off} start_n3={sd_off} start_n4={sd_off}
+.param start_g1={g_off} start_g2={g_off} start_g3={g_off} start_g4={g_off}
+.param start_body1=0 start_body2=0 start_body3=0 start_body4=0
+.param start_ring1={vdd} start_ring2={vdd} start_ring3={vdd} start_ring4={vdd}
+.ic v(xdut.n0)={start_n0}
+.ic v(xdut.n1)={start_n1}
+.ic v(xdut.n2)={start_n2}
+.ic v(xdut.n3)={start_n3}
+.ic v(xdut.n4)={start_n4}
+.ic v(xdut.g1)={start_g1}
+.ic v(xdut.g2)={start_g2}
+.ic v(xdut.g3)={start_g3}
+.ic v(xdut.g4)={start_g4}
+.ic v(xdut.body1)={start_body1}
+.ic v(xdut.body2)={start_body2}
+.ic v(xdut.body3)={start_body3}
+.ic v(xdut.body4)={start_body4}
+.ic v(xdut.ring1)={start_ring1}
+.ic v(xdut.ring2)={start_ring2}
+.ic v(xdut.ring3)={start_ring3}
+.ic v(xdut.ring4)={start_ring4}
 
 * reltol is tightened because at the default of 1e-3 the gates, bodies and rings behind their bias
 * resistors drift with the number of time steps.
@@ -63,8 +92,33 @@ foreach well 1 2 3 4
   end
 end
 echo "wells check passed: OFF"
+foreach node n0 n1 n2 n3 n4 g1 g2 g3 g4 body1 body2 body3 body4 ring1 ring2 ring3 ring4
+  let dc_$node = v(xdut.$node)
+end
+set plot_dc = $curplot
 
-* TRANSIENT
+* FIRST SHORT RUN
+* It starts from the DC levels and gives the shift of each slow net's mean over the probe window. It
+* stores from time zero, because the first point stored after a start time is off the waveform.
+foreach node n0 n1 n2 n3 n4 g1 g2 g3 g4 body1 body2 body3 body4 ring1 ring2 ring3 ring4
+  let dc_level = {$plot_dc}.dc_$node
+  alterparam start_$node = $&dc_level
+end
+reset
+tran $&t_step $&probe_to 0 $&t_step
+linearize
+let first = floor(probe_from / t_step)
+let last = length(time) - 1
+foreach node n0 n1 n2 n3 n4 g1 g2 g3 g4 body1 body2 body3 body4 ring1 ring2 ring3 ring4
+  let dc_level = {$plot_dc}.dc_$node
+  let shift = mean(v(xdut.$node)[first,last]) - dc_level
+  let start = dc_level - shift
+  echo "start of $node: DC $&dc_level V, shift $&shift V, start $&start V"
+  alterparam start_$node = $&start
+end
+reset
+
+* STRESS RUN
 tran $&t_step $&late_to $&early_from $&t_step
 echo "early window from $&early_from s to $&late_from s, late window to $&late_to s"
 

@@ -15,12 +15,6 @@
 * The cell and its wells include come from the runner or from signoff, not from this deck.
 xdut A B G SD 0 VDDH {cell}
 
-* START OF THE OPERATING POINT
-* The same starting point as in cell_cv.sp, where the extracted OFF cell otherwise finds a false
-* solution with the wells in breakdown.
-.nodeset v(xdut.body1)=0 v(xdut.body2)=0 v(xdut.body3)=0 v(xdut.body4)=0
-.nodeset v(xdut.ring1)={vdd} v(xdut.ring2)={vdd} v(xdut.ring3)={vdd} v(xdut.ring4)={vdd}
-
 * TONES
 * pav_dbm is the available power of each tone. At 4 dBm the OFF cell sees 2 V peak on A, a quarter of
 * the 8 V stress point, and IM3 grows by 3.02 dB/dB from 1 to 4 dBm. Both tones and both IM3 products
@@ -29,10 +23,38 @@ xdut A B G SD 0 VDDH {cell}
 .param amplitude={sqrt(8 * r_source * 1e-3 * pow(10, pav_dbm / 10))}
 
 * TIMING
-* From 160 ns on, IM3 stayed within 0.02 dB of its value at 480 ns, at 4 and 10 dBm in both states,
-* so the two windows end at 240 ns and the post prints the change between them. A 5 ps step moved IM3
-* by under 0.03 dB.
-.param t_ramp=60n t_step=10p t_window=40n t_stop=240n t_margin=1n
+* The tones are on within 1 ns. A first short run of one common period measures how far they move the
+* mean of each net behind a bias resistor, and the main run starts that far the other side of its DC
+* level, as in stress_cell.sp. The post prints the change between the two windows. A 5 ps step moved
+* IM3 by under 0.03 dB.
+.param t_ramp=1n t_step=10p t_window=40n t_stop=120n t_margin=1n
+.param probe_from=2n probe_to=22n
+
+* START OF THE MAIN RUN
+* The control section sets these from the first short run.
+.param start_n0={(1 - on) * sd_off} start_n1={(1 - on) * sd_off} start_n2={(1 - on) * sd_off}
+.param start_n3={(1 - on) * sd_off} start_n4={(1 - on) * sd_off}
+.param start_g1={vddl + on * (vdd - vddl)} start_g2={vddl + on * (vdd - vddl)}
+.param start_g3={vddl + on * (vdd - vddl)} start_g4={vddl + on * (vdd - vddl)}
+.param start_body1=0 start_body2=0 start_body3=0 start_body4=0
+.param start_ring1={vdd} start_ring2={vdd} start_ring3={vdd} start_ring4={vdd}
+.ic v(xdut.n0)={start_n0}
+.ic v(xdut.n1)={start_n1}
+.ic v(xdut.n2)={start_n2}
+.ic v(xdut.n3)={start_n3}
+.ic v(xdut.n4)={start_n4}
+.ic v(xdut.g1)={start_g1}
+.ic v(xdut.g2)={start_g2}
+.ic v(xdut.g3)={start_g3}
+.ic v(xdut.g4)={start_g4}
+.ic v(xdut.body1)={start_body1}
+.ic v(xdut.body2)={start_body2}
+.ic v(xdut.body3)={start_body3}
+.ic v(xdut.body4)={start_body4}
+.ic v(xdut.ring1)={start_ring1}
+.ic v(xdut.ring2)={start_ring2}
+.ic v(xdut.ring3)={start_ring3}
+.ic v(xdut.ring4)={start_ring4}
 
 * VALUES FOR THE CONTROL SECTION
 .csparam on={on}
@@ -41,6 +63,8 @@ xdut A B G SD 0 VDDH {cell}
 .csparam f1={f1}
 .csparam f2={f2}
 .csparam t_step={t_step}
+.csparam probe_from={probe_from}
+.csparam probe_to={probe_to}
 .csparam store_from={t_stop - 2 * t_window - t_margin}
 .csparam early_from={t_stop - 2 * t_window}
 .csparam late_from={t_stop - t_window}
@@ -51,7 +75,6 @@ xdut A B G SD 0 VDDH {cell}
 .options reltol=1e-4
 
 * SOURCES
-* The tones ramp up because the isolbox model does not converge on a full swing from time zero.
 * The current into A is read from VPROBE.
 BS S 0 V = {amplitude} * min(time / {t_ramp}, 1) * (sin(2 * pi * {f1} * time) + sin(2 * pi * {f2} * time))
 RS S P {r_source}
@@ -110,6 +133,31 @@ foreach node g1 g2 g3 g4
   end
 end
 echo "levels check passed"
+
+* FIRST SHORT RUN
+* It starts from the DC levels, and it stores from time zero because the first point stored after a
+* start time is off the waveform.
+foreach node n0 n1 n2 n3 n4 g1 g2 g3 g4 body1 body2 body3 body4 ring1 ring2 ring3 ring4
+  let dc_$node = v(xdut.$node)
+end
+set plot_dc = $curplot
+foreach node n0 n1 n2 n3 n4 g1 g2 g3 g4 body1 body2 body3 body4 ring1 ring2 ring3 ring4
+  let dc_level = {$plot_dc}.dc_$node
+  alterparam start_$node = $&dc_level
+end
+reset
+tran $&t_step $&probe_to 0 $&t_step
+linearize
+let first = floor(probe_from / t_step)
+let last = length(time) - 1
+foreach node n0 n1 n2 n3 n4 g1 g2 g3 g4 body1 body2 body3 body4 ring1 ring2 ring3 ring4
+  let dc_level = {$plot_dc}.dc_$node
+  let shift = mean(v(xdut.$node)[first,last]) - dc_level
+  let start = dc_level - shift
+  echo "start of $node: DC $&dc_level V, shift $&shift V, start $&start V"
+  alterparam start_$node = $&start
+end
+reset
 
 * TRANSIENT
 * Storage starts t_margin ahead of the early window, because the first stored point of a transient

@@ -57,7 +57,7 @@ Findings of the first review
    * - A full 8 V tone from time zero with a fed ring stops at 0.36 ns with a timestep error at the body node. With tied rings at 27 C and -40 C the wells reach breakdown and draw tens of microamps from VDDH.
      - medium
      - Large-signal benches ramp the tone over 60 ns, measure in a later window, and print the change between two windows to show that the self-bias has settled.
-     - The unit cell's stress bench ramps over 60 ns, runs 400 ns, and holds the change between its last two 20 ns windows to 2 mV in the row cell_settled, and the two-tone bench prints its own change between windows (steps 2 and 3, built). The bank's stress bench (step 10) and the iip3 bench (step 14) are not built yet.
+     - The unit cell's stress bench ramps over 1 ns from a start that a first short run of the same cell and corner sets, runs to 100 ns, and holds the change between its last two 20 ns windows to 2 mV in the row cell_settled. The 1 ns ramp converged at all five corners with the fed rings of the built cell. The two-tone bench starts the same way and prints its own change between windows (steps 2 and 3, built; ``doc/benches.md``). The bank's stress bench (step 10) and the iip3 bench (step 14) are not built yet.
 
 Cases from a second review
 --------------------------
@@ -223,7 +223,7 @@ The unit cell, once built and signed off, was reviewed again, and three cases we
 Cases from the third review
 ---------------------------
 
-The third review was made once the unit cell was signed off, and added cases 17 to 25 to the Design review of the first plan. The figures quoted in the failing cases were made by that review with copies of our saved extraction and sign-off configuration. Cases 17 and 20 are covered below. Cases 18, 19 and 21 to 25 are not covered yet, and the steps of the order of work that take them up are named in the plan.
+The third review was made once the unit cell was signed off, and added cases 17 to 25 to the Design review of the first plan. The figures quoted in the failing cases were made by that review with copies of our saved extraction and sign-off configuration. Cases 17, 19 and 20 are covered below. Cases 18 and 21 to 25 are not covered yet, and the steps of the order of work that take them up are named in the plan.
 
 .. list-table::
    :header-rows: 1
@@ -241,3 +241,7 @@ The third review was made once the unit cell was signed off, and added cases 17 
      - medium
      - The test asserts the difference against the tolerance. With the resistor bodies the budget agrees with the extraction (Q ON 14.41 against 15.46 at tt, -6.8% within 10%), so the test passes and ``miss:budget_extracted`` has left ``signoff/pending``. The budget command prints both comparisons before it fails on either, and ``make sim`` passes ``--design $(DESIGN)`` to both budget steps.
      - ``tests/test_budget.py``: ``test_q_budget_matches_the_extracted_cell``, ``test_command_prints_both_comparisons_and_fails_on_either`` (Q missed and tau met, and the other way round), ``test_make_gives_both_budgets_the_description`` and ``test_hand_comb_follows_the_description`` (5.024 Ohm for dtc8 and 5.388 Ohm for a21).
+   * - Case 19. One operating point and AC point of the extracted unit cell took 0.9 s and the stress transient 346 s a corner, and N copies of the cell grew as N^1.8 for op plus ac and N^1.06 for the transient, so a bank of 12 cells would need about 38 minutes for cv, 4 hours for stress and 35 hours for steps on two cores. Without nodesets the cell found another ON point at ss_cold (C_on 188.04 fF against 175.08).
+     - high
+     - ``noopiter`` in ``[spice] options`` and ``benches/.spiceinit``. Nodesets only on the bodies and rings of ``cell_cv``, where the false ON point is seen. Both states of a cv run in one netlist load by ``alter``. The stress and two-tone transients ramp over 1 ns from a start that a first short run sets (``.ic`` of the 17 nets behind bias resistors), and the stress post refines each crest between samples, which allows a 20 ps step. The sizing bench leaves the extracted cell to ``make sim``. The bank's benches are planned from a cost model measured on copies of the cell.
+     - ``doc/benches.md``. The figures of every bench of the unit cell against the old benches at five corners on one extraction: cv to 11 digits, settle to 11 digits, stress within 4.2 mV of the 400 ns run, IM3 within 0.022 dB and the sizing figure within 0.0025 steps. The sign-off benches took 393 s against 1355 s side by side on two cores of this machine. ``tests/test_bench_start.py`` keeps the false ON point (the wells check stops the cv deck at ss_cold without the nodesets) and a stress start 50 mV off, which fails the settling row. ``tests/test_stress.py`` holds the crest refinement to a sampled sine in both directions, an uneven step and the deck's own measure. The cost model of N copies and the bank's plan are in ``doc/benches.md``, Cost of the bank.

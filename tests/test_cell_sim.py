@@ -50,7 +50,7 @@ def test_cv_report_holds_every_figure(cv_run):
 def test_cv_misspelt_body_fails(built, tmp_path):
     netlist, wells = inputs(built)
     wells = altered(wells, tmp_path / "wells.spice", "xdut.body1 ", "xdut.bodyl ")
-    with pytest.raises(SimulationError, match="wells check failed: ON, body of well 1"):
+    with pytest.raises(SimulationError, match="wells check failed: off, body of well 1"):
         cell_sim.run("cv", tmp_path / "run", netlist, wells)
     assert not (tmp_path / "run" / "report.txt").exists()
 
@@ -58,15 +58,15 @@ def test_cv_misspelt_body_fails(built, tmp_path):
 def test_cv_misspelt_ring_fails(built, tmp_path):
     netlist, wells = inputs(built)
     wells = altered(wells, tmp_path / "wells.spice", "xdut.ring3 ", "xdut.rign3 ")
-    with pytest.raises(SimulationError, match="wells check failed: ON, ring of well 3"):
+    with pytest.raises(SimulationError, match="wells check failed: off, ring of well 3"):
         cell_sim.run("cv", tmp_path / "run", netlist, wells)
 
 
 def test_cv_stack_node_off_its_line_fails(built, tmp_path):
-    # n2 fed from G instead of SD pulls the whole ON stack up from the SD level.
+    # n2 fed from G instead of SD sits at the G level in the OFF state, where no device ties it to n1 or n3.
     netlist, wells = inputs(built)
     netlist = altered(netlist, tmp_path / "cell.spice", "XRSDN2_10 RSDN2_9_10 SD VSS", "XRSDN2_10 RSDN2_9_10 G VSS")
-    with pytest.raises(SimulationError, match="levels check failed: ON, n0"):
+    with pytest.raises(SimulationError, match="levels check failed: off, n2 at 1.2 V, expected 2.4 V"):
         cell_sim.run("cv", tmp_path / "run", netlist, wells)
 
 
@@ -75,8 +75,7 @@ def test_cv_floating_gate_fails(built, tmp_path):
     # floating node, so a gate cut off from G must be caught by the levels check instead.
     netlist, wells = inputs(built)
     netlist = altered(netlist, tmp_path / "cell.spice", "XRG1_10 RG1_9_10 G VSS", "XRG1_10 RG1_9_10 GX VSS")
-    # The gate's nodeset at the G level only starts Newton there: the cut-off gate settles near 0 V.
-    with pytest.raises(SimulationError, match=r"levels check failed: ON, g1 at -?[0-9.]+(E-[0-9]+)? V, expected 3.3 V") \
+    with pytest.raises(SimulationError, match=r"levels check failed: off, g1 at -?[0-9.]+(E-[0-9]+)? V, expected 1.2 V") \
             as caught:
         cell_sim.run("cv", tmp_path / "run", netlist, wells)
     level = float(str(caught.value).split("g1 at ")[1].split(" V")[0])
@@ -84,13 +83,13 @@ def test_cv_floating_gate_fails(built, tmp_path):
 
 
 def test_cv_stack_node_held_at_ground_fails_off(built, tmp_path):
-    # n2 fed from VSS instead of SD passes in the ON state, where SD is 0 V too.
+    # n2 fed from VSS instead of SD would pass in the ON state, where SD is 0 V too, so OFF runs first.
     netlist, wells = inputs(built)
     netlist = altered(netlist, tmp_path / "cell.spice", "XRSDN2_10 RSDN2_9_10 SD VSS", "XRSDN2_10 RSDN2_9_10 VSS VSS")
-    with pytest.raises(SimulationError, match="levels check failed: OFF"):
+    with pytest.raises(SimulationError, match="levels check failed: off"):
         cell_sim.run("cv", tmp_path / "run", netlist, wells)
     log = (tmp_path / "run" / "ngspice.log").read_text()
-    assert "levels check passed: ON" in log
+    assert "wells check passed: off" in log and "levels check passed: on" not in log
 
 
 def test_cell_bench_needs_the_cell(tmp_path):

@@ -370,7 +370,7 @@ def test_bench_without_a_crossing_in_the_sweep_fails(capsys):
 
 
 def test_bench_prints_every_width_and_the_figure(capsys):
-    assert sizing.run_bench(192.3, table_measure(sweep_table()), lambda: (-104.5, -99.25)) == 0
+    assert sizing.run_bench(192.3, table_measure(sweep_table())) == 0
     printed = capsys.readouterr().out.splitlines()
     assert printed[0] == ("sizing ran widths 113.8, 147.9, 192.3, 250, 325 um, ON and OFF, "
                           "on schematic builds with their wells")
@@ -380,7 +380,7 @@ def test_bench_prints_every_width_and_the_figure(capsys):
         assert "width_%s_um = %g" % (label, width) in printed
         assert "im3_on_%s_dbm = %.4f" % (label, on) in printed
         assert "im3_off_%s_dbm = %.4f" % (label, off) in printed
-    assert "im3_on_extracted_dbm = -104.5000" in printed
+    assert not any("extracted" in line for line in printed)
     assert "crossing_um = 115.07" in printed
     name, value = printed[-1].split(" = ")
     assert name == "steps_from_crossing" and float(value) == pytest.approx(1.957, abs=1e-3)
@@ -393,13 +393,6 @@ def test_bench_failed_simulation_fails(capsys):
     captured = capsys.readouterr()
     assert "steps_from_crossing" not in captured.out
     assert "ngspice exited" in captured.err
-
-
-def test_bench_failed_extracted_run_fails(capsys):
-    def extracted():
-        raise SimulationError("no IM3 figure for extracted OFF")
-    assert sizing.run_bench(250.0, crossing_at(220.0), extracted) == 1
-    assert "steps_from_crossing" not in capsys.readouterr().out
 
 
 def missing_width(result):
@@ -558,13 +551,13 @@ def test_bench_with_garbled_bias_include_fails(monkeypatch, tmp_path, capsys):
     assert "may only set parameters" in captured.err
 
 
-def test_bench_extracted_runs_join_only_the_first_ring(monkeypatch, tmp_path, capsys):
+def test_bench_runs_the_widths_ring_by_ring(monkeypatch, tmp_path, capsys):
     signoff_folder(monkeypatch, tmp_path)
     table, pools = sweep_table(), []
 
-    def measure_widths(design, widths, out, pav_dbm, workers, bench, levels, extra):
-        pools.append((list(widths), sorted(extra)))
-        figures = {key: {"p_im3_dbm": -104.0 if key[1] == "ON" else -99.0} for key in extra}
+    def measure_widths(design, widths, out, pav_dbm, workers, bench, levels):
+        pools.append(list(widths))
+        figures = {}
         for width in widths:
             figures[(width, "ON")] = {"p_im3_dbm": table[width][0]}
             figures[(width, "OFF")] = {"p_im3_dbm": table[width][1]}
@@ -572,9 +565,9 @@ def test_bench_extracted_runs_join_only_the_first_ring(monkeypatch, tmp_path, ca
 
     monkeypatch.setattr(sizing, "measure_widths", measure_widths)
     assert sizing.signoff_bench(DESIGN, 4.0, 2) == 0
-    assert pools == [([147.9, 192.3, 250.0], [("extracted", "OFF"), ("extracted", "ON")]), ([113.8, 325.0], [])]
+    assert pools == [[147.9, 192.3, 250.0], [113.8, 325.0]]
     printed = capsys.readouterr().out.splitlines()
-    assert "im3_off_extracted_dbm = -99.0000" in printed
+    assert not any("extracted" in line for line in printed)
     header = (tmp_path / "run" / "deck" / "header.spice").read_text().splitlines()
     assert header[-1] == '.include "%s"' % (tmp_path / "netlist" / "bias.spice")
     assert not any("wells" in line for line in header)

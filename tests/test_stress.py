@@ -429,13 +429,14 @@ def known_run(tmp_path_factory):
     return folder, result.stdout
 
 
-def test_peaks_agree_with_ngspice_measure(known_run):
+def test_sampled_peaks_agree_with_ngspice_measure(known_run):
     folder, output = known_run
     measured = {name: float(value) for name, value in re.findall(r"(?m)^(meas_vds_m\d)\s*=\s*(\S+)", output)}
     assert len(measured) == stress.DEVICES
-    _, _, late = stress.analyse(folder)
+    waveforms = stress.read_waveforms(folder / stress.WAVEFORMS)
+    sampled = stress.device_peaks(waveforms, stress.window(waveforms, *LATE_KNOWN, FREQUENCY), stress.largest_sample)
     for index, device in enumerate(stress.devices(), 1):
-        assert late[device]["vds"] == pytest.approx(measured["meas_vds_m%d" % index], rel=1e-6)
+        assert sampled[device]["vds"] == pytest.approx(measured["meas_vds_m%d" % index], rel=1e-6)
 
 
 def test_peaks_agree_with_analytic_waveform(known_run):
@@ -445,9 +446,48 @@ def test_peaks_agree_with_analytic_waveform(known_run):
     phase = 2 * np.pi * FREQUENCY * time
     first = 3 * np.sin(phase) + 0.4 * np.sin(3 * phase + 0.5)
     second = 1.2 * np.sin(phase + 0.3)
-    # 50 samples a period leave the sampled crest at most 0.5% low for this wave
-    assert late["M1"]["vds"] == pytest.approx(np.max(np.abs(first - second)), rel=5e-3)
-    assert late["M1"]["vds"] <= np.max(np.abs(first - second)) + 1e-9
+    # At 50 samples a period the largest sample of this wave is 0.11% under its crest, the parabola 0.03%.
+    exact = np.max(np.abs(first - second))
+    waveforms = stress.read_waveforms(folder / stress.WAVEFORMS)
+    sampled = stress.device_peaks(waveforms, stress.window(waveforms, *LATE_KNOWN, FREQUENCY), stress.largest_sample)
+    assert late["M1"]["vds"] == pytest.approx(exact, rel=5e-4)
+    assert abs(late["M1"]["vds"] - exact) < abs(sampled["M1"]["vds"] - exact) / 3
+
+
+# CREST
+@pytest.mark.parametrize("offset", np.linspace(0.0, 1.0, 11))
+def test_crest_of_a_sine_at_25_samples_a_period(offset):
+    time = (np.arange(60) + offset) * (PERIOD / 25)
+    values = 2.4 * np.sin(2 * np.pi * FREQUENCY * time) + 0.3
+    assert stress.crest(time, values) == pytest.approx(2.7, rel=1e-4)
+    assert stress.largest_sample(time, values) <= 2.7
+
+
+@pytest.mark.parametrize("values, expected", [([0.0, 1.0, 0.5], 49 / 48), ([0.5, 1.0, 0.0], 49 / 48)])
+def test_crest_in_both_directions(values, expected):
+    # y = 1.75 t - 0.75 t^2 through (0, 0), (1, 1), (2, 0.5): vertex at t = 7/6, y = 49/48, and its mirror image
+    assert stress.crest(np.array([0.0, 1.0, 2.0]), np.array(values)) == pytest.approx(expected, rel=1e-12)
+
+
+def test_crest_on_an_uneven_time_step():
+    time = np.array([0.0, 0.3, 1.0, 1.2])
+    values = 5.0 - (time - 0.4) ** 2
+    assert stress.crest(time, values) == pytest.approx(5.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("values, expected", [([3.0, 2.0, 1.0], 3.0), ([1.0, 2.0, 3.0], 3.0), ([2.0, 2.0, 2.0], 2.0)])
+def test_crest_at_the_edge_or_flat_is_the_largest_sample(values, expected):
+    assert stress.crest(np.array([0.0, 1.0, 2.0]), np.array(values)) == expected
+
+
+def test_crest_through_the_deck_windows(tmp_path):
+    # 20 samples a period, the crest half-way between two samples: the largest sample is 1.2% low.
+    time = (np.arange(0, 401) + 0.5) * (PERIOD / 20)
+    waves = quiet_cell(time)
+    waves[stress.node("n0")] = sine(time, 2.0)
+    result, _, _ = stress.analyse(write_run(tmp_path, waves, early=(float(time[0]), 5e-9), late=(5e-9, float(time[-1]))))
+    assert result["vds_peak_max"] == pytest.approx(2.0, rel=1e-3)
+    assert result["settle_delta_v"] == pytest.approx(0.0, abs=1e-6)
 
 
 # BENCH DECK

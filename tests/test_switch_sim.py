@@ -128,8 +128,10 @@ def test_misspelt_body_net_fails_run(built, tmp_path):
 
 
 def test_misspelt_ring_net_fails_run(built, tmp_path):
+    # With well 3 on a floating node, gmin stepping (noopiter in benches/.spiceinit) leaves ring 2 at 9.8 V,
+    # and the check stops at the first ring off its level.
     wells = write_wells(tmp_path / "wells.spice", misspelt=("xdut.ring3 ", "xdut.rign3 "))
-    with pytest.raises(SimulationError, match="wells check failed: ON, ring of well 3"):
+    with pytest.raises(SimulationError, match=r"wells check failed: ON, ring of well [23] at"):
         switch_sim.run(built / "netlist" / "dtc_switch.spice", wells, tmp_path / "run")
 
 

@@ -62,8 +62,8 @@ BENCHES = {
                     on_cell=False, switch=True),
     "cv": Bench(ROOT / "benches" / "cell_cv.sp",
                 ("c_on_ff", "c_off_ff", "ratio", "q_on", "q_off"),
-                ("wells check passed: ON", "levels check passed: ON",
-                 "wells check passed: OFF", "levels check passed: OFF")),
+                ("wells check passed: off", "levels check passed: off",
+                 "wells check passed: on", "levels check passed: on")),
     "settle": Bench(ROOT / "benches" / "cell_settle.sp",
                     tuple("tau_m%d_ns" % index for index in range(1, DEVICES + 1))
                     + tuple("settle_m%d_ns" % index for index in range(1, DEVICES + 1)),

@@ -219,17 +219,13 @@ def default_workers():
     return len(os.sched_getaffinity(0)) or 1
 
 
-def measure_widths(design, widths, out, pav_dbm=twotone.DEFAULT_PAV_DBM, workers=None, bench=None, levels=None,
-                   extra=None):
-    """Two-tone figures of every width, ON and OFF, each width built from the design into out/wNNN.
-
-    extra holds further named runs, which share the pool with those of the widths.
-    """
+def measure_widths(design, widths, out, pav_dbm=twotone.DEFAULT_PAV_DBM, workers=None, bench=None, levels=None):
+    """Two-tone figures of every width, ON and OFF, each width built from the design into out/wNNN."""
     out = Path(out)
     workers = workers or default_workers()
     builds = parallel({width: partial(build_variant, design, width, out / width_name(width)) for width in widths},
                       workers)
-    jobs = dict(extra or {})
+    jobs = {}
     for width in widths:
         netlist, wells = builds[width]
         for state in twotone.STATES:
@@ -272,8 +268,8 @@ def sweep(design, out, pav_dbm=twotone.DEFAULT_PAV_DBM, workers=None, plot=None)
 
 # SIGN-OFF BENCH
 # Every width runs on a schematic build with its own wells, as in the sweep. The extracted chosen cell
-# is printed beside the figure but kept out of it, because a crossing between an extracted point and
-# schematic neighbours would move with the extraction rather than with the width.
+# stays out of the figure, because a crossing between an extracted point and schematic neighbours would
+# move with the extraction rather than with the width.
 GRID_TOLERANCE = 1e-3           # the sweep widths are rounded to 0.1 um
 
 
@@ -331,7 +327,7 @@ def bench_steps(chosen_um, measure, sweep=SWEEP_UM, step=STEP):
                          ", ".join("%g" % width for width in widths)))
 
 
-def bench_lines(chosen_um, steps, found, im3, extracted=None):
+def bench_lines(chosen_um, steps, found, im3):
     widths = sorted(im3)
     lines = ["sizing ran widths %s um, ON and OFF, on schematic builds with their wells"
              % ", ".join("%g" % width for width in widths)]
@@ -344,31 +340,30 @@ def bench_lines(chosen_um, steps, found, im3, extracted=None):
         lines.append("width_%s_um = %g" % (labels[width], width))
         lines.append("im3_on_%s_dbm = %.4f" % (labels[width], im3[width][0]))
         lines.append("im3_off_%s_dbm = %.4f" % (labels[width], im3[width][1]))
-    if extracted is not None:
-        lines.append("the chosen width also ran on the extracted netlist, which does not enter the figure")
-        lines.append("im3_on_extracted_dbm = %.4f" % extracted[0])
-        lines.append("im3_off_extracted_dbm = %.4f" % extracted[1])
     lines.append("crossing_um = %.2f" % min(found, key=lambda width: abs(math.log(chosen_um / width))))
     lines.append("steps_from_crossing = %.4f" % steps)
     return lines
 
 
-def run_bench(chosen_um, measure, extracted=None, out=None, errors=None):
+def run_bench(chosen_um, measure, out=None, errors=None):
     """Prints the bench's figures and returns 0, or prints why it failed and returns 1."""
     out, errors = out or sys.stdout, errors or sys.stderr
     try:
         steps, found, im3 = bench_steps(chosen_um, measure)
-        extracted_im3 = extracted() if extracted is not None else None
     except (SimulationError, SizingError) as error:
         print("sizing: %s" % error, file=errors)
         return 1
-    print("\n".join(bench_lines(chosen_um, steps, found, im3, extracted_im3)), file=out)
+    print("\n".join(bench_lines(chosen_um, steps, found, im3)), file=out)
     return 0
 
 
 def signoff_bench(design, pav_dbm, workers):
-    """The bench under signoff: its folder, header and extracted netlist come from the environment."""
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDDL")
+    """The bench under signoff: its folder and header come from the environment.
+
+    The extracted cell is not run here, because its IM3 does not enter the figure and its two runs took
+    more time than all the schematic widths (doc/benches.md). make sim runs it.
+    """
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_VDDL")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         print("sizing: %s not set; the bench runs under signoff" % ", ".join(missing), file=sys.stderr)
@@ -377,12 +372,8 @@ def signoff_bench(design, pav_dbm, workers):
     try:
         levels = {"vdd": float(os.environ["SIGNOFF_VDD"]), "vddl": float(os.environ["SIGNOFF_VDDL"])}
         chosen = chosen_width(design)
-        header, chosen_wells, bias = split_header(Path(os.environ["SIGNOFF_HEADER"]).read_text(), pdk.kit_root(),
-                                                  unit_name(design))
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        for path in (netlist, chosen_wells):
-            if not path.is_file():
-                raise SizingError("%s not found" % path)
+        header, _, bias = split_header(Path(os.environ["SIGNOFF_HEADER"]).read_text(), pdk.kit_root(),
+                                       unit_name(design))
         for path in bias:
             check_bias(path)
     except (SizingError, HeaderError, ValueError, OSError, pdk.KitError, description.DescriptionError) as error:
@@ -405,19 +396,10 @@ def signoff_bench(design, pav_dbm, workers):
     results = {}
 
     def measure(widths):
-        extracted_runs = {}
-        if not results:
-            extracted_runs = {("extracted", state): partial(twotone.run, netlist, chosen_wells, state, pav_dbm,
-                                                            folder / "extracted" / ("twotone_%s" % state.lower()),
-                                                            deck, levels)
-                              for state in twotone.STATES}
-        results.update(measure_widths(design, widths, folder, pav_dbm, workers, deck, levels, extracted_runs))
+        results.update(measure_widths(design, widths, folder, pav_dbm, workers, deck, levels))
         return {width: (larger_im3(results, width, "ON"), larger_im3(results, width, "OFF")) for width in widths}
 
-    def extracted():
-        return larger_im3(results, "extracted", "ON"), larger_im3(results, "extracted", "OFF")
-
-    return run_bench(chosen, measure, extracted)
+    return run_bench(chosen, measure)
 
 
 def main(argv=None):

@@ -125,8 +125,30 @@ def window(waveforms, start, stop, frequency):
 
 
 # PEAKS
-def device_peaks(waveforms, mask):
+# A crest falls between two samples, which at 25 samples a period leaves the largest sample up to 0.8%
+# under it and moves it from one window to the next as the samples slide over the crests. The parabola
+# through the largest sample and its two neighbours finds the crest of a sine to 0.01% at that spacing.
+def crest(time, values):
+    """Largest value of a sampled waveform, refined by the parabola through its largest sample and neighbours."""
+    index = int(np.argmax(values))
+    if index == 0 or index == len(values) - 1:
+        return float(values[index])
+    (t0, t1, t2), (y0, y1, y2) = time[index - 1:index + 2], values[index - 1:index + 2]
+    slope = (y1 - y0) / (t1 - t0)
+    curvature = ((y2 - y1) / (t2 - t1) - slope) / (t2 - t0)
+    if curvature >= 0:
+        return float(y1)
+    vertex = (t0 + t1) / 2 - slope / (2 * curvature)
+    return float(y0 + slope * (vertex - t0) + curvature * (vertex - t0) * (vertex - t1))
+
+
+def largest_sample(time, values):
+    return float(np.max(values))
+
+
+def device_peaks(waveforms, mask, peak=crest):
     """Peak figures of each device over the masked samples, bias included."""
+    time = waveforms["time"][mask]
     nodes = [waveforms[node("n%d" % index)][mask] for index in range(DEVICES + 1)]
     peaks = {}
     for index, device in enumerate(devices(), 1):
@@ -135,12 +157,12 @@ def device_peaks(waveforms, mask):
         body = waveforms[node("body%d" % index)][mask]
         ring = waveforms[node("ring%d" % index)][mask]
         peaks[device] = {
-            "vds": float(np.max(np.abs(source - drain))),
-            "vgd": float(max(np.max(np.abs(gate - source)), np.max(np.abs(gate - drain)))),
-            "forward_sd_body": float(max(np.max(body - source), np.max(body - drain))),
-            "forward_body_ring": float(np.max(body - ring)),
-            "forward_ring_sub": float(np.max(-ring)),
-            "reverse": float(max(np.max(ring - body), np.max(ring))),
+            "vds": peak(time, np.abs(source - drain)),
+            "vgd": max(peak(time, np.abs(gate - source)), peak(time, np.abs(gate - drain))),
+            "forward_sd_body": max(peak(time, body - source), peak(time, body - drain)),
+            "forward_body_ring": peak(time, body - ring),
+            "forward_ring_sub": peak(time, -ring),
+            "reverse": max(peak(time, ring - body), peak(time, ring)),
         }
     return peaks
 
@@ -177,15 +199,18 @@ def analyse(folder):
     waveforms = read_waveforms(folder / WAVEFORMS)
     windows = read_windows(folder / WINDOWS)
     frequency = windows["frequency_hz"]
+    late_mask = window(waveforms, windows["late_from_s"], windows["late_to_s"], frequency)
     early = device_peaks(waveforms, window(waveforms, windows["early_from_s"], windows["late_from_s"], frequency))
-    late = device_peaks(waveforms, window(waveforms, windows["late_from_s"], windows["late_to_s"], frequency))
+    late = device_peaks(waveforms, late_mask)
 
     # CROSS-CHECK WITH THE DECK
+    # The deck's measure takes the largest sample, so the waveforms are read the same way for it.
+    sampled = device_peaks(waveforms, late_mask, largest_sample)
     for index, device in enumerate(devices(), 1):
         measured = windows["meas_vds_m%d" % index]
-        if abs(late[device]["vds"] - measured) > MEAS_TOLERANCE_V:
+        if abs(sampled[device]["vds"] - measured) > MEAS_TOLERANCE_V:
             raise StressError("peak |Vds| of %s is %.6g V from the waveforms but %.6g V by the deck's measure"
-                              % (device, late[device]["vds"], measured))
+                              % (device, sampled[device]["vds"], measured))
 
     result, setters = figures(late, early)
     return result, setters, late

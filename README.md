@@ -22,6 +22,7 @@ Every inner net that a bench probes carries a label in the top cell (`n0` to `n4
 | doc/budgets.md | the Q and settling budgets of the unit cell |
 | doc/im3.md | two-tone IM3 and its quasi-static cross-check |
 | doc/sizing.md | the width sweep |
+| doc/benches.md | the benches' cost: operating points, the stress and two-tone starts, the cost model of the bank and the plan of its benches |
 | doc/design_review.rst | the review findings and what covers each |
 
 ## Commands
@@ -31,7 +32,7 @@ Every inner net that a bench probes carries a label in the top cell (`n0` to `n4
 | `make` | sets up a Python virtual environment in `.venv` (klayout, numpy, psutil, pytest from PyPI) and builds `build/netlist/*.spice`, `build/gds/*.gds`, the bias levels `build/netlist/bias.spice`, Magic's rc extraction `build/pex/magic/*.spice`, its copy with the resistor bodies `build/pex/extracted/*.spice`, and the wells includes `build/pex/*.wells.spice` and `build/pex/*.rc_wells.spice` | 36 s, set-up included |
 | `make test` | the pytest suite alone, on a build of its own | 6 min |
 | `make check` | builds, runs pytest, runs the kit's KLayout LVS deck on `dtc_well`, prints `signoff/pending` and runs `signoff run signoff/dtc8.toml`, whose verdict is the last line | 30 min |
-| `make sim` | the schematic benches at tt: the switch column, the unit cell's cv and settle runs with both budgets, and the two-tone IM3 with its quasi-static cross-check, and the cv and settle runs of the saved rc extraction with its budget | 2 min |
+| `make sim` | the schematic benches at tt: the switch column, the unit cell's cv and settle runs with both budgets, and the two-tone IM3 with its quasi-static cross-check, and the cv, two-tone and settle runs of the saved rc extraction with its budget | 2 min before the extracted two-tone runs joined it (timed again below) |
 | `make sizing` | the width sweep, every width built into `build/sizing` | not timed on two cores, 110 s on eight |
 | `make study` | every description of `designs/study` through the stress, cv and settle benches of the sign-off configuration | not timed in full |
 

@@ -8,7 +8,7 @@ with P_av the available power of one tone and P_IM3 the larger of the two produc
 
 ## Transient and FFT
 
-`benches/twotone.sp` ramps the tones in over 60 ns, runs to 240 ns, and stores two 40 ns windows. `yancap/analysis/twotone.py` takes a rectangular FFT of the source current over each window. It refuses a window that is not a whole number of 20 ns periods, because 1.95 GHz completes only 19.5 cycles in one 10 ns beat period, so every tone and product must fall on a bin. It also fails when IM3 is less than 20 dB above the floor read from the empty bins, and when the tone power in the source voltage differs from P_av by more than 0.05 dB.
+`benches/twotone.sp` ramps the tones in over 1 ns, starts the nets behind the bias resistors where a first short run puts their settled means (Benches and their cost, Two-tone IM3), runs to 120 ns, and stores two 40 ns windows. Until that change it ramped over 60 ns and ran to 240 ns, which is how the tables of this note were made. `yancap/analysis/twotone.py` takes a rectangular FFT of the source current over each window. It refuses a window that is not a whole number of 20 ns periods, because 1.95 GHz completes only 19.5 cycles in one 10 ns beat period, so every tone and product must fall on a bin. It also fails when IM3 is less than 20 dB above the floor read from the empty bins, and when the tone power in the source voltage differs from P_av by more than 0.05 dB.
 
 The default is 4 dBm per tone. There IM3 grows by 3.01 dB per dB between 1 and 4 dBm in both states, while above 10 dBm the OFF slope rises to 3.16 dB per dB (10 to 13 dBm) and 3.40 dB per dB (13 to 16 dBm). The slopes are the steps of the table below over 3 dB. The swing on A is about 2 V peak at 4 dBm, a quarter of the 8 V stress point, and 7.9 V at 16 dBm.
 

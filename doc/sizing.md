@@ -167,25 +167,25 @@ Q ON is held to the bank's limit of 12, and the stress rows are at most 2.6 V fo
 
 The `sizing` bench of `signoff/dtc8.toml` is a command bench, `.venv/bin/python -m yancap.analysis.sizing bench`, run at tt only, as the row names only tt. It runs the chosen width from `designs/dtc8.toml` and the nearest sweep points at least one step below and above it, ON and OFF, each built in its own folder under `$SIGNOFF_DIR`. When those points hold no crossing it adds the next sweep point on each side and runs only the new widths, one ring at a time, up to the whole sweep. It then prints every width run and `steps_from_crossing`, the distance of the chosen width from the nearest crossing, with the same interpolation as the sweep.
 
-- Every width runs on a schematic build with its own wells include, like the sweep. The neighbours have no extraction, and a crossing between an extracted point and schematic points would move with the extraction rather than with the width. The extracted chosen cell (`$SIGNOFF_NETLIST` with the wells of `[spice] include`) runs as well, and its IM3 is printed beside the figure without entering it.
+- Every width runs on a schematic build with its own wells include, like the sweep. The neighbours have no extraction, and a crossing between an extracted point and schematic points would move with the extraction rather than with the width. The extracted chosen cell runs in `make sim` (`build/sim/twotone_on_rc` and `twotone_off_rc`), not in the bench, because its IM3 does not enter the figure and its two runs took longer than all seven schematic widths (Benches and their cost).
 - Each deck is `benches/twotone.sp` with its own model libraries replaced by `$SIGNOFF_HEADER`, so the runs take signoff's corner, temperature and levels. The header's wells include is taken out and every build gets its own, because the wells of the chosen width would clash with those of a neighbour. The bias include (`bias.spice`) stays, and any line in it other than a comment or `.param` fails the bench.
 - When the chosen width is off the sweep grid, the two sides reach unequal distances, and the bench takes one more ring while a side with points left could still hold a nearer crossing.
 - When the whole sweep holds no crossing, the bench prints why and exits with status 1, with no figure. Any failed build or simulation, a missing or non-finite figure, or a header line that the bench does not know fails it the same way.
 
-For 192.3 um the first ring (147.9, 192.3 and 250 um) holds no crossing, and neither does the second (113.8 and 325 um), because IM3 ON lies 3.15 dB under IM3 OFF at 113.8 um. The third ring adds 87.5 and 422.5 um.
+For 192.3 um the first ring (147.9, 192.3 and 250 um) holds no crossing, and neither does the second (113.8 and 325 um), because IM3 ON lies 3.16 dB under IM3 OFF at 113.8 um. The third ring adds 87.5 and 422.5 um.
 
 | width (um) | IM3 ON (dBm) | IM3 OFF (dBm) |
 |---|---|---|
-| 87.5 | -100.96 | -102.69 |
-| 113.8 | -104.48 | -101.33 |
-| 147.9 | -104.95 | -99.83 |
-| 192.3 | -104.16 | -98.35 |
-| 250 | -103.34 | -97.13 |
+| 87.5 | -100.97 | -102.69 |
+| 113.8 | -104.50 | -101.33 |
+| 147.9 | -104.97 | -99.83 |
+| 192.3 | -104.17 | -98.35 |
+| 250 | -103.35 | -97.13 |
 | 325 | -102.55 | -96.17 |
 | 422.5 | -102.05 | -95.56 |
-| 192.3, extracted | -107.21 | -101.63 |
+| 192.3, extracted (`make sim`) | -107.24 | -101.63 |
 
-It finds the crossing at 96.06 um and prints `steps_from_crossing = 2.6457`, so the row reads missed with the figure of the full sweep (2.65). These come from `signoff sim signoff/dtc8.toml sizing -j 2` on `make build` of this tree with C_C of 112/15/15/15 fF. At the earlier C_C (107/60/34.8/19 fF) the same bench took 7.7 minutes on two cores and printed 2.5681, as CI's sign-off run did. The schematic points equal the sweep table to 0.01 dB. Before the chains the bench ran two rings and printed 1.9580 (crossing 115.05 um) in 77 s on two cores.
+It finds the crossing at 95.99 um and prints `steps_from_crossing = 2.6482`, so the row reads missed with the figure of the full sweep (2.65). These come from `signoff run signoff/dtc8.toml --only spec` on `make` of this tree with C_C of 112/15/15/15 fF, and the extracted row from `make sim`. The two-tone deck then started from its first short run and ran to 120 ns. With the earlier deck, which ran to 240 ns, the bench gave IM3 up to 0.022 dB higher in the ON state, the crossing at 96.06 um and 2.6457 (Benches and their cost, Two-tone IM3). At the earlier C_C (107/60/34.8/19 fF) the same bench took 7.7 minutes on two cores and printed 2.5681, as CI's sign-off run did. The schematic points equal the sweep table to 0.01 dB. Before the chains the bench ran two rings and printed 1.9580 (crossing 115.05 um) in 77 s on two cores.
 
 ## Commands
 
@@ -197,6 +197,6 @@ Run from the repository root.
 | the first sweep, at 250 um | `.venv/bin/python -m yancap.analysis.sizing sweep --design designs/study/a17_chosen.toml --out build/sizing_a17` |
 | the description of one width | `.venv/bin/python -m yancap.analysis.sizing variant WIDTH --out FILE` |
 | the extracted cell of an attempt at five corners (`build/study/NAME/figures.txt`) | `bash benches/study.sh designs/study/NAME.toml` |
-| the sign-off bench, the widths out to the crossing and the extracted cell | `signoff sim signoff/dtc8.toml sizing` |
+| the sign-off bench and the widths out to the crossing | `signoff sim signoff/dtc8.toml sizing` |
 | the well-junction table | the commands of section Well junctions and the crossing |
 | the tests of the variant writer, the crossing and the bench logic | `.venv/bin/python -m pytest -q tests/test_sizing.py` |
