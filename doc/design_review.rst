@@ -243,5 +243,5 @@ The third review was made once the unit cell was signed off, and added cases 17 
      - ``tests/test_budget.py``: ``test_q_budget_matches_the_extracted_cell``, ``test_command_prints_both_comparisons_and_fails_on_either`` (Q missed and tau met, and the other way round), ``test_make_gives_both_budgets_the_description`` and ``test_hand_comb_follows_the_description`` (5.024 Ohm for dtc8 and 5.388 Ohm for a21).
    * - Case 19. One operating point and AC point of the extracted unit cell took 0.9 s and the stress transient 346 s a corner, and N copies of the cell grew as N^1.8 for op plus ac and N^1.06 for the transient, so a bank of 12 cells would need about 38 minutes for cv, 4 hours for stress and 35 hours for steps on two cores. Without nodesets the cell found another ON point at ss_cold (C_on 188.04 fF against 175.08).
      - high
-     - ``noopiter`` in ``[spice] options`` and ``benches/.spiceinit``. Nodesets only on the bodies and rings of ``cell_cv``, where the false ON point is seen. Both states of a cv run in one netlist load by ``alter``. The stress and two-tone transients ramp over 1 ns from a start that a first short run sets (``.ic`` of the 17 nets behind bias resistors), and the stress post refines each crest between samples, which allows a 20 ps step. The sizing bench leaves the extracted cell to ``make sim``. The bank's benches are planned from a cost model measured on copies of the cell.
+     - ``noopiter`` in ``[spice] options`` and ``benches/.spiceinit``. Nodesets only on the bodies and rings of ``cell_cv``, where the false ON point is seen. Both states of a cv run in one netlist load by ``alter``. The stress and two-tone transients ramp over 1 ns from a start that a first short run sets (``.ic`` of the 17 nets behind bias resistors), and the stress post refines each crest between samples, which allows a 20 ps step. The sizing bench leaves the extracted cell to ``make sim`` and holds the chosen width to the fingers of the extraction that signoff hands it. The bank's benches are planned from a cost model measured on copies of the cell.
      - ``doc/benches.md``. The figures of every bench of the unit cell against the old benches at five corners on one extraction: cv to 11 digits, settle to 11 digits, stress within 4.2 mV of the 400 ns run, IM3 within 0.022 dB and the sizing figure within 0.0025 steps. The sign-off benches took 393 s against 1355 s side by side on two cores of this machine. ``tests/test_bench_start.py`` keeps the false ON point (the wells check stops the cv deck at ss_cold without the nodesets) and a stress start 50 mV off, which fails the settling row. ``tests/test_stress.py`` holds the crest refinement to a sampled sine in both directions, an uneven step and the deck's own measure. The cost model of N copies and the bank's plan are in ``doc/benches.md``, Cost of the bank.

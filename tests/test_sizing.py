@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, altered
 from yancap import description
 from yancap.analysis import sizing, sizing_header, sizing_plot, twotone
 from yancap.analysis.ngspice import SimulationError
@@ -532,7 +532,7 @@ def signoff_folder(monkeypatch, tmp_path, bias_case="bias.spice"):
     bias.parent.mkdir()
     bias.write_text((CASES / "sizing" / bias_case).read_text())
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("* cells\n")
+    netlist.write_text((CASES / "sizing" / "fingers.spice").read_text())
     header = tmp_path / "header.spice"
     header.write_text(HEADER_BIAS.replace("/kits/ihp-sg13g2", str(kit)).replace(
         "/project/build/pex/dtc_cell_32.wells.spice", str(wells)).replace(
@@ -573,6 +573,74 @@ def test_bench_runs_the_widths_ring_by_ring(monkeypatch, tmp_path, capsys):
     assert not any("wells" in line for line in header)
     name, value = printed[-1].split(" = ")
     assert name == "steps_from_crossing" and float(value) == pytest.approx(1.957, abs=1e-3)
+
+
+# WIDTH OF THE SIMULATED CELL
+FINGERS = CASES / "sizing" / "fingers.spice"
+FINGER = "w=19.23u l=0.45u"
+
+
+def test_extracted_widths_sum_the_fingers_of_each_gate():
+    widths = sizing.extracted_widths(FINGERS)
+    assert sorted(widths) == ["g1", "g2", "g3", "g4"]
+    assert all(width == pytest.approx(192.3, rel=1e-12) for width in widths.values())
+    assert sizing.check_extracted_width(FINGERS, 192.3, 4) == widths
+
+
+def test_extracted_width_in_metres(tmp_path):
+    netlist = altered(FINGERS, tmp_path / "cells.spice", FINGER, "w=1.923e-05 l=0.45u")
+    assert sizing.check_extracted_width(netlist, 192.3, 4)["g1"] == pytest.approx(192.3, rel=1e-12)
+
+
+@pytest.mark.parametrize("scale, passes", [(1 + 0.9e-4, True), (1 + 1.1e-4, False), (1 - 0.9e-4, True),
+                                           (1 - 1.1e-4, False)])
+def test_chosen_width_tolerance(scale, passes):
+    # every finger is 19.23 um, so the fingers give 192.3 um and the chosen width is moved instead
+    if passes:
+        sizing.check_extracted_width(FINGERS, 192.3 * scale, 4)
+    else:
+        with pytest.raises(sizing.SizingError, match="does not have the chosen width"):
+            sizing.check_extracted_width(FINGERS, 192.3 * scale, 4)
+
+
+def test_a_device_short_of_a_finger_fails(tmp_path):
+    text = FINGERS.read_text().splitlines()
+    dropped = [line for line in text if " g3__" in line][0]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join(line for line in text if line != dropped) + "\n")
+    with pytest.raises(sizing.SizingError, match="g3 173.07 um"):
+        sizing.check_extracted_width(netlist, 192.3, 4)
+
+
+def test_fingers_on_too_few_gates_fail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join(line for line in FINGERS.read_text().splitlines() if " g4__" not in line) + "\n")
+    with pytest.raises(sizing.SizingError, match="on 3 gate nets"):
+        sizing.check_extracted_width(netlist, 192.3, 4)
+
+
+@pytest.mark.parametrize("text, message", [("* no devices\n", "holds no sg13_hv_nmos finger"),
+                                           ("X0 a g1 b c sg13_hv_nmos w=wide l=0.45u\n", "without a width")])
+def test_garbled_netlist_fails(tmp_path, text, message):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.extracted_widths(netlist)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="cannot read the netlist"):
+        sizing.extracted_widths(tmp_path / "absent.spice")
+
+
+def test_bench_on_a_cell_of_another_width_fails(monkeypatch, tmp_path, capsys):
+    signoff_folder(monkeypatch, tmp_path)
+    altered(FINGERS, tmp_path / "cells.spice", FINGER, "w=18.23u l=0.45u")
+    monkeypatch.setattr(sizing, "measure_widths", None)
+    assert sizing.signoff_bench(DESIGN, 4.0, 2) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "does not have the chosen width of 192.3 um" in captured.err
 
 
 # SWEEP REPORT

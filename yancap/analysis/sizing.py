@@ -175,6 +175,11 @@ def width_name(width_um):
     return "w%g" % width_um
 
 
+def stack_devices(design):
+    """Number of switch devices in the stack of a description."""
+    return description.load(design)["switch"]["devices"]
+
+
 def unit_name(design):
     """The unit cell that a description yields, by the cell registry."""
     return registry.one(registry.entries(description.load(design)), "unit").name
@@ -271,6 +276,45 @@ def sweep(design, out, pav_dbm=twotone.DEFAULT_PAV_DBM, workers=None, plot=None)
 # stays out of the figure, because a crossing between an extracted point and schematic neighbours would
 # move with the extraction rather than with the width.
 GRID_TOLERANCE = 1e-3           # the sweep widths are rounded to 0.1 um
+WIDTH_TOLERANCE = 1e-4          # relative, the chosen width against the fingers of the extraction
+FINGER_LINE = re.compile(r"^x\S*\s+\S+\s+(\S+)\s+\S+\s+\S+\s+sg13_hv_nmos\b(.*)$", re.IGNORECASE)
+FINGER_WIDTH = re.compile(r"\bw=([0-9.]+(?:e[+-]?\d+)?)(u?)(?=\s|$)", re.IGNORECASE)
+
+
+def extracted_widths(netlist):
+    """Width in um of the switch fingers on each gate net (g1, g2, ...) of an extracted netlist."""
+    try:
+        lines = Path(netlist).read_text().splitlines()
+    except OSError as error:
+        raise SizingError("cannot read the netlist %s (%s)" % (netlist, error)) from None
+    widths = {}
+    for line in lines:
+        match = FINGER_LINE.match(line.strip())
+        if match is None:
+            continue
+        found = FINGER_WIDTH.search(match.group(2))
+        if found is None:
+            raise SizingError("%s: a switch finger without a width it can read: %r" % (netlist, line.strip()))
+        width = float(found.group(1)) * (1.0 if found.group(2) else 1e6)
+        gate = match.group(1).split("__")[0]
+        widths[gate] = widths.get(gate, 0.0) + width
+    if not widths:
+        raise SizingError("%s holds no sg13_hv_nmos finger" % netlist)
+    return widths
+
+
+def check_extracted_width(netlist, chosen_um, devices):
+    """The cell that signoff simulates must have the chosen width on the gate of each switch device."""
+    widths = extracted_widths(netlist)
+    if len(widths) != devices:
+        raise SizingError("%s has fingers on %d gate nets (%s), not on the %d of the switch devices"
+                          % (netlist, len(widths), ", ".join(sorted(widths)), devices))
+    off = ["%s %.6g um" % (gate, width) for gate, width in sorted(widths.items())
+           if abs(width - chosen_um) > WIDTH_TOLERANCE * chosen_um]
+    if off:
+        raise SizingError("the cell that signoff simulates does not have the chosen width of %g um: %s"
+                          % (chosen_um, ", ".join(off)))
+    return widths
 
 
 def bracket_sides(chosen_um, sweep=SWEEP_UM, step=STEP):
@@ -358,12 +402,13 @@ def run_bench(chosen_um, measure, out=None, errors=None):
 
 
 def signoff_bench(design, pav_dbm, workers):
-    """The bench under signoff: its folder and header come from the environment.
+    """The bench under signoff: its folder, header and extracted netlist come from the environment.
 
     The extracted cell is not run here, because its IM3 does not enter the figure and its two runs took
-    more time than all the schematic widths (doc/benches.md). make sim runs it.
+    more time than all the schematic widths (doc/benches.md). make sim runs it. The bench holds the chosen
+    width of the description to the fingers of the cell that signoff simulates.
     """
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_VDDL")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDDL")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         print("sizing: %s not set; the bench runs under signoff" % ", ".join(missing), file=sys.stderr)
@@ -372,6 +417,7 @@ def signoff_bench(design, pav_dbm, workers):
     try:
         levels = {"vdd": float(os.environ["SIGNOFF_VDD"]), "vddl": float(os.environ["SIGNOFF_VDDL"])}
         chosen = chosen_width(design)
+        widths = check_extracted_width(Path(os.environ["SIGNOFF_NETLIST"]), chosen, stack_devices(design))
         header, _, bias = split_header(Path(os.environ["SIGNOFF_HEADER"]).read_text(), pdk.kit_root(),
                                        unit_name(design))
         for path in bias:
@@ -399,6 +445,7 @@ def signoff_bench(design, pav_dbm, workers):
         results.update(measure_widths(design, widths, folder, pav_dbm, workers, deck, levels))
         return {width: (larger_im3(results, width, "ON"), larger_im3(results, width, "OFF")) for width in widths}
 
+    print("the cell that signoff simulates has %g um of fingers on each of %s" % (chosen, ", ".join(sorted(widths))))
     return run_bench(chosen, measure)
 
 

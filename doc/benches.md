@@ -72,7 +72,7 @@ Attempts on the way, each on the same extraction and recorded here because each 
 | 422.5 | -102.053 | -102.054 | -95.564 | -95.565 |
 | 192.3, extracted | -107.215 | -107.237 | -101.632 | -101.632 |
 
-The crossing moves from 96.06 to 95.99 um and `steps_from_crossing` from 2.6457 to 2.6482. IM3 ON reads up to 0.022 dB lower, and the change between the windows is up to 0.03 dB in the ON state, where the old bench gave 0.005 dB. At 113.8 um the windows ending at 160 ns gave -104.485 dBm and at 200 ns -104.480 dBm, so the rest settles slowly in the ON state, with no slow net's mean moving. We kept 120 ns, because the sizing figure moves by 0.0025 steps. The sizing bench no longer runs the extracted cell, whose IM3 does not enter its figure and whose two runs took 90 s each, more than the seven schematic widths together. `make sim` runs it (`build/sim/twotone_on_rc`, `twotone_off_rc`).
+The crossing moves from 96.06 to 95.99 um and `steps_from_crossing` from 2.6457 to 2.6482. IM3 ON reads up to 0.022 dB lower, and the change between the windows is up to 0.03 dB in the ON state, where the old bench gave 0.005 dB. At 113.8 um the windows ending at 160 ns gave -104.485 dBm and at 200 ns -104.480 dBm, so the rest settles slowly in the ON state, with no slow net's mean moving. We kept 120 ns, because the sizing figure moves by 0.0025 steps. The sizing bench no longer runs the extracted cell, whose IM3 does not enter its figure and whose two runs took 90 s each, more than the seven schematic widths together. `make sim` runs it (`build/sim/twotone_on_rc`, `twotone_off_rc`). signoff gives no figure to a command bench that never opens the netlist it hands over, so the bench now holds the chosen width to the fingers of that extraction instead (doc/sizing.md, Sign-off bench). The first CI run without the extracted cell (commit 2af5ac2) had no sizing figure for that reason.
 
 ## Time of the sign-off benches
 

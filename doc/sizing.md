@@ -167,7 +167,7 @@ Q ON is held to the bank's limit of 12, and the stress rows are at most 2.6 V fo
 
 The `sizing` bench of `signoff/dtc8.toml` is a command bench, `.venv/bin/python -m yancap.analysis.sizing bench`, run at tt only, as the row names only tt. It runs the chosen width from `designs/dtc8.toml` and the nearest sweep points at least one step below and above it, ON and OFF, each built in its own folder under `$SIGNOFF_DIR`. When those points hold no crossing it adds the next sweep point on each side and runs only the new widths, one ring at a time, up to the whole sweep. It then prints every width run and `steps_from_crossing`, the distance of the chosen width from the nearest crossing, with the same interpolation as the sweep.
 
-- Every width runs on a schematic build with its own wells include, like the sweep. The neighbours have no extraction, and a crossing between an extracted point and schematic points would move with the extraction rather than with the width. The extracted chosen cell runs in `make sim` (`build/sim/twotone_on_rc` and `twotone_off_rc`), not in the bench, because its IM3 does not enter the figure and its two runs took longer than all seven schematic widths (Benches and their cost).
+- Every width runs on a schematic build with its own wells include, like the sweep. The neighbours have no extraction, and a crossing between an extracted point and schematic points would move with the extraction rather than with the width. The extracted chosen cell runs in `make sim` (`build/sim/twotone_on_rc` and `twotone_off_rc`), not in the bench, because its IM3 does not enter the figure and its two runs took longer than all seven schematic widths (Benches and their cost). The bench still reads the extraction that signoff hands it (`$SIGNOFF_NETLIST`), and fails unless the fingers on each of the four gate nets add up to the chosen width within 0.01%, so that its figure belongs to the cell that is signed off. signoff refuses the figures of a command bench that never opens that netlist.
 - Each deck is `benches/twotone.sp` with its own model libraries replaced by `$SIGNOFF_HEADER`, so the runs take signoff's corner, temperature and levels. The header's wells include is taken out and every build gets its own, because the wells of the chosen width would clash with those of a neighbour. The bias include (`bias.spice`) stays, and any line in it other than a comment or `.param` fails the bench.
 - When the chosen width is off the sweep grid, the two sides reach unequal distances, and the bench takes one more ring while a side with points left could still hold a nearer crossing.
 - When the whole sweep holds no crossing, the bench prints why and exits with status 1, with no figure. Any failed build or simulation, a missing or non-finite figure, or a header line that the bench does not know fails it the same way.
