@@ -89,7 +89,37 @@ The new benches take 29% of the old time. An earlier pair of the same runs, with
 
 ## Cost of the bank
 
-COST_MODEL
+A deck of N copies of the extracted cell in parallel between A and B, each with its own G and SD sources and its own wells, stands in for the bank (`yancap/analysis/bank_cost.py`). It was timed at tt for N = 1, 2, 4, 8, 12 and 16, and at ss_cold for N = 1 and 8, one ngspice thread a run with two runs at a time on a machine where other runs used the other cores (`.venv/bin/python -m yancap.analysis.bank_cost --runs build/bank_cost` after `signoff sim signoff/dtc8.toml cell_cv`, which leaves the corner headers that it reads; about two hours on two cores). A repeat at N = 8 moved by up to 47%, so the exponents between the larger N are rough.
+
+| N | load (s) | cv OFF, op + ac (s) | cv ON, op + ac (s) | steps, a point (s) | stress at 20 ps, per ns (s) |
+|---|---|---|---|---|---|
+| 1 | 0.52 | 0.26 | 0.26 | 0.32 | 0.28 |
+| 2 | 0.60 | 0.50 | 0.72 | 0.77 | 0.83 |
+| 4 | 1.11 | 1.84 | 1.70 | 1.80 | 1.90 |
+| 8 | 2.17 | 5.01 | 6.04 | 8.47 | 4.58 |
+| 12 | 4.62 | 12.6 | 22.1 | 20.8 | 5.37 |
+| 16 | 6.40 | 28.1 | 37.2 | 36.9 | 9.00 |
+| growth, N^ | 0.94 | 1.69 | 1.79 | 1.74 | 1.21 |
+
+- Every operating point takes 38 iterations with `noopiter` and 139 without, at every N, state and corner, and without `noopiter` a steps point took 2.7 times as long at N = 8 (23.0 s). The runs without it at N = 12 and 16 were stopped after 18 and 29 of their 45 points, at 3.9 times the time.
+- `ac` solves its own operating point again, so each point costs two. A state whose levels are not checked needs only the `ac`.
+- The growth near N^1.8 of an operating point with the same 38 iterations comes from the nodesets, whose load grows as N^2 (26 ms an iteration with them against 11.7 ms without at N = 8, and 207 against 22.5 ms at N = 16), and from a cost of about 2 s at N = 8 and 10 s at N = 16 that every analysis after a run's first adds. Without nodesets an operating point took 128 iterations, and at N = 16 it was still faster (6.2 and 15.9 s against 8.7 and 18.7 s).
+- The stress transient grows as N^1.2, at 168 iterations a ns at 20 ps against 302 at 10 ps.
+- Each copy's admittance is read from its own A-side current, so the 32 direct codes of a steps run at N = 12 can be compared with the sum of the single copies. The largest difference is 1.4e-8 LSB (LSB 5.025 fF) in C and 1.3e-10 in relative Q. The copies share only ideal sources, so the sum is exact here. On the drawn bank the routing and the shared substrate couple them, and the direct codes are the check.
+
+### The bank's benches on two cores
+
+Projected from the table for a bank of 12 cells, against the lines of Yancap architecture, CI and budgets (15 minutes for cv, stress, iip3, settle, iq, model and network at five corners, 10 minutes for steps):
+
+| bench | as first planned | the whole bank with this issue's benches | plan | projected |
+|---|---|---|---|---|
+| cv, codes 0 and 255, five corners | 38 min | one run a corner, 45 s | the whole bank | 1.9 min |
+| stress, code 0, five corners | 4 h | 595 s a corner (106 ns at 5.37 s/ns) | one cell of each of the 6 weights alone, 31 s each a corner; the whole bank at one corner in `make study` | 7.8 min |
+| steps, 40 samples at five corners | 35 h | 960 s a sample (45 points at 20.8 s) | each sample runs each of the 12 cells alone, both states by `alter` and `ac` only, and adds them; the 32 direct codes run on the whole bank once, at tt | see below |
+
+For the steps the sum of single cells is the reduction, and the stand-in holds it to 1.4e-8 LSB at one point (tt, N = 12). A run of one extracted cell with the kit's mismatch sections, only the model libraries that the cell uses and two `ac` points took 0.82 s, so 12 cells a sample make 16.4 minutes for 200 samples, and the direct codes on the whole bank add 352 s (32 `ac` points at N = 12) on one core. That is 19 minutes against the line of 10. The same run on the cell's schematic took 0.29 to 0.41 s, so taking each sample's change of C from the schematic and adding it to the extracted cell's nominal C would make 6.4 minutes, and with the direct codes about 9.5 minutes. The draws of the kit's mismatch fall on the 40 fingers of the extraction and on the four devices of the schematic, so the two netlists cannot be compared sample by sample. That reduction needs its own check when the steps bench is built (step 12 of the order of work), on the spread of each cell's C over the samples, and it is not shown here.
+
+With cv and stress at 9.7 minutes, 5.3 minutes of the 15 minute line are left for iip3, settle, iq, model and network, none of which is costed yet. The stress plan leaves the whole-bank run out of CI, and the steps line fits only with the schematic reduction. The weights' own stress at five corners stays in `make study` (Yancap architecture, CI and budgets).
 
 ## DRC time in CI
 
