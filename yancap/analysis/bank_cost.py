@@ -826,7 +826,7 @@ def main(argv=None):
         return 1
     (runs / "timings.md").write_text(text)
     print(text)
-    return 0
+    return 1 if not arguments.table and failed else 0
 
 
 if __name__ == "__main__":

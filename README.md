@@ -31,20 +31,20 @@ Every inner net that a bench probes carries a label in the top cell (`n0` to `n4
 |---|---|---|
 | `make` | sets up a Python virtual environment in `.venv` (klayout, numpy, psutil, pytest from PyPI) and builds `build/netlist/*.spice`, `build/gds/*.gds`, the bias levels `build/netlist/bias.spice`, Magic's rc extraction `build/pex/magic/*.spice`, its copy with the resistor bodies `build/pex/extracted/*.spice`, and the wells includes `build/pex/*.wells.spice` and `build/pex/*.rc_wells.spice` | 36 s, set-up included |
 | `make test` | the pytest suite alone, on a build of its own | 6 min |
-| `make check` | builds, runs pytest, runs the kit's KLayout LVS deck on `dtc_well`, prints `signoff/pending` and runs `signoff run signoff/dtc8.toml`, whose verdict is the last line | 30 min |
+| `make check` | builds, runs pytest, runs the kit's KLayout LVS deck on `dtc_well`, prints `signoff/pending` and runs `signoff run signoff/dtc8.toml`, whose verdict is the last line | 14 min |
 | `make sim` | the schematic benches at tt: the switch column, the unit cell's cv and settle runs with both budgets, and the two-tone IM3 with its quasi-static cross-check, and the cv, two-tone and settle runs of the saved rc extraction with its budget | 6 min |
 | `make sizing` | the width sweep, every width built into `build/sizing` | not timed on two cores, 110 s on eight |
 | `make study` | every description of `designs/study` through the stress, cv and settle benches of the sign-off configuration | not timed in full |
 
-The times come from clean clones held to two cores of this machine by `taskset`. `.ci/run` took CI_TOTAL s at commit CI_COMMIT, by stage:
+The times come from clean clones held to two cores of this machine by `taskset`. `.ci/run` took 851 s at commit 2f52946, by stage:
 
 | stage of `.ci/run` | time on two cores |
 |---|---|
-| set-up of `.venv` (pip) | CI_SETUP s |
-| build, Magic's extraction, the copy with the resistor bodies and the wells includes | CI_BUILD s |
-| pytest | CI_PYTEST s |
-| the kit's LVS deck on `dtc_well` | CI_LVS s |
-| `signoff run`: lock, extraction and LVS, DRC (CI_DRC s) and the benches (CI_SPEC s), side by side | CI_SIGNOFF s |
+| set-up of `.venv` (pip) | 24 s |
+| build, Magic's extraction, the copy with the resistor bodies and the wells includes | 12 s |
+| pytest | 375 s |
+| the kit's LVS deck on `dtc_well` | 8 s |
+| `signoff run`: lock, extraction and LVS, DRC (85 s) and the benches (423 s), side by side | 424 s |
 
 At commit c87a9cd, before the benches were written for their cost, `.ci/run` took 1770 s (pytest 354 s, DRC 376 s, benches 1361 s). The DRC time depends on how long its third deck waits for a core behind a bench, so it ranged from 21 s to 590 s in earlier runs (doc/benches.md, DRC time in CI). `make sim` took 373 s in a clean clone at commit 2af5ac2, build included. `bash benches/study.sh designs/study/d2_cu262.toml 4` took 11.8 minutes on four cores while other studies shared the machine, before the benches were written for their cost, and `make sizing` took 88 s on eight cores.
 

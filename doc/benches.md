@@ -17,7 +17,7 @@ The cv times are the best of three runs of each corner's deck on one core of thi
 
 ### Nodesets
 
-A nodeset only sets where Newton starts, but ngspice looks up every nodeset node on every early iteration, which on 16 copies of the cell took 420 ms an iteration against 21 ms without (Yancap architecture, CI and budgets). So a bench keeps a nodeset only where a run without it found a false operating point, and a test keeps the case.
+A nodeset only sets where Newton starts, but its load grows as the square of the circuit, and on 16 copies of the cell an iteration took 207 ms with the wells' nodesets against 22.5 ms without (Cost of the bank, below). So a bench keeps a nodeset only where a run without it found a false operating point, and a test keeps the case.
 
 | bench | nodesets | without them |
 |---|---|---|
@@ -27,7 +27,7 @@ A nodeset only sets where Newton starts, but ngspice looks up every nodeset node
 | `twotone` | dropped | the ON and OFF points of every width of the sizing bench and of the extracted cell pass the wells and levels checks at tt, the only corner that the bench runs |
 | `stress_cell` | none, as before | |
 
-The false ON point is the one that the plan's review found (case 19, C_on 188.04 fF at the earlier coupling capacitors). It is a solution with the body-to-ring junctions in breakdown, which the cell cannot reach from power-up, and the wells check of the cv deck fails it because it reads each body and ring from its own isolbox junction. `tests/test_bench_start.py` keeps the case: it runs the cv deck at ss_cold with the wells' nodesets taken out, and the run must stop at the wells check of the ON state with body 1 below -5 V. The nodesets of `benches/switch.sp` and `benches/cv_network.sp`, which only `make sim` runs, were not tried without.
+The false ON point is the one that the plan's review found (case 19, C_on 188.04 fF at the earlier coupling capacitors). It holds the body-to-ring junctions near 9 V of reverse bias, and the wells check of the cv deck fails it because it reads each body and ring from its own isolbox junction. `tests/test_bench_start.py` keeps the case: it runs the cv deck at ss_cold with the wells' nodesets taken out, and the run must stop at the wells check of the ON state with body 1 below -5 V. The nodesets of `benches/switch.sp` and `benches/cv_network.sp`, which only `make sim` runs, were not tried without.
 
 ### States by alter
 
@@ -49,7 +49,7 @@ The table gives each stress row at every corner from the new bench, with the old
 | ff_cold | 2.2968 (2.2960) | 2.8224 (2.8219) | 0.0582 (0.0569) | 6.4491 (6.4476) | 0.38 (0.00) |
 | ff_hot | 2.2843 (2.2835) | 2.8837 (2.8837) | 0.0638 (0.0620) | 6.4105 (6.4085) | 0.82 (0.00) |
 
-Attempts on the way, each on the same extraction and recorded here because each failed a part of the bench:
+Attempts on the way, recorded here because each failed a part of the bench. The first two ran on the cells of a 400 ns run and are compared with it, and the last two on another extraction of the same layout, which moves the stress figures by microvolts (Compiler, Figures before and after):
 - `.ic` of the 17 labelled nets at their values at the end of the 400 ns run, with the tone on at full swing from time zero: forward_body_ring of M1 was 0.12 V off in the first 10 ns and still 38 mV off at 80 ns, because the other pieces of each rc net and the resistor lines started at their DC values.
 - The 1 ns ramp without a start: the windows had to end at 140 ns for the settling row to pass at ss_cold (1.2 mV), where the figures were 2.75 mV from the 400 ns run.
 - The start above with the windows ending at 80 ns and a 10 ps step: every figure within 1.1 mV, but the settling row read 2.83 mV at ff_hot (vgd of M2), where the S/D-to-body junction of M1 keeps charging n0 and n1 for about 100 ns.
@@ -129,4 +129,4 @@ The DRC stage of the sign-off run took between 21 s and 563 s in clean-clone run
 - In each of the three runs, the core that the first deck freed went within 8 ms to a waiting bench (the first stress corner twice, the sizing command once), and the third deck waited for that bench to end: 482, 538 and 336 s.
 - The decks themselves took 7 to 8 s (front), 12 to 17 s (extra) and 28 to 41 s (back).
 
-So the DRC time is about 20 s of decks plus the rest of whichever bench took the core first. A DRC of 21 s fits a run where no bench was waiting for the core, which we infer and cannot show from a log. With the benches at their new cost the wait is at most one stress corner (about 60 s on two busy cores) or the sizing command. The logs record neither the load of the machine nor ngspice's own time, so they cannot say why the first stress corner took 328 s in one run and 538 s in another. The sizing command ran two ngspice at a time while signoff counted it as one core, which is part of it.
+So the DRC time is about 20 s of decks plus the rest of whichever bench took the core first. A DRC of 21 s fits a run where no bench was waiting for the core, which we infer and cannot show from a log. With the benches at their new cost the wait is at most one stress corner (about 60 s on two busy cores) or the sizing command, and DRC took 86 and 85 s in the clean-clone CI runs at commits 2af5ac2 and 2f52946. The logs record neither the load of the machine nor ngspice's own time, so they cannot say why the first stress corner took 328 s in one run and 538 s in another. The sizing command ran two ngspice at a time while signoff counted it as one core, which is part of it.
