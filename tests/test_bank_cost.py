@@ -2,46 +2,14 @@ import re
 
 import pytest
 
+from conftest import CASES
 from yancap.analysis import bank_cost
 from yancap.analysis.bank_cost import BankCostError
 
-HEADER = "\n".join([
-    "* run at tt, 3.3 V, 27 C",
-    ".lib /kit/cornerMOSlv.lib mos_tt",
-    ".lib /kit/cornerMOShv.lib mos_tt",
-    ".lib /kit/cornerRES.lib res_typ",
-    ".lib /kit/cornerCAP.lib cap_typ",
-    ".lib /kit/cornerHBT.lib hbt_typ",
-    ".lib /kit/cornerDIO.lib dio_tt",
-    ".option seed=1 klu rshunt=1e12",
-    ".temp 27",
-    ".param vdd=3.3",
-])
-
-WELLS = "\n".join([
-    "* wells of the test",
-    ".subckt test_well body ring sub finger1",
-    "xdpwdnw body ring dpwdnw l=1u w=1u",
-    "xdnwpsub ring sub ddnwpsub l=1u w=1u",
-    ".ends test_well",
-    "XW1 xdut.body1 xdut.ring1 0 xdut.body1__label2xt3 test_well",
-    "XW2 xdut.body2 xdut.ring2 0 xdut.body2__label5xt1 test_well",
-])
-
-LOG = """\
-mark begin
-Total analysis time (seconds) = 0
-Total elapsed time (seconds) = 0.696
-Total iterations = 0
-mark s0_start
-Total analysis time (seconds) = 0
-Total elapsed time (seconds) = 0.700
-Total iterations = 0
-mark s0_op
-Total analysis time (seconds) = 0.157
-Total elapsed time (seconds) = 0.854
-Total iterations = 38
-"""
+CASE_FOLDER = CASES / "bank_cost"
+HEADER = (CASE_FOLDER / "header.spice").read_text().rstrip("\n")
+WELLS = (CASE_FOLDER / "wells.spice").read_text().rstrip("\n")
+LOG = (CASE_FOLDER / "timing.log").read_text()
 
 
 # GROWTH
@@ -131,8 +99,18 @@ def test_superposition_sum_by_hand():
     on = complex(1.7, 3.5)
     lsb = (bank_cost.capacitance(on) - bank_cost.capacitance(off)) / 255
     shifted = on + complex(0.0, 2 * lsb * 2 * 3.141592653589793 * 2e9)
-    errors = bank_cost.superposition_errors(off, on, singles, [([1], singles[1]), ([1, 2], shifted)])
-    assert errors["c_error_lsb"] == pytest.approx(2.0)
+    for codes in ([([1], singles[1]), ([1, 2], shifted)], [([1, 2], shifted), ([1], singles[1])]):
+        errors = bank_cost.superposition_errors(off, on, singles, codes)
+        assert errors["c_error_lsb"] == pytest.approx(2.0)
+
+
+def test_superposition_of_a_run_off_its_operating_point_is_not_tabled():
+    figures = {"lsb_ff": 5.0, "c_error_lsb": 1e-8, "q_error_relative": 1e-10}
+    passed = {"superposition_tt_n12": {"superposition": figures, "wells_check": "passed"}}
+    failed = {"superposition_tt_n12": {"superposition": figures, "wells_check": "wells check failed: body -9 V"}}
+    assert "worst C error 1e-08 LSB" in bank_cost.table(passed)
+    text = bank_cost.table(failed)
+    assert "Superposition" not in text and "superposition_tt_n12: wells check failed" in text
 
 
 # READING

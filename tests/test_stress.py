@@ -480,6 +480,28 @@ def test_crest_at_the_edge_or_flat_is_the_largest_sample(values, expected):
     assert stress.crest(np.array([0.0, 1.0, 2.0]), np.array(values)) == expected
 
 
+# A step up by d and held: the parabola lifts the largest sample by d/8, against 0.0246 d + 1 mV allowed.
+@pytest.mark.parametrize("scale, passes", [(0.99, True), (1.01, False)])
+def test_crest_lift_limit(scale, passes):
+    step = stress.CREST_FLOOR_V / (0.125 - stress.CREST_LIFT) * scale
+    time, values = np.array([0.0, 1.0, 2.0]), np.array([0.0, step, step])
+    if passes:
+        assert stress.crest(time, values) == pytest.approx(1.125 * step, rel=1e-12)
+    else:
+        with pytest.raises(StressError, match="has no crest there"):
+            stress.crest(time, values)
+
+
+def test_a_two_sample_spike_of_2_v_fails_the_run(tmp_path):
+    time = time_axis(samples=40)
+    waves = quiet_cell(time)
+    waves[stress.node("n0")] = sine(time, 1.0)
+    spike = int(np.argmax(time >= 7e-9))
+    waves[stress.node("n0")][spike:spike + 2] += 2.0
+    with pytest.raises(StressError, match="has no crest there"):
+        stress.analyse(write_run(tmp_path, waves))
+
+
 def test_crest_through_the_deck_windows(tmp_path):
     # 20 samples a period, the crest half-way between two samples: the largest sample is 1.2% low.
     time = (np.arange(0, 401) + 0.5) * (PERIOD / 20)

@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from .ngspice import ROOT
+from .wrdata import finite_number
 
 CELL = "dtc_cell_32"
 NETLIST = ROOT / "build" / "pex" / "extracted" / "dtc_cell_32.spice"
@@ -295,13 +296,7 @@ def source_count(deck_text):
 
 # READING
 def number(word, what):
-    try:
-        value = float(word)
-    except ValueError:
-        raise BankCostError("%s is not a number: %r" % (what, word)) from None
-    if not math.isfinite(value):
-        raise BankCostError("%s is not finite: %r" % (what, word))
-    return value
+    return finite_number(word, what, BankCostError)
 
 
 def read_marks(text):
@@ -759,7 +754,7 @@ def table(results):
         lines += rows + [""]
 
     for name, result in sorted(results.items()):
-        if "superposition" in result:
+        if "superposition" in result and result.get("wells_check") == "passed":
             figures = result["superposition"]
             lines += ["### Superposition, %s" % name, "",
                       "LSB %.4f fF, worst C error %.3g LSB, worst Q error %.3g (relative), over %d codes."
@@ -813,6 +808,9 @@ def main(argv=None):
                 try:
                     result = future.result()
                     print("%s: wall %.2f s" % (job.name, result["wall_s"]), flush=True)
+                    # A run off its operating point times a circuit that is not the bank's.
+                    if result.get("wells_check", "passed") != "passed":
+                        raise BankCostError(result["wells_check"])
                 except BankCostError as error:
                     failed += 1
                     print("%s: %s" % (job.name, error), file=sys.stderr, flush=True)

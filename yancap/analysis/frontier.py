@@ -5,6 +5,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .wrdata import finite_number
+
 # TARGETS OF THE 32-LSB CELL
 # What the bank needs of its 32-LSB cell at every corner (doc/bias.md, Margin for the bank).
 RATIO_TARGET = 2.75
@@ -57,13 +59,7 @@ class Point:
 
 
 def number(word, what):
-    try:
-        value = float(word)
-    except ValueError:
-        raise FrontierError("%s is '%s', not a number" % (what, word)) from None
-    if not math.isfinite(value):
-        raise FrontierError("%s is %s, not a finite number" % (what, word))
-    return value
+    return finite_number(word, what, FrontierError)
 
 
 def read_figures(path, name=None):

@@ -128,6 +128,13 @@ def window(waveforms, start, stop, frequency):
 # A crest falls between two samples, which at 25 samples a period leaves the largest sample up to 0.8%
 # under it and moves it from one window to the next as the samples slide over the crests. The parabola
 # through the largest sample and its two neighbours finds the crest of a sine to 0.01% at that spacing.
+# At the sparsest sampling that the windows accept, a sine's crest lies at most 1 - cos(pi/20) of the
+# waveform's span above its largest sample, so a parabola that lifts it by more than twice that, and by
+# more than 1 mV, has not met a crest.
+CREST_LIFT = 2 * (1 - math.cos(math.pi / POINTS_PER_PERIOD))
+CREST_FLOOR_V = 1e-3
+
+
 def crest(time, values):
     """Largest value of a sampled waveform, refined by the parabola through its largest sample and neighbours."""
     index = int(np.argmax(values))
@@ -139,7 +146,13 @@ def crest(time, values):
     if curvature >= 0:
         return float(y1)
     vertex = (t0 + t1) / 2 - slope / (2 * curvature)
-    return float(y0 + slope * (vertex - t0) + curvature * (vertex - t0) * (vertex - t1))
+    value = float(y0 + slope * (vertex - t0) + curvature * (vertex - t0) * (vertex - t1))
+    limit = CREST_LIFT * float(np.max(values) - np.min(values)) + CREST_FLOOR_V
+    if value - y1 > limit:
+        raise StressError("the parabola through the largest sample at %.6g s lifts it by %.4g V, more than the "
+                          "%.4g V that sampling a sine can leave, so the waveform has no crest there"
+                          % (t1, value - y1, limit))
+    return value
 
 
 def largest_sample(time, values):

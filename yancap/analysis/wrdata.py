@@ -7,6 +7,17 @@ import numpy as np
 NUMBER_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)$")
 
 
+def finite_number(word, what, error):
+    """The finite number that a word of a report gives; error is the exception class of the caller."""
+    try:
+        value = float(word)
+    except ValueError:
+        raise error("%s is '%s', not a number" % (what, word)) from None
+    if not math.isfinite(value):
+        raise error("%s is %s, not a finite number" % (what, word))
+    return value
+
+
 def read_columns(path, required, error, exact=False, minimum_rows=2, label="waveform"):
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale.
 

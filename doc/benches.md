@@ -37,7 +37,7 @@ The false ON point is the one that the plan's review found (case 19, C_on 188.04
 
 `benches/stress_cell.sp` ramps the 8 V tone in over 1 ns. The stack nodes, gates, bodies and rings sit behind their bias resistors, and the tone's first periods shift their means by up to 54 mV (ring 1) through the nonlinear junction and gate capacitances, which then decays with time constants of 20 to 130 ns. The old bench ramped over 60 ns and waited 400 ns for that. The new one makes a first short run of 6 ns from the DC levels and takes each slow net's mean over 2 to 6 ns. The stress run then starts (`.ic`, set by `alterparam` and `reset`) with each of these 17 nets as far on the other side of its DC level as the tone moved it, so that the tone leaves it near its settled mean. The two 20 ns windows of the settling row end at 100 ns.
 
-The post script (`yancap/analysis/stress.py`) takes each peak as the vertex of the parabola through the largest sample and its two neighbours. At 25 samples a period the largest sample lies up to 0.8% under a crest and slides from one window to the next, which moved vds of M2 by 2.7 mV between the windows at ss_hot with a 20 ps step and failed the settling row. The parabola finds the crest of a sine to 0.003% at that spacing, and it took the same change to 0.3 mV. The deck's own measure of peak |Vds| still takes the largest sample, and the post compares it with the largest sample of its waveforms.
+The post script (`yancap/analysis/stress.py`) takes each peak as the vertex of the parabola through the largest sample and its two neighbours. At 25 samples a period the largest sample lies up to 0.8% under a crest and slides from one window to the next, which moved vds of M2 by 2.7 mV between the windows at ss_hot with a 20 ps step and failed the settling row. The parabola finds the crest of a sine to 0.003% at that spacing, and it took the same change to 0.3 mV. The deck's own measure of peak |Vds| still takes the largest sample, and the post compares it with the largest sample of its waveforms. A parabola that lifts the largest sample by more than twice what sampling a sine at 20 points a period can leave (2.5% of the waveform's span, plus 1 mV) has not met a crest, and the post fails the run. Over the five corners of three runs of the new bench the largest lift was 4% of that limit.
 
 The table gives each stress row at every corner from the new bench, with the old 400 ns run in brackets, both on the same saved extraction (`signoff sim signoff/dtc8.toml stress_cell` on `make` of this tree, and `signoff run --only spec` at commit c87a9cd on a copy of that build with the old decks). The new figures lie up to 4.2 mV above the old. Up to 3.7 mV of that is the refined crest, which the old run's own waveforms give as well when the new post script reads them, and against those the new bench is within 2.1 mV (forward_body_ring of M1 at ss_cold). Each corner's run takes a fifth of the old one's time (Time of the sign-off benches, below).
 
