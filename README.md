@@ -6,7 +6,8 @@ The switch column `dtc_switch` holds four sg13_hv_nmos in series between T and B
 
 | port | function |
 |---|---|
-| A, B | cell terminals (RF), T and B in `dtc_switch` |
+| A | RF terminal that takes the tone, T in `dtc_switch` |
+| B | RF terminal to ground, B in `dtc_switch`. With the tone on B and A grounded, the OFF cell fails the specification's stress limits. |
 | G | gate bias line |
 | SD | source-drain bias line |
 | VSS | ground, substrate and bodies |
